@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# gds.py: write laygo2 designs to GDS with klayout.db
+# ---------------------------------------------------------------------------
+# laygo2's own exporter needs gdspy and puts labels on layer 0, so the cells
+# are written here; each design-level pin becomes a pin shape and a label on
+# its metal's pin purpose.
+import numpy as np
+
+import klayout.db as kdb
+import laygo2.object as lo
+import laygo2.util.transform as tf
+
+
+def _shapes(obj, offset, transform, out):
+    """Flatten one laygo2 object into (layer, purpose, box, text) tuples."""
+    mt = tf.Mt(transform).T
+    if isinstance(obj, lo.VirtualInstance):
+        if obj.shape is not None:
+            raise NotImplementedError("arrayed virtual instances are not written")
+        inner = tf.combine(obj.transform, transform)
+        origin = offset + np.dot(obj.xy, mt)
+        for element in obj.native_elements.values():
+            _shapes(element, origin, inner, out)
+    elif isinstance(obj, lo.Pin):
+        xy = offset + np.dot(np.asarray(obj.xy), mt)
+        out.append((obj.layer[0], "pin", xy, obj.netname))
+    elif isinstance(obj, lo.Rect):
+        xy = np.sort(np.asarray(obj.xy), axis=0)
+        xy = xy + np.array([[-obj.hextension, -obj.vextension], [obj.hextension, obj.vextension]])
+        out.append((obj.layer[0], obj.layer[1], offset + np.dot(xy, mt), None))
+    elif isinstance(obj, lo.Instance):
+        raise NotImplementedError(f"native instance {obj.cellname} is not written")
+
+
+def write(tech, designs, path):
+    """Write laygo2 designs as flat top cells of one GDS file (1 nm database unit)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    for design in designs:
+        cell = layout.create_cell(design.name)
+        items = []
+        for _, obj in design.items():
+            _shapes(obj, np.array([0, 0]), "R0", items)
+        for layer, purpose, xy, text in items:
+            lnum, dtype = tech.layer(layer, "drawing" if purpose == "drawing" else purpose)
+            index = layout.layer(lnum, dtype)
+            x0, y0 = np.min(xy, axis=0)
+            x1, y1 = np.max(xy, axis=0)
+            box = kdb.Box(int(x0), int(y0), int(x1), int(y1))
+            cell.shapes(index).insert(box)
+            if text is not None:
+                cell.shapes(index).insert(kdb.Text(text, kdb.Trans(box.center())))
+        # merge each layer so that overlapping pads become one polygon
+        for index in layout.layer_indexes():
+            region = kdb.Region(cell.shapes(index))
+            texts  = [s.text for s in cell.shapes(index).each() if s.is_text()]
+            cell.shapes(index).clear()
+            cell.shapes(index).insert(region.merged())
+            for t in texts:
+                cell.shapes(index).insert(t)
+    layout.write(str(path))
+    return path
