@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# Makefile: netlists, layouts, sign-off and tests
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+GDS     := build/gds
+CONFIGS := signoff/primitives.toml
+
+PRIMITIVES := mirror_n_s mirror_n_m mirror_n_l mirror_p_s mirror_p_m mirror_p_l \
+              diffpair_s diffpair_m diffpair_l
+SOURCES    := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
+
+.PHONY: all venv netlists layouts signoff test clean
+
+all: netlists layouts signoff
+
+# Python environment
+venv: $(VENV)/done
+$(VENV)/done: requirements.txt
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "Python 3.11 is needed")'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# schematics, typed out from the generators
+netlists: $(VENV)/done
+	$(PY) -m netlist.primitives
+
+# layouts
+layouts: $(GDS)/done
+$(GDS)/done: $(VENV)/done $(SOURCES)
+	$(PY) -m ingle.primitives.build $(GDS) $(PRIMITIVES)
+	touch $@
+
+# sign-off of every configuration, after the pending list
+signoff: netlists layouts
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: netlists layouts
+	$(PY) -m pytest -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+.. ---------------------------------------------------------------------------
+.. tools.rst: where the project leaves laygo2, and why
+.. ---------------------------------------------------------------------------
+
+==========
+Tool usage
+==========
+
+1. laygo2 and its substitutes
+=============================
+
+Every layout is built as a laygo2 design. The transistor row, tap strip, mcon
+and via1 are laygo2 user-defined templates, placement uses a laygo2 placement
+grid of one poly pitch per column, and the met1 risers and met2 tracks are
+drawn on a laygo2 routing grid with the via1 template in its via map. The cases
+below are done with other tools. Each is listed with its reason.
+
+.. list-table:: Jobs done outside laygo2
+   :header-rows: 1
+
+   * - Job
+     - Tool
+     - Reason
+   * - Writing GDS (ingle/tech/gds.py)
+     - klayout.db
+     - laygo2 0.6.9 exports GDS through gdspy, which the project does not
+       install, and its exporter writes every pin label on layer 0. SKY130
+       needs the label on the pin purpose of its metal (met1 on 68/16, met2
+       on 69/16) for Magic to read it as a port. The writer flattens each
+       design, merges each layer and writes the label on the pin purpose.
+   * - Reading design rules
+     - Python tomllib
+     - laygo2 has no rule deck. The generators read ingle/tech/rules.toml,
+       whose keys are the rule names of the SkyWater periphery rules.
+   * - Short wires that leave the routing grid (a source column down to the
+       tap rail, a dummy gate's li1 down to the tap)
+     - laygo2 Rect objects placed directly
+     - The tap rail and the bottom contact bars do not lie on met2 tracks of
+       the routing grid, so these wires are added as plain rectangles.

@@ -1,0 +1,62 @@
+# Ingle
+
+Ingle is a current-mode quadrature oscillator for the SkyWater SKY130 process,
+built from one DO-CDTA (dual-output current differencing transconductance
+amplifier) and two grounded MiM capacitors, at 1 MHz from a single 1.8 V
+supply. A first-order current-mode all-pass filter reuses the same DO-CDTA.
+Every layout is generated from Python on laygo2 with the project's own SKY130
+templates and grids.
+
+## 1. Status
+
+The technology (layers, rules, transistor and tap templates, grids) and the
+first primitives are built: multi-output NMOS and PMOS current mirrors with
+dummies (mirror_n_s, mirror_n_m, mirror_n_l, mirror_p_s, mirror_p_m,
+mirror_p_l) and the common-centroid NMOS differential pair (diffpair_s,
+diffpair_m, diffpair_l). Everything that the specification names and that is
+not built or met yet is listed in signoff/pending.
+
+## 2. Set-up and use
+
+The two commands below do all set-up on a fresh machine. The first builds the
+Python environment, every netlist and layout, and runs the sign-off. The
+second runs the tests and then the sign-off.
+
+| Command | Result |
+|---|---|
+| `make` | venv, netlists in netlist/, layouts in build/gds/, `signoff run` on every configuration |
+| `make test` | the same build, pytest, then the sign-off |
+
+## 3. Tools
+
+The tools below must be on PATH. CI (.ci/run) stops with a message naming the
+one that is missing.
+
+| Tool | Use |
+|---|---|
+| signoff | the sign-off tool: DRC, LVS, extraction and the specification's rows |
+| ngspice 45 | benches, run by signoff |
+| Magic 8.3, netgen | extraction and LVS, run by signoff |
+| KLayout 0.30 | DRC deck run by signoff, and klayout.db for writing GDS |
+| Python 3.11 | generators and tests, in a venv made by make |
+| make, patch | build, and the fault patches of signoff |
+
+The sign-off is `signoff run signoff/NAME.toml`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list, and that is not a sign-off.
+
+The SKY130 kit is read from $PDK_ROOT (sky130A). The Python packages are
+listed in requirements.txt and are all taken from PyPI as named. laygo2 writes
+GDS through gdspy, which is not used here (Tool usage, section 1, gives the reason).
+
+## 4. Repository
+
+| Path | Contents |
+|---|---|
+| ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
+| ingle/primitives | one primitive generator per file, and the build script |
+| netlist | primitive schematics, typed out by netlist/primitives.py |
+| benches | ngspice decks of the specification's rows |
+| signoff | configurations, locked limits, pending list |
+| doc | design review table and tool record |
+| tests | pytest cases, own inputs in tests/cases |
