@@ -11,7 +11,7 @@ PRIMITIVES := mirror_n_s mirror_n_m mirror_n_l mirror_p_s mirror_p_m mirror_p_l 
               diffpair_s diffpair_m diffpair_l
 SOURCES    := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
 
-.PHONY: all venv netlists layouts signoff test clean
+.PHONY: all venv netlists layouts signoff test study-mirror-pole clean
 
 all: netlists layouts signoff
 
@@ -40,7 +40,14 @@ signoff: netlists layouts
 
 test: netlists layouts
 	$(PY) -m pytest -q
-	$(MAKE) signoff
+	@$(MAKE) --no-print-directory signoff
+
+# studies outside CI
+study-mirror-pole:
+	mkdir -p build/study/mirror_pole
+	cp "$(PDK_ROOT)/sky130A/libs.tech/combined/spinit" build/study/mirror_pole/.spiceinit
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n' "$(PDK_ROOT)" > build/study/mirror_pole/models.spice
+	cd build/study/mirror_pole && ngspice -b ../../../benches/study/mirror_pole.sp
 
 clean:
 	rm -rf build
