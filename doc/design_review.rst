@@ -1,0 +1,353 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: review findings of the plan and their tests
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the first review
+===============================
+
+The plan of the Ingle oscillator (Ingle architecture) was changed after the
+findings R1 to R9 of its first design review (Design review of the
+architecture). The fix of each finding is now part of the plan. At present
+the project contains the technology, the mirror and differential pair
+primitives with their netlists, the pair offset bench and the mirror copy-error
+bench. None of the tests that cover R1 to R9 is built yet. Each comes with a
+later step of the build order (Ingle architecture, section 8), and the table
+names that step.
+
+The findings, their fixes and their covering tests are listed in the following
+table. Section numbers in the fix column refer to Ingle architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the p input copied once into an NMOS sink and the n input copied
+       into a PMOS source, each z node receives In - Ip. The oscillator then
+       latches to a rail and the all-pass filter has a right-half-plane pole.
+     - High
+     - The p input is mirrored twice so that a PMOS copy sources into z, and
+       the n input is mirrored once into an NMOS sink (section 3.1).
+     - A schematic .op and .pz of the oscillator and of the all-pass filter at
+       tt, and a 1 uA step into p with n held that must raise V1. Not built
+       yet. The oscillator part comes with the sizing, DO-CDTA and oscillator
+       schematics (step 2) and the all-pass part with the all-pass filter
+       (step 6).
+   * - R2
+     - In moderate inversion a W ratio of 1.32 gave gm2/gm1 = 1.12 instead of
+       1.15 at nominal bias and 1.07 at a quarter of it. The output conductance of
+       short copies took most of the rest, ff_hot at 1.62 V did not oscillate
+       with 0.5 um copies, and copy sigmas of 3.5 to 11 % left about three
+       quarters of the samples starting against the 95 % required.
+     - High
+     - The sizing code budgets the net excess eps with G1, G2 and the node
+       capacitance ratio, takes sigma(eps) from device areas and holds eps at
+       4 % plus 1.65 sigma at the worst corner and tuning end. Copies have
+       1 % sigma and an L of 2 um or more, or are cascoded, and part of the
+       excess is a tail ratio (section 3.2).
+     - The sizing table against ngspice operating points at every corner and
+       both tuning ends, the 40-sample start-up bench at ss_cold and ff_hot
+       at 1.62 V, and the tune bench at both ends. Not built yet. The sizing
+       and the start-up bench come with the sizing and schematics (step 2)
+       and the tune bench with corner closure (step 5).
+   * - R3
+     - The io1 output carries G2 V2 beside the C2 current and departs from
+       quadrature by atan(G2 / (w C2)), which is 3.3 to 3.9 degrees with
+       0.5 um copies before mismatch. A gain error between small z copies
+       adds 2.6 to 4.3 degrees of sigma.
+     - High
+     - The sizing code holds G2 at 0.02 w C2 or less at ff_hot and 1.62 V,
+       with long or cascoded copies at nodes 1 and 2 and in the io1 path and
+       the largest area on the z copies (section 3.2).
+     - The tran bench at ff_hot and ss_cold at 1.62 V, compared with
+       atan(G2 / (w C2)) from an operating point. Not built yet. It comes
+       with the sizing and schematics (step 2), and its rows after extraction
+       with the DO-CDTA and oscillator layout (step 4).
+   * - R4
+     - With eps near 12 % only pair compression limited the amplitude. Node 2
+       reached 0.16 V peak against the 0.15 V saturation limit at ss_cold,
+       THD was 9 to 11 %, the frequency fell 12.7 % below eq. (9), and the
+       zero-crossing and fundamental phases differed by 4 to 7 degrees. The p
+       input current reached the planned Ib0.
+     - Medium
+     - eps at nominal is set near 8 to 10 %, C and gm are centred on the
+       simulated large-signal frequency, the phase error is taken from fitted
+       fundamentals with zero crossings as a cross-check, and Ib0 is at least
+       1.5 times the measured peak input current (sections 3.1, 3.2 and 5.2).
+     - The tran bench printing node peaks, both phase methods and THD, and a
+       measurement test on a known distorted sine pair whose two phase
+       methods must disagree by the expected amount. Not built yet. Both come
+       with the sizing and schematics (step 2).
+   * - R5
+     - A 73-transistor stand-in took 28 s on one core for 80 us with a 10 ns
+       noise step. About 250 start-up runs then needed 58 minutes on two
+       cores against 60 minutes for all of CI.
+     - High
+     - A start-up bench of about 60 cycles with a noise step near
+       1/(20 f0) carries the Monte Carlo rows, a longer tran bench runs at
+       nominal only, and one start-up run is budgeted at 12 s including model
+       loading (sections 3.4, 5.2 and 5.5).
+     - make bench-time, which times one start-up run at ss_cold on one core,
+       and the budget table refreshed from it. Not built yet. It comes with
+       the start-up bench in the sizing and schematics (step 2).
+   * - R6
+     - Below the nominal bias the pairs enter moderate inversion. The gm ratio
+       then departs from sqrt(I2/I1) by 38 % from 0.625 to 2.5 uA and by 14 %
+       from 1.25 to 2.5 uA, and test currents in the lower half of the range
+       fail the specification's bias_scaling limit of 10 %.
+     - Medium
+     - The scale bench uses the nominal bias of the all-pass filter and twice
+       that bias. The study reports the error over the whole range and lists
+       the lower region as a limit of eq. (2) (section 5.2).
+     - The scale bench at both currents at every corner after extraction. Not
+       built yet. It comes with the all-pass filter (step 6).
+   * - R7
+     - A fault that patches only the sizes and the netlist leaves the
+       extracted layout at full width, and the start-up row still passes.
+       Halving a 0.66 um finger gives 0.33 um, below the smallest model bin,
+       and ngspice stops on a missing model instead of failing the row.
+     - Medium
+     - The fault halves the finger count with the finger W kept at 0.42 um or
+       more, and its build is make so that the layout is remade
+       (section 5.3).
+     - The fault run on a copy, with the extracted netlist showing the halved
+       pair and no simulator error. Not built yet. It comes with the
+       oscillator faults in the DO-CDTA and oscillator layout (step 4).
+   * - R8
+     - A check that asks only for some closed tap ring around a pair still
+       passes when the pair ring is deleted and a block-level ring remains.
+     - Medium
+     - The check requires a ring of the pair itself whose inner edge lies
+       within a set distance of the pair diffusion (section 4.3).
+     - A fault copy with the pair ring deleted and the outer ring kept, which
+       must fail the check. Not built yet. The check comes with the MiM array
+       and guard rings (step 3) and the fault with the DO-CDTA and oscillator
+       layout (step 4).
+   * - R9
+     - The bias input, replica tail and PMOS references take 5 to 6 I0
+       instead of 3 I0, and copies run about 6 % high from their larger Vds.
+       The total at 1 MHz is about 75 uA, and the 2 MHz end draws about
+       250 uA.
+     - Low
+     - The supply budget is recounted, the supply row is read at the 1 MHz
+       bias, and the tune bench prints the supply current at both ends
+       (sections 2 and 3.2).
+     - tran.idd_ua at every corner and the supply current of the tune bench
+       at both ends. Not built yet. The tran bench comes with the sizing and
+       schematics (step 2) and the tune bench with corner closure (step 5).
+
+2. Cases of the second review
+=============================
+
+A second review of the plan (Cases from a second review of the plan) raised
+three cases. Each held for the plan. Case 1 was simulated on a lone mirror
+(section 3). Cases 2 and 3 concern benches that are not built yet, and each is
+answered by a rule that the bench follows when it is built (sections 2.2 and
+2.3).
+
+The cases and their status are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Failing case
+     - Status
+   * - 1
+     - A mirror pole delays every copy, and the plan leaves this delay out of
+       the phase and start-up budgets. With 1 % copies the delay of the io2
+       output alone can exceed the phase_error limit, and the lag in the loop
+       copies adds negative damping on top of the planned eps.
+     - Holds. The simulation of section 3 gives a lag of 13.4 degrees on a
+       direct copy and 16.8 degrees on an inverted copy at 1 MHz for 1 %
+       copies, which is more than the case estimates. The effect on
+       phase_error and eps cannot be shown before the DO-CDTA exists. Not
+       built yet, and listed as pending. The rule of section 2.1 applies to
+       the DO-CDTA sizing.
+   * - 2
+     - An all-pass output has flat gain, so the pole is naturally read where
+       the output phase crosses 90 degrees. Read that way, phase_at_pole
+       returns 90 degrees for any filter, including one whose mirror delay
+       leaves 80 degrees at gm1 / C1, and the row cannot fail. The scale
+       bench invites the same reading.
+     - Not built yet, and listed as pending. The rule of section 2.2 applies
+       to the ac and scale benches of the all-pass filter.
+   * - 3
+     - The tune bench reads a frequency at each tuning end without testing
+       that the loop oscillates. A damped loop driven by the trnoise source
+       rings near its natural frequency, the fit returns that frequency, and
+       tune_low or tune_high passes for an oscillator that does not run.
+     - Not built yet, and listed as pending. The rule of section 2.3 applies
+       to the tune bench, which comes with corner closure (step 5).
+
+2.1 Rule for the DO-CDTA sizing
+-------------------------------
+
+The sizing code computes the pole of each mirror node from the operating
+point, with the node capacitance taken as the gates of the diode and of all
+its copies plus the drain capacitance of the devices on the node. Each
+mirror pole enters the eps budget and the phase budget (beside
+atan(G2 / (w C2))) at all corners and at both tuning ends. Copy area,
+overdrive and branch current are chosen together against the phase_error,
+amp_ratio, startup_yield and supply_current limits of the specification
+before layout starts. The mirror poles of the sized branches are compared
+once with an ngspice .ac, as section 3 does for a lone mirror.
+
+2.2 Rule for the all-pass ac and scale benches
+----------------------------------------------
+
+The pole frequency of the all-pass filter is gm1 / (2 pi C1t). gm1 is taken
+from the operating point of transconductor 1 and C1t is the total node 1
+capacitance (C1 plus the extracted terminal and wiring capacitance), both at
+the corner of the run. phase_at_pole is the output phase read at that
+frequency. The pole is not taken from the output phase or from the frequency
+at which it crosses 90 degrees. The scale bench takes the pole at each of its
+two bias currents in the same way.
+
+2.3 Rule for the tune bench
+---------------------------
+
+The tune bench applies the started test of the start-up bench at the lowest
+and at the highest IBIAS. Both outputs must reach the set fraction of the
+expected amplitude in the last ten cycles and must have grown or held
+against the ten cycles before. When the test is not met at an end, the bench
+prints no frequency or phase figure for that end, and tune_low or tune_high
+stays unmet.
+
+3. Mirror delay study
+=====================
+
+3.1 Testbench
+-------------
+
+The testbench contains one pfet_01v8 diode with two equal copies, fed by
+2.5 uA with a unit AC current. The first copy drives a sense source at 0.9 V
+(the direct copy). The second copy drives an nfet_01v8 diode with one equal
+copy, which drives a second sense source at 0.9 V (the inverted copy). The
+run is at tt, 1.8 V and 27 C. An AC analysis gives the -3 dB frequency of the
+direct copy current (the PMOS pole), the -3 dB frequency of the inverted copy
+relative to the direct copy (the NMOS pole), and the phase of both copy
+currents at 1 MHz. The diode node capacitance is the diode conductance
+divided by 2 pi times the PMOS pole. The input current source is ideal and
+no pair drain loads the node, so the capacitance is a lower bound for a load
+of transconductor 2.
+
+3.2 Copy geometry
+-----------------
+
+W/L is chosen for an overdrive (Vsg minus the model threshold) near 0.2 V at
+2.5 uA, which gives W/L = 1.37 for pfet_01v8 and 0.5 for nfet_01v8. The sigma
+of a copy current relative to the input current counts the threshold
+mismatch of the diode and of the copy. It is gm/Id times the threshold
+mismatch coefficient times sqrt(2 / (W L)), with the coefficient of the
+SKY130 model library (5.856 mV um for pfet_01v8 and 3.356 mV um for
+nfet_01v8, scaled by 1 / sqrt(W L mult) in the model) and gm/Id from the
+operating point. At the measured gm/Id of 8.1 for pfet_01v8, a 1 % copy needs
+49 um2 of gate (W/L = 8.2/6). At gm/Id = 9.4 a 1 % nfet_01v8 copy needs
+20 um2 (W/L = 3.15/6.3). The nominal size uses these geometries and the two
+other sizes halve and double the area at the same W/L. The half-area size
+(24.7 um2) is the 1 % copy of the case when the mismatch of the copy alone
+is counted.
+
+3.3 Results
+-----------
+
+The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Half area
+     - Nominal
+     - Double area
+   * - pfet_01v8 W/L (um)
+     - 5.8/4.25
+     - 8.2/6
+     - 11.6/8.5
+   * - pfet_01v8 gate area (um2)
+     - 24.7
+     - 49.2
+     - 98.6
+   * - pfet_01v8 overdrive (V)
+     - 0.208
+     - 0.208
+     - 0.209
+   * - pfet_01v8 gm (uS)
+     - 20.4
+     - 20.4
+     - 20.2
+   * - PMOS copy sigma (%)
+     - 1.36
+     - 0.96
+     - 0.68
+   * - Gate capacitance of one pfet_01v8, cgg (fF)
+     - 127
+     - 254
+     - 508
+   * - Diode node capacitance from the pole (fF)
+     - 335
+     - 668
+     - 1335
+   * - PMOS pole (MHz)
+     - 9.71
+     - 4.86
+     - 2.42
+   * - Direct copy phase at 1 MHz (degrees)
+     - -6.75
+     - -13.37
+     - -25.93
+   * - nfet_01v8 W/L (um)
+     - 2.25/4.45
+     - 3.15/6.3
+     - 4.45/8.9
+   * - NMOS copy sigma (%)
+     - 1.42
+     - 1.00
+     - 0.72
+   * - NMOS pole (MHz)
+     - 41.7
+     - 21.0
+     - 10.8
+   * - Inverted copy phase at 1 MHz (degrees)
+     - -8.47
+     - -16.78
+     - -32.57
+
+The figures were made with ngspice-45 by ``make study-mirror-pole`` at commit
+6d090b2, which writes the model include and runs the deck in
+build/study/mirror_pole.
+
+3.4 Result for case 1
+---------------------
+
+The pole and phase lag part of case 1 holds. The gate capacitance is
+5.2 fF/um2, close to the 110 fF for 20 um2 of the case. The gm at 0.2 V
+overdrive is 20.4 uS instead of 25 uS, and a 1 % copy counted on both the
+diode and the copy needs 49 um2 instead of 20 um2. At that size the PMOS pole
+is 4.9 MHz, and the copies lag by 13.4 degrees (direct) and 16.8 degrees
+(inverted) at 1 MHz. The half-area size, close to the geometry of the case,
+gives a 9.7 MHz pole and lags of 6.8 and 8.5 degrees, against the 4.7 and
+about 8 degrees that the case estimates.
+The measured lag exceeds the single-pole value atan(1 MHz / pole), 5.9
+degrees at half area and 11.6 degrees at nominal, and the excess grows with
+the gate area.
+
+At one overdrive and current, halving the area doubles the pole frequency and
+raises the copy sigma by a factor of 1.41. A lag of this size on io2, with no
+matching lag on the io1 path, would exceed the phase_error limit of the
+specification (-3 to +3 degrees). Its effect on phase_error and eps depends on how the delays of the io1 and io2
+paths and of the loop copies combine in the DO-CDTA, which is not built yet.
+That part of the case is listed as pending and is answered by the rule of
+section 2.1.
