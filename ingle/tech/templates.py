@@ -208,9 +208,10 @@ class MosGeometry:
         cut = t.rule("licon.1")
         y0, y1 = self.bar_y(side)
         cy  = (y0 + y1) // 2
-        hh  = t.pitch("wire") // 2 - 15
         x0  = self.gate_x(first) - cut // 2 - t.rule("li.5")
         x1  = self.gate_x(last) + cut // 2 + t.rule("li.5")
+        # a one-gate bar is short, so its li1 is made tall enough for li.6
+        hh  = t.snap(max(cut, t.area("li.6") / (x1 - x0)) / 2 + 2 * t.grid_nm)
         return [[x0, cy - hh], [x1, cy + hh]]
 
     def pins(self):
@@ -222,9 +223,10 @@ class MosGeometry:
         for group, side, first, last in self.runs():
             y0, y1 = self.bar_y(side)
             cy = (y0 + y1) // 2
+            half = self.tech.rule("licon.1") // 2
             for k in range(first, last + 1):
                 gx = self.gate_x(k)
-                pins[f"g{k}"] = _pin([[gx - 85, cy - 85], [gx + 85, cy + 85]], "li1", f"g{k}")
+                pins[f"g{k}"] = _pin([[gx - half, cy - half], [gx + half, cy + half]], "li1", f"g{k}")
         return pins
 
 
@@ -269,10 +271,8 @@ class TapGeometry:
         return np.array([[0, 0], [self.length, self.height]])
 
     def rail(self):
-        t = self.tech
-        cut = t.rule("licon.1")
-        cy  = self.height // 2
-        hh  = cut // 2 + t.rule("m1.4") + 30
+        cy = self.height // 2
+        hh = self.tech.pitch("wire") // 2
         return [[0, cy - hh], [self.length, cy + hh]]
 
     def li(self):
@@ -355,16 +355,19 @@ def mcon_template(tech):
     cut = tech.rule("ct.1")
     enc = tech.rule("m1.5")
 
+    h  = cut // 2
+    w  = tech.pitch("wire") // 2
+    # the met1 pad alone meets m1.6, so a riser may end on it
+    m1 = tech.snap(max(h + enc, tech.area("m1.6") / (4 * w)) + tech.grid_nm)
+    bbox = np.array([[-w, -m1], [w, m1]])
+
     def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        h = cut // 2
-        w = tech.pitch("wire") // 2
         el = {
             "mcon": _rect([[-h, -h], [h, h]], "mcon"),
             "li1":  _rect([[-h, -h - enc], [h, h + enc]], "li1"),
-            "met1": _rect([[-w, -h - enc - 15], [w, h + enc + 15]], "met1"),
+            "met1": _rect([[-w, -m1], [w, m1]], "met1"),
         }
-        return _virtual(name, "mcon", el, {}, np.array([[-w, -h - enc], [w, h + enc]]),
-                        shape, pitch, transform)
+        return _virtual(name, "mcon", el, {}, bbox, shape, pitch, transform)
 
-    return UserDefinedTemplate(name="mcon", bbox_func=lambda p: np.array([[-85, -145], [85, 145]]),
+    return UserDefinedTemplate(name="mcon", bbox_func=lambda p: bbox,
                                pins_func=lambda p: {}, generate_func=generate)

@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# test_row.py: transistor rows and the schematic fingers they give
+# ---------------------------------------------------------------------------
+import pytest
+
+from ingle.primitives import diffpair, mirror
+from ingle.primitives.row import Row
+from ingle.tech.grids import routing_m1m2
+from ingle.tech.templates import GeometryError
+
+
+def test_mirror_below_kit_width_fails(tech, monkeypatch):
+    monkeypatch.setitem(mirror.SIZES, "s", (["in", "out1"], 400, 2000))
+    with pytest.raises(GeometryError, match="difftap.2"):
+        mirror.row(tech, "n", "s")
+
+
+def test_row_needs_one_more_column_than_gates(tech):
+    with pytest.raises(GeometryError, match="one more column"):
+        Row(tech, "bad", "n", 1000, 500, ["g"], ["vss"], {"g": "in"}, ["in"], "vss")
+
+
+def test_net_without_track_fails(tech):
+    with pytest.raises(GeometryError, match="net out has no track"):
+        Row(tech, "bad", "n", 1000, 500, ["g"], ["out", "vss"], {"g": "in"}, ["in"], "vss")
+
+
+def test_group_without_net_fails(tech):
+    with pytest.raises(GeometryError, match="group h has no net"):
+        Row(tech, "bad", "n", 1000, 500, ["h"], ["in", "vss"], {"g": "in"}, ["in"], "vss")
+
+
+def test_pair_fingers_have_the_source_on_s(tech):
+    devices = diffpair.row(tech, "m").devices()
+    signal = [d for d in devices if d.g != "vss"]
+    assert {d.s for d in signal} == {"s"}
+    assert sorted(d.d for d in signal) == ["d1"] * 4 + ["d2"] * 4
+    dummies = [d for d in devices if d.g == "vss"]
+    assert len(dummies) == 2 and all(d.d == d.s for d in dummies)
+
+
+def test_pair_sides_share_a_centroid(tech):
+    for size in diffpair.SIZES:
+        gates = diffpair.row(tech, size).gates
+        a = [k for k, g in enumerate(gates) if g == "A"]
+        b = [k for k, g in enumerate(gates) if g == "B"]
+        assert len(a) == len(b) == diffpair.SIZES[size][0]
+        assert sum(a) / len(a) == sum(b) / len(b)
+
+
+def test_pair_with_odd_fingers_fails(tech, monkeypatch):
+    monkeypatch.setitem(diffpair.SIZES, "s", (3, 2000, 1000))
+    with pytest.raises(ValueError, match="fingers per side"):
+        diffpair.row(tech, "s")
+
+
+def test_mirror_ratio_counts_units(tech):
+    devices = mirror.row(tech, "n", "l").devices()
+    drains = [d.d for d in devices if d.g == "in"]
+    assert [drains.count(net) for net in ("in", "out1", "out2", "out3")] == [2, 4, 4, 2]
+    assert all(d.s == "vss" for d in devices)
+
+
+def test_tracks_out_of_order_fail(tech):
+    with pytest.raises(ValueError, match="ascending"):
+        routing_m1m2(tech, 500, 210, [2000, 1500])

@@ -56,7 +56,7 @@ GDS through gdspy, which is not used here (Tool usage, section 1, gives the reas
 | ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
 | ingle/primitives | one primitive generator per file, and the build script |
 | netlist | primitive schematics, typed out by netlist/primitives.py |
-| benches | ngspice decks of the specification's rows |
+| benches | ngspice decks of the specification's rows, studies in benches/study |
 | signoff | configurations, locked limits, pending list |
-| doc | design review table and tool record |
+| doc | design review table, primitive figures and tool record |
 | tests | pytest cases, own inputs in tests/cases |
