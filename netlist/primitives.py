@@ -34,9 +34,7 @@ def ports(name):
 def title(name, row):
     if name.startswith("mirror_"):
         kind, size = mirror.CELLS[name]
-        order = mirror.SIZES[size][0]
-        counts = [order.count(net) for net in ports(name)[:-1]]
-        return TITLE["mirror"].format(kind=kind.upper(), ratio=":".join(map(str, counts)))
+        return TITLE["mirror"].format(kind=kind.upper(), ratio=":".join(map(str, mirror.ratio(size))))
     return TITLE["diffpair"].format(per_side=diffpair.SIZES[diffpair.CELLS[name]][0])
 
 

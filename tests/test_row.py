@@ -58,7 +58,23 @@ def test_mirror_ratio_counts_units(tech):
     devices = mirror.row(tech, "n", "l").devices()
     drains = [d.d for d in devices if d.g == "in"]
     assert [drains.count(net) for net in ("in", "out1", "out2", "out3")] == [2, 4, 4, 2]
-    assert all(d.s == "vss" for d in devices)
+    assert all(d.s == "vss" for d in devices if d.g == "in")
+    assert mirror.ratio("l") == [1, 2, 2, 1]
+
+
+def test_large_mirror_is_common_centroid(tech):
+    devices = mirror.row(tech, "p", "l").devices()
+    centroids = set()
+    for net in ("in", "out1", "out2", "out3"):
+        places = [k for k, d in enumerate(devices) if d.g == "in" and d.d == net]
+        centroids.add(sum(places) / len(places))
+    assert len(centroids) == 1
+
+
+def test_mirror_dummies_are_shorted(tech):
+    devices = mirror.row(tech, "n", "m").devices()
+    dummies = [d for d in devices if d.g == "vss"]
+    assert len(dummies) == 2 and all(d.d == d.s for d in dummies)
 
 
 def test_tracks_out_of_order_fail(tech):

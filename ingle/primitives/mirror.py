@@ -1,35 +1,44 @@
 # ---------------------------------------------------------------------------
 # mirror.py: multi-output current mirror with dummies
 # ---------------------------------------------------------------------------
-# Each unit is two fingers around its drain, and neighbouring units share a
-# source column on the rail. The reference unit sits at the centre and the
-# outputs are placed symmetrically about it.
+# Each output unit is two fingers around its drain, and neighbouring units
+# share a source column on the rail. The reference is split into the two end
+# fingers, so that it shares the centroid of the outputs placed symmetrically
+# between them. Each dummy shares the reference's end column on both sides.
 from .row import DUMMY, Row
 
-# cell: (unit order from the left, finger w, l in nm)
+# cell: (output units from the left, finger w, l in nm)
 SIZES = {
-    "s": (["in", "out1"], 2000, 2000),
-    "m": (["out1", "in", "out2"], 2000, 2000),
-    "l": (["out1", "out2", "in", "out3", "out2", "out1"], 2000, 2000),
+    "s": (["out1"], 2000, 2000),
+    "m": (["out1", "out2"], 2000, 2000),
+    "l": (["out1", "out2", "out3", "out2", "out1"], 2000, 2000),
 }
+
+
+def outputs(size):
+    return sorted(set(SIZES[size][0]))
+
+
+def ratio(size):
+    """Units per port, reference first."""
+    order = SIZES[size][0]
+    return [1] + [order.count(net) for net in outputs(size)]
 
 
 def row(tech, kind, size):
     order, w, l = SIZES[size]
     rail  = "vss" if kind == "n" else "vdd"
-    gates = [DUMMY] + ["gate"] * (2 * len(order)) + [DUMMY]
-    columns = [rail, rail]
+    gates = [DUMMY] + ["gate"] * (2 * len(order) + 2) + [DUMMY]
+    columns = ["in", "in", rail]
     for net in order:
         columns += [net, rail]
-    columns += [rail]
-    outputs = sorted({net for net in order if net != "in"})
+    columns += ["in", "in"]
     return Row(tech, f"mirror_{kind}_{size}", kind, w, l, gates, columns,
-               {"gate": "in"}, ["in"] + outputs, rail)
+               {"gate": "in"}, ["in"] + outputs(size), rail)
 
 
 def ports(kind, size):
-    order = SIZES[size][0]
-    return ["in"] + sorted({net for net in order if net != "in"}) + ["vss" if kind == "n" else "vdd"]
+    return ["in"] + outputs(size) + ["vss" if kind == "n" else "vdd"]
 
 
 CELLS = {f"mirror_{kind}_{size}": (kind, size) for kind in "np" for size in SIZES}
