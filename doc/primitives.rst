@@ -17,32 +17,35 @@ are contacted on bars below it and tied to the rail in li1. Sources, drains and
 gates rise on met1 to one met2 track per signal net. The ports are labelled on
 the met2 tracks and on the met1 rail.
 
-The cells and their sizes are listed below. A mirror unit is two fingers
-around its drain, so that neighbouring units share a source column on the
-rail. The reference unit is at the centre of the row and the outputs are
-placed symmetrically about it.
+The cells and their sizes are listed below. An output unit of a mirror is
+two fingers around its drain, so that neighbouring units share a source
+column on the rail. The reference unit is split into the two end fingers of
+the row, and the output units are placed symmetrically between them. The
+reference then shares the centroid of the outputs, and in mirror_n_l and
+mirror_p_l every output has that centroid too. Each dummy shares the
+reference's end column on both of its sides and so is shorted.
 
 .. list-table:: Mirror cells (finger W = 2 um, L = 2 um)
    :header-rows: 1
 
    * - Cell
      - Ratio in:out
-     - Unit order from the left
+     - Finger order from the left (r is the reference)
      - Ports
      - Size (um)
    * - mirror_n_s, mirror_p_s
      - 1:1
-     - in, out1
+     - r, out1 out1, r
      - in out1 vss (vdd)
      - 15.19 x 4.80, 15.30 x 4.85
    * - mirror_n_m, mirror_p_m
      - 1:1:1
-     - out1, in, out2
+     - r, out1 out1, out2 out2, r
      - in out1 out2 vss (vdd)
      - 20.03 x 5.26, 20.14 x 5.31
    * - mirror_n_l, mirror_p_l
      - 1:2:2:1
-     - out1, out2, in, out3, out2, out1
+     - r, out1 out1, out2 out2, out3 out3, out2 out2, out1 out1, r
      - in out1 out2 out3 vss (vdd)
      - 34.55 x 5.72, 34.66 x 5.77
 
@@ -77,8 +80,8 @@ end column on both of its sides and so is shorted.
 ===================
 
 The figures below were made by ``signoff run signoff/primitives.toml`` at
-commit 4864102, on the netlists that Magic extracted from the layouts (wire
-capacitance, no wire resistance). The pair offset bench holds both drains at
+commit 2e92d95 (through ``bash .ci/run`` on a clean clone), on the netlists that
+Magic extracted from the layouts (wire capacitance, no wire resistance). The pair offset bench holds both drains at
 0.4 V below the supply, biases the medium pair with a 5 uA tail at a 1.0 V
 common mode, and reads the differential gate voltage at which both drain
 currents are equal. The mirror bench feeds 10 uA into each reference unit and
