@@ -7,9 +7,7 @@ PY      := $(VENV)/bin/python
 GDS     := build/gds
 CONFIGS := signoff/primitives.toml
 
-PRIMITIVES := mirror_n_s mirror_n_m mirror_n_l mirror_p_s mirror_p_m mirror_p_l \
-              diffpair_s diffpair_m diffpair_l
-SOURCES    := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
+SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
 
 .PHONY: all venv netlists layouts signoff test study-mirror-pole clean
 
@@ -30,7 +28,7 @@ netlists: $(VENV)/done
 # layouts
 layouts: $(GDS)/done
 $(GDS)/done: $(VENV)/done $(SOURCES)
-	$(PY) -m ingle.primitives.build $(GDS) $(PRIMITIVES)
+	$(PY) -m ingle.primitives.build $(GDS)
 	touch $@
 
 # sign-off of every configuration, after the pending list

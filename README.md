@@ -46,8 +46,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, and that is not a sign-off.
 
 The SKY130 kit is read from $PDK_ROOT (sky130A). The Python packages are
-listed in requirements.txt and are all taken from PyPI as named. laygo2 writes
-GDS through gdspy, which is not used here (Tool usage, section 1, gives the reason).
+listed in requirements.txt and are all taken from PyPI as named. Only packages
+that the code imports are listed, so scipy, spicelib and jinja2 join the list
+with the sizing, measurement and netlist templates that import them. laygo2
+writes GDS through gdspy, which is not used here (Tool usage, section 1, gives
+the reason).
 
 ## 4. Repository
 
