@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
 
-.PHONY: all venv netlists layouts signoff test fit sizing study-mirror-pole clean
+.PHONY: all venv netlists layouts signoff test fit sizing loop study-mirror-pole clean
 
 all: netlists layouts signoff
 
@@ -45,6 +45,10 @@ test: netlists layouts
 # kit fits and DO-CDTA sizing, with the sizing report
 fit: $(VENV)/done
 	$(PY) -m ingle.design.fit
+
+# loop model table with its second simulations
+loop: $(VENV)/done
+	$(PY) -m ingle.design.model
 
 sizing: $(VENV)/done
 	$(PY) -m ingle.design.sizing

@@ -14,10 +14,11 @@ findings R1 to R9 of its first design review (Design review of the
 architecture). The fix of each finding is now part of the plan. At present
 the project contains the technology, the mirror and differential pair
 primitives, the DO-CDTA sizing with its report (Sizing report), and the
-DO-CDTA and oscillator schematics. The schematic tests of R1 and the hand
-against operating-point tests of R2, R3 and R9 are built, in
-tests/test_schematic.py. The other tests come with a later step of the build
-order (Ingle architecture, section 8), and the table names that step.
+DO-CDTA and oscillator schematics with the loop model of their mirror poles.
+The schematic tests of R1 and the hand against operating-point tests of R2,
+R3 and R9 are built, in tests/test_schematic.py. The other tests come with a
+later step of the build order (Ingle architecture, section 8), and the table
+names that step.
 
 The findings, their fixes and their covering tests are listed in the following
 table. Section numbers in the fix column refer to Ingle architecture.
@@ -161,7 +162,7 @@ table. Section numbers in the fix column refer to Ingle architecture.
 
 A second review of the plan (Cases from a second review of the plan) raised
 three cases. Each held for the plan. Case 1 was simulated on a lone mirror
-(section 3). Cases 2 and 3 concern benches that are not built yet, and each is
+(section 5). Cases 2 and 3 concern benches that are not built yet, and each is
 answered by a rule that the bench follows when it is built (sections 2.2 and
 2.3).
 
@@ -179,12 +180,12 @@ The cases and their status are listed in the following table.
        the phase and start-up budgets. With 1 % copies the delay of the io2
        output alone can exceed the phase_error limit, and the lag in the loop
        copies adds negative damping on top of the planned eps.
-     - Holds. The simulation of section 3 gives a lag of 13.4 degrees on a
+     - Holds. The simulation of section 5 gives a lag of 13.4 degrees on a
        direct copy and 16.8 degrees on an inverted copy at 1 MHz for 1 %
-       copies, which is more than the case estimates. The effect on
-       phase_error and eps cannot be shown before the DO-CDTA exists. Not
-       built yet, and listed as pending. The rule of section 2.1 applies to
-       the DO-CDTA sizing.
+       copies, which is more than the case estimates. The plan was changed
+       for it (Ingle architecture, section 3.5), and the second round of
+       section 4 covers the change. The loop model of the Sizing report,
+       section 5, carries every mirror pole into eps_eq and the phase error.
    * - 2
      - An all-pass output has flat gain, so the pole is naturally read where
        the output phase crosses 90 degrees. Read that way, phase_at_pole
@@ -213,7 +214,7 @@ atan(G2 / (w C2))) at all corners and at both tuning ends. Copy area,
 overdrive and branch current are chosen together against the phase_error,
 amp_ratio, startup_yield and supply_current limits of the specification
 before layout starts. The mirror poles of the sized branches are compared
-once with an ngspice .ac, as section 3 does for a lone mirror.
+once with an ngspice .ac, as section 5 does for a lone mirror.
 
 2.2 Rule for the all-pass ac and scale benches
 ----------------------------------------------
@@ -236,10 +237,92 @@ against the ten cycles before. When the test is not met at an end, the bench
 prints no frequency or phase figure for that end, and tune_low or tune_high
 stays unmet.
 
-3. Mirror delay study
+4. Findings of the second round
+===============================
+
+The change of the plan for mirror poles (Ingle architecture, section 3.5) was
+reviewed once more, with the findings R10 to R14 (Design review of the
+architecture, second round). Each is covered by the loop model of the Sizing
+report, section 5 (``make loop``, ingle/design/model.py), its comparisons with
+the schematic and tests/test_model.py, as the following table lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A small io2 copy on the same diode node as the x2a loop copy is no
+       faster than that node, so io2 carries the loop lag into the phase
+       error.
+     - High
+     - Transconductor 2 holds a loop half and an output half on one tail,
+       and io2 is copied from the output half's own fold and inversion
+       nodes, which carry no other copy. Loop copies are sized near 2.5 to
+       3 % sigma, and the supply is recounted for the new branches.
+     - The loop model table at every corner and both tuning ends, with every
+       node's pole from its real load, and its comparisons with the
+       schematic (all poles of the linearised schematic within 5 % and 0.03,
+       the io1 - io2 phase of the damped case within 0.5 degrees). The supply
+       of every loop run is in the targets (Sizing report, section 4).
+       tests/test_model.py compares the model with the schematic poles at
+       tt. tran.idd_ua comes with the benches (step 4).
+   * - R11
+     - Halving the W of the gm2 pair at its own tail current removes far less
+       than half of gm2, so a loop with a large lag still oscillates with the
+       start-up fault.
+     - High
+     - The halved case runs at the halved pair's own operating point. The
+       loop half shares its tail with the output half, so halving its
+       fingers also moves tail current to the output half.
+     - The halved column of the loop model at every corner and tuning end,
+       from its own ngspice operating point and pole pair (Sizing report,
+       section 5), and the halved pole pair against all poles of the
+       schematic at tt and ss_cold. The start-up fault through signoff comes
+       with the benches (step 4).
+   * - R12
+     - The p path lag enters the all-pass output with nothing to cancel it,
+       and the phase at the pole falls short of 85 to 95 degrees.
+     - High
+     - The model carries the all-pass connection, and its C1 is chosen from
+       the model.
+     - The all-pass column of the loop model and a schematic .ac of the
+       all-pass connection at ss_cold and ff_hot, within 1 degree of the
+       model (Sizing report, section 5). The model gives 84 to 86 degrees at
+       the nominal bias, under the target of 88, because the copy gains of
+       x1a, x1c and the p path set the phase at gm1 / C1t. The miss is listed.
+       The ac bench after extraction comes with the all-pass filter (step 8).
+   * - R13
+     - The phase budget counted the mismatch of the repeated copies, which the
+       binding row does not measure.
+     - Medium
+     - The nominal phase error is held within 1.5 degrees, and the mismatch
+       part is left to the stretch Monte Carlo row.
+     - The model phase error at every corner and tuning end and the transient
+       phase error at 1.62 V at every corner (Sizing report, sections 4 and
+       7). startup.phase_dev_deg over 40 samples comes with the benches
+       (step 4).
+   * - R14
+     - A single-pole model left out the input diode of the p path, served all
+       outputs with one transfer and missed the excess phase of long devices.
+     - Low
+     - A pole per diode node from its real load, both poles of the p path
+       (the p input diode and the p inversion), a transfer per copy, and each
+       copy's shape fitted from an .ac of its node.
+     - The fitted shapes and node poles (Sizing report, section 5), one fitted
+       transfer against a node bench at another corner within 0.2 degrees,
+       and tests/test_model.py, whose cases check a p path pole against an n
+       path pole, the bench gain of each copy against the operating point and
+       the fitted lag against the single pole.
+
+5. Mirror delay study
 =====================
 
-3.1 Testbench
+5.1 Testbench
 -------------
 
 The testbench contains one pfet_01v8 diode with two equal copies, fed by
@@ -254,7 +337,7 @@ divided by 2 pi times the PMOS pole. The input current source is ideal and
 no pair drain loads the node, so the capacitance is a lower bound for a load
 of transconductor 2.
 
-3.2 Copy geometry
+5.2 Copy geometry
 -----------------
 
 W/L is chosen for an overdrive (Vsg minus the model threshold) near 0.2 V at
@@ -271,7 +354,7 @@ other sizes halve and double the area at the same W/L. The half-area size
 (24.7 um2) is the 1 % copy of the case when the mismatch of the copy alone
 is counted.
 
-3.3 Results
+5.3 Results
 -----------
 
 The results are listed in the following table.
@@ -341,7 +424,7 @@ The figures were made with ngspice-45 by ``make study-mirror-pole`` at commit
 6d090b2, which writes the model include and runs the deck in
 build/study/mirror_pole.
 
-3.4 Result for case 1
+5.4 Result for case 1
 ---------------------
 
 The pole and phase lag part of case 1 holds. The gate capacitance is

@@ -31,7 +31,7 @@ def load(path=SIZES):
         raise SizeError(f"cannot read {path}: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path} is garbled: {error}") from None
-    for key in ("device", "capacitor"):
+    for key in ("device", "capacitor", "allpass"):
         if key not in sizes:
             raise SizeError(f"{path} has no [{key}] table")
     for role, dev in sizes["device"].items():

@@ -96,6 +96,23 @@ def test_device_groups_of_the_committed_netlist(root):
         loop.groups(root / "netlist" / "qosc.spice")
 
 
+def test_every_cell_net_is_printed_by_its_name_in_the_oscillator(root):
+    text = loop.voltage_lines(loop.netlists(root / "netlist"))
+    assert 'let v_ = v(xq.xcdta.cn)\necho "opv_cn = $&v_"' in text
+    assert 'let v_ = v(xq.node1)\necho "opv_node1 = $&v_"' in text
+    assert 'let v_ = v(io1)\necho "opv_io1 = $&v_"' in text
+    assert "opv_vss" not in text and "opv_0 " not in text
+
+
+def test_an_oscillator_netlist_without_its_subcircuit_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="cannot read"):
+        loop.qosc_pins(tmp_path / "none.spice")
+    empty = tmp_path / "qosc.spice"
+    empty.write_text("* no subcircuit\n")
+    with pytest.raises(loop.LoopError, match="no qosc subcircuit"):
+        loop.qosc_pins(empty)
+
+
 def test_a_missing_figure_fails():
     with pytest.raises(loop.LoopError, match="op_m1a_0_id"):
         loop.device({}, "m1a_0")

@@ -7,16 +7,20 @@ import pytest
 
 from ingle.design import report
 
-SUPPLIES = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+SUPPLIES = {"tt": ("tt", 1.8), "tt_1v62": ("tt", 1.62), "ss_cold": ("ss_cold", 1.62), "ff_hot": ("ff_hot", 1.98),
+            "ff_hot_1v62": ("ff_hot", 1.62)}
 BIASES   = {"nominal": 2e-6, "low": 0.6e-6, "high": 7e-6}
 
 
-def loop(corner, vdd, ibias, half=False):
-    return {"corner": corner, "vdd": vdd, "temp": 27.0, "ibias": ibias, "half": half,
-            "gm1": 25e-6, "gm2": 28e-6, "g1": 1.1e-7, "g2": 1.6e-7, "c": 3.1e-12,
-            "cz1": 1e-14, "cz2": 1.5e-14, "cx1": 1e-15, "eps": 0.1, "eps_eq": -0.15 if half else 0.18,
-            "pole_f_hz": 1.2e6, "g2_over_wc2": 0.007, "idd_ua": 80.0,
-            "v_node1": 0.89, "v_node2": 0.9, "v_vref": 0.89, "v_nc": 1.04}
+def loop(corner, vdd, ibias, variant="whole"):
+    half = variant == "half"
+    figures = {"freq_hz": 1.18e6, "eps_eq": -0.3 if half else 0.15, "phase_dev_deg": 0.5, "sigma_eps": 0.06,
+               "allpass_deg": 86.0, "sigma_terms": {"mip": 0.02, "mdp": -0.02, "mz1_n": -0.018}}
+    return {"corner": corner, "vdd": vdd, "temp": 27.0, "ibias": ibias, "half": half, "variant": variant,
+            "gm1": 25e-6, "gm2": 25e-6, "g1": 1.1e-7, "g2": 1.6e-7, "c": 3.1e-12, "c1": 3.1e-12, "c2": 2.9e-12,
+            "cz1": 1e-14, "cz2": 1.5e-14, "cx1": 1e-15, "eps": 0.1, "eps_eq": -0.28 if half else 0.16,
+            "pole_f_hz": 1.2e6, "g2_over_wc2": 0.007, "idd_ua": 90.0,
+            "v_node1": 0.89, "v_node2": 0.9, "v_vref": 0.89, "v_nc": 1.04, "model": figures}
 
 
 def hand():
@@ -27,7 +31,7 @@ def hand():
 
 
 def transient(corner, ibias):
-    return {"corner": corner, "vdd": SUPPLIES[corner], "ibias": ibias, "freq_hz": 1e6,
+    return {"corner": corner, "vdd": SUPPLIES[corner][1], "ibias": ibias, "freq_hz": 1e6,
             "phase_dev_deg": 1.0, "phase_zc_deg": 95.0, "amp_ratio_db": -0.1, "thd_io1_pct": 10.0,
             "thd_io2_pct": 8.0, "v1_amp_v": 0.12, "v2_amp_v": 0.18, "ip_rest_ua": 5.6, "ip_peak_ua": 3.4,
             "ip_margin": 1.65, "in_rest_ua": 5.4, "in_peak_ua": 2.5, "in_margin": 2.16, "idd_ua": 77.0}
@@ -38,11 +42,15 @@ def row(key, target, values, passed, hand=None):
 
 
 def results():
-    loops = {f"{corner}_{level}": loop(corner, vdd, ibias)
-             for corner, vdd in SUPPLIES.items() for level, ibias in BIASES.items()}
-    for name in report.EXTRA:
-        corner = name.split("_1v")[0]
-        loops[name] = loop(corner, 1.62 if "_1v62" in name else 1.8, 2e-6, name.endswith("_half"))
+    loops = {}
+    for label, (corner, vdd) in SUPPLIES.items():
+        for level, ibias in BIASES.items():
+            loops[f"{label}_{level}"] = loop(corner, vdd, ibias)
+            loops[f"{label}_{level}_half"] = loop(corner, vdd, ibias, "half")
+    for name in ("ss_cold_1v8", "ff_hot_1v8"):
+        loops[name] = loop(name.rsplit("_", 1)[0], 1.8, 2e-6)
+    for name in ("tt_damped", "ss_cold_damped"):
+        loops[name] = loop(name.rsplit("_", 1)[0], 1.8, 2e-6, "damped")
     rows = [row("supply", "<= 100 uA at 1.8 V", {"tt_nominal": 80.0, "ff_hot_1v8": 82.0}, True),
             row("copy_sigma", "1.5 to 3 %", {"z1_nmos": 0.027, "x1a_nmos": 0.046}, False,
                 hand={"z1_nmos": 0.0275, "x1a": 0.039}),
@@ -50,16 +58,23 @@ def results():
             row("headroom", ">= 0.05 V above vdsat at ss_cold, 1.62 V", {"mt1_0": 0.053}, True),
             row("headroom_low", ">= 0.05 V above vdsat at ss_cold, 1.62 V, low end", {"mt1_0": 0.031}, False),
             row("headroom_high", ">= 0.05 V above vdsat at tt, 1.8 V, high end", {"mpc_0": 0.004}, False)]
-    device = {"pair1": {"model": "n", "w": 0.42, "l": 2.0, "fingers": 4}}
+    device = {"pair1": {"model": "n", "w": 0.42, "l": 2.0, "fingers": 4},
+              "vref_decap": {"model": "n", "w": 5.0, "l": 5.0, "fingers": 24}}
+    agreement = [{"kind": "pole pair eps_eq", "condition": "tt_nominal", "model": 0.152, "schematic": 0.160,
+                  "bound": "0.03", "share": 0.27, "agrees": True}]
+    nodes = {"pp": {"pole_hz": 3.3e7, "k1": 1.02, "k2": 0.09, "copies": {"mz1_p": [-0.98, 1.02, 0.09]}}}
     return {"sizes": {"bias": {"ibias_ua": 2.0, "ibias_low_ua": 0.6, "ibias_high_ua": 7.0},
-                      "capacitor": {"units": 8, "w": 13.8, "l": 13.8}, "device": device},
+                      "capacitor": {"c1_units": 13, "c2_units": 12, "w": 10.75, "l": 10.75},
+                      "allpass": {"c1_units": 32}, "device": device},
             "loops": loops,
             "transients": {"tt_nominal": transient("tt", 2e-6), "tt_low": transient("tt", 0.6e-6),
                            "tt_high": transient("tt", 7e-6), "ss_cold_1v62": transient("ss_cold", 2e-6)},
             "step": {"step_rise_mv": 110.0, "v_before": 0.895, "v_after": 1.005},
             "pz": {"converged": False, "reason": "iteration limit", "poles": [[-1e6, 1e7], [-1e6, -1e7]]},
-            "hand": {name: hand() for name, entry in loops.items() if not entry["half"]},
+            "hand": {name: hand() for name, entry in loops.items() if entry["variant"] == "whole"},
             "rows": rows, "sigma_terms": {"z1_nmos": 0.0275, "x1a": 0.039, "tails": 0.011},
+            "agreement": agreement, "nodes": nodes, "eigen": {}, "allpass": {}, "damped": {},
+            "mirror": {"condition": "ss_cold_nominal", "node": "pp", "copy": "mz2_p"},
             "provenance": {"command": "make sizing", "steps": ["python -m ingle.design.check"],
                            "commit": "0123abc", "changed": []}}
 
@@ -94,7 +109,16 @@ def test_render_holds_verdicts(tmp_path):
     assert cells(text, "Sigma of one loop copy") == ["1.5 to 3 %", "3.90 %", "4.60 %", "x1a_nmos", "miss"]
     assert "*Sigma of one loop copy* misses at 4.60 % (x1a_nmos)." in text
     assert "tail 1 device keeps 31.0 mV above vdsat" in text
-    assert "10. Sizes" in text
+    assert "11. Sizes" in text
+    assert cells(text, "tt_nominal")[:3] == ["1.18 MHz", "+0.150", "+0.160"]
+
+
+def test_an_undecided_pole_pair_is_shown_and_not_dropped(tmp_path):
+    data = results()
+    data["loops"]["tt_low"].pop("eps_eq")
+    status, out = run(tmp_path, json.dumps(data))
+    assert status == 0
+    assert cells(out.read_text(), "tt_low")[2] == "undecided"
 
 
 # input checks
@@ -113,7 +137,8 @@ def test_garbled_file(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("remove, key", [(lambda data: data.pop("pz"), "pz"),
-                                         (lambda data: data["loops"]["tt_low"].pop("eps_eq"), "eps_eq")])
+                                         (lambda data: data["loops"]["tt_low"].pop("model"), "model"),
+                                         (lambda data: data.pop("agreement"), "agreement")])
 def test_missing_key(tmp_path, capsys, remove, key):
     data = results()
     remove(data)

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from ingle.design import check, fit, loop, sizing, spice
+from ingle.design import check, fit, loop, model, sizing, spice
 from ingle.measure import waves
 from netlist import cells
 
@@ -13,11 +13,14 @@ CONDITIONS = [f"{corner}_{level}" for corner in ("tt", "ss_cold", "ff_hot") for 
 
 # Known misses of the hand sizing, each listed in signoff/pending.
 HAND_MISSES = {
-    ("ff_hot_low", "eps"):   "the hand eps is near zero at the low end at ff_hot, so a factor of 2 decides nothing",
-    ("ss_cold_high", "eps"): "at the high end at ss_cold and 1.62 V node 2 devices leave saturation",
-    ("ss_cold_high", "g2"):  "at the high end at ss_cold and 1.62 V node 2 devices leave saturation",
-    ("ff_hot_high", "g1"):   "the hand output conductance runs 2.3 times high at ff_hot and the high end",
-    ("ff_hot_high", "g2"):   "the hand output conductance runs 2.1 times high at ff_hot and the high end",
+    ("ss_cold_high", "eps"):  "hand eps +0.037 against -0.004: at the high end at ss_cold and 1.62 V the node 2 "
+                              "PMOS copies keep 0.11 to 0.12 V above vdsat and G2 runs 2.5 times the hand figure",
+    ("ss_cold_high", "g2"):   "hand G2 1.24 uS against 3.10 uS: at the high end at ss_cold and 1.62 V the node 2 "
+                              "PMOS copies keep 0.11 to 0.12 V above vdsat and their gds is 16 times that of "
+                              "the nominal bias",
+    ("ff_hot_high", "eps"):   "hand eps 0.0013 against 0.028: at ff_hot and the high end the hand eps is the small "
+                              "difference of the C1 over C2 excess and (G1 + G2) / gm1, whose hand G1 and G2 run "
+                              "1.8 and 1.6 times high, so a factor of 2 decides nothing",
 }
 
 
@@ -27,15 +30,13 @@ def design(root, tmp_path_factory):
     fits = fit.load(root / "design" / "kit_fit.toml")
     sizes = cells.load(root / "design" / "do_cdta.toml")
     corners = spice.corners()
-    nets = check.render(sizes, folder / "netlist")
-    half_nets = check.render(check.halved(sizes), folder / "half")
-    loops = check.run_loops(fits, sizes, corners, folder, nets, half_nets)
+    loops, nets = model.run_loops(fits, sizes, corners, folder)
+    variants = model.variants(sizes)
     for entry in loops.values():
-        entry.update(check.op_figures(entry, check.halved(sizes) if entry["half"] else sizes,
-                                      check.unit_capacitance(entry)))
+        entry.update(check.op_figures(entry, variants[entry["variant"]], check.unit_capacitance(entry)))
     hand = {name: sizing.corner_figures(fits, sizes, check.fit_corner(corner), corner.vdd, ibias)
-            for name, corner, ibias, half in check.conditions(corners, sizes) if not half}
-    return {"fits": fits, "sizes": sizes, "corners": corners, "nets": nets, "folder": folder,
+            for name, corner, ibias, _ in model.conditions(corners, sizes) if name in CONDITIONS}
+    return {"fits": fits, "sizes": sizes, "corners": corners, "nets": nets["whole"], "folder": folder,
             "loops": loops, "hand": hand}
 
 
@@ -49,7 +50,7 @@ def test_a_complex_pole_pair_in_the_right_half_plane_near_the_hand_frequency(des
 
 
 def test_the_halved_gm2_pair_puts_the_pair_in_the_left_half_plane(design):
-    for name in ("tt_1v62_half", "ss_cold_1v62_half", "ff_hot_1v62_half"):
+    for name in ("tt_1v62_nominal_half", "ss_cold_nominal_half", "ff_hot_1v62_nominal_half"):
         assert design["loops"][name]["eps_eq"] < 0, name
 
 

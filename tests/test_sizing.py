@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from ingle.design import check, fit, sizing, spice
+from ingle.design import check, fit, model, sizing, spice
 from netlist import cells
 
 
@@ -92,10 +92,11 @@ def test_a_garbled_or_missing_size_file_fails(tmp_path):
 
 
 def test_halving_keeps_the_finger_width(sizes):
-    half = check.halved(sizes)
-    assert half["device"]["pair2"]["fingers"] * 2 == sizes["device"]["pair2"]["fingers"]
-    assert half["device"]["pair2"]["w"] >= 0.42
-    assert sizes["device"]["pair2"]["fingers"] == 6
+    half = model.variants(sizes)["half"]
+    assert sizes["device"]["pair2"]["fingers"] == 4
+    assert half["device"]["pair2"]["fingers"] == 2
+    assert half["device"]["pair2"]["w"] == sizes["device"]["pair2"]["w"] >= 0.42
+    assert half["device"]["pair2_out"] == sizes["device"]["pair2_out"]
 
 
 # ---------------------------------------------------------------------------
@@ -166,8 +167,9 @@ def test_copy_sigma_against_a_hand_calculation(fits):
 
 def test_hand_frequency_is_eq9_of_the_reference_paper(fits, sizes):
     hand = sizing.corner_figures(fits, sizes, "tt", 1.8, sizing.I0)
-    c = sizing.capacitance(sizes)
-    assert hand["f_eq9_hz"] == pytest.approx(math.sqrt(hand["gm1"] * hand["gm2"]) / (2 * math.pi * c))
+    c1, c2 = sizing.capacitance(sizes)
+    assert c1 / c2 == pytest.approx(sizes["capacitor"]["c1_units"] / sizes["capacitor"]["c2_units"])
+    assert hand["f_eq9_hz"] == pytest.approx(math.sqrt(hand["gm1"] * hand["gm2"] / (c1 * c2)) / (2 * math.pi))
     assert hand["f_eq20_hz"] < hand["f_eq9_hz"]
 
 
@@ -179,24 +181,32 @@ def test_tuning_biases_bracket_the_nominal(sizes):
 # ---------------------------------------------------------------------------
 # targets
 # ---------------------------------------------------------------------------
+EXTRA = [name for name, _, _ in model.EXTRA]
+
+
 def synthetic(sizes, **changes):
     """A passing set of check results, with some figures changed."""
-    loop = {"eps_eq": 0.15, "half": False, "g2_over_wc2": 0.01, "idd_ua": 80.0, "c": 3e-12, "cz1": 0.02e-12}
-    loops = {name: dict(loop) for name in ("tt_nominal", "ss_cold_nominal", "ff_hot_1v62", "ss_cold_1v8", "ff_hot_1v8")}
-    loops["tt_1v62_half"] = {**loop, "eps_eq": -0.15, "half": True}
-    loops["ff_hot_1v62_half"] = {**loop, "eps_eq": -0.15, "half": True}
+    figures = {"eps_eq": 0.15, "sigma_eps": 0.05, "phase_dev_deg": 1.0, "allpass_deg": 89.0}
+    loop = {"g2_over_wc2": 0.01, "idd_ua": 80.0, "c": 3e-12, "cz1": 0.02e-12}
+    loops = {name: {**loop, "model": dict(figures)} for name in check.table_names() + EXTRA}
+    loops.update({name: {**loop, "model": {**figures, "eps_eq": -0.15}} for name in check.table_names("half")})
     trans = {name: {"phase_dev_deg": 1.0, "ip_margin": 1.7, "in_margin": 2.0} for name in ("tt_1v62", "ff_hot_1v62")}
     sigmas = {"z1_nmos": 0.02, "z2_pmos": 0.025}
     rise = check.STEP_CURRENT * check.STEP_TIME / 3.02e-12 * 1e3
     step = {"step_rise_mv": rise}
+    agreement = [{"kind": "pole pair eps_eq", "condition": "tt_nominal", "share": 0.4, "agrees": True},
+                 {"kind": "all-pass phase at its pole (deg)", "condition": "ss_cold_nominal", "share": 0.7,
+                  "agrees": True}]
     tables = {"loops": loops, "trans": trans}
     for key, value in changes.items():
         where, name, figure = key.split("__")
         if where == "sigmas":
             sigmas[name] = value
+        elif where == "model":
+            loops[name]["model"][figure] = value
         else:
             tables[where][name][figure] = value
-    return 0.05, {}, sigmas, sizes, loops, trans, step
+    return 0.05, {}, sigmas, sizes, loops, trans, step, agreement
 
 
 def verdicts(arguments):
@@ -206,23 +216,31 @@ def verdicts(arguments):
 def test_a_passing_set_passes_every_computed_target(sizes):
     passed = verdicts(synthetic(sizes))
     assert all(passed[key] for key in ("eps_eq_floor", "eps_eq_ceiling", "eps_eq_halved", "phase_nominal",
-                                       "copy_sigma", "g2_over_wc2", "ib0_peak", "supply", "step_rise"))
+                                       "phase_transient", "allpass_phase", "copy_sigma", "g2_over_wc2",
+                                       "ib0_peak", "supply", "step_rise", "model_agreement"))
 
 
 @pytest.mark.parametrize("change, key, passes", [
-    ({"loops__ss_cold_nominal__eps_eq": 0.1224}, "eps_eq_floor", False),
-    ({"loops__ss_cold_nominal__eps_eq": 0.1226}, "eps_eq_floor", True),
-    ({"loops__tt_nominal__eps_eq": 0.2001}, "eps_eq_ceiling", False),
-    ({"loops__tt_nominal__eps_eq": 0.1999}, "eps_eq_ceiling", True),
-    ({"loops__ff_hot_1v62_half__eps_eq": -0.0824}, "eps_eq_halved", False),
-    ({"loops__ff_hot_1v62_half__eps_eq": -0.0826}, "eps_eq_halved", True),
-    ({"trans__ff_hot_1v62__phase_dev_deg": 1.501}, "phase_nominal", False),
-    ({"trans__ff_hot_1v62__phase_dev_deg": -1.501}, "phase_nominal", False),
-    ({"trans__ff_hot_1v62__phase_dev_deg": -1.499}, "phase_nominal", True),
+    ({"model__ss_cold_nominal__eps_eq": 0.1224}, "eps_eq_floor", False),
+    ({"model__ss_cold_nominal__eps_eq": 0.1226}, "eps_eq_floor", True),
+    ({"model__ss_cold_nominal__sigma_eps": 0.0667}, "eps_eq_floor", False),
+    ({"model__ss_cold_nominal__sigma_eps": 0.0666}, "eps_eq_floor", True),
+    ({"model__tt_nominal__eps_eq": 0.2001}, "eps_eq_ceiling", False),
+    ({"model__tt_nominal__eps_eq": 0.1999}, "eps_eq_ceiling", True),
+    ({"model__ff_hot_1v62_nominal_half__eps_eq": -0.0824}, "eps_eq_halved", False),
+    ({"model__ff_hot_1v62_nominal_half__eps_eq": -0.0826}, "eps_eq_halved", True),
+    ({"model__ff_hot_1v62_nominal__phase_dev_deg": 1.501}, "phase_nominal", False),
+    ({"model__ff_hot_1v62_nominal__phase_dev_deg": -1.501}, "phase_nominal", False),
+    ({"model__ff_hot_1v62_nominal__phase_dev_deg": -1.499}, "phase_nominal", True),
+    ({"trans__ff_hot_1v62__phase_dev_deg": 1.501}, "phase_transient", False),
+    ({"trans__ff_hot_1v62__phase_dev_deg": -1.501}, "phase_transient", False),
+    ({"trans__ff_hot_1v62__phase_dev_deg": -1.499}, "phase_transient", True),
+    ({"model__ss_cold_nominal__allpass_deg": 87.99}, "allpass_phase", False),
+    ({"model__ss_cold_nominal__allpass_deg": 88.01}, "allpass_phase", True),
     ({"sigmas__z2_pmos__": 0.0301}, "copy_sigma", False),
     ({"sigmas__z2_pmos__": 0.0149}, "copy_sigma", False),
-    ({"loops__ff_hot_1v62__g2_over_wc2": 0.0201}, "g2_over_wc2", False),
-    ({"loops__ff_hot_1v62__g2_over_wc2": 0.0199}, "g2_over_wc2", True),
+    ({"loops__ff_hot_1v62_nominal__g2_over_wc2": 0.0201}, "g2_over_wc2", False),
+    ({"loops__ff_hot_1v62_nominal__g2_over_wc2": 0.0199}, "g2_over_wc2", True),
     ({"trans__tt_1v62__ip_margin": 1.499}, "ib0_peak", False),
     ({"trans__tt_1v62__in_margin": 1.499}, "ib0_peak", False),
     ({"trans__tt_1v62__in_margin": 1.501}, "ib0_peak", True),
@@ -235,10 +253,11 @@ def test_a_case_just_past_each_target(sizes, change, key, passes):
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.16), (0.16, 0.12)])
 def test_the_worst_corner_is_found_in_either_order(sizes, first, second):
-    arguments = synthetic(sizes, loops__tt_nominal__eps_eq=first, loops__ss_cold_nominal__eps_eq=second)
+    arguments = synthetic(sizes, model__tt_nominal__eps_eq=first, model__ss_cold_nominal__eps_eq=second)
     row = next(row for row in check.evaluate(*arguments) if row["key"] == "eps_eq_floor")
     assert row["passed"] is False
-    assert min(row["values"].values()) == 0.12
+    assert min(row["values"], key=row["values"].get) == ("tt_nominal" if first < second else "ss_cold_nominal")
+    assert min(row["values"].values()) == pytest.approx(0.12 - check.EPS_FLOOR - check.EPS_SIGMAS * 0.05)
 
 
 @pytest.mark.parametrize("factor, passes", [(2.01, False), (1.99, True), (0.499, False), (-1.0, False)])
@@ -246,6 +265,27 @@ def test_the_step_must_rise_at_the_hand_rate(sizes, factor, passes):
     arguments = list(synthetic(sizes))
     arguments[6] = {"step_rise_mv": arguments[6]["step_rise_mv"] * factor}
     assert verdicts(arguments)["step_rise"] is passes
+
+
+def test_one_comparison_past_its_bound_fails_the_model_agreement(sizes):
+    arguments = list(synthetic(sizes))
+    arguments[7][1] = {**arguments[7][1], "share": 1.2, "agrees": False}
+    row = next(row for row in check.evaluate(*arguments) if row["key"] == "model_agreement")
+    assert row["passed"] is False
+    assert row["values"]["all-pass phase at its pole (deg), ss_cold_nominal"] == 1.2
+
+
+@pytest.mark.parametrize("name, keys", [
+    ("ss_cold_high", ("eps_eq_floor", "eps_eq_ceiling", "phase_nominal", "allpass_phase")),
+    ("ss_cold_high_half", ("eps_eq_halved",)),
+])
+def test_a_failed_model_condition_fails_its_rows_with_a_note(sizes, name, keys):
+    arguments = synthetic(sizes)
+    arguments[4][name]["model"] = {"error": "the pole pair is undecided"}
+    rows = {row["key"]: row for row in check.evaluate(*arguments)}
+    for key in keys:
+        assert rows[key]["passed"] is False, key
+        assert name in rows[key]["note"], key
 
 
 def test_the_copy_length_rule_reads_the_sizes(sizes):
@@ -267,8 +307,8 @@ def test_missing_conditions_fail(sizes):
 
 def test_the_fitted_k_prime_is_the_square_law_of_its_own_gm_id(fits):
     # kp_op = gm^2 / (2 Id W/L) = (gm/Id)^2 (Id / (W/L)) / 2
-    for model in ("n", "p"):
+    for kind in ("n", "p"):
         for corner in fits["corners"]:
-            table = fits[model][corner]
+            table = fits[kind][corner]
             for density, kp, gm_id in zip(fits["density"], table["kp_op"], table["gm_id"]):
                 assert kp == pytest.approx(gm_id ** 2 * density * 1e-6 / 2, rel=0.01)

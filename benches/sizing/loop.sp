@@ -39,6 +39,9 @@ echo "v_node2 = $&v2"
 echo "v_vref = $&vref"
 echo "v_nc = $&vnc"
 
+* every net of the DO-CDTA, by its name in the oscillator
+@VOLTAGES@
+
 * first finger of every device group
 foreach dev @NFETS@
   let id_    = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[id]
@@ -50,6 +53,10 @@ foreach dev @NFETS@
   let vdsat_ = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   let cgg_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[cgg]
   let cdd_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[cdd] + @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[capbd]
+  let cdg_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[cdg]
+  let cgd_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[cgd]
+  let cgs_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[cgs]
+  let css_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[css] + @m.xq.xcdta.x{$dev}.msky130_fd_pr__nfet_01v8[capbs]
   echo "op_{$dev}_id = $&id_"
   echo "op_{$dev}_gm = $&gm_"
   echo "op_{$dev}_gds = $&gds_"
@@ -59,6 +66,10 @@ foreach dev @NFETS@
   echo "op_{$dev}_vdsat = $&vdsat_"
   echo "op_{$dev}_cgg = $&cgg_"
   echo "op_{$dev}_cdd = $&cdd_"
+  echo "op_{$dev}_cdg = $&cdg_"
+  echo "op_{$dev}_cgd = $&cgd_"
+  echo "op_{$dev}_cgs = $&cgs_"
+  echo "op_{$dev}_css = $&css_"
 end
 foreach dev @PFETS@
   let id_    = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[id]
@@ -70,6 +81,10 @@ foreach dev @PFETS@
   let vdsat_ = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
   let cgg_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[cgg]
   let cdd_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[cdd] + @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[capbd]
+  let cdg_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[cdg]
+  let cgd_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[cgd]
+  let cgs_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[cgs]
+  let css_   = @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[css] + @m.xq.xcdta.x{$dev}.msky130_fd_pr__pfet_01v8[capbs]
   echo "op_{$dev}_id = $&id_"
   echo "op_{$dev}_gm = $&gm_"
   echo "op_{$dev}_gds = $&gds_"
@@ -79,11 +94,16 @@ foreach dev @PFETS@
   echo "op_{$dev}_vdsat = $&vdsat_"
   echo "op_{$dev}_cgg = $&cgg_"
   echo "op_{$dev}_cdd = $&cdd_"
+  echo "op_{$dev}_cdg = $&cdg_"
+  echo "op_{$dev}_cgd = $&cgd_"
+  echo "op_{$dev}_cgs = $&cgs_"
+  echo "op_{$dev}_css = $&css_"
 end
 
 * loop admittance around the expected frequency
 ac lin @POINTS@ @FSTART@ @FSTOP@
 wrdata inject1.txt v(xq.node1) v(xq.node2)
+wrdata outputs1.txt i(Vio1) i(Vio2)
 let c_unit = -imag(i(Vcap)[0]) / (2 * pi * real(frequency[0]))
 echo "c_unit = $&c_unit"
 alter Iac1 acmag = 0

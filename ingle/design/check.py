@@ -2,7 +2,6 @@
 # check.py: sizing targets against ngspice at every corner
 # ---------------------------------------------------------------------------
 import argparse
-import copy
 import json
 import math
 import re
@@ -11,11 +10,10 @@ import sys
 from pathlib import Path
 
 from netlist import cells
-from netlist.emit import emit
 
 from ingle.measure import waves
 
-from . import fit, loop, sizing, spice
+from . import eigen, fit, loop, model, nodes, sizing, spice
 
 ROOT    = spice.ROOT
 WORKDIR = ROOT / "build" / "sizing"
@@ -32,13 +30,14 @@ KICK         = 0.1e-6
 
 # Devices that need not saturate: diodes, and the bias mirror copies
 # whose drains sit on a diode.
-DIODES = re.compile(r"^(mb|mpb|mr|mc|mk\w+|mq\w+|mdp|mdn|mqp)_0$")
+DIODES = re.compile(r"^(mb|mpb|mr|md|mc|mk\w+|mq\w+|mdp|mdn|mqp)_0$")
 
 # section 3.2 of the plan
 EPS_FLOOR      = 0.04
 EPS_SIGMAS     = 1.65
 EPS_CEILING    = 0.20
 PHASE_NOMINAL  = 1.5
+ALLPASS_PHASE  = 88.0
 COPY_SIGMA     = (0.015, 0.030)
 G2_WC2         = 0.02
 COPY_LENGTH    = 2.0
@@ -81,24 +80,6 @@ def provenance():
 # ---------------------------------------------------------------------------
 # conditions
 # ---------------------------------------------------------------------------
-def conditions(corners, sizes):
-    """(name, corner at its supply, ibias, halved) of every loop run."""
-    bias = sizes["bias"]
-    levels = {"nominal": bias["ibias_ua"], "low": bias["ibias_low_ua"], "high": bias["ibias_high_ua"]}
-    found = []
-    for name in ("tt", "ss_cold", "ff_hot"):
-        corner = corners[name]
-        for level, current in levels.items():
-            found.append((f"{name}_{level}", corner, current * 1e-6, False))
-    for name in ("tt", "ff_hot"):
-        found.append((f"{name}_1v62", corners[name].at(1.62), levels["nominal"] * 1e-6, False))
-    for name in ("ss_cold", "ff_hot"):
-        found.append((f"{name}_1v8", corners[name].at(1.8), levels["nominal"] * 1e-6, False))
-    for name in ("tt", "ss_cold", "ff_hot"):
-        found.append((f"{name}_1v62_half", corners[name].at(1.62), levels["nominal"] * 1e-6, True))
-    return found
-
-
 def transients(corners, sizes):
     bias = sizes["bias"]
     found = [(f"{name}_1v62", corners[name].at(1.62), bias["ibias_ua"] * 1e-6) for name in ("tt", "ss_cold", "ff_hot")]
@@ -107,18 +88,10 @@ def transients(corners, sizes):
     return found
 
 
-def halved(sizes):
-    """The sizes with the gm2 pair's fingers halved (the start-up fault)."""
-    out = copy.deepcopy(sizes)
-    out["device"]["pair2"]["fingers"] //= 2
-    return out
-
-
-def render(sizes, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    emit(cells.render(sizes), folder, False, "check")
-    return loop.netlists(folder)
+def table_names(variant="whole"):
+    """Conditions of the model table, whole or with the gm2 pair halved."""
+    suffix = "" if variant == "whole" else "_half"
+    return [f"{label}_{level}{suffix}" for label, _, _ in model.SUPPLIES for level, _ in model.LEVELS]
 
 
 # ---------------------------------------------------------------------------
@@ -134,14 +107,19 @@ def op_figures(figures, sizes, unit_capacitance):
     g1 = abs(dev("mz1_p_0")["gds"]) + loop.stack_conductance(dev("mz1_n_0"), dev("mz1_c_0"))
     g2 = (abs(dev("mz2_p_0")["gds"]) + loop.stack_conductance(dev("mz2_n_0"), dev("mz2_c_0"))
           + abs(dev("mx1b_p_0")["gds"]) + loop.stack_conductance(dev("mx1b_n_0"), dev("mx1b_c_0")))
-    c = unit_capacitance * sizes["capacitor"]["units"]
+    c1 = unit_capacitance * sizes["capacitor"]["c1_units"]
+    c2 = unit_capacitance * sizes["capacitor"]["c2_units"]
     cz1 = dev("mz1_p_0")["cdd"] + dev("mz1_c_0")["cdd"] + table["pair1"]["fingers"] * dev("m1a_0")["cgg"] / 2
-    cz2 = dev("mz2_p_0")["cdd"] + dev("mz2_c_0")["cdd"] + table["pair2"]["fingers"] * dev("m2a_0")["cgg"] / 2
+    cz2 = (dev("mz2_p_0")["cdd"] + dev("mz2_c_0")["cdd"] + table["pair2"]["fingers"] * dev("m2a_0")["cgg"] / 2
+           + table["pair2_out"]["fingers"] * dev("m3a_0")["cgg"] / 2)
     cx1 = dev("mx1b_p_0")["cdd"] + dev("mx1b_c_0")["cdd"]
-    c1t, c2t = c + cz1, c + cz2 + cx1
+    c1t, c2t = c1 + cz1, c2 + cz2 + cx1
     eps = (gm2 - gm1 - g1 - g2 - gm1 * (c2t - c1t) / c1t) / gm1
-    return {"gm1": gm1, "gm2": gm2, "g1": g1, "g2": g2, "c": c, "cz1": cz1, "cz2": cz2, "cx1": cx1,
-            "eps": eps, "g2_over_wc2": g2 / (2 * math.pi * figures["pole_f_hz"] * c2t)}
+    out = {"gm1": gm1, "gm2": gm2, "g1": g1, "g2": g2, "c": c1, "c1": c1, "c2": c2, "cz1": cz1, "cz2": cz2,
+           "cx1": cx1, "c1t": c1t, "eps": eps}
+    if "pole_f_hz" in figures:
+        out["g2_over_wc2"] = g2 / (2 * math.pi * figures["pole_f_hz"] * c2t)
+    return out
 
 
 def saturation(figures, fets):
@@ -174,30 +152,6 @@ def copy_sigmas(fits, sizes, figures):
 # ---------------------------------------------------------------------------
 def fit_corner(corner):
     return {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}[corner.process]
-
-
-# The linear pole pair of the schematic sat at 0.82 of the hand eq. (20)
-# figure at tt, so the admittance band is centred there.
-LINEAR_SHARE = 0.82
-
-
-def linear_frequency(fits, sizes, corner, ibias):
-    return sizing.large_frequency(fits, sizes, fit_corner(corner), ibias) / sizing.CENTRING * LINEAR_SHARE
-
-
-def run_loops(fits, sizes, corners, workdir, nets, half_nets):
-    jobs, meta = [], []
-    for name, corner, ibias, half in conditions(corners, sizes):
-        expected = linear_frequency(fits, halved(sizes) if half else sizes, corner, ibias)
-        jobs.append(loop.loop_job(Path(workdir) / "loop" / name, corner, ibias, expected,
-                                  half_nets if half else nets, sizes["capacitor"]))
-        meta.append((name, corner, ibias, half, expected))
-    found = {}
-    for (name, corner, ibias, half, expected), figures in zip(meta, spice.run_all(jobs)):
-        result = loop.loop_result(Path(workdir) / "loop" / name, figures, expected)
-        result.update({"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "ibias": ibias, "half": half})
-        found[name] = result
-    return found
 
 
 def run_transients(fits, sizes, corners, workdir, nets):
@@ -236,7 +190,8 @@ def run_transients(fits, sizes, corners, workdir, nets):
 def run_step(sizes, corners, workdir, nets):
     corner = corners["tt"]
     unit = sizes["capacitor"]
-    c1 = "\n".join(f"Xc1_{i} z1 0 sky130_fd_pr__cap_mim_m3_1 w={unit['w']} l={unit['l']}" for i in range(unit["units"]))
+    c1 = "\n".join(f"Xc1_{i} z1 0 sky130_fd_pr__cap_mim_m3_1 w={unit['w']} l={unit['l']}"
+                   for i in range(unit["c1_units"]))
     body = spice.deck("step", {"DO_CDTA": nets["DO_CDTA"], "IBIAS": f"{sizes['bias']['ibias_ua'] * 1e-6:.6g}",
                               "VHOLD": f"{corner.vdd / 2:g}", "C1": c1})
     return spice.run(body, Path(workdir) / "step", corner, title="differencing sign", figures=("step_rise_mv",))
@@ -270,33 +225,54 @@ def unit_capacitance(figures):
 # ---------------------------------------------------------------------------
 # targets
 # ---------------------------------------------------------------------------
-def evaluate(sigma_eps, terms, sigmas, sizes, loops, trans, step):
+def evaluate(sigma_eps, terms, sigmas, sizes, loops, trans, step, agreement):
     """Rows of the sizing report: target, limit, hand, simulated and verdict.
     sigma_eps and terms are the hand mismatch, sigmas the loop copies' sigma
-    at the operating point."""
-    floor = EPS_FLOOR + EPS_SIGMAS * sigma_eps
-    whole = {name: entry for name, entry in loops.items() if not entry["half"]}
-    half = {name: entry for name, entry in loops.items() if entry["half"]}
+    at the operating point, and agreement the model's second simulations.
+    The start-up rows are taken from the loop model at every condition."""
     rows = []
 
     def row(key, target, values, passed, hand=None, note=""):
-        rows.append({"key": key, "target": target, "values": values, "passed": bool(passed),
+        rows.append({"key": key, "target": target, "values": values, "passed": bool(passed) and not note,
                      "hand": hand, "note": note})
 
-    eps_eq = {name: entry["eps_eq"] for name, entry in whole.items()}
-    row("eps_eq_floor", f">= {floor:.3f} (0.04 + 1.65 sigma)", eps_eq, min(eps_eq.values()) >= floor)
-    row("eps_eq_ceiling", f"<= {EPS_CEILING}", eps_eq, max(eps_eq.values()) <= EPS_CEILING)
-    eps_half = {name: entry["eps_eq"] for name, entry in half.items()}
-    row("eps_eq_halved", f"<= {-EPS_SIGMAS * sigma_eps:.3f} (-1.65 sigma)", eps_half,
-        max(eps_half.values()) <= -EPS_SIGMAS * sigma_eps)
-    phase = {name: entry["phase_dev_deg"] for name, entry in trans.items() if name.endswith("_1v62")}
+    def figures(names, key):
+        found, failed = {}, []
+        for name in names:
+            entry = loops[name]["model"]
+            if key in entry:
+                found[name] = entry[key]
+            else:
+                failed.append(name)
+        note = f"the model failed at {', '.join(failed)}" if failed else ""
+        return found, note
+
+    names = table_names()
+    eps_eq, note = figures(names, "eps_eq")
+    sigma, _ = figures(names, "sigma_eps")
+    floor = {name: value - EPS_FLOOR - EPS_SIGMAS * sigma[name] for name, value in eps_eq.items()}
+    row("eps_eq_floor", ">= 0 (eps_eq - 0.04 - 1.65 sigma)", floor, min(floor.values()) >= 0, note=note)
+    row("eps_eq_ceiling", f"<= {EPS_CEILING}", eps_eq, max(eps_eq.values()) <= EPS_CEILING, note=note)
+    half, note = figures(table_names("half"), "eps_eq")
+    margin = {name: value + EPS_SIGMAS * sigma[name[:-5]] for name, value in half.items() if name[:-5] in sigma}
+    unset = [name for name in half if name[:-5] not in sigma]
+    if unset:
+        note = "; ".join(filter(None, [note, f"the whole design has no sigma(eps) for {', '.join(unset)}"]))
+    row("eps_eq_halved", "<= 0 (eps_eq + 1.65 sigma)", margin, max(margin.values()) <= 0, note=note)
+    phase, note = figures(names, "phase_dev_deg")
     row("phase_nominal", f"-{PHASE_NOMINAL} to +{PHASE_NOMINAL} deg", phase,
-        all(abs(value) <= PHASE_NOMINAL for value in phase.values()))
+        all(abs(value) <= PHASE_NOMINAL for value in phase.values()), note=note)
+    tran_phase = {name: entry["phase_dev_deg"] for name, entry in trans.items() if name.endswith("_1v62")}
+    row("phase_transient", f"-{PHASE_NOMINAL} to +{PHASE_NOMINAL} deg at 1.62 V", tran_phase,
+        all(abs(value) <= PHASE_NOMINAL for value in tran_phase.values()))
+    allpass, note = figures(names, "allpass_deg")
+    row("allpass_phase", f">= {ALLPASS_PHASE:g} deg", allpass, min(allpass.values()) >= ALLPASS_PHASE, note=note)
     row("copy_sigma", f"{COPY_SIGMA[0] * 100:g} to {COPY_SIGMA[1] * 100:g} %", sigmas,
         all(COPY_SIGMA[0] <= value <= COPY_SIGMA[1] for value in sigmas.values()), hand=terms)
-    row("sigma_eps", "informative", {"tt_nominal": sigma_eps}, True)
-    ratio = {name: whole[name]["g2_over_wc2"] for name in ("ff_hot_1v62",)}
-    row("g2_over_wc2", f"<= {G2_WC2} at ff_hot, 1.62 V", ratio, ratio["ff_hot_1v62"] <= G2_WC2)
+    model_sigma = {name: value for name, value in sigma.items() if name.endswith("_nominal")}
+    row("sigma_eps", "informative", model_sigma, True, hand={"tt_nominal": sigma_eps})
+    ratio = {"ff_hot_1v62_nominal": loops["ff_hot_1v62_nominal"]["g2_over_wc2"]}
+    row("g2_over_wc2", f"<= {G2_WC2} at ff_hot, 1.62 V", ratio, ratio["ff_hot_1v62_nominal"] <= G2_WC2)
     lengths = {role: sizes["device"][role]["l"] for role in ("pinv_copy", "inv1_copy", "input_copy", "fold1_copy")}
     cascoded = {"input_copy", "fold1_copy"}
     row("copy_length", f">= {COPY_LENGTH} um or cascoded", lengths,
@@ -304,13 +280,16 @@ def evaluate(sigma_eps, terms, sigmas, sizes, loops, trans, step):
     margin = {name: min(entry["ip_margin"], entry["in_margin"]) for name, entry in trans.items()}
     row("ib0_peak", f">= {IB0_PEAK} times the peak input current", margin,
         min(margin.values()) >= IB0_PEAK)
-    supply = {name: whole[name]["idd_ua"] for name in ("tt_nominal", "ss_cold_1v8", "ff_hot_1v8")}
+    supply = {name: loops[name]["idd_ua"] for name in ("tt_nominal", "ss_cold_1v8", "ff_hot_1v8")}
     row("supply", f"<= {SUPPLY:g} uA at 1.8 V (goal {SUPPLY_GOAL:g})", supply, max(supply.values()) <= SUPPLY)
-    nominal = whole["tt_nominal"]
+    nominal = loops["tt_nominal"]
     hand_rise = STEP_CURRENT * STEP_TIME / (nominal["c"] + nominal["cz1"]) * 1e3
     rise = step["step_rise_mv"]
     row("step_rise", "rises, within a factor of 2 of 1 uA x 0.4 us / C1t", {"tt_nominal": rise},
         rise > 0 and 0.5 <= rise / hand_rise <= 2, hand=hand_rise)
+    shares = {f"{entry['kind']}, {entry['condition']}": entry["share"] for entry in agreement}
+    row("model_agreement", "every comparison within its bound (difference over bound)", shares,
+        all(entry["agrees"] for entry in agreement))
     return rows
 
 
@@ -327,18 +306,20 @@ def check(workdir=WORKDIR, sizes_path=sizing.SIZES, fits_path=fit.OUT):
     sizes = cells.load(sizes_path)
     corners = spice.corners()
     workdir = Path(workdir)
-    nets = render(sizes, workdir / "netlist")
-    half_nets = render(halved(sizes), workdir / "half")
-    loops = run_loops(fits, sizes, corners, workdir, nets, half_nets)
+    study = model.study(fits, sizes, corners, workdir / "loop")
+    loops = study["loops"]
+    variants = model.variants(sizes)
     for name, entry in loops.items():
-        entry.update(op_figures(entry, halved(sizes) if entry["half"] else sizes, unit_capacitance(entry)))
+        entry.update(op_figures(entry, variants[entry["variant"]], unit_capacitance(entry)))
+    nets = model.render(sizes, workdir / "netlist")
     trans = run_transients(fits, sizes, corners, workdir, nets)
     step = run_step(sizes, corners, workdir, nets)
     pz = run_pz(sizes, corners, workdir, nets)
     fets = loop.groups(nets["DO_CDTA"])
     terms, sigma_eps = sizing.loop_sigmas(fits, sizes)
     sigmas = copy_sigmas(fits, sizes, loops["tt_nominal"])
-    rows = evaluate(sigma_eps, terms, sigmas, sizes, loops, trans, step)
+    agreement = model.comparisons(study)
+    rows = evaluate(sigma_eps, terms, sigmas, sizes, loops, trans, step, agreement)
     for key, condition, where in (("headroom", "ss_cold_nominal", "ss_cold, 1.62 V"),
                                   ("headroom_low", "ss_cold_low", "ss_cold, 1.62 V, low end"),
                                   ("headroom_high", "tt_high", "tt, 1.8 V, high end"),
@@ -347,21 +328,17 @@ def check(workdir=WORKDIR, sizes_path=sizing.SIZES, fits_path=fit.OUT):
         rows.append({"key": key, "target": f">= {SATURATION_MARGIN} V above vdsat at {where}",
                      "values": dict(worst[:6]), "passed": fine, "hand": None, "note": ""})
     hand = {}
-    for name, corner, ibias, half in conditions(corners, sizes):
-        if not half:
-            hand[name] = sizing.corner_figures(fits, sizes, fit_corner(corner), corner.vdd, ibias)
+    for name in table_names():
+        entry = loops[name]
+        corner = corners[entry["corner"]].at(entry["vdd"])
+        try:
+            hand[name] = sizing.corner_figures(fits, sizes, fit_corner(corner), corner.vdd, entry["ibias"])
+        except fit.FitError:
+            continue
     return {"provenance": origin, "sizes": sizes, "loops": loops, "transients": trans, "step": step, "pz": pz,
-            "hand": hand, "rows": rows, "sigma_terms": sizing.loop_sigmas(fits, sizes)[0]}
-
-
-def plain(value):
-    if isinstance(value, dict):
-        return {key: plain(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [plain(item) for item in value]
-    if hasattr(value, "item"):
-        return value.item()
-    return value
+            "hand": hand, "rows": rows, "sigma_terms": terms, "agreement": agreement,
+            "shapes": study["shapes"], "nodes": study["nodes"], "eigen": study["eigen"],
+            "allpass": study["allpass"], "mirror": study["mirror"], "damped": study["damped"]}
 
 
 def main(argv=None):
@@ -372,11 +349,11 @@ def main(argv=None):
     try:
         results = check(arguments.workdir)
     except (fit.FitError, sizing.SizingError, cells.SizeError, loop.LoopError, spice.SpiceError,
-            waves.MeasureError, CheckError) as error:
+            waves.MeasureError, model.ModelError, nodes.NodeError, eigen.EigenError, CheckError) as error:
         print(f"check: {error}", file=sys.stderr)
         return 1
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(json.dumps(plain(results), indent=1))
+    arguments.out.write_text(json.dumps(model.plain(results), indent=1))
     for entry in results["rows"]:
         print(f"{'met ' if entry['passed'] else 'MISS'} {entry['key']:<15} {entry['target']}")
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import nodes, spice
 
 ROOT    = spice.ROOT
 NETLIST = ROOT / "netlist"
@@ -105,10 +105,45 @@ def pole_pair(frequency, value, expected):
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
+def voltage_lines(nets):
+    """ngspice lines that print the voltage of every DO-CDTA net as
+    opv_<net>, named as in the oscillator."""
+    top = nodes.topology(nets["DO_CDTA"])
+    mapping = nodes.instance_map(nets["QOSC"], top["ports"])
+    pins = qosc_pins(nets["QOSC"])
+    inner = set()
+    for entry in top["groups"].values():
+        inner |= {entry[key] for key in ("d", "g", "s")}
+    lines = []
+    for net in sorted(inner):
+        if net in mapping:
+            outer = mapping[net]
+            probe = outer if outer in pins else f"xq.{outer}"
+            name = outer
+        else:
+            probe, name = f"xq.xcdta.{net}", net
+        if name in ("vss", "0"):
+            continue
+        lines += [f"let v_ = v({probe})", f'echo "opv_{name} = $&v_"']
+    return "\n".join(lines)
+
+
+def qosc_pins(netlist):
+    """{pin: top-level net} of the qosc subcircuit in the benches."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise LoopError(f"cannot read {netlist}: {error}") from None
+    found = re.search(r"^\.subckt qosc (.+)$", text, re.M)
+    if not found:
+        raise LoopError(f"{netlist} holds no qosc subcircuit")
+    return set(found[1].split())
+
+
 def loop_job(folder, corner, ibias, expected, nets, capacitor):
     """A loop.sp job for spice.run_all."""
     fets = groups(nets["DO_CDTA"])
-    body = spice.deck("loop", {**nets, "CW": capacitor["w"], "CL": capacitor["l"],
+    body = spice.deck("loop", {**nets, "CW": capacitor["w"], "CL": capacitor["l"], "VOLTAGES": voltage_lines(nets),
                          "IBIAS": f"{ibias:.6g}", "NFETS": " ".join(fets["n"]),
                          "PFETS": " ".join(fets["p"]), "POINTS": POINTS,
                          "FSTART": f"{BAND[0] * expected:.6g}", "FSTOP": f"{BAND[1] * expected:.6g}"})

@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import textwrap
+import tomllib
 from pathlib import Path
 
 import jinja2
@@ -18,80 +19,89 @@ RESULTS   = ROOT / "build" / "sizing" / "results.json"
 OUT       = ROOT / "doc" / "sizing.rst"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-KEYS      = ("sizes", "loops", "transients", "step", "pz", "hand", "rows", "sigma_terms", "provenance")
+KEYS      = ("sizes", "loops", "transients", "step", "pz", "hand", "rows", "sigma_terms", "provenance",
+             "agreement", "nodes", "eigen", "allpass", "mirror", "damped")
 CORNERS   = ("tt", "ss_cold", "ff_hot")
 LEVELS    = {"nominal": "nominal bias", "low": "low tuning end", "high": "high tuning end"}
-EXTRA     = ("tt_1v62", "ff_hot_1v62", "ss_cold_1v8", "ff_hot_1v8",
-             "tt_1v62_half", "ss_cold_1v62_half", "ff_hot_1v62_half")
+EXTRA     = ("tt_1v62_nominal", "ff_hot_1v62_nominal", "ss_cold_1v8", "ff_hot_1v8",
+             "tt_nominal_half", "ss_cold_nominal_half", "ff_hot_nominal_half", "tt_damped", "ss_cold_damped")
 MODELS    = {"n": "nfet_01v8", "p": "pfet_01v8"}
 CAPACITOR = "cap_mim_m3_1"
 WIDTH     = 79
 GLUED     = re.compile(r"(?<=\d) (?=[%a-zA-Z])| (?==)|(?<==) ")
 NBSP      = "\N{NO-BREAK SPACE}"
+ATTEMPTS  = ROOT / "design" / "attempts.toml"
 
 # section 1 paragraphs, filled from facts()
 DESIGN_TEXT = [
     "The DO-CDTA has the ports of Ingle architecture, section 3.1, and holds nfet_01v8 and pfet_01v8 "
     "devices only. Each transconductor is an NMOS pair whose drains fold into nfet_01v8 diodes fed by fixed "
-    "PMOS sources. An x output is a cascoded NMOS copy of one fold diode, which sinks, and a PMOS copy of the "
-    "other fold current, inverted once, which sources. Transconductor 1 has two inversions (x1a positive, "
-    "x1b and x1c negative) and transconductor 2 has one (x2a and x2b positive).",
+    "PMOS sources. An x output is an NMOS copy of one fold diode, which sinks, and a PMOS copy of the other "
+    "fold current, inverted once, which sources. Transconductor 1 has two inversions (x1a positive, x1b and "
+    "x1c negative). Transconductor 2 holds two equal pairs on one tail of twice the current: the loop half "
+    "drives x2a through its own fold and inversion, and the output half drives x2b (io2) through a fold and "
+    "inversion that carry no other copy, so that io2 is copied from diode nodes of its own (Ingle "
+    "architecture, section 3.5, rule 2). The copies into node 2, io1 and io2 are cascoded.",
     "The current differencing unit takes p and n into nfet_01v8 diodes fed by PMOS sources of Ib0. The p "
     "current is inverted once into a PMOS diode whose copies source into z1, z2 and z3, and the n current is "
     "copied by cascoded NMOS sinks, so each z node receives Ip - In (design review R1). The n diode is "
     "cascoded like its copies so that their drain voltages match. Vref and the cascode gate are set by narrow "
     "nfet_01v8 diodes fed from the PMOS reference. The plan asks for a Vref from a replica of the pair and "
     "tail, but a replica tail in series with a current-source feed has no defined drain voltage, so a narrow "
-    "diode stands in. Its Vgs tracks the pair only near the nominal bias (section 8).",
+    "diode stands in. Vref holds the reference gates of all three pairs, whose tails swing with nodes 1 and "
+    "2 and couple into it through their gate-source capacitance. An nfet_01v8 gate capacitor of "
+    "{decap_area} therefore holds Vref (section 5 gives its effect).",
     "The PMOS diode loads of the plan were not used because of headroom. At ss_cold the kit fit gives a "
     "pfet_01v8 Vsg of {vsg_ss_1} at 1 uA per square and {vsg_ss_2} at 2 uA per square (gm/Id of {gmid_ss_1} "
-    "and {gmid_ss_2}), the densities of the PMOS loop copies of this design. Such a load would leave "
-    "{drain_low} to {drain_high} at the pair drains at 1.62 V, against a pair gate near {vref_ss}. The fold "
-    "holds the pair drains one nfet_01v8 Vgs above ground instead.",
-    "The pairs follow eq. (2) of the reference paper with k' taken at their operating density. The gm2 pair "
-    "has 1.5 times the W of the gm1 pair, for the start-up excess and for amplitude limiting, and the tails "
-    "run 16 to 17 units so that the excess is centred over the corners. C1 and C2 are each {units} MiM units "
-    "of {unit_w} um by {unit_l} um ({capacitance} at tt), centred on the large-signal frequency through the "
-    "measured ratio of the transient frequency to the hand eq. (20) figure. The mirrors are sized from a "
-    "copy sigma and a gm/Id target each, with the Pelgrom width fit of section 3, and the transconductor 2 "
-    "fold runs at twice I0 so that its nodes, which carry x2a and io2, are faster at the same area.",
+    "and {gmid_ss_2}). Such a load would leave {drain_low} to {drain_high} at the pair drains at 1.62 V, "
+    "against a pair gate near {vref_ss}. The fold holds the pair drains one nfet_01v8 Vgs above ground "
+    "instead.",
+    "The three pairs are equal, so gm2 equals gm1 over every corner and inversion level, and the start-up "
+    "excess comes from C1 over C2 ({c1_units} and {c2_units} MiM units of {unit_w} um by {unit_l} um, "
+    "{capacitance_1} and {capacitance_2} at tt). Halving the fingers of the loop half (the start-up fault) "
+    "both halves its W and moves tail current to the output half. The mirrors are sized from a copy sigma "
+    "and a gm/Id target each, with the Pelgrom width fit of section 3.",
     "At the nominal ibias of {ibias} the oscillator draws {supply} at tt and {vdd} and runs at {f_tt} in the "
     "transient. The tuning ends of {ibias_low} and {ibias_high} give {f_tt_low} and {f_tt_high} at tt and "
     "1.8 V in the transient.",
     "Two start-up figures are reported. eps is the conductance form of Ingle architecture, section 3.2, from "
     "device gm and gds at the operating point. eps_eq is the growth rate 2 sigma / w of the dominant pole "
-    "pair, which holds every mirror pole. The pair is the root of the determinant of the loop admittance, "
-    "the inverse of the impedance matrix from an ngspice .ac with a current injected at node 1 and then at "
-    "node 2. At tt and 1.8 V eps is {eps_tt} and eps_eq is {eps_eq_tt}, so the mirror lags add {lag_tt} of "
-    "negative damping, as Ingle architecture, section 3.5, foresees.",
+    "pair with every mirror pole, from the loop model of section 5 and, as a second simulation, from the "
+    "loop admittance of the schematic (the inverse of the impedance matrix of an ngspice .ac with a current "
+    "injected at node 1 and then at node 2). At tt and 1.8 V eps is {eps_tt} and the model eps_eq is "
+    "{eps_eq_tt}, so the mirror lags and copy gains add {lag_tt}.",
 ]
 
 # reasons of missed rows, filled from facts()
 MISS_REASONS = {
-    "eps_eq_floor": "At the high tuning end at ss_cold and 1.62 V node 2 devices leave saturation (G2 is "
-                    "{g2_ss_high}) and the loop does not oscillate. Without that condition the lowest eps_eq is "
-                    "{floor_other} ({floor_other_at}), at a tuning end where the pairs approach weak inversion "
-                    "and their W ratio loses its effect. The floor itself is high because sigma(eps) is "
-                    "{sigma_eps}, set mostly by the x1a and x2a copies, whose areas are held small for their "
-                    "poles.",
-    "eps_eq_ceiling": "eps_eq exceeds 0.2 at ff_hot, at the nominal bias ({eps_ff_nominal}) and at the high end "
-                      "({eps_ff_high}), where the mirror lags add {lag_ff} to the conductance form.",
-    "eps_eq_halved": "With the pair halved gm2 falls by a factor of {half_ff} at ff_hot against {half_ss} at "
-                     "ss_cold, because the pair sits nearer weak inversion when hot, and the mirror lag that the "
-                     "halving does not remove stays in eps_eq.",
-    "phase_nominal": "The io2 path carries the lag of the fold and inversion nodes of transconductor 2, which the "
-                     "io1 path does not. io2 is not yet copied from a node of its own (Ingle architecture, "
-                     "section 3.5, rule 2).",
-    "copy_sigma": "The fold and inversion copies are sized for their poles, and the nfet_01v8 card raises the "
-                  "threshold mismatch of narrow devices (the B of the width fit).",
+    "eps_eq_floor": "The floor is 0.04 plus 1.65 times the sigma(eps) of the same condition. At the nominal "
+                    "bias eps_eq runs from {eps_ss} (ss_cold) to {eps_ff} (ff_hot), because the NMOS copies "
+                    "that feed PMOS inversion diodes sit near the edge of saturation at ss_cold and 1.62 V "
+                    "and lose gain, which costs eps_eq there. At the low tuning end the copies enter weak "
+                    "inversion and sigma(eps) rises to {sigma_low}. At the high end at 1.62 V the PMOS "
+                    "inversion diodes need more Vsg than their feeds leave and the loop does not oscillate.",
+    "eps_eq_ceiling": "eps_eq exceeds 0.2 at ff_hot and 1.98 V ({eps_ff} at the nominal bias). At the high "
+                      "tuning end at ff_hot the model and the schematic part ({eps_ff_high} against "
+                      "{eps_ff_high_ac}), because devices leave saturation there.",
+    "eps_eq_halved": "At the nominal bias and the low end eps_eq with the loop half halved lies between "
+                     "{half_low} and {half_high}. It misses only at tuning ends where the whole design "
+                     "fails or the model parts from the schematic.",
+    "phase_nominal": "The model phase error stays within 1.1 degrees at the nominal bias and the low end, "
+                     "and leaves the bound at the high end, where the loop does not oscillate at 1.62 V.",
+    "allpass_phase": "The phase at the pole gm1 / C1t saturates near {allpass_best} as C1 grows, because it "
+                     "is set by the gains of x1a, x1c and the p path (0.93 to 0.99 of unity) and not by "
+                     "their lags. A copy gain g moves the phase by about the difference of atan(g) from 45 "
+                     "degrees.",
+    "copy_sigma": "The PMOS inversion copies of transconductor 1 and the loop half of transconductor 2 land "
+                  "at 3.0 % because their gm/Id at the operating point exceeds the target.",
     "copy_length": "The PMOS copies at nodes 1, 2 and io1 are neither 2 um long nor cascoded, because a longer "
                    "PMOS diode raises the Vsg that its NMOS feed must leave at ss_cold and 1.62 V. G1 and G2 "
                    "reach {g1_ff} and {g2_ff} at ff_hot and 1.62 V, under the 0.5 uS that the rule protects.",
     "headroom_low": "At the low tuning end the Vgs of the Vref diode falls faster than that of pair 1, and the "
                     "tail 1 device keeps {tail_low} above vdsat.",
     "headroom_high": "The cascode-gate diode is narrow, so its Vgs rises with the square root of the bias and "
-                     "leaves its PMOS feed (mpc) {mpc_high} above vdsat at the high end. The loop still "
-                     "oscillates there (eps_eq {eps_tt_high}).",
+                     "leaves its PMOS feed (mpc) {mpc_high} from vdsat at the high end. The loop still "
+                     "oscillates there (model eps_eq {eps_tt_high}).",
     "headroom_high_ss": "At the high end at 1.62 V the PMOS inversion diodes need more Vsg than their NMOS "
                         "feeds leave. The tuning range is specified at tt and 1.8 V only.",
 }
@@ -171,9 +181,9 @@ def ranked(values, direction):
 
 # name, worse direction, format
 TARGETS = {
-    "eps_eq_floor":   ("eps_eq at every corner and tuning end (floor)", "low", significant),
+    "eps_eq_floor":   ("eps_eq over its floor at every corner and tuning end", "low", significant),
     "eps_eq_ceiling": ("eps_eq at every corner and tuning end (ceiling)", "high", significant),
-    "eps_eq_halved":  ("eps_eq with the gm2 pair halved", "high", significant),
+    "eps_eq_halved":  ("eps_eq with the gm2 pair halved, over -1.65 sigma", "high", significant),
     "phase_nominal":  ("Nominal phase error", "magnitude", degrees),
     "copy_sigma":     ("Sigma of one loop copy", "high", percent),
     "sigma_eps":      ("sigma(eps)", "high", percent),
@@ -182,6 +192,9 @@ TARGETS = {
     "ib0_peak":       ("Ib0 over the peak p and n current", "low", significant),
     "supply":         ("Supply current", "high", microamps),
     "step_rise":      ("Node 1 rise for a 1 uA step into p", "low", millivolts),
+    "phase_transient": ("Phase error of the transient at 1.62 V", "magnitude", degrees),
+    "allpass_phase":  ("All-pass phase at its pole (model)", "low", lambda value: f"{significant(value)} degrees"),
+    "model_agreement": ("Loop model against the schematic", "high", significant),
     "headroom":       ("Saturation margin, ss_cold, nominal", "low", lambda value: engineering(value, "V")),
     "headroom_low":   ("Saturation margin, ss_cold, low end", "low", lambda value: engineering(value, "V")),
     "headroom_high":  ("Saturation margin, tt, high end", "low", lambda value: engineering(value, "V")),
@@ -221,6 +234,8 @@ def targets(results):
                       "met" if row["passed"] else "miss"])
         if not row["passed"]:
             text = f"*{name}* misses at {show(value)} ({where})."
+            if row["note"]:
+                text += f" The row also fails because {row['note']}."
             if row["key"] in MISS_REASONS:
                 text += " " + MISS_REASONS[row["key"]].format(**facts(results))
             misses.append(text)
@@ -235,29 +250,35 @@ def facts(results, fits=None):
     sizes, loops, trans = results["sizes"], results["loops"], results["transients"]
     bias, unit, nominal = sizes["bias"], sizes["capacitor"], loops["tt_nominal"]
     rows = {row["key"]: row for row in results["rows"]}
-    hertz = lambda value: engineering(value, "Hz")
     siemens = lambda value: engineering(value, "S")
-    whole = {name: entry["eps_eq"] for name, entry in loops.items() if not entry["half"] and name != "ss_cold_high"}
-    other = min(whole, key=whole.get)
-    out = {"units": unit["units"], "unit_w": f"{unit['w']:g}", "unit_l": f"{unit['l']:g}",
-           "capacitance": engineering(nominal["c"], "F"), "ibias": microamps(bias["ibias_ua"]),
+    hertz = lambda value: engineering(value, "Hz")
+    model_figure = lambda name, key: loops[name]["model"].get(key, float("nan"))
+    decap = sizes["device"]["vref_decap"]
+    halves = [model_figure(f"{label}_{level}_half", "eps_eq") for label in ("tt", "tt_1v62", "ss_cold", "ff_hot",
+                                                                              "ff_hot_1v62")
+              for level in ("nominal", "low")]
+    allpass = [loops[name]["model"]["allpass_deg"] for name in loops if "allpass_deg" in loops[name]["model"]]
+    out = {"c1_units": unit["c1_units"], "c2_units": unit["c2_units"], "unit_w": f"{unit['w']:g}",
+           "unit_l": f"{unit['l']:g}", "capacitance_1": engineering(nominal["c1"], "F"),
+           "capacitance_2": engineering(nominal["c2"], "F"), "ibias": microamps(bias["ibias_ua"]),
+           "decap_area": f"{decap['fingers'] * decap['w'] * decap['l']:g} um2",
            "supply": microamps(nominal["idd_ua"]), "vdd": supply(nominal["vdd"]),
            "ibias_low": microamps(bias["ibias_low_ua"]), "ibias_high": microamps(bias["ibias_high_ua"]),
            "f_tt": hertz(trans["tt_nominal"]["freq_hz"]), "f_tt_low": hertz(trans["tt_low"]["freq_hz"]),
            "f_tt_high": hertz(trans["tt_high"]["freq_hz"]), "vref_ss": volts(loops["ss_cold_nominal"]["v_vref"]),
-           "eps_tt": significant(nominal["eps"]), "eps_eq_tt": significant(nominal["eps_eq"]),
-           "lag_tt": significant(nominal["eps_eq"] - nominal["eps"]),
-           "g2_ss_high": siemens(loops["ss_cold_high"]["g2"]), "floor_other": significant(whole[other]),
-           "floor_other_at": other, "sigma_eps": percent(rows["sigma_eps"]["values"]["tt_nominal"]),
-           "eps_ff_nominal": significant(loops["ff_hot_nominal"]["eps_eq"]),
-           "eps_ff_high": significant(loops["ff_hot_high"]["eps_eq"]),
-           "lag_ff": significant(loops["ff_hot_nominal"]["eps_eq"] - loops["ff_hot_nominal"]["eps"]),
-           "half_ff": significant(loops["ff_hot_1v62_half"]["gm2"] / loops["ff_hot_1v62"]["gm2"]),
-           "half_ss": significant(loops["ss_cold_1v62_half"]["gm2"] / loops["ss_cold_nominal"]["gm2"]),
-           "g1_ff": siemens(loops["ff_hot_1v62"]["g1"]), "g2_ff": siemens(loops["ff_hot_1v62"]["g2"]),
+           "eps_tt": significant(nominal["eps"]), "eps_eq_tt": significant(model_figure("tt_nominal", "eps_eq")),
+           "lag_tt": significant(model_figure("tt_nominal", "eps_eq") - nominal["eps"]),
+           "eps_ss": significant(model_figure("ss_cold_nominal", "eps_eq")),
+           "eps_ff": significant(model_figure("ff_hot_nominal", "eps_eq")),
+           "eps_ff_high": significant(model_figure("ff_hot_high", "eps_eq")),
+           "eps_ff_high_ac": significant(loops["ff_hot_high"].get("eps_eq", float("nan"))),
+           "sigma_low": percent(model_figure("ss_cold_low", "sigma_eps")),
+           "half_low": significant(min(halves)), "half_high": significant(max(halves)),
+           "allpass_best": f"{significant(max(allpass))} degrees" if allpass else "",
+           "g1_ff": siemens(loops["ff_hot_1v62_nominal"]["g1"]), "g2_ff": siemens(loops["ff_hot_1v62_nominal"]["g2"]),
            "tail_low": engineering(rows["headroom_low"]["values"].get("mt1_0", float("nan")), "V"),
            "mpc_high": engineering(rows["headroom_high"]["values"].get("mpc_0", float("nan")), "V"),
-           "eps_tt_high": significant(loops["tt_high"]["eps_eq"])}
+           "eps_tt_high": significant(model_figure("tt_high", "eps_eq"))}
     if fits is not None:
         vsg = {density: fit.figure(fits, "p", "ss_cold", "vgs", density) for density in (1, 2)}
         for density, value in vsg.items():
@@ -301,7 +322,7 @@ def reference(figures):
 def pair_kprime(fits, results):
     """k' of pair 1 at its operating density at tt, against the hand u0 Cox."""
     pair = results["sizes"]["device"]["pair1"]
-    side = sizing.currents()["pair1"] * results["sizes"]["bias"]["ibias_ua"]
+    side = sizing.currents()["pair"] * results["sizes"]["bias"]["ibias_ua"]
     density = side / (pair["fingers"] * pair["w"] / pair["l"])
     kp = fit.kprime(fits, "n", "tt", density)
     hand = fits["n"]["kp_hand"]
@@ -348,15 +369,15 @@ def operating_points(results):
         for title, hand_key, loop_key, show in figures:
             cells = []
             for name in names:
-                cells.append(show(hand[name][hand_key]) if hand_key else "")
-                cells.append(show(loops[name][loop_key]))
+                cells.append(show(hand[name][hand_key]) if hand_key and name in hand else "")
+                cells.append(show(loops[name][loop_key]) if loop_key in loops[name] else "undecided")
             rows.append([title] + cells)
         header = ["Figure"]
         for corner, name in zip(CORNERS, names):
             header += [f"{corner} hand", f"{corner}, {supply(loops[name]['vdd'])}"]
         tables.append({"label": label, "ibias": engineering(loops[names[0]]["ibias"], "A"),
                        "header": header, "rows": rows})
-    extra = [[name, loops[name]["corner"], supply(loops[name]["vdd"]), "halved" if loops[name]["half"] else "full",
+    extra = [[name, loops[name]["corner"], supply(loops[name]["vdd"]), loops[name]["variant"],
               significant(loops[name]["eps_eq"]), hertz(loops[name]["pole_f_hz"])] for name in EXTRA]
     return {"tables": tables, "extra": extra}
 
@@ -438,9 +459,64 @@ def size_table(results):
     rows = [[role, MODELS[entry["model"]], f"{entry['w']:g}", f"{entry['l']:g}", str(entry["fingers"])]
             for role, entry in table["device"].items()]
     unit = table["capacitor"]
-    rows.append(["C1 and C2 unit", CAPACITOR, f"{unit['w']:g}", f"{unit['l']:g}",
-                 f"{unit['units']} per capacitor"])
+    rows.append(["C1, C2 and all-pass C1 unit", CAPACITOR, f"{unit['w']:g}", f"{unit['l']:g}",
+                 f"{unit['c1_units']}, {unit['c2_units']} and {table['allpass']['c1_units']}"])
     return rows
+
+
+def loop_model(results):
+    """Tables of the loop model section."""
+    loops = results["loops"]
+    rows = []
+    for label, _ in LOOP_SUPPLIES:
+        for level in LEVELS:
+            name = f"{label}_{level}"
+            entry, half = loops[name], loops[name + "_half"]
+            figures = entry["model"]
+            if "eps_eq" not in figures:
+                rows.append([name, "failed", "", "", "", "", "", ""])
+                continue
+            ac = significant(entry["eps_eq"], sign=True) if "eps_eq" in entry else "undecided"
+            halved = significant(half["model"]["eps_eq"], sign=True) if "eps_eq" in half["model"] else "failed"
+            rows.append([name, engineering(figures["freq_hz"], "Hz"), significant(figures["eps_eq"], sign=True), ac,
+                         halved, percent(figures["sigma_eps"]), significant(figures["phase_dev_deg"], sign=True),
+                         significant(figures["allpass_deg"])])
+    agreement = [[entry["kind"], entry["condition"], significant(entry["model"], 4),
+                  significant(entry["schematic"], 4), entry["bound"], "agrees" if entry["agrees"] else "differs"]
+                 for entry in results["agreement"]]
+    node_rows = []
+    for node, entry in sorted(results["nodes"].items(), key=lambda item: item[1]["pole_hz"]):
+        for copy_name, (gain, k1, k2) in entry["copies"].items():
+            node_rows.append([node, copy_name, engineering(entry["pole_hz"], "Hz"), significant(abs(gain)),
+                              significant(k1), significant(k2)])
+    terms = loops["tt_nominal"]["model"]["sigma_terms"]
+    largest = sorted(terms.items(), key=lambda item: -abs(item[1]))[:8]
+    sigma_rows = [[name, percent(abs(value))] for name, value in largest]
+    mirror = results["mirror"]
+    return {"rows": rows, "agreement": agreement, "nodes": node_rows, "sigma": sigma_rows,
+            "mirror": {"node": mirror["node"], "copy": mirror["copy"], "condition": mirror["condition"]},
+            "attempts": attempts(), "allpass_units": results["sizes"]["allpass"]["c1_units"]}
+
+
+LOOP_SUPPLIES = (("tt", "tt, 1.8 V"), ("tt_1v62", "tt, 1.62 V"), ("ss_cold", "ss_cold, 1.62 V"),
+                 ("ff_hot", "ff_hot, 1.98 V"), ("ff_hot_1v62", "ff_hot, 1.62 V"))
+
+
+def attempts():
+    """Rows of the recorded sizing attempts at ss_cold and 1.62 V."""
+    try:
+        table = tomllib.loads(ATTEMPTS.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"cannot read {ATTEMPTS}: {error}") from None
+    rows = []
+    for entry in table.get("attempt", []):
+        rows.append([str(entry["number"]), entry["choice"], significant(entry["eps_eq_model"], sign=True),
+                     significant(entry["eps_eq_schematic"], sign=True), significant(entry["eps_eq_halved"], sign=True),
+                     f"{significant(entry['sigma_eps_pct'])} %", significant(entry["phase_dev_deg"], sign=True),
+                     microamps(entry["supply_ua_1v8_worst"]), entry["outcome"]])
+    if not rows:
+        raise ReportError(f"{ATTEMPTS} records no attempt")
+    return {"rows": rows, "run": table["run"]}
 
 
 # ---------------------------------------------------------------------------
@@ -473,7 +549,7 @@ def render(results, fits, figures, origin, source, name):
                "paper": reference(figures), "fits": device_fits(fits, results), "targets": table, "misses": misses,
                "operating": operating_points(results), "transients": transients(results),
                "mismatch": mismatch(results), "headroom": headroom(results), "schematic": schematic(results),
-               "sizes": size_table(results)}
+               "sizes": size_table(results), "model": loop_model(results)}
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     environment.filters["paragraph"] = paragraph

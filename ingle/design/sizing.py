@@ -33,39 +33,52 @@ CENTRING    = 0.7245
 NMOS_UNIT   = ("n", 1.0, 4.0, 1 / 8)
 PMOS_UNIT   = ("p", 1.0, 2.0, 1 / 4)
 
-# pair fingers, and the W and tail ratios that set the gm excess
-PAIR_FINGER = (0.42, 2.0)
-PAIR1_FINGERS = 4
-PAIR2_FINGERS = 6
-TAIL1_UNITS = 17
-TAIL2_UNITS = 16
+# The three pairs are equal: pair 1, and the loop and output halves of
+# transconductor 2, which share one tail of twice the current. The gm
+# excess comes from C1 over C2, which holds over corners and inversion
+# levels, and halving the loop half also moves tail current to the output
+# half.
+PAIR_FINGER   = (0.42, 2.0)
+PAIR_FINGERS  = 4
+TAIL1_UNITS   = 16
+TAIL2_UNITS   = 32
 
-# Fold diode currents at rest, in I0, of transconductors 1 and 2. The
-# second runs at twice I0 so that its fold and inversion nodes, which carry
-# x2a and io2, are twice as fast at one device area.
-FOLD_REST   = (1.0, 2.0)
+# Fold diode currents at rest, in I0: transconductor 1, the loop half of
+# transconductor 2 (faster nodes for x2a) and its output half (io2 only).
+FOLD_REST   = (1.5, 1.0, 1.0)
 
 # Ib0 covers 1.5 times the planned peak input current, which the transient
-# puts near 85 % of the gm2 tail under pair compression.
+# puts near 85 % of the loop half's share of the gm2 tail.
 PEAK_SHARE  = 0.85
 IB0_MARGIN  = 1.5
 
 # mirror targets at tt: (model, copy sigma, gm/Id)
 MIRRORS = {
-    "fold":  ("n", 0.048, 11.5),
-    "inv":   ("p", 0.040, 10.0),
-    "input": ("n", 0.028, 11.0),
-    "pinv":  ("p", 0.026, 9.0),
+    "fold":   ("n", 0.030, 11.0),
+    "inv":    ("p", 0.030, 10.0),
+    "inv2":   ("p", 0.030, 10.0),
+    "output": ("n", 0.045, 11.0),
+    "outinv": ("p", 0.045, 10.0),
+    "input":  ("n", 0.025, 11.0),
+    "pinv":   ("p", 0.025, 10.0),
 }
 CASCODE     = ("n", 17.0, 0.5)
 
 # The Vref and cascode-gate diodes are narrow and long, in strong inversion,
-# and were set by the headroom of the op at ss_cold and 1.62 V.
+# and were set by the headroom of the op at ss_cold and 1.62 V. Vref holds
+# the gates of both pairs' reference sides, whose tails couple into it, so
+# it carries an nfet_01v8 gate capacitor.
 VREF_DIODE    = ("n", 0.5, 3.0)
 CASCODE_DIODE = ("n", 0.42, 5.0)
+VREF_DECAP    = ("n", 5.0, 5.0, 24)
 
 # capacitor units of C1 and C2, and the MiM density of the kit's typical card
-CAP_UNITS   = 8
+C1_UNITS    = 13
+C2_UNITS    = 12
+
+# The all-pass C1, in the same units, puts its pole where the mirror lags
+# of the p path are small (loop model table of the sizing report).
+ALLPASS_UNITS = 32
 MIM_DENSITY = 2.0e-15
 MIM_DW      = 0.15
 
@@ -158,12 +171,14 @@ def currents():
     """Branch currents of every device group at the nominal bias, in I0."""
     tail1 = TAIL1_UNITS * NMOS_UNIT[3]
     tail2 = TAIL2_UNITS * NMOS_UNIT[3]
-    fold1 = math.ceil((tail1 / 2 + FOLD_REST[0]) / PMOS_UNIT[3]) * PMOS_UNIT[3]
-    fold2 = math.ceil((tail2 / 2 + FOLD_REST[1]) / PMOS_UNIT[3]) * PMOS_UNIT[3]
-    ib0 = math.ceil(IB0_MARGIN * PEAK_SHARE * tail2 / PMOS_UNIT[3]) * PMOS_UNIT[3]
-    return {"tail1": tail1, "tail2": tail2, "pair1": tail1 / 2, "pair2": tail2 / 2,
-            "fold1_source": fold1, "fold2_source": fold2,
-            "fold1": fold1 - tail1 / 2, "fold2": fold2 - tail2 / 2, "ib0": ib0}
+    side = tail1 / 2
+    unit = PMOS_UNIT[3]
+    source = lambda rest: math.ceil((side + rest) / unit) * unit
+    ib0 = math.ceil(IB0_MARGIN * PEAK_SHARE * tail2 / 2 / unit) * unit
+    return {"tail1": tail1, "tail2": tail2, "pair": side,
+            "fold1_source": source(FOLD_REST[0]), "fold2_source": source(FOLD_REST[1]),
+            "fold3_source": source(FOLD_REST[2]), "fold1": source(FOLD_REST[0]) - side,
+            "fold2": source(FOLD_REST[1]) - side, "fold3": source(FOLD_REST[2]) - side, "ib0": ib0}
 
 
 def mirror_geometry(fits, key, current):
@@ -174,8 +189,7 @@ def mirror_geometry(fits, key, current):
     for _ in range(20):
         area = 2.0 * (gm_id * avt(fits, model, w) * 1e-3 / sigma) ** 2
         w = math.sqrt(area * ratio)
-    l = w / ratio
-    return max(snap(w), MIN_W), snap(l)
+    return max(snap(w), MIN_W), snap(w / ratio)
 
 
 def size(fits):
@@ -197,20 +211,23 @@ def size(fits):
     put("pbias_diode", p_model, p_w, p_l, round(1 / p_share))
     put("pbias_copy", p_model, p_w, p_l, round(1 / p_share))
     put("vref_diode", VREF_DIODE[0], VREF_DIODE[1], VREF_DIODE[2], 1)
+    put("vref_decap", *VREF_DECAP)
     put("cascode_diode", CASCODE_DIODE[0], CASCODE_DIODE[1], CASCODE_DIODE[2], 1)
     put("tail1", n_model, n_w, n_l, TAIL1_UNITS)
     put("tail2", n_model, n_w, n_l, TAIL2_UNITS)
-    put("fold1_source", p_model, p_w, p_l, round(flow["fold1_source"] / p_share))
-    put("fold2_source", p_model, p_w, p_l, round(flow["fold2_source"] / p_share))
+    for role in ("fold1_source", "fold2_source", "fold3_source"):
+        put(role, p_model, p_w, p_l, round(flow[role] / p_share))
     put("input_source", p_model, p_w, p_l, round(flow["ib0"] / p_share))
 
-    # pairs of eq. (2), in moderate inversion so that halving W cuts gm
-    put("pair1", "n", PAIR_FINGER[0], PAIR_FINGER[1], PAIR1_FINGERS)
-    put("pair2", "n", PAIR_FINGER[0], PAIR_FINGER[1], PAIR2_FINGERS)
+    # equal pairs of eq. (2), in moderate inversion
+    for role in ("pair1", "pair2", "pair2_out"):
+        put(role, "n", PAIR_FINGER[0], PAIR_FINGER[1], PAIR_FINGERS)
 
-    # signal mirrors from their sigma and gm/Id targets
+    # signal mirrors from their sigma and gm/Id or length targets
     for role, key, current in (("fold1_diode", "fold", flow["fold1"]), ("fold2_diode", "fold", flow["fold2"]),
-                               ("inv1_diode", "inv", flow["fold1"]), ("inv2_diode", "inv", flow["fold2"]),
+                               ("fold3_diode", "output", flow["fold3"]),
+                               ("inv1_diode", "inv", flow["fold1"]), ("inv2_diode", "inv2", flow["fold2"]),
+                               ("inv3_diode", "outinv", flow["fold3"]),
                                ("input_diode", "input", flow["ib0"]), ("pinv_diode", "pinv", flow["ib0"])):
         w, l = mirror_geometry(fits, key, current * i0)
         put(role, MIRRORS[key][0], w, l, 1)
@@ -223,19 +240,21 @@ def size(fits):
     target = 2 * math.pi * F_TARGET / CENTRING
     total = math.sqrt(hand["gm1"] * hand["gm2"]) / target
     capacitance = total - (hand["cz1"] + hand["cz2"] + hand["cx1"]) / 2
-    side = math.sqrt(capacitance / CAP_UNITS / MIM_DENSITY * 1e-12) * 1e6 - MIM_DW
-    capacitor = {"units": CAP_UNITS, "w": snap(side), "l": snap(side)}
+    side = math.sqrt(capacitance / math.sqrt(C1_UNITS * C2_UNITS) / MIM_DENSITY * 1e-12) * 1e6 - MIM_DW
+    capacitor = {"c1_units": C1_UNITS, "c2_units": C2_UNITS, "w": snap(side), "l": snap(side)}
 
-    sizes = {"bias": {"ibias_ua": round(i0 * 1e6, 4)}, "capacitor": capacitor, "device": device}
+    sizes = {"bias": {"ibias_ua": round(i0 * 1e6, 4)}, "capacitor": capacitor,
+             "allpass": {"c1_units": ALLPASS_UNITS}, "device": device}
     sizes["bias"]["ibias_low_ua"] = round(tuning_bias(fits, sizes, F_LOW) * 1e6, 3)
     sizes["bias"]["ibias_high_ua"] = round(tuning_bias(fits, sizes, F_HIGH) * 1e6, 3)
     return sizes
 
 
 def capacitance(sizes):
-    """Hand value of C1 (and C2) from the kit's typical MiM card."""
+    """Hand values of C1 and C2 from the kit's typical MiM card."""
     cap = sizes["capacitor"]
-    return cap["units"] * MIM_DENSITY * (cap["w"] + MIM_DW) * (cap["l"] + MIM_DW)
+    unit = MIM_DENSITY * (cap["w"] + MIM_DW) * (cap["l"] + MIM_DW)
+    return cap["c1_units"] * unit, cap["c2_units"] * unit
 
 
 def large_frequency(fits, sizes, corner, ibias):
@@ -243,12 +262,12 @@ def large_frequency(fits, sizes, corner, ibias):
     capacitances are those of the nominal bias."""
     flow = currents()
     gm = []
-    for role, current in (("pair1", flow["pair1"]), ("pair2", flow["pair2"])):
+    for role in ("pair1", "pair2"):
         entry = sizes["device"][role]
-        gm.append(Device(fits, "n", corner, entry["w"] * entry["fingers"], entry["l"], current * ibias).gm)
+        gm.append(Device(fits, "n", corner, entry["w"] * entry["fingers"], entry["l"], flow["pair"] * ibias).gm)
     nominal = corner_figures(fits, sizes, corner, 1.8, I0)
-    c = capacitance(sizes)
-    return paper.f_osc_parasitic(gm[0], gm[1], c, c, nominal["cz1"], nominal["cz2"], nominal["cx1"]) * CENTRING
+    c1, c2 = capacitance(sizes)
+    return paper.f_osc_parasitic(gm[0], gm[1], c1, c2, nominal["cz1"], nominal["cz2"], nominal["cx1"]) * CENTRING
 
 
 def tuning_bias(fits, sizes, frequency):
@@ -276,8 +295,9 @@ def corner_figures(fits, sizes, corner, vdd, ibias):
         entry = table[role]
         return Device(fits, entry["model"], corner, entry["w"] * entry["fingers"], entry["l"], current * I0 * scale)
 
-    pair1 = dev("pair1", flow["pair1"])
-    pair2 = dev("pair2", flow["pair2"])
+    pair1 = dev("pair1", flow["pair"])
+    pair2 = dev("pair2", flow["pair"])
+    pair2_out = dev("pair2_out", flow["pair"])
     fold1 = dev("fold1_copy", flow["fold1"])
     inv1 = dev("inv1_copy", flow["fold1"])
     input_copy = dev("input_copy", flow["ib0"])
@@ -297,26 +317,26 @@ def corner_figures(fits, sizes, corner, vdd, ibias):
     # terminal capacitances of eqs. (18) to (20)
     drain = lambda *devices: sum(part.w for part in devices) * DRAIN_PER_UM
     out["cz1"] = drain(pinv, cascode_z) + pair1.cgg / 2
-    out["cz2"] = drain(pinv, cascode_z) + pair2.cgg / 2
+    out["cz2"] = drain(pinv, cascode_z) + (pair2.cgg + pair2_out.cgg) / 2
     out["cx1"] = drain(inv1, cascode_x)
     if "capacitor" in sizes:
-        c = capacitance(sizes)
-        c1t, c2t = c + out["cz1"], c + out["cz2"] + out["cx1"]
+        c1, c2 = capacitance(sizes)
+        c1t, c2t = c1 + out["cz1"], c2 + out["cz2"] + out["cx1"]
         out["c1t"], out["c2t"] = c1t, c2t
         out["eps"] = (out["gm2"] - out["gm1"] - out["g1"] - out["g2"] - out["gm1"] * (c2t - c1t) / c1t) / out["gm1"]
-        out["f_eq9_hz"] = paper.f_osc(out["gm1"], out["gm2"], c, c)
-        out["f_eq20_hz"] = paper.f_osc_parasitic(out["gm1"], out["gm2"], c, c, out["cz1"], out["cz2"], out["cx1"])
+        out["f_eq9_hz"] = paper.f_osc(out["gm1"], out["gm2"], c1, c2)
+        out["f_eq20_hz"] = paper.f_osc_parasitic(out["gm1"], out["gm2"], c1, c2, out["cz1"], out["cz2"], out["cx1"])
         out["f_large_hz"] = out["f_eq20_hz"] * CENTRING
         out["g2_over_wc2"] = out["g2"] / (2 * math.pi * out["f_eq20_hz"] * c2t)
 
     # supply: bias branches, both transconductors, the differencing unit
-    branches = (1 + 1 + 1 + 1 + 2 * flow["fold1_source"] + 2 * flow["fold1"] + 3 * flow["fold1"]
-                + 2 * flow["fold2_source"] + flow["fold2"] + 2 * flow["fold2"] + 6 * flow["ib0"])
+    branches = (4 + 2 * flow["fold1_source"] + 5 * flow["fold1"] + 2 * flow["fold2_source"] + 2 * flow["fold2"]
+                + 2 * flow["fold3_source"] + 2 * flow["fold3"] + 6 * flow["ib0"])
     out["idd_ua"] = branches * ibias * 1e6
 
     # Ib0 against the planned peak input current
     out["ib0_ua"] = flow["ib0"] * ibias * 1e6
-    out["peak_plan_ua"] = PEAK_SHARE * flow["tail2"] * ibias * 1e6
+    out["peak_plan_ua"] = PEAK_SHARE * flow["tail2"] / 2 * ibias * 1e6
 
     # headroom of the stacked branches
     out["headroom_pinv_v"] = vdd - dev("pinv_diode", flow["ib0"]).vgs - input_copy.vdsat
@@ -367,7 +387,8 @@ def dumps(sizes, command):
         lines.append(f"{key:<13} = {value}")
     lines += ["", "[capacitor]"]
     for key, value in sizes["capacitor"].items():
-        lines.append(f"{key:<5} = {value}")
+        lines.append(f"{key:<8} = {value}")
+    lines += ["", "[allpass]", f"c1_units = {sizes['allpass']['c1_units']}"]
     for role, entry in sizes["device"].items():
         lines += ["", f"[device.{role}]"]
         lines += [f'model   = "{entry["model"]}"', f"w       = {entry['w']}",

@@ -1,0 +1,240 @@
+# ---------------------------------------------------------------------------
+# test_model.py: loop model against hand roots, targets and the schematic
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from netlist import cells
+from ingle.design import check, eigen, fit, loop, model, nodes, sizing, spice
+
+C1, C2   = 3.0e-12, 2.8e-12
+GM1, GM2 = 20e-6, 21e-6
+
+
+def ideal(c1=C1, c2=C2, gm1=GM1, gm2=GM2, p_path=None, n_path=None):
+    """The loop of section 1 with optional single poles (Hz) on the p or n path."""
+    pole = lambda frequency: (lambda s: 1.0) if frequency is None else (
+        lambda s: 1.0 / (1.0 + s / (2 * math.pi * frequency)))
+    hp, hn = pole(p_path), pole(n_path)
+
+    def alpha(s):
+        ip, inn = hp(s) * gm2, hn(s) * gm1
+        return ((-inn, ip), (-inn - gm1, ip))
+
+    return model.Loop(lambda s: s * c1, lambda s: s * c2, alpha)
+
+
+# ---------------------------------------------------------------------------
+# hand roots
+# ---------------------------------------------------------------------------
+def test_without_poles_the_root_is_that_of_the_characteristic_equation():
+    roots = np.roots([C1 * C2, GM1 * C2 - GM2 * C1, GM1 * GM2])
+    hand = max(roots, key=lambda root: root.imag)
+    found = ideal().root(model.ideal_guess(C1, C2, GM1, GM2) * (1 + 0.05j))
+    assert abs(found - hand) <= 1e-6 * abs(hand)
+    frequency, eps = model.pair_figures(found)
+    assert frequency == pytest.approx(hand.imag / (2 * math.pi), rel=1e-6)
+    assert eps == pytest.approx(2 * hand.real / hand.imag, rel=1e-6)
+
+
+def test_a_pole_on_the_p_path_raises_eps_eq_and_one_on_the_n_path_far_less():
+    guess = model.ideal_guess(C1, C2, GM1, GM2)
+    _, base = model.pair_figures(ideal().root(guess))
+    _, p_path = model.pair_figures(ideal(p_path=30e6).root(guess))
+    _, n_path = model.pair_figures(ideal(n_path=30e6).root(guess))
+    assert p_path - base > 0.03
+    assert abs(n_path - base) < 0.25 * (p_path - base)
+
+
+def test_eps_eq_of_the_capacitor_ratio_by_hand():
+    sigma = (GM2 * C1 - GM1 * C2) / (2 * C1 * C2)
+    omega = math.sqrt(GM1 * GM2 / (C1 * C2) - sigma ** 2)
+    _, eps = model.pair_figures(ideal().root(model.ideal_guess(C1, C2, GM1, GM2)))
+    assert eps == pytest.approx(2 * sigma / omega, rel=1e-6)
+
+
+def test_a_root_in_the_lower_half_plane_is_refused():
+    with pytest.raises(model.ModelError):
+        model.pair_figures(complex(1e5, -6e6))
+
+
+def test_a_flat_determinant_finds_no_root():
+    flat = model.Loop(lambda s: 1.0, lambda s: 1.0, lambda s: ((0.0, 0.0), (0.0, 0.0)))
+    with pytest.raises(model.ModelError):
+        flat.root(6e6j)
+
+
+# ---------------------------------------------------------------------------
+# targets, one case just past each limit
+# ---------------------------------------------------------------------------
+def loops_at(eps=0.15, sigma=0.05, half=-0.2, phase=0.5, allpass=89.0, where="ss_cold_low", **changed):
+    """Model figures at every condition of the table, one condition changed."""
+    found = {}
+    for variant in ("whole", "half"):
+        for name in check.table_names(variant):
+            figures = {"eps_eq": half if variant == "half" else eps, "sigma_eps": sigma,
+                       "phase_dev_deg": phase, "allpass_deg": allpass}
+            if name == where:
+                figures.update(changed)
+            found[name] = {"model": figures, "idd_ua": 90.0, "g2_over_wc2": 0.01, "c": 3e-12, "cz1": 0.1e-12}
+    for name in ("ss_cold_1v8", "ff_hot_1v8"):
+        found[name] = {"model": {}, "idd_ua": 90.0}
+    return found
+
+
+def rows_of(loops):
+    sizes = cells.load(sizing.SIZES)
+    trans = {"ss_cold_1v62": {"phase_dev_deg": 0.4, "ip_margin": 1.7, "in_margin": 1.7}}
+    step = {"step_rise_mv": 1e-6 * 0.4e-6 / 3.1e-12 * 1e3}
+    sigmas = {"z1_nmos": 0.025}
+    agreement = [{"kind": "pole pair eps_eq", "condition": "tt_nominal", "share": 0.5, "agrees": True}]
+    return {row["key"]: row for row in check.evaluate(0.05, {}, sigmas, sizes, loops, trans, step, agreement)}
+
+
+FLOOR = 0.04 + 1.65 * 0.05
+
+
+@pytest.mark.parametrize("key, changed, passed", [
+    ("eps_eq_floor", {"eps_eq": FLOOR + 1e-4}, True),
+    ("eps_eq_floor", {"eps_eq": FLOOR - 1e-4}, False),
+    ("eps_eq_ceiling", {"eps_eq": 0.2 - 1e-4}, True),
+    ("eps_eq_ceiling", {"eps_eq": 0.2 + 1e-4}, False),
+    ("phase_nominal", {"phase_dev_deg": -1.5 + 1e-3}, True),
+    ("phase_nominal", {"phase_dev_deg": -1.5 - 1e-3}, False),
+    ("phase_nominal", {"phase_dev_deg": 1.5 + 1e-3}, False),
+    ("allpass_phase", {"allpass_deg": 88.0 + 1e-3}, True),
+    ("allpass_phase", {"allpass_deg": 88.0 - 1e-3}, False),
+])
+def test_a_case_just_past_each_model_target(key, changed, passed):
+    assert rows_of(loops_at(**changed))[key]["passed"] is passed
+
+
+@pytest.mark.parametrize("value, passed", [(-1.65 * 0.05 - 1e-4, True), (-1.65 * 0.05 + 1e-4, False)])
+def test_the_halved_pair_just_past_its_target(value, passed):
+    loops = loops_at()
+    loops["ff_hot_nominal_half"]["model"]["eps_eq"] = value
+    assert rows_of(loops)["eps_eq_halved"]["passed"] is passed
+
+
+def test_a_halved_case_without_its_whole_sigma_fails():
+    loops = loops_at()
+    loops["ss_cold_high"]["model"] = {"error": "the pole pair is undecided"}
+    loops["ss_cold_high_half"]["model"]["eps_eq"] = 0.3
+    row = rows_of(loops)["eps_eq_halved"]
+    assert row["passed"] is False
+    assert "ss_cold_high_half" in row["note"]
+
+
+def test_a_failed_model_condition_fails_every_start_up_row():
+    loops = loops_at()
+    loops["tt_high"]["model"] = {"error": "the pole pair is undecided"}
+    rows = rows_of(loops)
+    for key in ("eps_eq_floor", "eps_eq_ceiling", "phase_nominal", "allpass_phase"):
+        assert rows[key]["passed"] is False
+        assert "tt_high" in rows[key]["note"]
+
+
+def test_a_comparison_outside_its_bound_fails_the_agreement_row():
+    loops = loops_at()
+    sizes = cells.load(sizing.SIZES)
+    trans = {"ss_cold_1v62": {"phase_dev_deg": 0.4, "ip_margin": 1.7, "in_margin": 1.7}}
+    step = {"step_rise_mv": 1e-6 * 0.4e-6 / 3.1e-12 * 1e3}
+    agreement = [{"kind": "a", "condition": "x", "share": 0.2, "agrees": True},
+                 {"kind": "b", "condition": "y", "share": 1.01, "agrees": False}]
+    rows = {row["key"]: row for row in check.evaluate(0.05, {}, {"z1_nmos": 0.025}, sizes, loops, trans, step,
+                                                      agreement)}
+    assert rows["model_agreement"]["passed"] is False
+
+
+@pytest.mark.parametrize("first, second", [(0.0101, 0.0102), (0.0102, 0.0101)])
+def test_the_worst_condition_is_picked_in_both_orders(first, second):
+    loops = loops_at()
+    loops["tt_nominal"]["model"]["eps_eq"] = 0.2 + first
+    loops["ff_hot_nominal"]["model"]["eps_eq"] = 0.2 + second
+    values = rows_of(loops)["eps_eq_ceiling"]["values"]
+    worst = max(values, key=values.get)
+    assert worst == ("ff_hot_nominal" if second > first else "tt_nominal")
+
+
+# ---------------------------------------------------------------------------
+# missing and garbled inputs
+# ---------------------------------------------------------------------------
+def test_a_missing_operating_point_figure_fails_the_graph():
+    nets = loop.netlists()
+    top = model.connected(nets)
+    with pytest.raises(nodes.NodeError):
+        model.Graph(top, {"op_mk1a_0_gm": 1e-5})
+
+
+def test_a_garbled_damped_output_file_fails(tmp_path):
+    folder = tmp_path / "loop" / model.DAMPED[0][0]
+    folder.mkdir(parents=True)
+    (folder / "outputs1.txt").write_text("1e6 1 0 1\nnot a number\n")
+    loops = {name: {"model": {"freq_hz": 1e6}} for name, _, _ in model.DAMPED}
+    with pytest.raises(model.ModelError):
+        model.damped_phase(loops, tmp_path)
+
+
+def test_a_missing_damped_output_file_fails(tmp_path):
+    loops = {name: {"model": {"freq_hz": 1e6}} for name, _, _ in model.DAMPED}
+    with pytest.raises(model.ModelError):
+        model.damped_phase(loops, tmp_path)
+
+
+def test_an_instance_with_the_wrong_net_count_fails(tmp_path):
+    netlist = tmp_path / "qosc.spice"
+    netlist.write_text(".subckt qosc vdd vss ibias io1 io2\nXcdta vdd vss ibias do_cdta\n.ends qosc\n")
+    with pytest.raises(nodes.NodeError):
+        nodes.instance_map(netlist, nodes.topology(loop.netlists()["DO_CDTA"])["ports"])
+
+
+# ---------------------------------------------------------------------------
+# the schematic at tt (ngspice)
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    fits = fit.load(fit.OUT)
+    sizes = cells.load(sizing.SIZES)
+    corners = spice.corners()
+    nets = model.render(sizes, folder / "netlist")
+    corner, ibias = corners["tt"], sizes["bias"]["ibias_ua"] * 1e-6
+    expected = model.expected_frequency(fits, sizes, corner, ibias)
+    body, place, corner, keywords = loop.loop_job(folder / "loop" / "tt_nominal", corner, ibias, expected, nets,
+                                                  sizes["capacitor"])
+    figures = loop.loop_result(place, spice.run(body, place, corner, **keywords), expected)
+    figures.update({"corner": "tt", "vdd": corner.vdd, "ibias": ibias, "variant": "whole"})
+    loops = {"tt_nominal": figures}
+    shapes, fitted = model.run_shapes(loops, nets, corners, folder)
+    result = model.evaluate("tt_nominal", figures, nets, shapes, sizes, fits, sizes["allpass"]["c1_units"])
+    spice.run_all([eigen.job(folder / "eigen", corner, ibias, nets)])
+    pair = eigen.dominant(eigen.poles(folder / "eigen", 1e6, 3e6), result["freq_hz"])
+    return {"figures": figures, "model": result, "eigen": pair, "nodes": fitted}
+
+
+def test_the_model_pole_pair_against_all_poles_of_the_schematic_at_tt(tt_run):
+    frequency, eps = tt_run["eigen"]
+    assert tt_run["model"]["freq_hz"] == pytest.approx(frequency, rel=model.AGREE_FREQ)
+    assert abs(tt_run["model"]["eps_eq"] - eps) <= model.AGREE_EPS
+
+
+def test_the_loop_admittance_and_the_matrix_poles_agree_at_tt(tt_run):
+    frequency, eps = tt_run["eigen"]
+    assert tt_run["figures"]["pole_f_hz"] == pytest.approx(frequency, rel=2e-3)
+    assert abs(tt_run["figures"]["eps_eq"] - eps) <= 2e-3
+
+
+def test_the_bench_gain_of_each_copy_matches_the_operating_point(tt_run):
+    top = model.connected(loop.netlists())
+    graph = model.Graph(top, tt_run["figures"])
+    for node, entry in tt_run["nodes"].items():
+        for name, (gain, _, _) in entry["copies"].items():
+            assert abs(gain) == pytest.approx(graph.gain[name], rel=0.01), name
+
+
+def test_the_fitted_shapes_lag_more_than_the_single_pole(tt_run):
+    shapes = [k1 for entry in tt_run["nodes"].values() for _, k1, _ in entry["copies"].values()]
+    assert min(shapes) >= 1.0
+    assert max(shapes) < 1.5

@@ -39,7 +39,8 @@ not by CI. Their output is committed.
 | Command | Result |
 |---|---|
 | `make fit` | design/kit_fit.toml, the square-law and Pelgrom fits of the kit devices |
-| `make sizing` | design/do_cdta.toml, the DO-CDTA and oscillator netlists, the ngspice checks in build/sizing and doc/sizing.rst |
+| `make loop` | the loop model table of mirror poles at every corner and tuning end, with its comparisons against the schematic (build/loop) |
+| `make sizing` | design/do_cdta.toml, the DO-CDTA and oscillator netlists, the loop model and ngspice checks in build/sizing and doc/sizing.rst |
 
 ## 3. Tools
 
