@@ -240,11 +240,11 @@ stays unmet.
 4. Findings of the second round
 ===============================
 
-The change of the plan for mirror poles (Ingle architecture, section 3.5) was
-reviewed once more, with the findings R10 to R14 (Design review of the
-architecture, second round). Each is covered by the loop model of the Sizing
-report, section 5 (``make loop``, ingle/design/model.py), its comparisons with
-the schematic and tests/test_model.py, as the following table lists.
+The change of the plan for mirror poles (Ingle architecture, section 3.5)
+brought the findings R10 to R14 (Design review of the architecture, second
+round). Each is covered by the loop model of the Sizing report, section 5
+(``make loop``, ingle/design/model.py), its comparisons with the schematic and
+tests/test_model.py, as the following table lists.
 
 .. list-table::
    :header-rows: 1

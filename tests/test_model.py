@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_model.py: loop model against hand roots, targets and the schematic
+# test_model.py: loop model against hand roots and the schematic
 # ---------------------------------------------------------------------------
 import math
 
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from netlist import cells
-from ingle.design import check, eigen, fit, loop, model, nodes, sizing, spice
+from ingle.design import eigen, fit, loop, model, nodes, sizing, spice
 
 C1, C2   = 3.0e-12, 2.8e-12
 GM1, GM2 = 20e-6, 21e-6
@@ -67,98 +67,6 @@ def test_a_flat_determinant_finds_no_root():
 
 
 # ---------------------------------------------------------------------------
-# targets, one case just past each limit
-# ---------------------------------------------------------------------------
-def loops_at(eps=0.15, sigma=0.05, half=-0.2, phase=0.5, allpass=89.0, where="ss_cold_low", **changed):
-    """Model figures at every condition of the table, one condition changed."""
-    found = {}
-    for variant in ("whole", "half"):
-        for name in check.table_names(variant):
-            figures = {"eps_eq": half if variant == "half" else eps, "sigma_eps": sigma,
-                       "phase_dev_deg": phase, "allpass_deg": allpass}
-            if name == where:
-                figures.update(changed)
-            found[name] = {"model": figures, "idd_ua": 90.0, "g2_over_wc2": 0.01, "c": 3e-12, "cz1": 0.1e-12}
-    for name in ("ss_cold_1v8", "ff_hot_1v8"):
-        found[name] = {"model": {}, "idd_ua": 90.0}
-    return found
-
-
-def rows_of(loops):
-    sizes = cells.load(sizing.SIZES)
-    trans = {"ss_cold_1v62": {"phase_dev_deg": 0.4, "ip_margin": 1.7, "in_margin": 1.7}}
-    step = {"step_rise_mv": 1e-6 * 0.4e-6 / 3.1e-12 * 1e3}
-    sigmas = {"z1_nmos": 0.025}
-    agreement = [{"kind": "pole pair eps_eq", "condition": "tt_nominal", "share": 0.5, "agrees": True}]
-    return {row["key"]: row for row in check.evaluate(0.05, {}, sigmas, sizes, loops, trans, step, agreement)}
-
-
-FLOOR = 0.04 + 1.65 * 0.05
-
-
-@pytest.mark.parametrize("key, changed, passed", [
-    ("eps_eq_floor", {"eps_eq": FLOOR + 1e-4}, True),
-    ("eps_eq_floor", {"eps_eq": FLOOR - 1e-4}, False),
-    ("eps_eq_ceiling", {"eps_eq": 0.2 - 1e-4}, True),
-    ("eps_eq_ceiling", {"eps_eq": 0.2 + 1e-4}, False),
-    ("phase_nominal", {"phase_dev_deg": -1.5 + 1e-3}, True),
-    ("phase_nominal", {"phase_dev_deg": -1.5 - 1e-3}, False),
-    ("phase_nominal", {"phase_dev_deg": 1.5 + 1e-3}, False),
-    ("allpass_phase", {"allpass_deg": 88.0 + 1e-3}, True),
-    ("allpass_phase", {"allpass_deg": 88.0 - 1e-3}, False),
-])
-def test_a_case_just_past_each_model_target(key, changed, passed):
-    assert rows_of(loops_at(**changed))[key]["passed"] is passed
-
-
-@pytest.mark.parametrize("value, passed", [(-1.65 * 0.05 - 1e-4, True), (-1.65 * 0.05 + 1e-4, False)])
-def test_the_halved_pair_just_past_its_target(value, passed):
-    loops = loops_at()
-    loops["ff_hot_nominal_half"]["model"]["eps_eq"] = value
-    assert rows_of(loops)["eps_eq_halved"]["passed"] is passed
-
-
-def test_a_halved_case_without_its_whole_sigma_fails():
-    loops = loops_at()
-    loops["ss_cold_high"]["model"] = {"error": "the pole pair is undecided"}
-    loops["ss_cold_high_half"]["model"]["eps_eq"] = 0.3
-    row = rows_of(loops)["eps_eq_halved"]
-    assert row["passed"] is False
-    assert "ss_cold_high_half" in row["note"]
-
-
-def test_a_failed_model_condition_fails_every_start_up_row():
-    loops = loops_at()
-    loops["tt_high"]["model"] = {"error": "the pole pair is undecided"}
-    rows = rows_of(loops)
-    for key in ("eps_eq_floor", "eps_eq_ceiling", "phase_nominal", "allpass_phase"):
-        assert rows[key]["passed"] is False
-        assert "tt_high" in rows[key]["note"]
-
-
-def test_a_comparison_outside_its_bound_fails_the_agreement_row():
-    loops = loops_at()
-    sizes = cells.load(sizing.SIZES)
-    trans = {"ss_cold_1v62": {"phase_dev_deg": 0.4, "ip_margin": 1.7, "in_margin": 1.7}}
-    step = {"step_rise_mv": 1e-6 * 0.4e-6 / 3.1e-12 * 1e3}
-    agreement = [{"kind": "a", "condition": "x", "share": 0.2, "agrees": True},
-                 {"kind": "b", "condition": "y", "share": 1.01, "agrees": False}]
-    rows = {row["key"]: row for row in check.evaluate(0.05, {}, {"z1_nmos": 0.025}, sizes, loops, trans, step,
-                                                      agreement)}
-    assert rows["model_agreement"]["passed"] is False
-
-
-@pytest.mark.parametrize("first, second", [(0.0101, 0.0102), (0.0102, 0.0101)])
-def test_the_worst_condition_is_picked_in_both_orders(first, second):
-    loops = loops_at()
-    loops["tt_nominal"]["model"]["eps_eq"] = 0.2 + first
-    loops["ff_hot_nominal"]["model"]["eps_eq"] = 0.2 + second
-    values = rows_of(loops)["eps_eq_ceiling"]["values"]
-    worst = max(values, key=values.get)
-    assert worst == ("ff_hot_nominal" if second > first else "tt_nominal")
-
-
-# ---------------------------------------------------------------------------
 # missing and garbled inputs
 # ---------------------------------------------------------------------------
 def test_a_missing_operating_point_figure_fails_the_graph():
@@ -208,7 +116,7 @@ def tt_run(tmp_path_factory):
     figures.update({"corner": "tt", "vdd": corner.vdd, "ibias": ibias, "variant": "whole"})
     loops = {"tt_nominal": figures}
     shapes, fitted = model.run_shapes(loops, nets, corners, folder)
-    result = model.evaluate("tt_nominal", figures, nets, shapes, sizes, fits, sizes["allpass"]["c1_units"])
+    result = model.evaluate(figures, corner, nets, shapes, sizes, fits, sizes["allpass"]["c1_units"])
     spice.run_all([eigen.job(folder / "eigen", corner, ibias, nets)])
     pair = eigen.dominant(eigen.poles(folder / "eigen", 1e6, 3e6), result["freq_hz"])
     return {"figures": figures, "model": result, "eigen": pair, "nodes": fitted}

@@ -34,7 +34,7 @@ def design(root, tmp_path_factory):
     variants = model.variants(sizes)
     for entry in loops.values():
         entry.update(check.op_figures(entry, variants[entry["variant"]], check.unit_capacitance(entry)))
-    hand = {name: sizing.corner_figures(fits, sizes, check.fit_corner(corner), corner.vdd, ibias)
+    hand = {name: sizing.corner_figures(fits, sizes, model.fit_corner(corner), corner.vdd, ibias)
             for name, corner, ibias, _ in model.conditions(corners, sizes) if name in CONDITIONS}
     return {"fits": fits, "sizes": sizes, "corners": corners, "nets": nets["whole"], "folder": folder,
             "loops": loops, "hand": hand}

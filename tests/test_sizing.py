@@ -288,6 +288,14 @@ def test_a_failed_model_condition_fails_its_rows_with_a_note(sizes, name, keys):
         assert name in rows[key]["note"], key
 
 
+def test_a_halved_case_without_its_whole_sigma_fails(sizes):
+    arguments = synthetic(sizes, model__ss_cold_high_half__eps_eq=0.3)
+    arguments[4]["ss_cold_high"]["model"] = {"error": "the pole pair is undecided"}
+    row = {row["key"]: row for row in check.evaluate(*arguments)}["eps_eq_halved"]
+    assert row["passed"] is False
+    assert "ss_cold_high_half" in row["note"]
+
+
 def test_the_copy_length_rule_reads_the_sizes(sizes):
     longer = copy.deepcopy(sizes)
     for role in ("pinv_copy", "inv1_copy"):

@@ -150,14 +150,10 @@ def copy_sigmas(fits, sizes, figures):
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
-def fit_corner(corner):
-    return {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}[corner.process]
-
-
 def run_transients(fits, sizes, corners, workdir, nets):
     jobs, meta = [], []
     for name, corner, ibias in transients(corners, sizes):
-        expected = sizing.large_frequency(fits, sizes, fit_corner(corner), ibias)
+        expected = sizing.large_frequency(fits, sizes, model.fit_corner(corner), ibias)
         period = 1 / expected
         body = spice.deck("tran", {**nets, "IBIAS": f"{ibias:.6g}", "KICK": f"{KICK:g}",
                                   "TSTEP": f"{period / POINTS_CYCLE:.4g}", "TSTOP": f"{TRAN_CYCLES * period:.4g}",
@@ -332,7 +328,7 @@ def check(workdir=WORKDIR, sizes_path=sizing.SIZES, fits_path=fit.OUT):
         entry = loops[name]
         corner = corners[entry["corner"]].at(entry["vdd"])
         try:
-            hand[name] = sizing.corner_figures(fits, sizes, fit_corner(corner), corner.vdd, entry["ibias"])
+            hand[name] = sizing.corner_figures(fits, sizes, model.fit_corner(corner), corner.vdd, entry["ibias"])
         except fit.FitError:
             continue
     return {"provenance": origin, "sizes": sizes, "loops": loops, "transients": trans, "step": step, "pz": pz,

@@ -2,7 +2,6 @@
 # loop.py: oscillator schematic runs at the sizing's corners
 # ---------------------------------------------------------------------------
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -30,12 +29,12 @@ class LoopError(RuntimeError):
 def groups(netlist):
     """First finger of every device group of a DO-CDTA netlist, by model."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read {netlist}: {error}") from None
+        top = nodes.topology(netlist)
+    except nodes.NodeError as error:
+        raise LoopError(str(error)) from None
     found = {"n": [], "p": []}
-    for name, kind in re.findall(r"^X(\S+_0) \S+ \S+ \S+ \S+ sky130_fd_pr__([np])fet_01v8", text, re.M):
-        found[kind].append(name.lower())
+    for name, entry in top["groups"].items():
+        found[entry["model"]].append(f"{name}_0")
     if not found["n"] or not found["p"]:
         raise LoopError(f"{netlist} holds no nfet_01v8 and pfet_01v8 groups")
     return found
@@ -131,12 +130,9 @@ def voltage_lines(nets):
 def qosc_pins(netlist):
     """{pin: top-level net} of the qosc subcircuit in the benches."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read {netlist}: {error}") from None
-    found = re.search(r"^\.subckt qosc (.+)$", text, re.M)
-    if not found:
-        raise LoopError(f"{netlist} holds no qosc subcircuit")
+        _, found = nodes.line(netlist, r"^\.subckt qosc (.+)$", "qosc subcircuit")
+    except nodes.NodeError as error:
+        raise LoopError(str(error)) from None
     return set(found[1].split())
 
 

@@ -420,11 +420,15 @@ def render(sizes, folder):
     return loop.netlists(folder)
 
 
+def fit_corner(corner):
+    """The kit-fit corner of a simulation corner."""
+    return {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}[corner.process]
+
+
 def expected_frequency(fits, sizes, corner, ibias):
     """Centre of the admittance band: the hand large-signal frequency over
     the centring ratio, at the share that the linear pole pair takes of it."""
-    process = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}[corner.process]
-    return sizing.large_frequency(fits, sizes, process, ibias) / sizing.CENTRING * LINEAR_SHARE
+    return sizing.large_frequency(fits, sizes, fit_corner(corner), ibias) / sizing.CENTRING * LINEAR_SHARE
 
 
 # The halved and damped cases run near 0.9 of the whole design's frequency.
@@ -485,8 +489,8 @@ def run_shapes(loops, nets, corners, workdir, condition="tt_nominal"):
     return shapes, fitted
 
 
-def evaluate(name, figures, nets, shapes, sizes, fits, allpass_units):
-    """Model figures of one condition."""
+def evaluate(figures, corner, nets, shapes, sizes, fits, allpass_units):
+    """Model figures of one condition at its corner."""
     unit = figures["c_unit"]
     c1, c2 = (unit * sizes["capacitor"][key] for key in ("c1_units", "c2_units"))
     graph = Graph(connected(nets), figures, shapes)
@@ -494,8 +498,7 @@ def evaluate(name, figures, nets, shapes, sizes, fits, allpass_units):
     out = {"freq_hz": pair["freq_hz"], "eps_eq": pair["eps_eq"], "c1t": pair["c1t"], "c2t": pair["c2t"],
            "ac_freq_hz": figures.get("pole_f_hz"), "ac_eps_eq": figures.get("eps_eq")}
     out["phase_dev_deg"] = output_phase(graph, c1, c2, pair["freq_hz"]) - 90.0
-    process = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}[spice.corners()[figures["corner"]].process]
-    out["sigma_eps"], out["sigma_terms"] = sigma_eps(graph, c1, c2, fits, process)
+    out["sigma_eps"], out["sigma_terms"] = sigma_eps(graph, c1, c2, fits, fit_corner(corner))
     gap = Graph(connected(nets, allpass=True), figures, shapes, inputs={"p": "in"})
     out["allpass_deg"], out["allpass_pole_hz"] = allpass_phase(gap, allpass_units * unit)
     out["poles_mhz"] = {node: pole[2] / 1e6 for node, pole in graph.poles.items()}
@@ -540,19 +543,14 @@ def damped_phase(loops, workdir):
     frequency, node 1 driven."""
     found = {}
     for name, _, _ in DAMPED:
-        path = Path(workdir) / "loop" / name / "outputs1.txt"
         try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise ModelError(f"cannot read {path}: {error}") from None
-        if data.shape[1] != 6:
-            raise ModelError(f"{path} does not hold two complex currents")
-        frequency = data[:, 0]
-        ratio = (data[:, 1] + 1j * data[:, 2]) / (data[:, 4] + 1j * data[:, 5])
+            frequency, io1, io2 = loop.read_injection(Path(workdir) / "loop" / name / "outputs1.txt")
+        except loop.LoopError as error:
+            raise ModelError(str(error)) from None
         target = loops[name]["model"]["freq_hz"]
         if not frequency[0] <= target <= frequency[-1]:
             raise ModelError(f"the model frequency of {name} lies outside its .ac band")
-        phase = np.unwrap(np.angle(ratio))
+        phase = np.unwrap(np.angle(io1 / io2))
         found[name] = math.degrees(float(np.interp(target, frequency, phase))) - 90.0
     return found
 
@@ -622,7 +620,8 @@ def study(fits, sizes, corners, workdir=WORKDIR):
             entry["model"] = {"error": entry["error"]}
             continue
         try:
-            entry["model"] = evaluate(name, entry, nets[entry["variant"]], shapes, sizes, fits, units)
+            corner = corners[entry["corner"]].at(entry["vdd"])
+            entry["model"] = evaluate(entry, corner, nets[entry["variant"]], shapes, sizes, fits, units)
         except (ModelError, nodes.NodeError, fit.FitError) as error:
             entry["model"] = {"error": str(error)}
     for name in EIGEN_CASES + tuple(case for case, _, _ in DAMPED) + ALLPASS_CASES + (MIRROR_CASE[0],):

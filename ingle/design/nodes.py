@@ -25,16 +25,22 @@ class NodeError(RuntimeError):
 # ---------------------------------------------------------------------------
 # topology
 # ---------------------------------------------------------------------------
-def topology(netlist):
-    """Ports and device groups of a DO-CDTA netlist: {group: d, g, s, model,
-    fingers, w, l, lines}, one line per finger."""
+def line(netlist, pattern, what):
+    """Text of a netlist and the match of its line pattern."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise NodeError(f"cannot read {netlist}: {error}") from None
-    header = re.search(r"^\.subckt do_cdta (.+)$", text, re.M)
-    if not header:
-        raise NodeError(f"{netlist} holds no do_cdta subcircuit")
+    found = re.search(pattern, text, re.M)
+    if not found:
+        raise NodeError(f"{netlist} holds no {what}")
+    return text, found
+
+
+def topology(netlist):
+    """Ports and device groups of a DO-CDTA netlist: {group: d, g, s, model,
+    fingers, w, l, lines}, one line per finger."""
+    text, header = line(netlist, r"^\.subckt do_cdta (.+)$", "do_cdta subcircuit")
     groups = {}
     for match in DEVICE.finditer(text):
         name, _, d, g, s, b, model, w, l = match.groups()
@@ -52,13 +58,7 @@ def topology(netlist):
 
 def instance_map(netlist, cell_ports):
     """{DO-CDTA port: net} of the Xcdta instance of a netlist."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise NodeError(f"cannot read {netlist}: {error}") from None
-    found = re.search(r"^Xcdta (.+) do_cdta\s*$", text, re.M)
-    if not found:
-        raise NodeError(f"{netlist} holds no do_cdta instance")
+    _, found = line(netlist, r"^Xcdta (.+) do_cdta\s*$", "do_cdta instance")
     nets = found[1].split()
     if len(nets) != len(cell_ports):
         raise NodeError(f"{netlist}: the do_cdta instance has {len(nets)} nets for {len(cell_ports)} ports")
@@ -225,14 +225,10 @@ def node_jobs(top, voltages, figures, corner, folder):
 
 
 def fit_nodes(top, figures, meta):
-    """{node: {pole_hz, k1, k2, copies: {copy: gain}}} from finished node benches."""
+    """{node: {pole_hz, copies: {copy: (gain, k1, k2)}}} from finished node benches."""
     out = {}
     for node, internal, copies, place in meta:
         _, _, pole = op_pole(top, node, internal, figures)
         curves = read_transfer(place / "transfer.txt", copies)
-        fits = {name: fit_transfer(*curves[name], pole) for name in copies}
-        k1 = float(np.mean([value[1] for value in fits.values()]))
-        k2 = float(np.mean([value[2] for value in fits.values()]))
-        out[node] = {"pole_hz": pole, "k1": k1, "k2": k2,
-                     "copies": {name: value for name, value in fits.items()}}
+        out[node] = {"pole_hz": pole, "copies": {name: fit_transfer(*curves[name], pole) for name in copies}}
     return out

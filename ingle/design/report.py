@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import check, fit, paper, sizing
+from . import check, fit, model, paper, sizing
 
 ROOT      = sizing.ROOT
 RESULTS   = ROOT / "build" / "sizing" / "results.json"
@@ -331,20 +331,20 @@ def pair_kprime(fits, results):
 
 
 def device_fits(fits, results):
-    columns = [(model, corner) for model in MODELS for corner in CORNERS]
-    kprime = [[f"{density:g}"] + [significant(fits[model][corner]["kp_op"][index] * 1e6)
-                                  for model, corner in columns]
+    columns = [(kind, corner) for kind in MODELS for corner in CORNERS]
+    kprime = [[f"{density:g}"] + [significant(fits[kind][corner]["kp_op"][index] * 1e6)
+                                  for kind, corner in columns]
               for index, density in enumerate(fits["density"])]
-    kprime.append(["kp_hand"] + [significant(fits[model]["kp_hand"] * 1e6) for model, _ in columns])
+    kprime.append(["kp_hand"] + [significant(fits[kind]["kp_hand"] * 1e6) for kind, _ in columns])
     pelgrom = []
-    for model in MODELS:
+    for kind in MODELS:
         for corner in CORNERS:
-            a, b = sizing.pelgrom_coefficients(fits, model, corner)
-            table = fits[model][corner]["pelgrom"]
-            pelgrom.append([MODELS[model], corner, table["section"], significant(table["avt_mv_um"]),
+            a, b = sizing.pelgrom_coefficients(fits, kind, corner)
+            table = fits[kind][corner]["pelgrom"]
+            pelgrom.append([MODELS[kind], corner, table["section"], significant(table["avt_mv_um"]),
                             significant(a), significant(b)])
     sample = fits["n"]["tt"]["pelgrom"]
-    return {"header": ["Density (uA per square)"] + [f"{MODELS[model]} {corner}" for model, corner in columns],
+    return {"header": ["Density (uA per square)"] + [f"{MODELS[kind]} {corner}" for kind, corner in columns],
             "kprime": kprime, "pelgrom": pelgrom, "samples": sample["samples"], "pair": pair_kprime(fits, results),
             "sizes": ", ".join(f"{w:g} by {l:g}" for w, l in zip(sample["w_um"], sample["l_um"]))}
 
@@ -468,7 +468,7 @@ def loop_model(results):
     """Tables of the loop model section."""
     loops = results["loops"]
     rows = []
-    for label, _ in LOOP_SUPPLIES:
+    for label, _, _ in model.SUPPLIES:
         for level in LEVELS:
             name = f"{label}_{level}"
             entry, half = loops[name], loops[name + "_half"]
@@ -496,10 +496,6 @@ def loop_model(results):
     return {"rows": rows, "agreement": agreement, "nodes": node_rows, "sigma": sigma_rows,
             "mirror": {"node": mirror["node"], "copy": mirror["copy"], "condition": mirror["condition"]},
             "attempts": attempts(), "allpass_units": results["sizes"]["allpass"]["c1_units"]}
-
-
-LOOP_SUPPLIES = (("tt", "tt, 1.8 V"), ("tt_1v62", "tt, 1.62 V"), ("ss_cold", "ss_cold, 1.62 V"),
-                 ("ff_hot", "ff_hot, 1.98 V"), ("ff_hot_1v62", "ff_hot, 1.62 V"))
 
 
 def attempts():
