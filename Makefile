@@ -9,9 +9,9 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
 
-.PHONY: all venv netlists layouts signoff test fit sizing loop study-mirror-pole clean
+.PHONY: all venv netlists layouts signoff test fit sizing loop noise bench-time study-mirror-pole clean
 
-all: netlists layouts signoff
+all: netlists layouts
 
 # Python environment
 venv: $(VENV)/done
@@ -22,10 +22,11 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # schematics: primitives typed out from the generators, DO-CDTA and
-# oscillator rendered from design/do_cdta.toml
+# oscillator rendered from design/do_cdta.toml, with the oscillator benches
 netlists: $(VENV)/done
 	$(PY) -m netlist.primitives
 	$(PY) -m netlist.cells
+	$(PY) -m benches.render
 
 # layouts
 layouts: $(GDS)/done
@@ -34,11 +35,11 @@ $(GDS)/done: $(VENV)/done $(SOURCES)
 	touch $@
 
 # sign-off of every configuration, after the pending list
-signoff: netlists layouts
+signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists layouts
+test: all
 	$(PY) -m pytest -q
 	@$(MAKE) --no-print-directory signoff
 
@@ -53,8 +54,23 @@ loop: $(VENV)/done
 sizing: $(VENV)/done
 	$(PY) -m ingle.design.sizing
 	$(PY) -m netlist.cells
+	$(PY) -m benches.render
 	$(PY) -m ingle.design.check
 	$(PY) -m ingle.design.report
+
+# trnoise level of node 1 from .noise at every corner, then the benches
+noise: netlists
+	$(PY) -m ingle.measure.noise
+	$(PY) -m benches.render
+
+# one start-up run at ss_cold, nominal sample, on one core
+bench-time: netlists
+	@start=$$(date +%s.%N); \
+	taskset -c 0 signoff sim signoff/qosc.toml startup --corner ss_cold --samples 0 > build/bench-time.log 2>&1 || \
+	    { cat build/bench-time.log; exit 1; }; \
+	end=$$(date +%s.%N); \
+	grep -q 'started=1' build/bench-time.log || { cat build/bench-time.log; echo "bench-time: the run did not start" >&2; exit 1; }; \
+	awk -v s=$$start -v e=$$end 'BEGIN { printf "bench-time: one start-up run at ss_cold on one core took %.1f s\n", e - s }'
 
 # studies outside CI
 study-mirror-pole:

@@ -13,10 +13,11 @@ The plan of the Ingle oscillator (Ingle architecture) was changed after the
 findings R1 to R9 of its first design review (Design review of the
 architecture). The fix of each finding is now part of the plan. At present
 the project contains the technology, the mirror and differential pair
-primitives, the DO-CDTA sizing with its report (Sizing report), and the
-DO-CDTA and oscillator schematics with the loop model of their mirror poles.
-The schematic tests of R1 and the hand against operating-point tests of R2,
-R3 and R9 are built, in tests/test_schematic.py. The other tests come with a
+primitives, the DO-CDTA sizing with its report (Sizing report), the
+DO-CDTA and oscillator schematics with the loop model of their mirror poles,
+and the start-up, tran and tune benches on the schematic (Bench report). The
+schematic tests of R1 and the hand against operating-point tests of R2, R3
+and R9 are built, in tests/test_schematic.py. The other tests come with a
 later step of the build order (Ingle architecture, section 8), and the table
 names that step.
 
@@ -62,9 +63,10 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - The sizing table against ngspice operating points at every corner and
        both tuning ends is built (Sizing report, sections 4 and 5). The eps
        window of the plan is missed and listed. The 40-sample start-up bench
-       at 1.62 V and the tune bench at both ends are not built yet. They come
-       with the start-up, transient and tune benches (step 4) and corner
-       closure (step 7).
+       at 1.62 V at every corner and the tune bench at both ends run through
+       signoff on the schematic (Bench report, section 4). The start-up
+       share at ss_cold (0.925) misses the specification's 0.95 and is
+       listed. Corner closure comes with step 7.
    * - R3
      - The io1 output carries G2 V2 beside the C2 current and departs from
        quadrature by atan(G2 / (w C2)), which is 3.3 to 3.9 degrees with
@@ -75,11 +77,12 @@ table. Section numbers in the fix column refer to Ingle architecture.
        with long or cascoded copies at nodes 1 and 2 and in the io1 path and
        the largest area on the z copies (section 3.2).
      - G2 / (w C2) from the operating point is 0.0094 at ff_hot and 1.62 V,
-       against 0.02 (Sizing report, section 4). The tran bench of the
-       specification's rows, compared with atan(G2 / (w C2)), is not built
-       yet. It comes with the start-up and transient benches (step 4), and
-       its rows after extraction with the DO-CDTA and oscillator layout
-       (step 6).
+       against 0.02 (Sizing report, section 4). The tran bench measures
+       tran.phase_dev_deg at every corner at 1.62 V through signoff on the
+       schematic (Bench report, section 4), and tests/test_benches.py
+       compares its phase error with the loop model and its amplitude
+       ratio with (j w C2t + G2) / gm2 at tt. Its rows after extraction come
+       with the DO-CDTA and oscillator layout (step 6).
    * - R4
      - With eps near 12 % only pair compression limited the amplitude. Node 2
        reached 0.16 V peak against the 0.15 V saturation limit at ss_cold,
@@ -93,10 +96,11 @@ table. Section numbers in the fix column refer to Ingle architecture.
        1.5 times the measured peak input current (sections 3.1, 3.2 and 5.2).
      - The measurement test on a known distorted sine pair whose two phase
        methods disagree by the expected amount is built (tests/test_waves.py),
-       and the sizing transients print node amplitudes, both phase methods,
-       THD and the Ib0 margin over the peak input current (Sizing report,
-       section 6). The tran bench of the specification's rows comes with the
-       start-up and transient benches (step 4).
+       and the sizing transients print the Ib0 margin over the peak input
+       current (Sizing report, section 6). The tran bench prints the node 1
+       and node 2 peaks, the fitted and zero-crossing phases and THD at
+       every corner through signoff (Bench report, section 4), and THD is
+       compared with ngspice's fourier command in tests/test_benches.py.
    * - R5
      - A 73-transistor stand-in took 28 s on one core for 80 us with a 10 ns
        noise step. About 250 start-up runs then needed 58 minutes on two
@@ -107,8 +111,8 @@ table. Section numbers in the fix column refer to Ingle architecture.
        nominal only, and one start-up run is budgeted at 12 s including model
        loading (sections 3.4, 5.2 and 5.5).
      - make bench-time, which times one start-up run at ss_cold on one core,
-       and the budget table refreshed from it. Not built yet. It comes with
-       the start-up bench (step 4).
+       and the budget table of the Bench report, section 7, refreshed from
+       it.
    * - R6
      - Below the nominal bias the pairs enter moderate inversion. The gm ratio
        then departs from sqrt(I2/I1) by 38 % from 0.625 to 2.5 uA and by 14 %
@@ -129,10 +133,14 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - The fault halves the finger count with the finger W kept at 0.42 um or
        more, and its build is make so that the layout is remade
        (section 5.3).
-     - The fault run on a copy, with the extracted netlist showing the halved
-       pair and no simulator error. Not built yet. The fault on the schematic
-       comes with the start-up bench (step 4) and its layout part with the
-       DO-CDTA and oscillator layout (step 6).
+     - The fault halves the fingers of the loop pair (4 to 2 at 0.42 um) in
+       design/do_cdta.toml, and make re-renders the netlists and benches. Its
+       run through signoff on the schematic ended with no simulator error
+       and started = 0 in every sample, but signoff does not judge it while
+       startup_yield fails without it. tests/test_fault.py applies the patch
+       and runs the start-up bench once per corner (Bench report, section 6).
+       The layout part comes with the DO-CDTA and oscillator layout
+       (step 6).
    * - R8
      - A check that asks only for some closed tap ring around a pair still
        passes when the pair ring is deleted and a block-level ring remains.
@@ -154,17 +162,18 @@ table. Section numbers in the fix column refer to Ingle architecture.
        (sections 2 and 3.2).
      - The hand supply current against the operating point at every corner
        and both tuning ends is built (Sizing report, section 5). tran.idd_ua
-       and the supply current of the tune bench at both ends come with the
-       start-up, transient and tune benches (step 4).
+       at every corner and the supply current of the tune bench at both ends
+       are measured through signoff on the schematic (Bench report,
+       section 4).
 
 2. Cases of the second review
 =============================
 
 A second review of the plan (Cases from a second review of the plan) raised
 three cases. Each held for the plan. Case 1 was simulated on a lone mirror
-(section 5). Cases 2 and 3 concern benches that are not built yet, and each is
-answered by a rule that the bench follows when it is built (sections 2.2 and
-2.3).
+(section 5). Cases 2 and 3 concern benches, and each is answered by a rule
+that the bench follows (sections 2.2 and 2.3). The all-pass benches of case 2
+are not built yet. The tune bench of case 3 is built.
 
 The cases and their status are listed in the following table.
 
@@ -199,9 +208,11 @@ The cases and their status are listed in the following table.
        that the loop oscillates. A damped loop driven by the trnoise source
        rings near its natural frequency, the fit returns that frequency, and
        tune_low or tune_high passes for an oscillator that does not run.
-     - Not built yet, and listed as pending. The rule of section 2.3 applies
-       to the tune bench, which comes with the start-up, transient and tune
-       benches (step 4).
+     - The tune bench follows the rule of section 2.3 (ingle/measure/bench.py,
+       the started test of ingle/measure/envelope.py). tests/test_bench.py
+       holds a case in which one end has not started and prints no frequency
+       or phase. Both ends started at tt on the schematic (Bench report,
+       section 4).
 
 2.1 Rule for the DO-CDTA sizing
 -------------------------------
@@ -270,7 +281,8 @@ tests/test_model.py, as the following table lists.
        the io1 - io2 phase of the damped case within 0.5 degrees). The supply
        of every loop run is in the targets (Sizing report, section 4).
        tests/test_model.py compares the model with the schematic poles at
-       tt. tran.idd_ua comes with the benches (step 4).
+       tt. tran.idd_ua is measured through signoff on the schematic at
+       every corner (Bench report, section 4).
    * - R11
      - Halving the W of the gm2 pair at its own tail current removes far less
        than half of gm2, so a loop with a large lag still oscillates with the
@@ -282,8 +294,11 @@ tests/test_model.py, as the following table lists.
      - The halved column of the loop model at every corner and tuning end,
        from its own ngspice operating point and pole pair (Sizing report,
        section 5), and the halved pole pair against all poles of the
-       schematic at tt and ss_cold. The start-up fault through signoff comes
-       with the benches (step 4).
+       schematic at tt and ss_cold. The start-up fault is a [[fault]] of
+       signoff/qosc.toml, whose run gave started = 0 in all 120 samples of
+       the halved pair. signoff judges a fault only on a row that passes
+       without it, so the fault stays pending until startup_yield passes,
+       and tests/test_fault.py stands in (Bench report, section 6).
    * - R12
      - The p path lag enters the all-pass output with nothing to cancel it,
        and the phase at the pole falls short of 85 to 95 degrees.
@@ -304,8 +319,9 @@ tests/test_model.py, as the following table lists.
        part is left to the stretch Monte Carlo row.
      - The model phase error at every corner and tuning end and the transient
        phase error at 1.62 V at every corner (Sizing report, sections 4 and
-       7). startup.phase_dev_deg over 40 samples comes with the benches
-       (step 4).
+       7), and tran.phase_dev_deg at every corner at 1.62 V through signoff.
+       startup.phase_dev_deg over 40 samples is measured where the samples
+       start, and the stretch row is missed (Bench report, section 4).
    * - R14
      - A single-pole model left out the input diode of the p path, served all
        outputs with one transfer and missed the excess phase of long devices.

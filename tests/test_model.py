@@ -6,8 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from netlist import cells
-from ingle.design import eigen, fit, loop, model, nodes, sizing, spice
+from ingle.design import loop, model, nodes
 
 C1, C2   = 3.0e-12, 2.8e-12
 GM1, GM2 = 20e-6, 21e-6
@@ -101,27 +100,6 @@ def test_an_instance_with_the_wrong_net_count_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # the schematic at tt (ngspice)
 # ---------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    fits = fit.load(fit.OUT)
-    sizes = cells.load(sizing.SIZES)
-    corners = spice.corners()
-    nets = model.render(sizes, folder / "netlist")
-    corner, ibias = corners["tt"], sizes["bias"]["ibias_ua"] * 1e-6
-    expected = model.expected_frequency(fits, sizes, corner, ibias)
-    body, place, corner, keywords = loop.loop_job(folder / "loop" / "tt_nominal", corner, ibias, expected, nets,
-                                                  sizes["capacitor"])
-    figures = loop.loop_result(place, spice.run(body, place, corner, **keywords), expected)
-    figures.update({"corner": "tt", "vdd": corner.vdd, "ibias": ibias, "variant": "whole"})
-    loops = {"tt_nominal": figures}
-    shapes, fitted = model.run_shapes(loops, nets, corners, folder)
-    result = model.evaluate(figures, corner, nets, shapes, sizes, fits, sizes["allpass"]["c1_units"])
-    spice.run_all([eigen.job(folder / "eigen", corner, ibias, nets)])
-    pair = eigen.dominant(eigen.poles(folder / "eigen", 1e6, 3e6), result["freq_hz"])
-    return {"figures": figures, "model": result, "eigen": pair, "nodes": fitted}
-
-
 def test_the_model_pole_pair_against_all_poles_of_the_schematic_at_tt(tt_run):
     frequency, eps = tt_run["eigen"]
     assert tt_run["model"]["freq_hz"] == pytest.approx(frequency, rel=model.AGREE_FREQ)

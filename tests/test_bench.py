@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# test_bench.py: post scripts of the oscillator benches on known waves
+# ---------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from ingle.measure import bench
+from ingle.measure.waves import MeasureError
+
+FREQ  = 1e6
+OMEGA = 2 * math.pi * FREQ
+STOP  = 60 / FREQ
+
+
+def write(path, t, columns):
+    path.write_text("".join("".join(f" {time:.12e} {column[k]: .12e}" for column in columns) + "\n"
+                            for k, time in enumerate(t)))
+
+
+def oscillating(folder, name, amplitude=3e-6, lag_deg=1.0, stop=STOP, idd=90e-6, extra=True):
+    t = numpy.linspace(0, stop, int(stop * FREQ * 100) + 1)
+    io1 = amplitude * numpy.cos(OMEGA * t)
+    io2 = amplitude * numpy.cos(OMEGA * t - math.radians(90 + lag_deg))
+    v1, v2 = 0.9 + 0.1 * numpy.cos(OMEGA * t), 0.9 + 0.2 * numpy.sin(OMEGA * t)
+    columns = [v1, v2, io1, io2, numpy.full_like(t, 2e-6)]
+    if extra:
+        columns.append(numpy.full_like(t, idd))
+    write(folder / name, t, columns)
+
+
+def params(folder, name, **values):
+    (folder / name).write_text("".join(f"{key} = {value:g}\n" for key, value in values.items()))
+
+
+# ---------------------------------------------------------------------------
+# benches
+# ---------------------------------------------------------------------------
+def test_startup_prints_started_and_phase(tmp_path):
+    oscillating(tmp_path, "startup.txt", extra=False)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    found = dict(bench.startup(tmp_path))
+    assert found["started"] == 1
+    assert found["phase_dev_deg"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_startup_that_did_not_start_prints_no_phase(tmp_path):
+    oscillating(tmp_path, "startup.txt", amplitude=1e-8, extra=False)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    assert bench.startup(tmp_path) == [("started", 0)]
+
+
+def test_tran_prints_the_hand_error_at_tt_only(tmp_path):
+    oscillating(tmp_path, "tran.txt")
+    params(tmp_path, "tran.params", stop_s=STOP, expected_a=4e-6)
+    typical = dict(bench.tran(tmp_path, "tt", 1.8, hand=lambda vdd, ibias: 1.25e6))
+    assert typical["freq_mhz"] == pytest.approx(1.0, rel=1e-5)
+    assert typical["freq_hand_err_pct"] == pytest.approx(-20.0, abs=1e-3)
+    assert typical["idd_ua"] == pytest.approx(90.0)
+    assert typical["amp_ratio_db"] == pytest.approx(0.0, abs=2e-3)
+    assert typical["v1_peak_v"] == pytest.approx(0.1, rel=1e-3)
+    assert typical["v2_peak_v"] == pytest.approx(0.2, rel=1e-3)
+    assert "freq_hand_err_pct" not in dict(bench.tran(tmp_path, "ss_cold", 1.62))
+
+
+def test_the_hand_frequency_is_the_sizing_figure_at_the_bias():
+    from ingle.design import fit, sizing
+    from netlist import cells
+    figures = sizing.corner_figures(fit.load(fit.OUT), cells.load(sizing.SIZES), "tt", 1.8, 2e-6)
+    assert bench.hand_frequency(1.8, 2e-6) == figures["f_eq20_hz"]
+    assert bench.hand_frequency(1.8, 4e-6) > 1.2 * figures["f_eq20_hz"]
+
+
+def test_tune_prints_each_end_that_started(tmp_path):
+    oscillating(tmp_path, "tune_low.txt", amplitude=1e-8, idd=28e-6)
+    oscillating(tmp_path, "tune_high.txt", idd=340e-6)
+    params(tmp_path, "tune.params", low_stop_s=STOP, low_expected_a=1e-6, high_stop_s=STOP, high_expected_a=4e-6)
+    found = dict(bench.tune(tmp_path))
+    assert found["started_low"] == 0 and "f_low_mhz" not in found and "phase_dev_low_deg" not in found
+    assert found["idd_low_ua"] == pytest.approx(28.0)
+    assert found["started_high"] == 1
+    assert found["f_high_mhz"] == pytest.approx(1.0, rel=1e-5)
+    assert found["idd_high_ua"] == pytest.approx(340.0)
+
+
+def test_a_trace_that_stops_early_fails(tmp_path):
+    oscillating(tmp_path, "startup.txt", stop=0.8 * STOP, extra=False)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    with pytest.raises(MeasureError, match="before the bench's stop"):
+        bench.startup(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# parameter records and the command line
+# ---------------------------------------------------------------------------
+def test_missing_parameter_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        bench.read_params(tmp_path / "none.params", ("stop_s",))
+
+
+@pytest.mark.parametrize("text, message", [("stop_s 1e-5\n", "unparsed"), ("stop_s = fast\n", "not a number"),
+                                           ("stop_s = nan\n", "not finite"), ("other = 1\n", "no stop_s")])
+def test_garbled_parameter_record_fails(tmp_path, text, message):
+    (tmp_path / "bad.params").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        bench.read_params(tmp_path / "bad.params", ("stop_s",))
+
+
+def test_command_line_needs_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main(["startup"]) == 1
+    assert "no run folder" in capsys.readouterr().err
+
+
+def test_command_line_tran_needs_a_corner(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert bench.main(["tran", "--dir", str(tmp_path)]) == 1
+    assert "no corner or supply" in capsys.readouterr().err
+    assert bench.main(["tran", "--dir", str(tmp_path), "--corner", "tt"]) == 1
+
+
+def test_command_line_prints_figures(monkeypatch, tmp_path, capsys):
+    oscillating(tmp_path, "startup.txt", extra=False)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["startup"]) == 0
+    out = capsys.readouterr().out
+    assert "started = 1\n" in out and "phase_dev_deg = " in out
+
+
+def test_command_line_fails_on_a_missing_wave(tmp_path, capsys):
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    assert bench.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err

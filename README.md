@@ -18,20 +18,26 @@ diffpair_m, diffpair_l).
 The DO-CDTA is sized by code from the reference paper's equations and kit
 fits, and the DO-CDTA and oscillator schematics are rendered from those sizes.
 The sizing report (doc/sizing.rst) compares every sizing target with ngspice
-at the three corners and both tuning ends. The oscillator is not drawn yet,
-so signoff/qosc.toml judges no layout. Everything that the specification
-names and that is not built or met yet is listed in signoff/pending.
+at the three corners and both tuning ends. The start-up, tran and tune benches
+of the oscillator run through signoff on the schematic, with the start-up
+fault, and the bench report (doc/benches.rst) gives their figures. The
+oscillator is not drawn yet, so signoff/qosc.toml judges no layout and holds
+each row on the schematic. Everything that the specification names and that
+is not built or met yet is listed in signoff/pending.
 
 ## 2. Set-up and use
 
 The two commands below do all set-up on a fresh machine. The first builds the
-Python environment, every netlist and layout, and runs the sign-off. The
-second runs the tests and then the sign-off.
+Python environment, every netlist, bench and layout, and runs the sign-off.
+The second runs the tests and then the sign-off.
 
 | Command | Result |
 |---|---|
-| `make` | venv, netlists in netlist/, layouts in build/gds/, `signoff run` on every configuration |
+| `make signoff` | venv, netlists in netlist/, benches in benches/, layouts in build/gds/, then `signoff run` on every configuration |
 | `make test` | the same build, pytest, then the sign-off |
+
+`make` alone builds without the sign-off, which is what the start-up fault of
+signoff/qosc.toml rebuilds.
 
 Two further targets remake the generated design files and are run by hand,
 not by CI. Their output is committed.
@@ -41,6 +47,8 @@ not by CI. Their output is committed.
 | `make fit` | design/kit_fit.toml, the square-law and Pelgrom fits of the kit devices |
 | `make loop` | the loop model table of mirror poles at every corner and tuning end, with its comparisons against the schematic (build/loop) |
 | `make sizing` | design/do_cdta.toml, the DO-CDTA and oscillator netlists, the loop model and ngspice checks in build/sizing and doc/sizing.rst |
+| `make noise` | design/noise.toml, the trnoise level of node 1 from .noise on the damped static case at every corner, then the benches |
+| `make bench-time` | one start-up run at ss_cold on one core, timed and printed |
 
 ## 3. Tools
 
@@ -55,6 +63,7 @@ one that is missing.
 | KLayout 0.30 | DRC deck run by signoff, and klayout.db for writing GDS |
 | Python 3.11 | generators and tests, in a venv made by make |
 | make, patch | build, and the fault patches of signoff |
+| taskset | holds the run of make bench-time to one core |
 
 The sign-off is `signoff run signoff/NAME.toml`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -75,10 +84,10 @@ the reason).
 | ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
 | ingle/primitives | one primitive generator per file, and the build script |
 | ingle/design | kit fits, DO-CDTA sizing, ngspice checks of the sizing, report generator |
-| ingle/measure | waveform measurements (frequency, quadrature phase, distortion) |
-| design | generated sizes (do_cdta.toml) and kit fits (kit_fit.toml) |
+| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the trnoise level and the bench post scripts |
+| design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the trnoise level (noise.toml) |
 | netlist | primitive schematics typed out by netlist/primitives.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
-| benches | ngspice decks of the specification's rows, sizing decks in benches/sizing, studies in benches/study |
+| benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), sizing decks in benches/sizing, studies in benches/study |
 | signoff | configurations, locked limits, pending list |
-| doc | design review table, sizing report, primitive figures and tool record |
-| tests | pytest cases, own inputs in tests/cases |
+| doc | design review table, sizing report, bench report, primitive figures and tool record |
+| tests | pytest cases, own inputs in tests/cases, fault patches in tests/faults |
