@@ -58,7 +58,7 @@ def load_noise(path=NOISE):
 
 
 def rms(density, step):
-    """trnoise amplitude whose one-sided density is density at this step."""
+    """Gaussian amplitude, held for one step, whose one-sided density is density."""
     return density / math.sqrt(2 * step)
 
 

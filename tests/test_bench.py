@@ -43,12 +43,15 @@ def test_startup_prints_started_and_phase(tmp_path):
     found = dict(bench.startup(tmp_path))
     assert found["started"] == 1
     assert found["phase_dev_deg"] == pytest.approx(1.0, abs=1e-3)
+    assert found["tail_rms_ua"] == pytest.approx(3.0 / 2 ** 0.5, rel=1e-3)
 
 
 def test_startup_that_did_not_start_prints_no_phase(tmp_path):
     oscillating(tmp_path, "startup.txt", amplitude=1e-8, extra=False)
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
-    assert bench.startup(tmp_path) == [("started", 0)]
+    found = bench.startup(tmp_path)
+    assert [name for name, _ in found] == ["started", "tail_rms_ua"] and found[0] == ("started", 0)
+    assert found[1][1] == pytest.approx(1e-2 / 2 ** 0.5, rel=1e-3)
 
 
 def test_tran_prints_the_hand_error_at_tt_only(tmp_path):
@@ -134,3 +137,8 @@ def test_command_line_fails_on_a_missing_wave(tmp_path, capsys):
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
     assert bench.main(["startup", "--dir", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_tail_rms_needs_samples():
+    with pytest.raises(MeasureError, match="fewer than 2 samples"):
+        bench.tail_rms(numpy.array([0.0, 1.0]), numpy.array([0.0, 1.0]), share=0.1)

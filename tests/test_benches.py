@@ -93,7 +93,7 @@ def test_hand_frequency_against_all_poles_of_the_schematic(tt_run):
     assert frequency / hand["f_eq20_hz"] == pytest.approx(model.LINEAR_SHARE, abs=0.05)
 
 
-def test_trnoise_level_against_noise_within_2_db(tmp_path):
+def test_injected_noise_level_against_noise_within_2_db(tmp_path):
     from benches import render
     from ingle.measure import noise
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_noise.py: power density, band power and the trnoise match
+# test_noise.py: power density, band power and the noise match
 # ---------------------------------------------------------------------------
 import math
 
@@ -103,7 +103,7 @@ def test_negative_density_fails(tmp_path):
         noise.read_noise(path)
 
 
-def test_trnoise_amplitude_gives_its_density():
+def test_density_is_read_between_sweep_points():
     assert noise.density_at(numpy.array([0.0, 1.0]), numpy.array([2.0, 4.0]), 0.5) == 3.0
     with pytest.raises(MeasureError, match="outside"):
         noise.density_at(numpy.array([0.0, 1.0]), numpy.array([2.0, 4.0]), 1.5)

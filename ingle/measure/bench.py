@@ -11,6 +11,7 @@ from pathlib import Path
 from . import envelope, noise, waves
 
 FIT_CYCLES = 20
+TAIL_SHARE = 0.25
 PARAM      = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 COLUMNS    = {"startup": ("v1", "v2", "io1", "io2", "ibias"),
               "tran":    ("v1", "v2", "io1", "io2", "ibias", "idd")}
@@ -51,10 +52,20 @@ def startup(folder):
     params = read_params(folder / "startup.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "startup.txt", COLUMNS["startup"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
-    lines = [("started", int(start.started))]
+    lines = [("started", int(start.started)), ("tail_rms_ua", tail_rms(t, data["io1"]) * 1e6)]
     if start.started:
         lines += quadrature_figures(t, data)[1][1:]
     return lines
+
+
+def tail_rms(t, x, share=TAIL_SHARE):
+    """rms about its mean of x over the last share of the trace, an analog
+    figure beside the started count that also shows a run that did not start."""
+    t, x = waves.waveform(t, x)
+    inside = x[t >= t[-1] - share * (t[-1] - t[0])]
+    if inside.size < 2:
+        raise waves.MeasureError(f"fewer than 2 samples in the last {share:g} of the trace")
+    return float(inside.std())
 
 
 def hand_frequency(vdd, ibias):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# noise.py: trnoise level of node 1 sized from .noise, and its match
+# noise.py: noise level of node 1 sized from .noise, and its match
 # ---------------------------------------------------------------------------
 import argparse
 import math
@@ -69,7 +69,7 @@ def band_power(frequency, density, low, high):
 
 
 def match(ac, tran, settle, step):
-    """Density of V1 from the trnoise transient over the .noise output
+    """Density of V1 from the noise transient over the .noise output
     density in dB, the ratio averaged over the band about the damped peak."""
     frequency, _, output = ac
     t, v1 = tran
@@ -155,7 +155,7 @@ def main(argv=None):
     from ingle.design import sizing
 
     parser = argparse.ArgumentParser(prog="python -m ingle.measure.noise",
-                                     description="Size the trnoise level of node 1 from .noise.")
+                                     description="Size the injected noise level of node 1 from .noise.")
     parser.add_argument("--workdir", type=Path, default=Path("build/noise"))
     parser.add_argument("--out", type=Path, default=Path("design/noise.toml"))
     arguments = parser.parse_args(argv)
@@ -168,7 +168,7 @@ def main(argv=None):
     arguments.out.write_text(dumps(densities, step, "make noise"))
     for name, entry in densities.items():
         print(f"{name}: {entry['density_a_rthz'] * 1e12:.3f} pA/rtHz at {entry['peak_hz'] / 1e6:.4f} MHz, "
-              f"trnoise of the previous level {entry['match_db']:+.2f} dB against .noise")
+              f"injected noise of the committed level {entry['match_db']:+.2f} dB against .noise")
     return 0
 
 
