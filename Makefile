@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
 
-.PHONY: all venv netlists layouts signoff test fit sizing loop noise bench-time study-mirror-pole clean
+.PHONY: all venv netlists layouts signoff test fit sizing loop noise bench-time pair-caps study-mirror-pole clean
 
 all: netlists layouts
 
@@ -62,6 +62,12 @@ sizing: $(VENV)/done
 noise: netlists
 	$(PY) -m ingle.measure.noise
 	$(PY) -m benches.render
+
+# drain junction and wiring capacitance of the extracted pairs
+pair-caps: layouts
+	signoff extract signoff/primitives.toml diffpair_s diffpair_m diffpair_l
+	$(PY) -m ingle.primitives.parasitics build/extracted/diffpair_s.spice build/extracted/diffpair_m.spice \
+	    build/extracted/diffpair_l.spice
 
 # one start-up run at ss_cold, nominal sample, on one core
 bench-time: netlists

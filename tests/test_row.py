@@ -4,13 +4,13 @@
 import pytest
 
 from ingle.primitives import diffpair, mirror
-from ingle.primitives.row import Row
+from ingle.primitives.row import DUMMY, Row
 from ingle.tech.grids import routing_m1m2
 from ingle.tech.templates import GeometryError
 
 
 def test_mirror_below_kit_width_fails(tech, monkeypatch):
-    monkeypatch.setitem(mirror.SIZES, "s", (["in", "out1"], 400, 2000))
+    monkeypatch.setitem(mirror.SIZES, "s", (["out1"], 1, 400, 2000))
     with pytest.raises(GeometryError, match="difftap.2"):
         mirror.row(tech, "n", "s")
 
@@ -62,13 +62,40 @@ def test_mirror_ratio_counts_units(tech):
     assert mirror.ratio("l") == [1, 2, 2, 1]
 
 
-def test_large_mirror_is_common_centroid(tech):
-    devices = mirror.row(tech, "p", "l").devices()
+@pytest.mark.parametrize("size", sorted(mirror.SIZES))
+def test_every_mirror_is_common_centroid(tech, size):
+    devices = mirror.row(tech, "p", size).devices()
     centroids = set()
-    for net in ("in", "out1", "out2", "out3"):
+    for net in ["in"] + mirror.outputs(size):
         places = [k for k, d in enumerate(devices) if d.g == "in" and d.d == net]
         centroids.add(sum(places) / len(places))
     assert len(centroids) == 1
+
+
+def test_medium_mirror_copies_one_to_one(tech):
+    devices = mirror.row(tech, "n", "m").devices()
+    drains = [d.d for d in devices if d.g == "in"]
+    assert [drains.count(net) for net in ("in", "out1", "out2")] == [4, 4, 4]
+    assert mirror.ratio("m") == [1, 1, 1]
+
+
+def test_small_pair_drains_have_equal_columns_each_beside_one_dummy(tech):
+    row = diffpair.row(tech, "s")
+    for net in ("d1", "d2"):
+        columns = [j for j, column in enumerate(row.columns) if column == net]
+        assert len(columns) == 2, net
+        for j in columns:
+            beside = sorted(row.gates[j - 1:j + 1], key=str)
+            assert beside.count(DUMMY) == 1, (net, j, beside)
+
+
+@pytest.mark.parametrize("size", sorted(diffpair.SIZES))
+def test_pair_drain_tracks_have_the_same_kind_of_neighbour(size):
+    tracks = diffpair.TRACKS
+    d1, d2 = tracks.index("d1"), tracks.index("d2")
+    assert abs(d1 - d2) == 1
+    outer = [tracks[min(d1, d2) - 1], tracks[max(d1, d2) + 1]]
+    assert sorted(outer) == ["g1", "g2"]
 
 
 def test_mirror_dummies_are_shorted(tech):

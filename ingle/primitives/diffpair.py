@@ -1,9 +1,13 @@
 # ---------------------------------------------------------------------------
 # diffpair.py: common-centroid NMOS differential pair with dummies
 # ---------------------------------------------------------------------------
-# Sides A (g1, d1) and B (g2, d2) are drawn in ABBA order. With two fingers
-# per side each unit is one finger and the row ends on d1; with more, each
-# unit is two fingers around its drain and the row ends on the source.
+# Sides A (g1, d1) and B (g2, d2) are drawn in ABBA order. With four or more
+# fingers per side each unit is two fingers around its drain, the row ends on
+# the source and each end dummy is shorted on it. With two fingers per side
+# each unit is one finger and d1 lies at both ends, so d2 is split into two
+# columns by two dummies on a middle source column, and each end dummy runs
+# from d1 to an outer source column. Each drain column then lies beside one
+# signal gate and one dummy gate.
 from .row import DUMMY, Row
 
 # cell: (fingers per side, finger w, l in nm)
@@ -15,30 +19,34 @@ SIZES = {
 
 PORTS = ["d1", "d2", "g1", "g2", "s", "vss"]
 
+# dummies of each size: (drain, source), gate and body on vss
+DUMMIES = {"s": [("d1", "s"), ("d2", "s"), ("d2", "s"), ("d1", "s")], "m": [("s", "s")] * 2,
+           "l": [("s", "s")] * 2}
 
-def _pattern(per_side):
-    """Gate groups and column nets of the signal fingers, ABBA order."""
+# d1 and d2 have the same neighbours on met2
+TRACKS = ["g1", "d1", "d2", "g2", "s"]
+
+
+def pattern(per_side):
+    """Gate groups and column nets of the whole row, dummies included."""
     if per_side == 2:
-        return ["A", "B", "B", "A"], ["d1", "s", "d2", "s", "d1"]
+        return ([DUMMY, "A", "B", DUMMY, DUMMY, "B", "A", DUMMY],
+                ["s", "d1", "s", "d2", "s", "d2", "s", "d1", "s"])
     if per_side % 4:
         raise ValueError(f"fingers per side must be 2 or a multiple of 4, not {per_side}")
-    units  = ["A", "B", "B", "A"] * (per_side // 4)
     drains = {"A": "d1", "B": "d2"}
-    gates, columns = [], ["s"]
-    for unit in units:
+    gates, columns = [DUMMY], ["s", "s"]
+    for unit in ["A", "B", "B", "A"] * (per_side // 4):
         gates   += [unit, unit]
         columns += [drains[unit], "s"]
-    return gates, columns
+    return gates + [DUMMY], columns + ["s"]
 
 
 def row(tech, size):
     per_side, w, l = SIZES[size]
-    gates, columns = _pattern(per_side)
-    # dummies share the end column, so each is shorted
-    gates   = [DUMMY] + gates + [DUMMY]
-    columns = [columns[0]] + columns + [columns[-1]]
+    gates, columns = pattern(per_side)
     return Row(tech, f"diffpair_{size}", "n", w, l, gates, columns,
-               {"A": "g1", "B": "g2"}, ["g1", "g2", "s", "d1", "d2"], "vss", sources=["s", "vss"])
+               {"A": "g1", "B": "g2"}, TRACKS, "vss", sources=["s", "vss"])
 
 
 def ports(size):
