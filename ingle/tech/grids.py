@@ -45,3 +45,48 @@ def routing_m1m2(tech, column_pitch, x0, tracks, name="m1m2"):
         primary_grid="horizontal",
         xcolor=CM([None], dtype=object), ycolor=CM([None] * n, dtype=object),
         vextension0=CM([ext]), hextension0=CM([ext] * n))
+
+
+def placement_array(tech, pitch, origin, name="array"):
+    """One unit per column and row of an array; origin is the lower left
+    unit's place, within one pitch of (0, 0)."""
+    for step, start in zip(pitch, origin):
+        if step % tech.grid_nm or start % tech.grid_nm or not 0 <= start < step:
+            raise ValueError("array pitches and origin must be on the manufacturing grid, origin within a pitch")
+    gx = OneDimGrid(name=f"{name}_x", scope=[0, pitch[0]], elements=[origin[0]])
+    gy = OneDimGrid(name=f"{name}_y", scope=[0, pitch[1]], elements=[origin[1]])
+    return PlacementGrid(name=name, vgrid=gx, hgrid=gy)
+
+
+def routing_m4(tech, columns, tracks, name="m4"):
+    """met4 on both axes: vertical wires on the given columns, horizontal wires
+    on the given tracks, both absolute and ascending in nm.
+
+    Both directions are one layer, so a crossing needs no via and the via map
+    stays empty.
+    """
+    for axis in (columns, tracks):
+        if list(axis) != sorted(axis) or len(set(axis)) != len(axis):
+            raise ValueError("met4 columns and tracks must be distinct and ascending")
+        if any(value % tech.grid_nm for value in axis):
+            raise ValueError("met4 columns and tracks must be on the manufacturing grid")
+    wire = tech.pitch("m4_wire")
+    if wire < tech.rule("m4.1"):
+        raise ValueError(f"met4 wire of {wire} nm is below the kit minimum of {tech.rule('m4.1')} nm (m4.1)")
+    ext  = wire // 2
+    nv, nh = len(columns), len(tracks)
+    # the scopes reach past the last column and track, so that none wraps
+    gv = OneDimGrid(name=f"{name}_v", scope=[0, columns[-1] + wire], elements=list(columns))
+    gh = OneDimGrid(name=f"{name}_h", scope=[0, tracks[-1] + wire], elements=list(tracks))
+    return RoutingGrid(
+        name=name, vgrid=gv, hgrid=gh,
+        vwidth=CM([wire] * nv), hwidth=CM([wire] * nh),
+        vextension=CM([ext] * nv), hextension=CM([ext] * nh),
+        vlayer=CM([["met4", "drawing"]] * nv, dtype=object),
+        hlayer=CM([["met4", "drawing"]] * nh, dtype=object),
+        pin_vlayer=CM([["met4", "pin"]] * nv, dtype=object),
+        pin_hlayer=CM([["met4", "pin"]] * nh, dtype=object),
+        viamap=CMA(elements=[[None] * nh] * nv, dtype=object),
+        primary_grid="horizontal",
+        xcolor=CM([None] * nv, dtype=object), ycolor=CM([None] * nh, dtype=object),
+        vextension0=CM([ext] * nv), hextension0=CM([ext] * nh))
