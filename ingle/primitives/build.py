@@ -8,7 +8,7 @@ from pathlib import Path
 from ingle.tech import load
 from ingle.tech.gds import write
 
-from . import diffpair, mirror
+from . import diffpair, mimcc, mirror
 
 
 def rows(tech):
@@ -21,6 +21,14 @@ def rows(tech):
     return out
 
 
+def cells(tech):
+    """Every primitive cell's layout generator, by cell name."""
+    out = rows(tech)
+    for name, size in mimcc.CELLS.items():
+        out[name] = mimcc.array(tech, size)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("outdir", type=Path)
@@ -29,7 +37,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     tech = load("sky130", args.rules)
     args.outdir.mkdir(parents=True, exist_ok=True)
-    table = rows(tech)
+    table = cells(tech)
     for name in args.cells or table:
         if name not in table:
             sys.exit(f"build: no primitive named {name}")
