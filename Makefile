@@ -25,6 +25,7 @@ $(VENV)/done: requirements.txt
 # oscillator rendered from design/do_cdta.toml, with the oscillator benches
 netlists: $(VENV)/done
 	$(PY) -m netlist.primitives
+	$(PY) -m netlist.rings
 	$(PY) -m netlist.cells
 	$(PY) -m benches.render
 

@@ -4,10 +4,10 @@
 import klayout.db as kdb
 import pytest
 
-from ingle.primitives.build import main as build, rows
+from ingle.primitives.build import layouts, main as build
 from ingle.tech import load
 
-CELLS = sorted(rows(load("sky130")))
+CELLS = sorted(layouts(load("sky130")))
 
 
 @pytest.fixture(scope="module")

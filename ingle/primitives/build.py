@@ -8,7 +8,7 @@ from pathlib import Path
 from ingle.tech import load
 from ingle.tech.gds import write
 
-from . import diffpair, mirror
+from . import diffpair, mirror, ring
 
 
 def rows(tech):
@@ -21,6 +21,14 @@ def rows(tech):
     return out
 
 
+def layouts(tech):
+    """Every primitive cell's generator, by cell name: the rows, then the rings around them."""
+    out = rows(tech)
+    for name, (kind, inner) in ring.CELLS.items():
+        out[name] = ring.Ring(tech, name, kind, out[inner].layout())
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("outdir", type=Path)
@@ -29,7 +37,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     tech = load("sky130", args.rules)
     args.outdir.mkdir(parents=True, exist_ok=True)
-    table = rows(tech)
+    table = layouts(tech)
     for name in args.cells or table:
         if name not in table:
             sys.exit(f"build: no primitive named {name}")

@@ -32,21 +32,28 @@ def _shapes(obj, offset, transform, out):
         raise NotImplementedError(f"native instance {obj.cellname} is not written")
 
 
+def flatten(design):
+    """Every shape of a laygo2 design as (layer, purpose, box, text), box ((x0, y0), (x1, y1)) in nm."""
+    items = []
+    for _, obj in design.items():
+        _shapes(obj, np.array([0, 0]), "R0", items)
+    out = []
+    for layer, purpose, xy, text in items:
+        (x0, y0), (x1, y1) = np.min(xy, axis=0), np.max(xy, axis=0)
+        out.append((layer, purpose, ((int(x0), int(y0)), (int(x1), int(y1))), text))
+    return out
+
+
 def write(tech, designs, path):
     """Write laygo2 designs as flat top cells of one GDS file (1 nm database unit)."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     for design in designs:
         cell = layout.create_cell(design.name)
-        items = []
-        for _, obj in design.items():
-            _shapes(obj, np.array([0, 0]), "R0", items)
-        for layer, purpose, xy, text in items:
+        for layer, purpose, ((x0, y0), (x1, y1)), text in flatten(design):
             lnum, dtype = tech.layer(layer, "drawing" if purpose == "drawing" else purpose)
             index = layout.layer(lnum, dtype)
-            x0, y0 = np.min(xy, axis=0)
-            x1, y1 = np.max(xy, axis=0)
-            box = kdb.Box(int(x0), int(y0), int(x1), int(y1))
+            box = kdb.Box(x0, y0, x1, y1)
             cell.shapes(index).insert(box)
             if text is not None:
                 cell.shapes(index).insert(kdb.Text(text, kdb.Trans(box.center())))

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# templates.py: laygo2 templates for SKY130 transistors, taps and vias
+# templates.py: laygo2 templates for transistors, taps, rings and vias
 # ---------------------------------------------------------------------------
 # Coordinates are integer nanometres. A transistor's origin is the lower left
 # corner of its diffusion.
@@ -322,6 +322,129 @@ def tap_template(tech):
 
     return UserDefinedTemplate(name="tap", bbox_func=lambda p: geometry(p).bbox(),
                                pins_func=lambda p: geometry(p).pins(), generate_func=generate)
+
+
+# ===========================================================================
+# guard ring
+# ===========================================================================
+class RingGeometry:
+    """Closed tap ring around a hole of width by height, origin at the hole's
+    lower left corner; kind 'p' (substrate) or 'n' (nwell).
+
+    Each side is a tap strip with one licon row under a li1 band and a met1
+    band. Insets are measured outwards from the hole's edge.
+    """
+
+    IMPLANT = {"p": "psdm", "n": "nsdm"}
+
+    def __init__(self, tech, kind, width, height):
+        if kind not in self.IMPLANT:
+            raise GeometryError(f"ring kind must be 'n' or 'p', not {kind!r}")
+        cut = tech.rule("licon.1")
+        if tech.pitch("ring_width") < cut + 2 * tech.rule("licon.7"):
+            raise GeometryError(f"ring width {tech.pitch('ring_width')} nm holds no licon (licon.7)")
+        if min(width, height) < 2 * tech.rule("licon.2") + cut:
+            raise GeometryError(f"ring hole of {width} by {height} nm is too small for its licons")
+        if width % tech.grid_nm or height % tech.grid_nm:
+            raise GeometryError(f"ring hole must be on the {tech.grid_nm} nm grid")
+        self.tech    = tech
+        self.kind    = kind
+        self.ring    = tech.pitch("ring_width")
+        self.width   = width
+        self.height  = height
+        self.implant = self.IMPLANT[kind]
+
+    @staticmethod
+    def insets(tech):
+        """Distance from the hole's edge out to the inner edge of each ring part (nm)."""
+        ring = tech.pitch("ring_width")
+        return {
+            "tap":     0,
+            "implant": -tech.rule("nsd.5b"),
+            "licon":   (ring - tech.rule("licon.1")) // 2,
+            "li1":     (ring - tech.rule("licon.1")) // 2,
+            "mcon":    (ring - tech.rule("ct.1")) // 2,
+            "met1":    (ring - tech.pitch("wire")) // 2,
+        }
+
+    def inset(self, part):
+        return self.insets(self.tech)[part]
+
+    def band(self, inner, outer):
+        """Four sides of an annulus from inset inner to inset outer."""
+        w, h = self.width, self.height
+        return [
+            [[-outer, -outer], [w + outer, -inner]],
+            [[-outer, h + inner], [w + outer, h + outer]],
+            [[-outer, -inner], [-inner, h + inner]],
+            [[w + inner, -inner], [w + outer, h + inner]],
+        ]
+
+    def bbox(self):
+        grow = self.ring + self.tech.rule("nsd.5b")
+        if self.kind == "n":
+            grow = max(grow, self.ring + self.tech.rule("difftap.10"))
+        return np.array([[-grow, -grow], [self.width + grow, self.height + grow]])
+
+    def cuts(self, part, size, space, corner_margin):
+        """Cut boxes of one part: full rows along the bottom and top, and
+        side rows between them that keep space from the corner cuts."""
+        t    = self.tech
+        w, h = self.width, self.height
+        low  = -self.inset(part) - size
+        out  = []
+        for x in _column(t, (-self.ring, w + self.ring), size, space, corner_margin):
+            out.append([[x, low], [x + size, low + size]])
+            out.append([[x, h - low - size], [x + size, h - low]])
+        for y in _column(t, (0, h), size, space, space):
+            out.append([[low, y], [low + size, y + size]])
+            out.append([[w - low - size, y], [w - low, y + size]])
+        return out
+
+    def elements(self):
+        t    = self.tech
+        el   = {}
+        cut  = t.rule("licon.1")
+        ring = self.ring
+
+        def add(kind, boxes, layer):
+            for i, xy in enumerate(boxes):
+                el[f"{kind}{i}"] = _rect(xy, layer)
+
+        add("tap", self.band(0, ring), "tap")
+        enc = t.rule("nsd.5b")
+        add("implant", self.band(-enc, ring + enc), self.implant)
+        if self.kind == "n":
+            well = ring + t.rule("difftap.10")
+            el["nwell"] = _rect([[-well, -well], [self.width + well, self.height + well]], "nwell")
+        li = self.inset("li1")
+        add("li1_", self.band(li, li + cut), "li1")
+        m1 = self.inset("met1")
+        add("met1_", self.band(m1, m1 + t.pitch("wire")), "met1")
+
+        # licon rows: a corner licon keeps li.5 of li1 along its row
+        licon_margin = self.inset("licon") + t.rule("li.5")
+        add("licon", self.cuts("licon", cut, t.rule("licon.2"), licon_margin), "licon")
+
+        # mcon rows: a corner mcon keeps m1.5 of met1 along its row
+        mcon_margin = m1 + t.rule("m1.5")
+        add("mcon", self.cuts("mcon", t.rule("ct.1"), t.rule("ct.2"), mcon_margin), "mcon")
+        return el
+
+
+def ring_template(tech):
+    """laygo2 template of a guard ring; params kind, width, height of the hole (nm)."""
+
+    def geometry(params):
+        return RingGeometry(tech, params["kind"], params["width"], params["height"])
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        g = geometry(params)
+        return _virtual(name, f"ring_{params['kind']}", g.elements(), {}, g.bbox(),
+                        shape, pitch, transform)
+
+    return UserDefinedTemplate(name="ring", bbox_func=lambda p: geometry(p).bbox(),
+                               pins_func=lambda p: {}, generate_func=generate)
 
 
 # ===========================================================================
