@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
 
-.PHONY: all venv netlists layouts signoff test fit sizing loop noise bench-time study-mirror-pole clean
+.PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time study-mirror-pole clean
 
 all: netlists layouts
 
@@ -35,6 +35,10 @@ $(GDS)/done: $(VENV)/done $(SOURCES)
 	$(PY) -m ingle.primitives.build $(GDS)
 	touch $@
 
+# each differential pair inside a tap ring of its own
+check-rings: layouts
+	$(PY) -m ingle.checks.rings $(GDS)/ring_p_*.gds
+
 # sign-off of every configuration, after the pending list
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
@@ -42,6 +46,7 @@ signoff: all
 
 test: all
 	$(PY) -m pytest -q
+	@$(MAKE) --no-print-directory check-rings
 	@$(MAKE) --no-print-directory signoff
 
 # kit fits and DO-CDTA sizing, with the sizing report
