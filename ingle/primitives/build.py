@@ -8,7 +8,7 @@ from pathlib import Path
 from ingle.tech import load
 from ingle.tech.gds import write
 
-from . import diffpair, mimcc, mirror
+from . import diffpair, mimcc, mirror, ring
 
 
 def rows(tech):
@@ -21,9 +21,12 @@ def rows(tech):
     return out
 
 
-def cells(tech):
-    """Every primitive cell's layout generator, by cell name."""
+def layouts(tech):
+    """Every primitive cell's generator, by cell name: the rows, the rings
+    around them and the MiM arrays."""
     out = rows(tech)
+    for name, (kind, inner) in ring.CELLS.items():
+        out[name] = ring.Ring(tech, name, kind, out[inner].layout())
     for name, size in mimcc.CELLS.items():
         out[name] = mimcc.array(tech, size)
     return out
@@ -37,7 +40,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     tech = load("sky130", args.rules)
     args.outdir.mkdir(parents=True, exist_ok=True)
-    table = cells(tech)
+    table = layouts(tech)
     for name in args.cells or table:
         if name not in table:
             sys.exit(f"build: no primitive named {name}")
