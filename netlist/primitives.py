@@ -20,6 +20,13 @@ def _um(nm):
     return f"{nm / 1000:g}"
 
 
+def ports(name):
+    """Ports of a mirror or pair cell, from its description."""
+    if name.startswith("mirror_"):
+        return mirror.ports(*mirror.CELLS[name])
+    return diffpair.ports(diffpair.CELLS[name])
+
+
 def finger(name, d, g, s, b, kind, w, l):
     return f"X{name} {d} {g} {s} {b} {MODEL[kind]} w={_um(w)} l={_um(l)}"
 
