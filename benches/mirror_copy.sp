@@ -1,14 +1,14 @@
 * mirror_copy.sp: systematic copy error of every mirror, outputs at half the supply
 * ---------------------------------------------------------------------------
 
-* supply and references
+* supply and references, 10 uA into each reference unit
 Vdd   vdd  0    {vdd}
 Vhalf half 0    {vdd/2}
 Iref_ns vdd ns_in 10u
-Iref_nm vdd nm_in 10u
+Iref_nm vdd nm_in 20u
 Iref_nl vdd nl_in 10u
 Iref_ps ps_in 0   10u
-Iref_pm pm_in 0   10u
+Iref_pm pm_in 0   20u
 Iref_pl pl_in 0   10u
 
 * output sensors
@@ -36,14 +36,14 @@ Xpl pl_in pl1 pl2 pl3 vdd mirror_p_l
 op
 * error of each copy against its ratio, in percent
 let err_ns1 = (i(Vns1) / 10u - 1) * 100
-let err_nm1 = (i(Vnm1) / 10u - 1) * 100
-let err_nm2 = (i(Vnm2) / 10u - 1) * 100
+let err_nm1 = (i(Vnm1) / 20u - 1) * 100
+let err_nm2 = (i(Vnm2) / 20u - 1) * 100
 let err_nl1 = (i(Vnl1) / 20u - 1) * 100
 let err_nl2 = (i(Vnl2) / 20u - 1) * 100
 let err_nl3 = (i(Vnl3) / 10u - 1) * 100
 let err_ps1 = (i(Vps1) / 10u - 1) * 100
-let err_pm1 = (i(Vpm1) / 10u - 1) * 100
-let err_pm2 = (i(Vpm2) / 10u - 1) * 100
+let err_pm1 = (i(Vpm1) / 20u - 1) * 100
+let err_pm2 = (i(Vpm2) / 20u - 1) * 100
 let err_pl1 = (i(Vpl1) / 20u - 1) * 100
 let err_pl2 = (i(Vpl2) / 20u - 1) * 100
 let err_pl3 = (i(Vpl3) / 10u - 1) * 100

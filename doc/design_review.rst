@@ -147,10 +147,12 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - Medium
      - The check requires a ring of the pair itself whose inner edge lies
        within a set distance of the pair diffusion (section 4.3).
-     - A fault copy with the pair ring deleted and the outer ring kept, which
-       must fail the check. Not built yet. The check comes with the MiM array
-       and guard rings (step 5) and the fault with the DO-CDTA and oscillator
-       layout (step 6).
+     - The check is built (ingle/checks/rings.py, make check-rings, run by
+       make test) with a limit of 3.5 um. tests/test_rings.py builds a pair
+       in two nested rings and deletes the inner ring's tap by a patch to a
+       copy of the generator, and the check then fails while the outer ring
+       stays (Layout primitives, section 4). The fault on the oscillator
+       layout comes with the DO-CDTA and oscillator layout (step 6).
    * - R9
      - The bias input, replica tail and PMOS references take 5 to 6 I0
        instead of 3 I0, and copies run about 6 % high from their larger Vds.

@@ -9,11 +9,15 @@ Tool usage
 1. laygo2 and its substitutes
 =============================
 
-Every layout is built as a laygo2 design. The transistor row, tap strip, mcon
-and via1 are laygo2 user-defined templates, placement uses a laygo2 placement
-grid of one poly pitch per column, and the met1 risers and met2 tracks are
-drawn on a laygo2 routing grid with the via1 template in its via map. The cases
-below are done with other tools. Each is listed with its reason.
+Every layout is built as a laygo2 design. The transistor row, tap strip,
+guard ring, MiM unit, mcon and via1 are laygo2 user-defined templates. Rows
+are placed on a laygo2 placement grid of one poly pitch per column, and MiM
+units on one of one unit pitch per column and row. The met1 risers and met2
+tracks of a row are drawn on a laygo2 routing grid with the via1 template in
+its via map, and the met4 stubs, trunks, buses and pins of a MiM array on a
+met4 routing grid. Magic draws nothing; signoff runs it for DRC and
+extraction. The cases below are done with other tools or outside the grids.
+Each is listed with its reason.
 
 .. list-table:: Jobs done outside laygo2
    :header-rows: 1
@@ -37,3 +41,19 @@ below are done with other tools. Each is listed with its reason.
      - laygo2 Rect objects placed directly
      - The tap rail and the bottom contact bars do not lie on met2 tracks of
        the routing grid, so these wires are added as plain rectangles.
+   * - The met3 bottom-plate sheet of a MiM array and its vss pin
+     - laygo2 Rect and Pin objects placed directly
+     - The sheet is one plate under every unit, not a wire of fixed width on
+       a routing grid.
+   * - Placing a guard ring around a cell
+     - own Python on the cell's flattened shapes
+     - The ring's inner edge is set from the spacing rules between the ring's
+       layers and every layer of the wrapped cell, which needs the cell's
+       shapes by layer. The wrapped cell itself is placed unchanged as a
+       laygo2 virtual instance, and the straps from the ring to the cell's
+       body rail are laygo2 Rect objects.
+   * - Clearance of the ring straps, and the ring enclosure check
+     - klayout.db
+     - Region operations (merge, holes, interaction) on the built GDS. The
+       clearance test draws nothing, and the check (ingle/checks/rings.py)
+       reads the GDS that make writes.

@@ -9,11 +9,16 @@ templates and grids.
 
 ## 1. Status
 
-The technology (layers, rules, transistor and tap templates, grids) and the
-first primitives are built: multi-output NMOS and PMOS current mirrors with
-dummies (mirror_n_s, mirror_n_m, mirror_n_l, mirror_p_s, mirror_p_m,
-mirror_p_l) and the common-centroid NMOS differential pair (diffpair_s,
-diffpair_m, diffpair_l).
+The technology (layers, rules, transistor, tap, ring and MiM templates,
+grids) and the primitive library are built: common-centroid multi-output NMOS
+and PMOS current mirrors with dummies (mirror_n_s, mirror_n_m, mirror_n_l,
+mirror_p_s, mirror_p_m, mirror_p_l), the common-centroid NMOS differential
+pair (diffpair_s, diffpair_m, diffpair_l), the common-centroid MiM capacitor
+pair (mimcc_s, mimcc_m, mimcc_l), and P-substrate and N-well guard rings
+around the pairs and PMOS mirrors (ring_p_s, ring_p_m, ring_p_l, ring_n_s,
+ring_n_m, ring_n_l). The ring enclosure check (ingle/checks/rings.py) runs on
+the built rings. The primitives and their figures are described in
+doc/primitives.rst.
 
 The DO-CDTA is sized by code from the reference paper's equations and kit
 fits, and the DO-CDTA and oscillator schematics are rendered from those sizes.
@@ -37,7 +42,8 @@ The second runs the tests and then the sign-off.
 | `make test` | the same build, pytest, then the sign-off |
 
 `make` alone builds without the sign-off, which is what the start-up fault of
-signoff/qosc.toml rebuilds.
+signoff/qosc.toml rebuilds. `make test` also runs `make check-rings`, the
+guard ring enclosure check on the built ring cells.
 
 Two further targets remake the generated design files and are run by hand,
 not by CI. Their output is committed.
@@ -49,6 +55,7 @@ not by CI. Their output is committed.
 | `make sizing` | design/do_cdta.toml, the DO-CDTA and oscillator netlists, the loop model and ngspice checks in build/sizing and doc/sizing.rst |
 | `make noise` | design/noise.toml, the trnoise level of node 1 from .noise on the damped static case at every corner, then the benches |
 | `make bench-time` | one start-up run at ss_cold on one core, timed and printed |
+| `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
 
 ## 3. Tools
 
@@ -84,10 +91,11 @@ the reason).
 | ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
 | ingle/primitives | one primitive generator per file, and the build script |
 | ingle/design | kit fits, DO-CDTA sizing, ngspice checks of the sizing, report generator |
+| ingle/checks | own layout checks: the guard ring enclosure check |
 | ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the trnoise level and the bench post scripts |
 | design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the trnoise level (noise.toml) |
-| netlist | primitive schematics typed out by netlist/primitives.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
+| netlist | primitive schematics typed out from the cells' descriptions by netlist/primitives.py, netlist/mimcc.py and netlist/rings.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
 | benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), sizing decks in benches/sizing, studies in benches/study |
 | signoff | configurations, locked limits, pending list |
 | doc | design review table, sizing report, bench report, primitive figures and tool record |
-| tests | pytest cases, own inputs in tests/cases, fault patches in tests/faults |
+| tests | pytest cases, own inputs in tests/cases, files taken from elsewhere in tests/fixtures, fault patches in tests/faults |
