@@ -1,62 +1,74 @@
 .. ---------------------------------------------------------------------------
-.. primitives.rst: current mirrors and common-centroid pair
+.. primitives.rst: mirrors, common-centroid pair, MiM arrays and guard rings
 .. ---------------------------------------------------------------------------
 
-=====================
+=================
 Layout primitives
-=====================
+=================
 
-1. Cells
-========
+1. Transistor rows
+==================
 
-Each primitive is one transistor row over one diffusion. A tap strip at the
-bottom carries the body net on its met1 rail (vss for NMOS rows, vdd for PMOS
-rows, with the N-well drawn over the row and its tap). Every signal gate is
-contacted on a poly bar above the diffusion, and the dummy gates at both ends
-are contacted on bars below it and tied to the rail in li1. Sources, drains and
-gates rise on met1 to one met2 track per signal net. The ports are labelled on
-the met2 tracks and on the met1 rail.
+Each mirror and pair is one transistor row over one diffusion. A tap strip at
+the bottom carries the body net on its met1 rail (vss for NMOS rows, vdd for
+PMOS rows, with the N-well drawn over the row and its tap). Every signal gate
+is contacted on a poly bar above the diffusion, and the dummy gates at both
+ends are contacted on bars below it and tied to the rail in li1. Sources,
+drains and gates rise on met1 to one met2 track per signal net. The ports are
+labelled on the met2 tracks and on the met1 rail.
 
-The cells and their sizes are listed below. An output unit of a mirror is
-two fingers around its drain, so that neighbouring units share a source
-column on the rail. The reference unit is split into the two end fingers of
-the row, and the output units are placed symmetrically between them. The
-reference then shares the centroid of the outputs, and in mirror_n_l and
-mirror_p_l every output has that centroid too. Each dummy shares the
-reference's end column on both of its sides and so is shorted.
+An output unit of a mirror is two fingers around its drain, so that
+neighbouring units share a source column on the rail. A one-unit reference is
+split into the two end fingers of the row, and a two-unit reference puts one
+unit at each end. The output units are placed symmetrically between them, so
+that the reference and every output share one centroid in all three sizes.
+mirror_m therefore repeats each output twice (out1 out2 out2 out1) with a
+two-unit reference, which keeps its ratio at 1:1:1. The end dummies of a
+one-unit reference sit on the reference's end column, and those of a
+two-unit reference lie wholly on the rail.
 
-.. list-table:: Mirror cells (finger W = 2 um, L = 2 um)
+The mirror cells are listed in the following table (finger W = 2 um,
+L = 2 um).
+
+.. list-table::
    :header-rows: 1
 
    * - Cell
      - Ratio in:out
-     - Finger order from the left (r is the reference)
+     - Finger order from the left (r is a reference finger)
      - Ports
      - Size (um)
    * - mirror_n_s, mirror_p_s
      - 1:1
      - r, out1 out1, r
      - in out1 vss (vdd)
-     - 15.19 x 4.80, 15.30 x 4.85
+     - 15.19 x 4.79, 15.30 x 4.85
    * - mirror_n_m, mirror_p_m
      - 1:1:1
-     - r, out1 out1, out2 out2, r
+     - r r, out1 out1, out2 out2, out2 out2, out1 out1, r r
      - in out1 out2 vss (vdd)
-     - 20.03 x 5.26, 20.14 x 5.31
+     - 34.55 x 5.25, 34.66 x 5.31
    * - mirror_n_l, mirror_p_l
      - 1:2:2:1
      - r, out1 out1, out2 out2, out3 out3, out2 out2, out1 out1, r
      - in out1 out2 out3 vss (vdd)
-     - 34.55 x 5.72, 34.66 x 5.77
+     - 34.55 x 5.71, 34.66 x 5.77
 
 The pair's two sides A (g1, d1) and B (g2, d2) are placed in ABBA order, so
-that both sides share one centroid and each side has as many fingers with its
-drain on the left as on the right. With two fingers per side each unit is one
-finger and the row ends on d1. With four or more each unit is two fingers
-around its drain and the row ends on the common source. Each dummy shares the
-end column on both of its sides and so is shorted.
+that both sides share one centroid. With four or more fingers per side each
+unit is two fingers around its drain, the row ends on the common source, and
+each end dummy is shorted on it. With two fingers per side each unit is one
+finger and d1 lies at both ends. Two dummies on a middle source column then
+split d2 into two columns, and each end dummy runs from d1 to an outer source
+column. Each drain column of diffpair_s therefore lies beside one signal gate
+and one dummy gate, and d1 and d2 have equal diffusion. The met2 tracks are
+ordered g1, d1, d2, g2, s in every size, so that d1 and d2 lie side by side
+with a gate track beyond each.
 
-.. list-table:: Pair cells (finger W = 2 um, L = 1 um, ports d1 d2 g1 g2 s vss)
+The pair cells are listed in the following table (finger W = 2 um, L = 1 um,
+ports d1 d2 g1 g2 s vss, D is a dummy).
+
+.. list-table::
    :header-rows: 1
 
    * - Cell
@@ -65,29 +77,172 @@ end column on both of its sides and so is shorted.
      - Size (um)
    * - diffpair_s
      - 2
-     - A B B A
-     - 9.19 x 6.18
+     - D A B D D B A D
+     - 12.03 x 6.17
    * - diffpair_m
      - 4
-     - AA BB BB AA
-     - 14.87 x 6.18
+     - D AA BB BB AA D
+     - 14.87 x 6.17
    * - diffpair_l
      - 8
-     - AA BB BB AA AA BB BB AA
-     - 26.23 x 6.18
+     - D AA BB BB AA AA BB BB AA D
+     - 26.23 x 6.17
 
-2. Measured figures
+2. Schematics
+=============
+
+The schematics of the rows are typed out by netlist/primitives.py from each
+cell's description in ingle/primitives (its ports, the units of each port or
+the fingers per side, the finger size and the dummies), and not from the row
+pattern that the layout draws. LVS therefore compares two descriptions. Every
+finger is one line, so that each carries its own mismatch in simulation. A
+dummy that lies wholly on the rail is left out, because LVS drops it, and
+every other dummy is a line of its own. The MiM arrays are typed out by
+netlist/mimcc.py from the units of each capacitor, and each ring cell by
+netlist/rings.py as one instance of the primitive it wraps.
+
+The [[fault]] pair_columns_swapped of signoff/primitives.toml swaps the first
+d1 and d2 columns of diffpair_s in the row pattern only, and its build remakes
+the layouts. LVS of diffpair_s must then fail. It did in the run of section 5.
+
+3. MiM arrays
+=============
+
+mimcc_s, mimcc_m and mimcc_l hold two sky130_fd_pr__cap_mim_m3_1 capacitors
+C1 and C2 of equal value, interleaved in common centroid. The unit is a capm
+square of 10.75 um (the oscillator's unit) with a full via3 array to a met4
+plate of the same size. Units sit in ABBA and BAAB rows (a checkerboard at two
+columns) on one met3 sheet, which is the bottom plate of every unit and is
+labelled vss outside every capm. One ring of dummy units surrounds the array.
+Each dummy's met4 plate steps down to the sheet through a row of via3 beyond
+its outer edge, so every dummy is a capacitor from vss to vss, which LVS drops.
+Each array column has a met4 trunk of C1 on its left and of C2 on its right,
+so no two nets cross. The C1 trunks rise to a bus above the array and the C2
+trunks fall to a bus below it. A half turn of the medium and large arrays
+swaps C1 and C2, so that both nets carry the same wiring. The ports are c1,
+c2 (the top plates) and vss.
+
+The arrays are listed in the following table. The capacitance is the kit's
+area and perimeter value of one capacitor at tt, without wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units (rows x columns)
+     - Units per capacitor
+     - Size (um)
+     - Area (um2)
+     - Each capacitor (pF)
+   * - mimcc_s
+     - 2 x 2
+     - 2
+     - 50.16 x 48.13
+     - 2414
+     - 0.475
+   * - mimcc_m
+     - 4 x 4
+     - 8
+     - 75.86 x 71.31
+     - 5410
+     - 1.901
+   * - mimcc_l
+     - 4 x 8
+     - 16
+     - 127.26 x 71.31
+     - 9075
+     - 3.802
+
+A 2 x 2 array cannot be common-centroid and swap its nets under a half turn
+at once, so the wiring of mimcc_s is not equal. Its extracted wiring to vss
+is 36.77 fF on C1 and 36.33 fF on C2, which is a systematic ratio error of
+about +0.09 %. Wiring adds about 6.4 % to each capacitor of mimcc_m in the
+extraction.
+
+4. Guard rings
+==============
+
+ingle/primitives/ring.py wraps any cell in a closed tap ring. ring_p is a
+P-substrate ring of p-tap on vss, and ring_n an N-well ring of n-tap on vdd
+whose N-well also covers the wrapped PMOS cell. On each side the ring's inner
+edge sits at the least distance from the wrapped cell's shapes that the
+spacing rules between the ring's layers and the cell's layers allow. The tap
+is 0.41 um wide, and its met1 is strapped to both ends of the cell's body
+rail. Each ring cell has the ports of the cell it wraps.
+
+The ring cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Wraps
+     - Size (um)
+     - Area (um2)
+   * - ring_p_s
+     - diffpair_s
+     - 14.11 x 7.82
+     - 110.3
+   * - ring_p_m
+     - diffpair_m
+     - 16.95 x 7.82
+     - 132.5
+   * - ring_p_l
+     - diffpair_l
+     - 28.31 x 7.82
+     - 221.2
+   * - ring_n_s
+     - mirror_p_s
+     - 17.38 x 6.54
+     - 113.8
+   * - ring_n_m
+     - mirror_p_m
+     - 36.74 x 7.00
+     - 257.4
+   * - ring_n_l
+     - mirror_p_l
+     - 36.74 x 7.46
+     - 274.3
+
+Guard rings do not change an extraction, so LVS cannot see a missing ring or
+strap. The enclosure check (ingle/checks/rings.py, ``make check-rings``, run
+by ``make test``) reads a built GDS with klayout.db. A pair is an NMOS
+diffusion that holds poly, or the part of one inside a region given with
+``--region``. A pair passes when a merged tap polygon has a hole that holds
+its whole diffusion and reaches no more than 3.5 um beyond it on any side, so
+that a ring around a whole block does not count as the pair's own (finding R8
+of the design review). A missing or unreadable GDS, a layout with no pair and
+any case the check cannot decide fail.
+
+In ``make check-rings`` at the commit of section 5 each ring_p cell passed,
+with the inner edge 0.630 um from the diffusion on the left and right,
+1.730 um below and 3.015 um above, where the pair's met2 tracks lie inside the
+ring. tests/test_rings.py covers the limit at 3.495, 3.500 and 3.505 um, a
+ring with a gap (a patch to a copy of the generator, and a cut in a copy of
+the GDS), and a pair in two nested rings whose inner ring is deleted by a
+patch to a copy of the generator. That patch deletes only the inner ring's
+tap, because a ring deleted whole lets the outer ring move in to where the
+inner one was, where it is the pair's own ring. The margin under the limit is
+0.485 um, so a block ring drawn within 3.5 um of a pair on every side would
+pass as its own.
+
+5. Measured figures
 ===================
 
 The figures below were made by ``signoff run signoff/primitives.toml`` at
-commit 2e92d95 (through ``bash .ci/run`` on a clean clone), on the netlists that
-Magic extracted from the layouts (wire capacitance, no wire resistance). The pair offset bench holds both drains at
-0.4 V below the supply, biases the medium pair with a 5 uA tail at a 1.0 V
-common mode, and reads the differential gate voltage at which both drain
-currents are equal. The mirror bench feeds 10 uA into each reference unit and
-holds every output at half the supply.
+commit 28e6618 (through ``bash .ci/run`` on a clean clone, held to two cores), on the netlists
+that Magic extracted from the layouts (wire capacitance, no wire resistance).
+Every cell is clean in KLayout and Magic DRC and in LVS. The pair offset
+bench holds both drains at 0.4 V below the supply, biases the medium pair with
+a 5 uA tail at a 1.0 V common mode, and reads the differential gate voltage
+at which both drain currents are equal. The mirror bench feeds 10 uA into
+each reference unit and holds every output at half the supply. The MiM bench
+reads the capacitance of C1 and C2 of the medium array from an .ac at one
+frequency.
 
-.. list-table:: Primitive figures
+The figures are listed in the following table.
+
+.. list-table::
    :header-rows: 1
 
    * - Figure
@@ -110,14 +265,55 @@ holds every output at half the supply.
      - -0.74
      - -0.33
      - -2 to 2 (stretch)
+   * - mimcc.ratio_err_pct, mean - 3 sigma to mean + 3 sigma of 40 samples
+     - -0.062 to +0.054
+     - -0.062 to +0.054
+     - -0.062 to +0.054
+     - -0.5 to 0.5 (stretch)
 
 The copy error has the sign of the drain voltage difference. The NMOS
 reference diode sits below half the supply and its copies see more drain
 voltage, and the PMOS diode drop exceeds half the supply and its copies see
 less. All copies of one polarity give the same error, because the bench holds
-every output at one voltage.
+every output at one voltage and feeds each reference unit the same current.
+The MiM figure is nearly the same at the three corners because signoff draws
+the same seeds at each, and only the unit's size term changes.
 
-3. Offset against a hand estimate
+The drain capacitances of the extracted pairs (``make pair-caps`` at the
+commit above) are listed in the following table. The junction is the sum of
+the drain and source area and perimeter that Magic gives the devices on the
+net, and the wiring is the sum of its wire capacitors to all other nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - d1 junction (um2, um)
+     - d2 junction (um2, um)
+     - d1 wiring (fF)
+     - d2 wiring (fF)
+   * - diffpair_s
+     - 1.680, 9.68
+     - 1.680, 9.68
+     - 4.154
+     - 4.297
+   * - diffpair_m
+     - 1.680, 9.68
+     - 1.680, 9.68
+     - 5.016
+     - 5.198
+   * - diffpair_l
+     - 3.360, 19.36
+     - 3.360, 19.36
+     - 9.273
+     - 9.637
+
+The junctions are equal and agree with the drawn columns (each 0.42 um by
+2 um), which tests/test_parasitics.py checks against an extracted diffpair_s.
+d2 carries 3 to 4 % more wiring than d1, because its riser crosses the d1
+track.
+
+6. Figures against hand estimates
 =================================
 
 The kit's mismatch model gives each finger a threshold shift of
@@ -127,7 +323,17 @@ the pair therefore has a sigma of 2.80 mV. Four fingers per side average to
 1.40 mV, and the difference of two sides gives 1.98 mV, or 5.9 mV at three
 sigma. The 40-sample figure above (about 6.4 mV at three sigma about a mean of
 +0.07 mV) lies 7 % above the estimate, which is within the 11 % sampling
-error of a sigma taken from 40 samples. The figure is nearly the same at all three
-corners because the kit's mismatch model for this device shifts the threshold
-alone, and with equal drain voltages the offset is then the threshold
-difference at any bias.
+error of a sigma taken from 40 samples. The figure is nearly the same at all
+three corners because the kit's mismatch model for this device shifts the
+threshold alone, and with equal drain voltages the offset is then the
+threshold difference at any bias.
+
+The kit gives one MiM unit a sigma of sw_mm_cmim / sqrt(wc lc) with
+sw_mm_cmim = 4.7e-3 um, where the side wc is the drawn 10.75 um grown by
+0.15 um at the nominal capacitor corner. That is 0.0431 % per unit, and the
+ratio of two capacitors of 8 units has a sigma of 0.0431 % times sqrt(2 / 8),
+which is 0.0216 %. The 40 samples of the run above give 0.0193 %, or 0.89 of
+the estimate. About 6.4 % of each extracted capacitor is wiring, which
+carries no mismatch, and with it the estimate becomes 0.0202 %, to which the
+samples come to 0.955. tests/test_mimcc.py compares the estimate with 40
+copies of the mimcc_m schematic in one ngspice run at tt.

@@ -1,0 +1,413 @@
+.. ---------------------------------------------------------------------------
+.. benches.rst: oscillator benches on the schematic, their figures and budget
+.. ---------------------------------------------------------------------------
+
+============
+Bench report
+============
+
+1. Benches
+==========
+
+The oscillator's specification rows are measured by four ngspice decks in
+benches/, rendered by benches/render.py from design/do_cdta.toml and
+design/noise.toml (``make`` renders them with the netlists). Each deck is a
+plain ngspice deck with a title line, fed from {vdd}, and instantiates the
+qosc or do_cdta cell by name. signoff supplies the models, the corner, the
+seed and the cells (signoff/qosc.toml). Each deck writes its waveforms with
+wrdata and a parameter record of its own length and expected amplitude, and a
+post script (``python -m ingle.measure.bench``) prints the figures.
+
+Every transient injects a noise current at node 1 whose level is the device
+noise of that node (section 3), with one noise sample per 50 ns, near
+1/(20 f0). The plan names ngspice's trnoise source, which does not repeat
+from run to run, so a signoff run and its fault run would draw different
+noise. The benches use ngspice's trrandom source instead, Gaussian and held
+for each step, which repeats for the seed of each sample. Lengths are counted in cycles of 0.8 times the frequency that the
+sizing centres the design on, because the transients at ss_cold run near 0.93
+of it. The benches are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Bench
+     - Run
+     - Figures
+   * - startup
+     - 60 cycles of 0.8 MHz (75 us) from noise, time step 50 ns
+     - started, tail_rms_ua (the rms of io1 over the last quarter, an analog
+       figure that shows mismatch at work also where nothing starts),
+       phase_dev_deg (only where started)
+   * - tran
+     - 60 cycles of 0.8 MHz from noise, time step at most 6.25 ns, the last
+       20 whole cycles measured
+     - started (only where it did not start), freq_mhz, phase_dev_deg,
+       phase_zc_dev_deg, amp_ratio_db, idd_ua, thd_io1_pct, thd_io2_pct,
+       v1_peak_v, v2_peak_v, and freq_hand_err_pct at tt
+   * - tune
+     - the lowest IBIAS (0.595 uA) for 60 cycles of 0.336 MHz, then the
+       highest (7.78 uA) for 60 cycles of 1.64 MHz, noise step 24 ns
+     - started_low, started_high, f_low_mhz, phase_dev_low_deg, f_high_mhz,
+       phase_dev_high_deg (each only where its end started), idd_low_ua,
+       idd_high_ua
+   * - noise
+     - .noise of V1 from 0.4 to 1.6 MHz, then 420 us of noise transient,
+       on the damped static case
+     - noise_match_db, noise_peak_mhz, noise_input_pa, noise_level_pa
+
+No row uses the noise bench, so signoff does not run it. ``make noise`` and
+tests/test_benches.py run it at every corner.
+
+2. Measurements
+===============
+
+The fundamental of each output is a least-squares fit of an offset and seven
+harmonics over a whole number of cycles, at the one frequency common to both
+outputs (ingle/measure/waves.py). The phase error is the io1 to io2
+fundamental phase minus 90 degrees, and the amplitude ratio is that of io2 to
+io1. Zero crossings give phase_zc_dev_deg, which is a cross-check only.
+THD is the root sum of harmonics 2 to 7 over the fundamental. The supply
+current is the mean of the current from vdd over the measured cycles,
+the bias reference included.
+
+The started test (ingle/measure/envelope.py) fits both outputs over the last
+ten cycles and over the ten before, at the frequency of the last twenty. An
+output has started when its last amplitude is at least 0.25 of the expected
+amplitude and at least 0.9 of the amplitude before. The expected amplitude is
+the output pair's share of the gm2 tail current, at which the pair takes its
+whole share (4 uA at the nominal bias). A trace with fewer than 21 rising
+crossings has not started. A trace that ends before the bench's stop time, a
+missing file and an unparsed line are errors, and the post script then exits
+non-zero.
+
+3. Noise level
+==============
+
+The damped static case is the DO-CDTA with C1 of 13 units and C2 raised from
+12 to 18 units, which puts its pole pair in the left half plane without a
+change to the cell. The plan damps the loop by a smaller gm2 tail instead.
+The capacitor keeps the bench on the signed-off cell, so that the same bench
+runs on the extracted netlist later. The input noise density of node 1 is
+read from .noise at the peak of the output density, which lies near f0.
+
+The densities of ``make noise`` (at the working tree of this change, 1.62 V)
+are listed in the following table. The benches inject the lowest,
+5.443 pA/rtHz, which is a Gaussian amplitude of 17.2 nA held for 50 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Damped peak (MHz)
+     - Input density (pA/rtHz)
+   * - tt
+     - 0.940
+     - 5.503
+   * - ss_cold
+     - 0.880
+     - 5.443
+   * - ff_hot
+     - 0.985
+     - 5.689
+
+The match is the density of V1 from the noise transient over the .noise
+output density, averaged over 0.7 to 1.3 times the damped peak. The
+transient drops its first 20 us and must not grow. With the trrandom source
+the match is +0.05 dB at tt, -0.12 dB at ss_cold and -0.11 dB at ff_hot
+(ingle.measure.noise.run_bench at the working tree of this change, equal in
+two runs), against the 2 dB of the plan. With trnoise it had scattered from
+-0.39 to +0.53 dB over three runs.
+
+4. Figures on the schematic
+===========================
+
+The figures of ``signoff run signoff/qosc.toml`` at commit 3f07cb4 (run in
+``bash .ci/run`` on a clean clone) are listed below. The oscillator has no
+layout yet, so every row is held on the schematic (the item ROW/schematic),
+and each row item itself stays open until the layout exists. The noise
+repeats for each seed, so a run at the same commit gives the same figures.
+
+The binding rows are listed in the following table. The start-up share is
+the mean of started over 40 mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - startup_yield (1.62 V)
+     - at least 0.95
+     - 0.975
+     - 0.925
+     - 1.000
+     - missed at ss_cold
+   * - freq_typ (1.8 V), MHz
+     - 0.85 to 1.15
+     - 0.980
+     -
+     -
+     - met
+   * - tune_low (1.8 V), MHz
+     - at most 0.5
+     - 0.395
+     -
+     -
+     - met, started
+   * - tune_high (1.8 V), MHz
+     - at least 2.0
+     - 2.197
+     -
+     -
+     - met, started
+   * - phase_error (1.62 V), deg
+     - -3 to +3
+     - +0.74
+     - +0.44
+     - +0.92
+     - met
+   * - amp_ratio, dB
+     - -1 to +1
+     - -0.20
+     - +0.09
+     - -0.38
+     - met
+   * - supply_current (1.8 V), uA
+     - at most 100
+     - 91.4
+     - 89.8
+     - 93.1
+     - met
+
+At ss_cold one sample of 40 is damped and two grow too slowly to reach a
+quarter of the expected amplitude within the bench. At tt one sample is
+damped (sample 31, which is damped at ss_cold too). The cause is the eps_eq
+window of the Sizing report, section 5, whose floor is missed at ss_cold.
+The tune bench draws 28.2 uA at the lowest bias and 340.0 uA at the highest.
+
+The stretch rows and the other figures of the tran bench at each corner's
+own supply are listed in the following table. phase_error_mc is not
+measured, because the samples that do not start print no phase. Over the
+samples that started, its mean plus three sigma is +3.80 (tt, 39 samples),
++3.96 (ss_cold, 37 samples) and +3.54 degrees (ff_hot, 40 samples), and its
+mean minus three sigma is -2.09, -2.78 and -1.55 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt, 1.8 V
+     - ss_cold, 1.62 V
+     - ff_hot, 1.98 V
+   * - frequency (MHz)
+     - 0.980
+     - 0.950
+     - 0.978
+   * - phase error, fitted (deg)
+     - +1.09
+     - +0.44
+     - +1.63
+   * - phase error, zero crossings (deg)
+     - +10.54
+     - +5.70
+     - +13.35
+   * - THD of io1 and io2 (%), limit 2 (stretch)
+     - 15.8, 11.5
+     - 11.6, 8.3
+     - 18.9, 13.7
+   * - node 1 and node 2 peaks (V)
+     - 0.130, 0.215
+     - 0.103, 0.166
+     - 0.158, 0.263
+   * - supply current (uA)
+     - 91.4
+     - 87.5
+     - 94.6
+   * - freq_hand_err_pct (%), limit -10 to +10 (stretch)
+     - -29.0
+     -
+     -
+   * - tune phase at the low and high ends (deg), limit -3 to +3 (stretch)
+     - +0.96, -2.26
+     -
+     -
+
+The zero-crossing phase differs from the fitted phase by 5 to 12 degrees at
+these distortions, as finding R4 of the design review expects, so only the
+fitted phase is judged. Node 2 swings 0.166 V at ss_cold.
+
+5. Second computations
+======================
+
+Each kind of figure that signoff does not re-simulate is compared once with a
+second computation in tests/test_benches.py, on the tran bench at tt and
+1.8 V. The figures of those computations at commit 3f07cb4 are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Bench
+     - Second computation
+     - Bound
+   * - frequency, fit against an FFT of 40 cycles
+     - 0.98046 MHz
+     - 0.98059 MHz
+     - 0.2 %
+   * - phase error, fit against FFT bins of the same 20 cycles
+     - +1.0919 deg
+     - +1.0919 deg
+     - 0.05 deg
+   * - THD of io1 and io2, fit against ngspice fourier
+     - 15.79 and 11.52 %
+     - 15.85 and 11.55 %
+     - 15 %
+   * - amplitude ratio against (j w C2t + G2) / gm2, with gm2 from the
+       io2 and V2 fundamentals and C2t = 2.872 pF and G2 = 0.167 uS from
+       the operating point
+     - -0.199 dB
+     - -0.170 dB
+     - 0.5 dB
+   * - phase error against the loop model at tt, nominal bias
+     - +1.092 deg
+     - +0.693 deg
+     - 0.5 deg
+   * - eq. (20) hand frequency against all poles of the linearised schematic
+     - 1.381 MHz
+     - 1.169 MHz, 0.846 of the hand figure
+     - 0.82 +/- 0.05
+   * - injected noise level against .noise at every corner
+     - see section 3
+     -
+     - 2 dB
+
+ngspice .pz of the oscillator reaches its iteration limit (Sizing report,
+section 5), so the hand frequency is compared with all poles of the
+linearised schematic from ngspice matrix dumps. The eq. (20) figure is
+freq_hand_err_pct of the tran bench. It is computed by the sizing code at the
+measured bias for the committed sizes, at tt only.
+
+6. Start-up fault
+=================
+
+The fault gm2_half_width of signoff/qosc.toml applies
+tests/faults/gm2_half_width.patch, which halves the fingers of the loop pair
+of transconductor 2 (4 to 2, finger W kept at 0.42 um) in design/do_cdta.toml,
+and its build ``make`` re-renders the netlists and benches. In the run of
+section 4 every one of the 120 samples of the faulty copy gave started = 0,
+with no simulator error. An earlier run with trnoise, in which the item
+startup_yield/schematic happened to pass at ss_cold, showed that signoff
+takes 40 equal counts for a sign that mismatch is not acting. The start-up
+bench therefore prints tail_rms_ua beside started. signoff judges a fault only where its row passes
+without it, and startup_yield cannot pass before the layout exists, so the
+fault is listed as pending. tests/test_fault.py stands in. It applies the
+patch to a copy, renders the netlists and the start-up bench, and runs one
+sample per corner at 1.62 V. The design starts at every corner and the
+faulty copy starts at none.
+
+7. CI budget
+============
+
+``make bench-time`` times one start-up run at ss_cold (nominal sample) on one
+core, signoff's own set-up included. At commit f2596b4 it printed 10.5 s
+(``make bench-time``), under the 12 s of the plan. The start-up rows and the
+fault each run 120 samples, so the start-up runs take about 42 minutes of
+one core.
+
+CI was timed once on two cores: ``bash .ci/run`` on a clean clone of commit
+28e6618, held to two cores with taskset, with an empty HOME. It ended with
+exit status 0 after 30.1 minutes, and used 54.6 minutes of processor time.
+The times of its parts are listed in the following table, beside the budget
+of the plan. The layout rows are estimates, because the oscillator is not
+drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Item
+     - Runs
+     - Plan
+     - Two cores, 28e6618
+   * - Python set-up and make
+     - 1
+     - 4 min
+     - about 1 min
+   * - pytest (439 cases)
+     - 1
+     - 3 min
+     - 3.5 min
+   * - primitives sign-off (18 cells, pair, mirror and MiM samples, one
+       fault)
+     - DRC, LVS, PEX, 240 operating points and .ac
+     - 10 min
+     - 1.6 min
+   * - qosc spec (start-up 120 runs, tran 9, tune 1)
+     - 130
+     - 24 min with the fault
+     - 14.4 min
+   * - qosc start-up fault (120 runs)
+     - 120
+     - (above)
+     - 10.5 min
+   * - qosc DRC, LVS, PEX and rows after extraction, vamodel
+     - about 12 runs and the extracted start-up runs
+     - 7 min
+     - not built; the start-up runs on the extracted netlist are expected
+       to take 1.2 to 1.5 times as long, about 6 to 12 min more
+   * - allpass sign-off
+     -
+     - 5 min
+     - not built
+   * - Total
+     -
+     - 60 min
+     - 30.1 min now, about 47 to 53 min with the estimates
+
+The sample count and the noise step stay as the specification and the plan
+set them (40 samples at three corners, 50 ns). The margin left for the
+layout stage is small, and the start-up bench length (60 cycles of 0.8 MHz)
+is the one figure to shorten if the extracted runs are slower than expected.
+
+8. Trial of a larger C1
+=======================
+
+Because the start-up share at ss_cold misses 0.95, C1 of 14 units was tried
+on a copy of the working tree, first with the unit kept (10.75 um) and then
+with the unit that the sizing code gives for 14 units (10.55 um). The
+figures of ``signoff sim`` on those copies are listed in the following table.
+The trial was not kept, because the tt frequency moves 6 to 9 % toward the
+lower limit of freq_typ before extraction, THD rises, and the sample at
+ss_cold that is damped stays damped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1
+     - Unit (um)
+     - Start-up share at ss_cold
+     - Frequency at tt, 1.8 V (MHz)
+     - THD of io1 at ff_hot (%)
+   * - 13 units (design)
+     - 10.75
+     - 0.925
+     - 0.980
+     - 18.8
+   * - 14 units
+     - 10.75
+     - 0.975
+     - 0.890
+     - 22.9
+   * - 14 units
+     - 10.55
+     - 0.975
+     - 0.920
+     - 23.2
