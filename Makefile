@@ -73,7 +73,7 @@ noise: netlists
 # drain junction and wiring capacitance of the extracted pairs
 pair-caps: layouts
 	signoff extract signoff/primitives.toml diffpair_s diffpair_m diffpair_l
-	$(PY) -m ingle.primitives.parasitics build/extracted/diffpair_s.spice build/extracted/diffpair_m.spice \
+	$(PY) -m ingle.measure.parasitics build/extracted/diffpair_s.spice build/extracted/diffpair_m.spice \
 	    build/extracted/diffpair_l.spice
 
 # one start-up run at ss_cold, nominal sample, on one core

@@ -11,6 +11,7 @@ import jinja2
 
 from ingle.design import sizing
 from netlist import cells
+from netlist.emit import emit
 
 HERE    = Path(__file__).resolve().parent
 ROOT    = HERE.parent
@@ -107,14 +108,12 @@ def fields(sizes, noise):
 
 def render(sizes, noise):
     """{bench: deck text}."""
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE / "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     trim_blocks=True, lstrip_blocks=True)
+    templates = cells.environment(HERE / "templates")
     values = fields(sizes, noise)
     out = {}
     for bench in BENCHES:
         try:
-            text = environment.get_template(f"{bench}.sp.j2").render(**values)
+            text = templates.get_template(f"{bench}.sp.j2").render(**values)
         except jinja2.UndefinedError as error:
             raise RenderError(f"{bench}: the sizes lack {error.message}") from None
         out[bench] = text.rstrip("\n") + "\n"
@@ -132,16 +131,7 @@ def main(argv=None):
         texts = render(cells.load(args.sizes), load_noise(args.noise))
     except (cells.SizeError, RenderError) as error:
         sys.exit(f"render: {error}")
-    stale = []
-    for name, text in texts.items():
-        path = args.outdir / f"{name}.sp"
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path))
-        else:
-            path.write_text(text)
-    if stale:
-        sys.exit("render: differs from the generator: " + " ".join(stale))
+    emit(texts, args.outdir, args.check, "render", suffix=".sp")
 
 
 if __name__ == "__main__":

@@ -47,15 +47,19 @@ def load(path=SIZES):
     return sizes
 
 
+def environment(folder):
+    """jinja2 templates of a folder: undefined names are errors, lines kept as typed."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
 def render(sizes):
     """{cell: netlist text}."""
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE / "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     trim_blocks=True, lstrip_blocks=True)
+    templates = environment(HERE / "templates")
     out = {}
     for cell in CELLS:
         try:
-            text = environment.get_template(f"{cell}.spice.j2").render(model=MODEL, **sizes)
+            text = templates.get_template(f"{cell}.spice.j2").render(model=MODEL, **sizes)
         except jinja2.UndefinedError as error:
             raise SizeError(f"{cell}: the sizes lack {error.message}") from None
         out[cell] = text.rstrip("\n") + "\n"

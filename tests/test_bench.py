@@ -142,3 +142,15 @@ def test_command_line_fails_on_a_missing_wave(tmp_path, capsys):
 def test_tail_rms_needs_samples():
     with pytest.raises(MeasureError, match="fewer than 2 samples"):
         bench.tail_rms(numpy.array([0.0, 1.0]), numpy.array([0.0, 1.0]), share=0.1)
+
+
+def test_bench_body_drops_title_and_end_and_includes_the_netlists(tmp_path):
+    from ingle.design import spice
+    body = spice.bench_body("* title\nVdd vdd 0 1\n.end\n", [tmp_path / "qosc.spice"])
+    assert body == f".include {tmp_path / 'qosc.spice'}\nVdd vdd 0 1\n"
+
+
+def test_bench_body_without_a_title_line_fails():
+    from ingle.design import spice
+    with pytest.raises(spice.SpiceError, match="title line"):
+        spice.bench_body("Vdd vdd 0 1\n.end\n", [])

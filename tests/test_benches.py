@@ -25,9 +25,8 @@ def tran_run(root, tmp_path_factory):
     """The rendered tran bench at tt and 1.8 V, with ngspice's fourier of both outputs."""
     folder = tmp_path_factory.mktemp("tran")
     deck = (root / "benches" / "tran.sp").read_text()
-    body = deck.split("\n", 1)[1].replace(".end\n", "").replace(".endc", FOURIER + ".endc")
-    includes = "".join(f".include {root / 'netlist' / name}.spice\n" for name in ("do_cdta", "qosc"))
-    spice.run(includes + body, folder, spice.corners()["tt"], title="tran with fourier")
+    body = spice.bench_body(deck, [root / "netlist" / f"{name}.spice" for name in ("do_cdta", "qosc")])
+    spice.run(body.replace(".endc", FOURIER + ".endc"), folder, spice.corners()["tt"], title="tran with fourier")
     log = (folder / "run.out").read_text()
     thd = [float(value) for value in re.findall(r"THD:\s*([-+0-9.eE]+)\s*%", log)]
     t, data = waves.read_wrdata(folder / "tran.txt", bench.COLUMNS["tran"])

@@ -20,8 +20,7 @@ def startup_runs(folder, sizes):
     folder.mkdir(parents=True, exist_ok=True)
     emit(cells.render(sizes), folder, False, "fault")
     deck = render.render(sizes, render.load_noise())["startup"]
-    body = "".join(f".include {folder / name}.spice\n" for name in ("do_cdta", "qosc"))
-    body += deck.split("\n", 1)[1].replace(".end\n", "")
+    body = spice.bench_body(deck, [folder / f"{name}.spice" for name in ("do_cdta", "qosc")])
     corners = spice.corners()
     jobs = [(body, folder / name, corner.at(1.62), {"title": "start-up fault"}) for name, corner in corners.items()]
     spice.run_all(jobs)

@@ -4,7 +4,7 @@
 import pytest
 
 from ingle.primitives import diffpair
-from ingle.primitives.parasitics import ParasiticError, read
+from ingle.measure.parasitics import ParasiticError, read
 
 SD_LENGTH = 0.42
 

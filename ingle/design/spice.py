@@ -135,6 +135,16 @@ def deck(name, fields):
     return text
 
 
+def bench_body(deck, netlists):
+    """A signoff bench deck as a body for run(): its title line and .end
+    dropped, and the netlists that signoff would supply included."""
+    lines = deck.split("\n", 1)
+    if len(lines) < 2 or not lines[0].startswith("*"):
+        raise SpiceError("a bench deck starts with a title line")
+    includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
+    return includes + lines[1].replace(".end\n", "")
+
+
 def values(text):
     """{name: value} of the 'name = number' lines; a line that names a
     figure but holds no number is an error."""

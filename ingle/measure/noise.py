@@ -119,11 +119,11 @@ def run_bench(workdir, vdd=1.62):
         deck = (root / "benches" / "noise.sp").read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the noise bench: {error.strerror}") from None
-    body = f".include {root / 'netlist' / 'do_cdta.spice'}\n" + deck.split("\n", 1)[1].replace(".end\n", "")
     corners = spice.corners()
-    jobs = [(body, Path(workdir) / name, corner.at(vdd), {"title": "noise bench"}) for name, corner in corners.items()]
     try:
-        spice.run_all(jobs)
+        body = spice.bench_body(deck, [root / "netlist" / "do_cdta.spice"])
+        spice.run_all([(body, Path(workdir) / name, corner.at(vdd), {"title": "noise bench"})
+                       for name, corner in corners.items()])
     except spice.SpiceError as error:
         raise MeasureError(str(error)) from None
     found = {}

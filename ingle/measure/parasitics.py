@@ -69,7 +69,7 @@ def read(path, nets=NETS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ingle.primitives.parasitics",
+    parser = argparse.ArgumentParser(prog="python -m ingle.measure.parasitics",
                                      description="d1 and d2 capacitance of extracted pairs")
     parser.add_argument("netlists", nargs="+", type=Path)
     arguments = parser.parse_args(argv)

@@ -92,7 +92,7 @@ the reason).
 | ingle/primitives | one primitive generator per file, and the build script |
 | ingle/design | kit fits, DO-CDTA sizing, ngspice checks of the sizing, report generator |
 | ingle/checks | own layout checks: the guard ring enclosure check |
-| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the trnoise level and the bench post scripts |
+| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise level, the bench post scripts and the drain capacitance of extracted pairs |
 | design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the trnoise level (noise.toml) |
 | netlist | primitive schematics typed out from the cells' descriptions by netlist/primitives.py, netlist/mimcc.py and netlist/rings.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
 | benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), sizing decks in benches/sizing, studies in benches/study |
