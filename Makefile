@@ -67,7 +67,7 @@ sizing: $(VENV)/done
 
 # trnoise level of node 1 from .noise at every corner, then the benches
 noise: netlists
-	$(PY) -m ingle.measure.noise
+	$(PY) -m ingle.design.noise_level
 	$(PY) -m benches.render
 
 # drain junction and wiring capacitance of the extracted pairs

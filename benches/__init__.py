@@ -1,3 +1,3 @@
 # ---------------------------------------------------------------------------
-# benches: ngspice decks and the renderer of the oscillator benches
+# benches: ngspice decks, their renderer and post scripts
 # ---------------------------------------------------------------------------

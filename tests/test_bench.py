@@ -6,7 +6,8 @@ import math
 import numpy
 import pytest
 
-from ingle.measure import bench
+from benches import post
+from ingle.measure import bench, noise
 from ingle.measure.waves import MeasureError
 
 FREQ  = 1e6
@@ -19,11 +20,14 @@ def write(path, t, columns):
                             for k, time in enumerate(t)))
 
 
-def oscillating(folder, name, amplitude=3e-6, lag_deg=1.0, stop=STOP, idd=90e-6, extra=True):
+def oscillating(folder, name, amplitude=3e-6, lag_deg=1.0, stop=STOP, idd=90e-6, extra=True, second=(0.0, 0.0)):
+    """Output pair with io2 lagging io1 by 90 degrees plus lag_deg, and node
+    voltages with a second harmonic of the given amplitudes (V)."""
     t = numpy.linspace(0, stop, int(stop * FREQ * 100) + 1)
     io1 = amplitude * numpy.cos(OMEGA * t)
     io2 = amplitude * numpy.cos(OMEGA * t - math.radians(90 + lag_deg))
-    v1, v2 = 0.9 + 0.1 * numpy.cos(OMEGA * t), 0.9 + 0.2 * numpy.sin(OMEGA * t)
+    v1 = 0.9 + 0.1 * numpy.cos(OMEGA * t) + second[0] * numpy.cos(2 * OMEGA * t)
+    v2 = 0.9 + 0.2 * numpy.sin(OMEGA * t) + second[1] * numpy.cos(2 * OMEGA * (t - 0.25 / FREQ))
     columns = [v1, v2, io1, io2, numpy.full_like(t, 2e-6)]
     if extra:
         columns.append(numpy.full_like(t, idd))
@@ -64,15 +68,40 @@ def test_tran_prints_the_hand_error_at_tt_only(tmp_path):
     assert typical["amp_ratio_db"] == pytest.approx(0.0, abs=2e-3)
     assert typical["v1_peak_v"] == pytest.approx(0.1, rel=1e-3)
     assert typical["v2_peak_v"] == pytest.approx(0.2, rel=1e-3)
-    assert "freq_hand_err_pct" not in dict(bench.tran(tmp_path, "ss_cold", 1.62))
+    assert "freq_hand_err_pct" not in dict(bench.tran(tmp_path, "ss_cold", 1.62, hand=unused))
+
+
+def unused(vdd, ibias):
+    pytest.fail("the hand frequency is taken at tt only")
+
+
+# A second harmonic of 0.03 V on a 0.1 V swing takes the crest to 0.13 V on
+# one side and 0.0717 V on the other (at cos wt = -5/6), so the greater half
+# swing is 0.13 V whichever side the crest is on.
+@pytest.mark.parametrize("second", [0.03, -0.03])
+def test_node_peaks_take_the_greater_half_swing_on_either_side(tmp_path, second):
+    oscillating(tmp_path, "tran.txt", second=(second, -second))
+    params(tmp_path, "tran.params", stop_s=STOP, expected_a=4e-6)
+    found = dict(bench.tran(tmp_path, "ss_cold", 1.62, hand=unused))
+    assert found["v1_peak_v"] == pytest.approx(0.13, rel=1e-3)
+    assert found["v2_peak_v"] == pytest.approx(0.23, rel=1e-3)
+
+
+@pytest.mark.parametrize("lag_deg", [2.0, -3.0])
+def test_crossing_phase_has_the_value_and_sign_of_the_lag(tmp_path, lag_deg):
+    oscillating(tmp_path, "tran.txt", lag_deg=lag_deg)
+    params(tmp_path, "tran.params", stop_s=STOP, expected_a=4e-6)
+    found = dict(bench.tran(tmp_path, "ss_cold", 1.62, hand=unused))
+    assert found["phase_dev_deg"] == pytest.approx(lag_deg, abs=1e-3)
+    assert found["phase_zc_dev_deg"] == pytest.approx(lag_deg, abs=0.01)
 
 
 def test_the_hand_frequency_is_the_sizing_figure_at_the_bias():
     from ingle.design import fit, sizing
     from netlist import cells
     figures = sizing.corner_figures(fit.load(fit.OUT), cells.load(sizing.SIZES), "tt", 1.8, 2e-6)
-    assert bench.hand_frequency(1.8, 2e-6) == figures["f_eq20_hz"]
-    assert bench.hand_frequency(1.8, 4e-6) > 1.2 * figures["f_eq20_hz"]
+    assert post.hand_frequency(1.8, 2e-6) == figures["f_eq20_hz"]
+    assert post.hand_frequency(1.8, 4e-6) > 1.2 * figures["f_eq20_hz"]
 
 
 def test_tune_prints_each_end_that_started(tmp_path):
@@ -112,30 +141,30 @@ def test_garbled_parameter_record_fails(tmp_path, text, message):
 
 def test_command_line_needs_a_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main(["startup"]) == 1
+    assert post.main(["startup"]) == 1
     assert "no run folder" in capsys.readouterr().err
 
 
 def test_command_line_tran_needs_a_corner(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert bench.main(["tran", "--dir", str(tmp_path)]) == 1
+    assert post.main(["tran", "--dir", str(tmp_path)]) == 1
     assert "no corner or supply" in capsys.readouterr().err
-    assert bench.main(["tran", "--dir", str(tmp_path), "--corner", "tt"]) == 1
+    assert post.main(["tran", "--dir", str(tmp_path), "--corner", "tt"]) == 1
 
 
 def test_command_line_prints_figures(monkeypatch, tmp_path, capsys):
     oscillating(tmp_path, "startup.txt", extra=False)
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["startup"]) == 0
+    assert post.main(["startup"]) == 0
     out = capsys.readouterr().out
     assert "started = 1\n" in out and "phase_dev_deg = " in out
 
 
 def test_command_line_fails_on_a_missing_wave(tmp_path, capsys):
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
-    assert bench.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 

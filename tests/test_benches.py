@@ -7,7 +7,8 @@ import re
 import numpy
 import pytest
 
-from ingle.design import check, fit, loop, model, sizing, spice
+from benches import post, render
+from ingle.design import check, fit, model, noise_level, sizing, spice
 from ingle.measure import bench, waves
 from netlist import cells
 
@@ -30,7 +31,7 @@ def tran_run(root, tmp_path_factory):
     log = (folder / "run.out").read_text()
     thd = [float(value) for value in re.findall(r"THD:\s*([-+0-9.eE]+)\s*%", log)]
     t, data = waves.read_wrdata(folder / "tran.txt", bench.COLUMNS["tran"])
-    return {"figures": dict(bench.tran(folder, "tt", 1.8)), "thd": thd, "t": t, "data": data}
+    return {"figures": dict(bench.tran(folder, "tt", 1.8, post.hand_frequency)), "thd": thd, "t": t, "data": data}
 
 
 def test_the_tran_bench_oscillates_at_tt(tran_run):
@@ -93,10 +94,7 @@ def test_hand_frequency_against_all_poles_of_the_schematic(tt_run):
 
 
 def test_injected_noise_level_against_noise_within_2_db(tmp_path):
-    from benches import render
-    from ingle.measure import noise
-
-    found = noise.run_bench(tmp_path)
+    found = noise_level.run_bench(tmp_path)
     for name, entry in found.items():
         assert abs(entry["match_db"]) <= 2.0, name
     level = render.load_noise()

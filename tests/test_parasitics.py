@@ -4,7 +4,7 @@
 import pytest
 
 from ingle.primitives import diffpair
-from ingle.measure.parasitics import ParasiticError, read
+from ingle.measure.parasitics import ParasiticError, main, read
 
 SD_LENGTH = 0.42
 
@@ -52,3 +52,34 @@ def test_missing_netlist_fails(tmp_path):
 def test_garbled_netlist_fails(tmp_path, body, message):
     with pytest.raises(ParasiticError, match=message):
         read(write(tmp_path, body))
+
+
+PAIR = "X0 d1 g1 s vss nfet ad={ad} pd=4 as=1 ps=4\nX1 d2 g2 s vss nfet ad=1 pd={pd} as=1 ps=4\nC0 d1 d2 {c}\n"
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"ad": "nan"}, "'nan' is not finite"),
+    ({"ad": "inf"}, "'inf' is not finite"),
+    ({"pd": "-inf"}, "'-inf' is not finite"),
+    ({"c": "nan"}, "'nan' is not finite"),
+    ({"ad": "-1e-9"}, "'-1e-9' is negative"),
+    ({"pd": "-4"}, "'-4' is negative"),
+    ({"c": "-1e-18"}, "'-1e-18' is negative"),
+])
+def test_value_that_is_not_a_size_fails(tmp_path, values, message):
+    body = PAIR.format(**{"ad": "1", "pd": "4", "c": "1e-15", **values})
+    with pytest.raises(ParasiticError, match=message):
+        read(write(tmp_path, body))
+
+
+def test_zero_capacitance_and_sizes_read(tmp_path):
+    found = read(write(tmp_path, PAIR.format(ad="1", pd="0", c="0") + "X2 d1 g1 s vss nfet ad=0 pd=0 as=0 ps=0\n"))
+    assert found["d1"] == {"area_um2": 1.0, "perimeter_um": 4.0, "wiring_f": 0.0}
+    assert found["d2"]["perimeter_um"] == 0.0
+
+
+def test_bad_value_fails_the_command(tmp_path, capsys):
+    path = write(tmp_path, PAIR.format(ad="nan", pd="4", c="1e-15"))
+    assert main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "is not finite" in captured.err and "nan um2" not in captured.out

@@ -200,3 +200,41 @@ def test_command_line_fails_on_a_bad_file(tmp_path, capsys):
     (tmp_path / "empty.txt").write_text("")
     assert main([str(tmp_path / "empty.txt"), "--names", "io1", "io2"]) != 0
     assert "empty.txt" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# values and rows that cannot be read
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "NaN"])
+def test_value_that_is_not_finite_fails(tmp_path, word):
+    path = write_wrdata(tmp_path / "tran.txt", numpy.arange(5.0), [numpy.ones(5)] * 2)
+    lines = path.read_text().splitlines()
+    words = lines[2].split()
+    words[3] = word
+    lines[2] = " ".join(words)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="tran.txt:3: value is not finite"):
+        read_wrdata(path, ["io1", "io2"])
+
+
+def test_extra_column_fails(tmp_path):
+    path = write_wrdata(tmp_path / "tran.txt", numpy.arange(5.0), [numpy.ones(5)] * 2)
+    lines = path.read_text().splitlines()
+    lines[1] += " 1.0"
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="tran.txt:2: 5 columns, expected 4"):
+        read_wrdata(path, ["io1", "io2"])
+
+
+def test_time_running_backwards_fails(tmp_path):
+    t = numpy.array([0.0, 1.0, 2.0, 1.5, 3.0])
+    path = write_wrdata(tmp_path / "tran.txt", t, [numpy.ones(5)] * 2)
+    with pytest.raises(MeasureError, match="tran.txt:4: time runs backwards"):
+        read_wrdata(path, ["io1", "io2"])
+
+
+def test_repeated_time_point_reads(tmp_path):
+    # ngspice can repeat a time point at a breakpoint, which is not a step back
+    path = write_wrdata(tmp_path / "tran.txt", numpy.array([0.0, 1.0, 1.0, 2.0]), [numpy.ones(4)] * 2)
+    time, _ = read_wrdata(path, ["io1", "io2"])
+    assert list(time) == [0.0, 1.0, 1.0, 2.0]

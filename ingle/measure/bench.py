@@ -1,11 +1,8 @@
 # ---------------------------------------------------------------------------
-# bench.py: post scripts of the oscillator benches, name = value lines
+# bench.py: figures of the oscillator benches from their run folders
 # ---------------------------------------------------------------------------
-import argparse
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
 from . import envelope, noise, waves
@@ -44,11 +41,15 @@ def read_params(path, names):
 
 
 def quadrature_figures(t, data, suffix=""):
+    """Frequency and phase deviation of the output pair, named freq_mhz and
+    phase_dev_deg, or f_END_mhz and phase_dev_END_deg at a tuning end."""
     quad = waves.quadrature(t, data["io1"], data["io2"], FIT_CYCLES)
-    return quad, [(f"freq{suffix}_mhz" if not suffix else f"f{suffix}_mhz", quad.freq / 1e6), (f"phase_dev{suffix}_deg", quad.phase_deg - 90.0)]
+    frequency = f"f{suffix}_mhz" if suffix else "freq_mhz"
+    return quad, [(frequency, quad.freq / 1e6), (f"phase_dev{suffix}_deg", quad.phase_deg - 90.0)]
 
 
 def startup(folder):
+    """Figures of the start-up bench: started, the tail rms and the phase."""
     params = read_params(folder / "startup.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "startup.txt", COLUMNS["startup"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
@@ -68,19 +69,9 @@ def tail_rms(t, x, share=TAIL_SHARE):
     return float(inside.std())
 
 
-def hand_frequency(vdd, ibias):
-    """The eq. (20) frequency of the sizing code at tt for the committed sizes."""
-    from ingle.design import fit, sizing
-    from netlist import cells
-
-    try:
-        fits, sizes = fit.load(fit.OUT), cells.load(sizing.SIZES)
-    except (fit.FitError, cells.SizeError) as error:
-        raise waves.MeasureError(str(error)) from None
-    return sizing.corner_figures(fits, sizes, "tt", vdd, ibias)["f_eq20_hz"]
-
-
-def tran(folder, corner, vdd, hand=hand_frequency):
+def tran(folder, corner, vdd, hand):
+    """Figures of the tran bench; hand(vdd, ibias) gives the hand frequency
+    that the typical corner is compared with."""
     params = read_params(folder / "tran.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "tran.txt", COLUMNS["tran"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
@@ -102,6 +93,7 @@ def tran(folder, corner, vdd, hand=hand_frequency):
 
 
 def tune(folder):
+    """Figures of the tune bench at its low and high end."""
     params = read_params(folder / "tune.params", ("low_stop_s", "low_expected_a", "high_stop_s", "high_expected_a"))
     lines = []
     for end in ("low", "high"):
@@ -119,6 +111,8 @@ def tune(folder):
 
 
 def noise_match(folder):
+    """Figures of the noise bench. The injected level is the one-sided density
+    of a Gaussian source of rms_a held for step_s, rms_a sqrt(2 step_s)."""
     params = read_params(folder / "noise.params", ("settle_s", "rms_a", "step_s"))
     ac = noise.read_noise(folder / "noise_ac.txt")
     t, data = waves.read_wrdata(folder / "noise_tran.txt", ("v1",))
@@ -127,42 +121,3 @@ def noise_match(folder):
     return [("noise_match_db", ratio), ("noise_peak_mhz", centre / 1e6),
             ("noise_input_pa", noise.density_at(ac[0], ac[1], centre) * 1e12),
             ("noise_level_pa", level * 1e12)]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ingle.measure.bench",
-                                     description="Figures of an oscillator bench run, from $SIGNOFF_DIR.")
-    parser.add_argument("bench", choices=("startup", "tran", "tune", "noise"))
-    parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
-    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-    vdd = arguments.vdd or (float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
-    if folder is None:
-        print("bench: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
-        return 1
-    if arguments.bench == "tran" and (not corner or vdd is None):
-        print("bench: no corner or supply (--corner and --vdd, or $SIGNOFF_CORNER and $SIGNOFF_VDD)",
-              file=sys.stderr)
-        return 1
-    try:
-        if arguments.bench == "startup":
-            lines = startup(folder)
-        elif arguments.bench == "tran":
-            lines = tran(folder, corner, vdd)
-        elif arguments.bench == "tune":
-            lines = tune(folder)
-        else:
-            lines = noise_match(folder)
-    except waves.MeasureError as error:
-        print(f"bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

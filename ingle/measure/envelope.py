@@ -49,12 +49,18 @@ def started(t, a, b, expected, stop, cycles=CYCLES):
         raise MeasureError(f"expected amplitude {expected:g} is not positive")
     if t[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"the trace ends at {t[-1]:g} s, before the bench's stop at {stop:g} s")
+
+    # common frequency over twice the cycles
     f = frequency(t, [a, b], cycles)
     if f is None or t[-1] - t[0] < 2 * cycles / f:
         return Start(False, float("nan"), (0.0, 0.0), (0.0, 0.0))
+
+    # last cycles against the ones before
     end = t[-1]
     last = tuple(amplitude(t, x, f, cycles, end) for x in (a, b))
     previous = tuple(amplitude(t, x, f, cycles, end - cycles / f) for x in (a, b))
+
+    # both outputs grown and held
     ok = all(now >= STARTED_SHARE * expected and now >= HOLD_SHARE * before
              for now, before in zip(last, previous))
     return Start(bool(ok), float(f), last, previous)

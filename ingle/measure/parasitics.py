@@ -2,6 +2,7 @@
 # parasitics.py: drain junction and wiring capacitance of extracted pairs
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -17,10 +18,16 @@ class ParasiticError(ValueError):
 
 
 def number(word, path, line):
+    """A size or capacitance: a finite number, not below zero."""
     try:
-        return float(word)
+        value = float(word)
     except ValueError:
         raise ParasiticError(f"{path}:{line}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise ParasiticError(f"{path}:{line}: '{word}' is not finite")
+    if value < 0:
+        raise ParasiticError(f"{path}:{line}: '{word}' is negative")
+    return value
 
 
 def read(path, nets=NETS):

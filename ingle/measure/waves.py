@@ -8,13 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+from scipy import optimize
 
 HARMONICS         = 7
 POINTS_PER_PERIOD = 64
 SEARCH_DRIFT      = 0.1
-SEARCH_STEPS      = 60
+SEARCH_STEPS      = 100
+SEARCH_TOLERANCE  = 1e-12
 TIME_TOLERANCE    = 1e-9
-GOLDEN            = (math.sqrt(5) - 1) / 2
 
 
 class MeasureError(ValueError):
@@ -160,21 +161,12 @@ def refine_frequency(t, waves, f, cycles):
             total += float(((sample - trial_window.model(sample)) ** 2).sum()) / spread
         return total
 
-    # golden section
-    low, high = lowest, highest
-    inner_low = high - GOLDEN * (high - low)
-    inner_high = low + GOLDEN * (high - low)
-    value_low, value_high = residual(inner_low), residual(inner_high)
-    for _ in range(SEARCH_STEPS):
-        if value_low <= value_high:
-            high, inner_high, value_high = inner_high, inner_low, value_low
-            inner_low = high - GOLDEN * (high - low)
-            value_low = residual(inner_low)
-        else:
-            low, inner_low, value_low = inner_low, inner_high, value_high
-            inner_high = low + GOLDEN * (high - low)
-            value_high = residual(inner_high)
-    return float(inner_low if value_low <= value_high else inner_high)
+    # bounded Brent search
+    found = optimize.minimize_scalar(residual, bounds=(lowest, highest), method="bounded",
+                                     options={"xatol": SEARCH_TOLERANCE * f, "maxiter": SEARCH_STEPS})
+    if not found.success:
+        raise MeasureError(f"no least residual frequency near {f:g} Hz: {found.message}")
+    return float(found.x)
 
 
 class Window:

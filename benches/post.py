@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# post.py: post scripts of the oscillator benches
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from ingle.design import fit, sizing
+from ingle.measure import bench
+from ingle.measure.waves import MeasureError
+from netlist import cells
+
+
+def hand_frequency(vdd, ibias):
+    """The eq. (20) frequency of the sizing code at tt for the committed sizes."""
+    try:
+        fits, sizes = fit.load(fit.OUT), cells.load(sizing.SIZES)
+    except (fit.FitError, cells.SizeError) as error:
+        raise MeasureError(str(error)) from None
+    return sizing.corner_figures(fits, sizes, "tt", vdd, ibias)["f_eq20_hz"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.post",
+                                     description="Figures of an oscillator bench run, from $SIGNOFF_DIR.")
+    parser.add_argument("bench", choices=("startup", "tran", "tune", "noise"))
+    parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+
+    # run folder, corner and supply
+    folder = arguments.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
+    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+    vdd = arguments.vdd or (float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
+    if folder is None:
+        print("post: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    if arguments.bench == "tran" and (not corner or vdd is None):
+        print("post: no corner or supply (--corner and --vdd, or $SIGNOFF_CORNER and $SIGNOFF_VDD)",
+              file=sys.stderr)
+        return 1
+
+    # figures
+    try:
+        if arguments.bench == "startup":
+            lines = bench.startup(folder)
+        elif arguments.bench == "tran":
+            lines = bench.tran(folder, corner, vdd, hand_frequency)
+        elif arguments.bench == "tune":
+            lines = bench.tune(folder)
+        else:
+            lines = bench.noise_match(folder)
+    except MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -53,7 +53,7 @@ not by CI. Their output is committed.
 | `make fit` | design/kit_fit.toml, the square-law and Pelgrom fits of the kit devices |
 | `make loop` | the loop model table of mirror poles at every corner and tuning end, with its comparisons against the schematic (build/loop) |
 | `make sizing` | design/do_cdta.toml, the DO-CDTA and oscillator netlists, the loop model and ngspice checks in build/sizing and doc/sizing.rst |
-| `make noise` | design/noise.toml, the trnoise level of node 1 from .noise on the damped static case at every corner, then the benches |
+| `make noise` | design/noise.toml, the injected noise level of node 1 from .noise on the damped static case at every corner, then the benches |
 | `make bench-time` | one start-up run at ss_cold on one core, timed and printed |
 | `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
 
@@ -79,23 +79,46 @@ on the pending list, and that is not a sign-off.
 The SKY130 kit is read from $PDK_ROOT (sky130A). The Python packages are
 listed in requirements.txt and are all taken from PyPI as named. Only packages
 that the code imports are listed. jinja2 renders the DO-CDTA and oscillator
-netlists and the sizing report. The sizing, the fits and the waveform
-measurements use numpy alone, so scipy and spicelib are not installed. laygo2
-writes GDS through gdspy, which is not used here (Tool usage, section 1, gives
-the reason).
+netlists and the sizing report. scipy gives the Welch density of the noise
+bench (scipy.signal.welch), the least-residual frequency of the waveform fits
+(scipy.optimize.minimize_scalar) and the root searches of the sizing and the
+loop model. The linear least-squares fits (kit fits, harmonic fits, mirror
+transfer) stay with numpy.linalg.lstsq, which scipy would only repeat.
+laygo2 writes GDS through gdspy, which is not used here (Tool usage, section
+1, gives the reason).
+
+spicelib is not installed, for two reasons. The benches are run by signoff,
+which calls ngspice itself, and their post scripts read the wrdata text files
+that the decks write, which spicelib has no reader for. The sizing runs need a
+.spiceinit of their own in each run folder, a time-out and a scan of the log
+for ngspice's error lines, which ingle/design/spice.py does in one subprocess
+call, so spicelib's runner would add a layer without taking any of that away.
 
 ## 4. Repository
+
+The repository holds the sources, the generated views that are committed
+with their generators, and the sign-off configuration, as listed in the
+following table.
 
 | Path | Contents |
 |---|---|
 | ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
 | ingle/primitives | one primitive generator per file, and the build script |
-| ingle/design | kit fits, DO-CDTA sizing, ngspice checks of the sizing, report generator |
 | ingle/checks | own layout checks: the guard ring enclosure check |
-| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise level, the bench post scripts and the drain capacitance of extracted pairs |
-| design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the trnoise level (noise.toml) |
+| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise density and its match, the figures of each bench from its run folder, and the drain capacitance of extracted pairs |
+| ingle/design | kit fits, DO-CDTA sizing, loop model, ngspice checks of the sizing, the injected noise level, report generator |
+| design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the injected noise level (noise.toml) |
 | netlist | primitive schematics typed out from the cells' descriptions by netlist/primitives.py, netlist/mimcc.py and netlist/rings.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
-| benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), sizing decks in benches/sizing, studies in benches/study |
+| benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), their post scripts (benches/post.py), sizing decks in benches/sizing, studies in benches/study |
 | signoff | configurations, locked limits, pending list |
 | doc | design review table, sizing report, bench report, primitive figures and tool record |
 | tests | pytest cases, own inputs in tests/cases, files taken from elsewhere in tests/fixtures, fault patches in tests/faults |
+
+The Python packages stand in layers, and each imports only from itself and
+the layers below it: ingle/tech, ingle/primitives, ingle/checks, netlist,
+ingle/measure, ingle/design, benches. ingle/measure holds the measurements
+alone, so that the sizing checks of ingle/design can use them. The noise
+level, which runs the noise bench through the sizing's ngspice runner, is
+therefore in ingle/design, and the post scripts, which compare the tran
+frequency with the sizing's hand figure, are in benches. tests/test_layers.py
+holds this order and finds any import loop.
