@@ -207,12 +207,43 @@ The ring cells are listed in the following table.
 Guard rings do not change an extraction, so LVS cannot see a missing ring or
 strap. The enclosure check (ingle/checks/rings.py, ``make check-rings``, run
 by ``make test``) reads a built GDS with klayout.db. A pair is an NMOS
-diffusion that holds poly, or the part of one inside a region given with
-``--region``. A pair passes when a merged tap polygon has a hole that holds
-its whole diffusion and reaches no more than 3.5 um beyond it on any side, so
-that a ring around a whole block does not count as the pair's own (finding R8
-of the design review). A missing or unreadable GDS, a layout with no pair and
-any case the check cannot decide fail.
+diffusion that holds poly. A pair passes when a merged tap polygon has a hole
+that holds its whole diffusion, reaches no more than 3.5 um beyond it on any
+side and holds no other NMOS diffusion with poly. The distance limit keeps a
+ring around a whole block from counting as the pair's own (finding R8 of the
+design review). The second condition fails two pairs drawn in one ring,
+because Ingle architecture, section 4.3 asks for a ring for each pair. A
+diffusion with poly inside a nested ring in the same hole counts as well.
+Each verdict names its diffusions by their boxes in um, and a failing verdict
+also names the other diffusions in the ring.
+
+The check is limited and grouped by the options in the following table. Each
+box is given as X0,Y0,X1,Y1 in um, and each option can be repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Effect
+   * - ``--region``
+     - Only the NMOS diffusions with poly inside the box are judged, each
+       clipped to the box as a pair of its own. Without it every such
+       diffusion is judged. Diffusions outside every region still count when
+       they share a ring with a judged pair.
+   * - ``--group``
+     - The NMOS diffusions with poly inside the box, each clipped to it, form
+       one matched group such as the common-centroid quad of transconductor 2
+       (finding R18 of the design review). The group passes when one hole
+       holds all of them, reaches no more than the limit beyond their
+       bounding box and holds no other NMOS diffusion with poly. A group is
+       judged whether or not a region holds it.
+   * - ``--reach``
+     - The distance limit in um (3.5 by default).
+
+A box whose first value is negative is written with an equals sign
+(``--group=-1,0,4,3``). A missing or unreadable GDS, a layout with no pair, a
+garbled box, a region or group that holds no gate, a diffusion in two groups
+and any case the check cannot decide fail.
 
 In ``make check-rings`` at the commit of section 5 each ring_p cell passed,
 with the inner edge 0.630 um from the diffusion on the left and right,
@@ -224,7 +255,11 @@ patch to a copy of the generator. That patch deletes only the inner ring's
 tap, because a ring deleted whole lets the outer ring move in to where the
 inner one was, where it is the pair's own ring. The margin under the limit is
 0.485 um, so a block ring drawn within 3.5 um of a pair on every side would
-pass as its own.
+pass as its own. The tests also draw two 1.5 um by 2 um diffusions with poly
+0.3 um apart in one ring, which fail as two pairs and pass as one group, a
+group with a third diffusion in its ring and a group split over two rings,
+which fail, and two pairs in rings of their own, which pass. Each of these is
+drawn in both orders.
 
 5. Measured figures
 ===================

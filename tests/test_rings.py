@@ -297,3 +297,158 @@ def test_given_region_is_judged(gds_dir):
 def test_limit_on_the_command_line(gds_dir):
     assert check.main([str(gds_dir / "ring_p_m.gds"), "--reach", "3.0"]) == 1
     assert check.main([str(gds_dir / "ring_p_m.gds"), "--reach", "3.015"]) == 0
+
+
+# ===========================================================================
+# pairs sharing a ring, and matched groups
+# ===========================================================================
+# gated diffusions 1.5 um by 2 um, 0.3 um apart, and ring holes around them (dbu)
+A         = (1000, 1000, 2500, 3000)
+B         = (2800, 1000, 4300, 3000)
+C         = (4600, 1000, 6100, 3000)
+D         = (6000, 1000, 7500, 3000)
+HOLE_AB   = (0, 0, 5300, 4000)
+HOLE_ABC  = (0, 0, 7100, 4000)
+HOLE_A    = (0, 0, 3500, 4000)
+HOLE_D    = (5000, 0, 8500, 4000)
+GROUP_AB  = [0.9, 0.9, 4.4, 3.1]
+GROUP_BC  = [2.7, 0.9, 6.2, 3.1]
+GROUP_AD  = [0.9, 0.9, 7.6, 3.1]
+
+
+def um(box):
+    return "({:.3f}, {:.3f}; {:.3f}, {:.3f})".format(*(value / 1000 for value in box))
+
+
+def placed(path, diffs, holes):
+    """Gated NMOS diffusions drawn in the given order, each with one gate
+    across its middle, and a 0.41 um tap ring around each hole."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pairs")
+    for diff in diffs:
+        box = kdb.Box(*diff)
+        top.shapes(layout.layer(65, 20)).insert(box)
+        middle = box.center().x
+        top.shapes(layout.layer(66, 20)).insert(kdb.Box(middle - 250, box.bottom - 500, middle + 250, box.top + 500))
+    for hole in holes:
+        hole = kdb.Box(*hole)
+        top.shapes(layout.layer(65, 44)).insert(kdb.Region(hole.enlarged(410, 410)) - kdb.Region(hole))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_pairs_in_one_hole_fail(tmp_path, order):
+    verdicts = check.check(placed(tmp_path / "two.gds", [A, B][::order], [HOLE_AB]))
+    assert [verdict.passed for verdict in verdicts] == [False, False]
+    assert [verdict.diffusions for verdict in verdicts] == [(um(A),), (um(B),)]
+    assert [verdict.others for verdict in verdicts] == [(um(B),), (um(A),)]
+    left, right = verdicts
+    assert um(A) in left.name and um(B) in left.text and "no ring of its own" in left.text
+    assert um(B) in right.name and um(A) in right.text and "no ring of its own" in right.text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_declared_group_passes(tmp_path, order):
+    (verdict,) = check.check(placed(tmp_path / "two.gds", [A, B][::order], [HOLE_AB]), groups=[GROUP_AB])
+    assert verdict.passed and "ring of its own" in verdict.text
+    assert verdict.diffusions == (um(A), um(B)) and verdict.others == ()
+    assert verdict.name == f"group {um(A)} + {um(B)}"
+
+
+@pytest.mark.parametrize("group, members, third", [(GROUP_AB, (A, B), C), (GROUP_BC, (B, C), A)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_and_a_third_pair_in_one_hole_fail(tmp_path, group, members, third, order):
+    path = placed(tmp_path / "three.gds", [A, B, C][::order], [HOLE_ABC])
+    verdicts = {verdict.diffusions: verdict for verdict in check.check(path, groups=[group])}
+    grouped = verdicts[tuple(um(box) for box in members)]
+    single  = verdicts[(um(third),)]
+    assert len(verdicts) == 2 and not grouped.passed and not single.passed
+    assert grouped.others == (um(third),) and um(third) in grouped.text
+    assert single.others == tuple(um(box) for box in members)
+    assert all(um(box) in single.text for box in members)
+
+
+@pytest.mark.parametrize("diffs, holes, groups", [
+    ((A, B), (HOLE_AB,), None),
+    ((A, B), (HOLE_AB,), [GROUP_AB]),
+    ((A, B, C), (HOLE_ABC,), None),
+    ((A, B, C), (HOLE_ABC,), [GROUP_AB]),
+    ((A, B, C), (HOLE_ABC,), [GROUP_BC]),
+    ((A, D), (HOLE_A, HOLE_D), None),
+    ((A, D), (HOLE_A, HOLE_D), [GROUP_AD]),
+])
+def test_drawing_order_changes_no_verdict(tmp_path, diffs, holes, groups):
+    first  = check.check(placed(tmp_path / "first.gds", diffs, holes), groups=groups)
+    second = check.check(placed(tmp_path / "second.gds", diffs[::-1], holes[::-1]), groups=groups)
+    assert first == second
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pairs_in_rings_of_their_own_pass(tmp_path, order):
+    verdicts = check.check(placed(tmp_path / "apart.gds", [A, D][::order], [HOLE_A, HOLE_D][::order]))
+    assert [verdict.passed for verdict in verdicts] == [True, True]
+    assert [verdict.diffusions for verdict in verdicts] == [(um(A),), (um(D),)]
+    assert [verdict.others for verdict in verdicts] == [(), ()]
+
+
+def test_group_over_two_rings_fails(tmp_path):
+    (verdict,) = check.check(placed(tmp_path / "apart.gds", [A, D], [HOLE_A, HOLE_D]), groups=[GROUP_AD])
+    assert not verdict.passed and "no one ring holds the whole group" in verdict.text
+    assert verdict.diffusions == (um(A), um(D))
+
+
+@pytest.mark.parametrize("group", [[20, 20, 30, 30], [1.05, 1.05, 1.4, 2.9]])
+def test_group_without_gates_is_undecided(tmp_path, capsys, group):
+    # the second box lies on diffusion A beside its gate
+    path = placed(tmp_path / "two.gds", [A, B], [HOLE_AB])
+    with pytest.raises(check.CheckError, match="undecided: group .* holds no NMOS gates"):
+        check.check(path, groups=[group])
+    assert check.main([str(path), "--group", ",".join(str(value) for value in group)]) == 1
+    assert "rings: FAIL" in capsys.readouterr().out
+
+
+def test_diffusion_in_two_groups_is_undecided(tmp_path):
+    path = placed(tmp_path / "two.gds", [A, B], [HOLE_AB])
+    with pytest.raises(check.CheckError, match="undecided: group .* another group"):
+        check.check(path, groups=[GROUP_AB, [3.0, 0.9, 4.4, 3.1]])
+
+
+def test_region_judges_its_pairs_against_every_pair_in_the_ring(tmp_path):
+    path = placed(tmp_path / "two.gds", [A, B], [HOLE_AB])
+    (verdict,) = check.check(path, boxes=[[0.9, 0.9, 2.6, 3.1]])
+    assert not verdict.passed and verdict.diffusions == (um(A),) and verdict.others == (um(B),)
+    verdicts = check.check(path, boxes=[GROUP_AB])
+    assert [verdict.passed for verdict in verdicts] == [False, False]
+    (verdict,) = check.check(path, boxes=[GROUP_AB], groups=[GROUP_AB])
+    assert verdict.passed and verdict.diffusions == (um(A), um(B))
+
+
+def test_group_on_the_command_line(tmp_path, capsys):
+    path = str(placed(tmp_path / "two.gds", [A, B], [HOLE_AB]))
+    assert check.main([path]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3 and lines[-1] == "rings: FAIL, 2 of 2 items failed"
+    assert f"pair {um(A)}: FAIL" in lines[0] and um(B) in lines[0]
+    assert f"pair {um(B)}: FAIL" in lines[1] and um(A) in lines[1]
+
+    assert check.main([path, "--group", ",".join(str(value) for value in GROUP_AB)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and f"group {um(A)} + {um(B)}: pass" in lines[0]
+    assert lines[-1].startswith("rings: PASS")
+
+    assert check.main([path, "--group", "0.9,0.9,2.6,3.1"]) == 1
+    assert check.main([path, "--group=-1,-1,2.6,3.1"]) == 1
+    assert check.main([path, "--group=-1,-1,4.4,3.1"]) == 0
+
+
+@pytest.mark.parametrize("text", ["", "1,1,4", "1,1,4,3,5", "a,1,4,3", "1;1;4;3", "4,1,1,3", "1,1,1,3",
+                                  "1,3,4,1", "nan,1,4,3", "1,1,inf,3"])
+@pytest.mark.parametrize("option", ["--group", "--region"])
+def test_garbled_box_on_the_command_line_fails(tmp_path, capsys, option, text):
+    path = str(placed(tmp_path / "two.gds", [A, B], [HOLE_AB]))
+    with pytest.raises(SystemExit) as done:
+        check.main([path, f"{option}={text}"])
+    assert done.value.code == 2
+    assert f"argument {option}" in capsys.readouterr().err

@@ -1,11 +1,8 @@
 # ---------------------------------------------------------------------------
 # rings.py: differential pairs in tap rings of their own
 # ---------------------------------------------------------------------------
-# A pair is an NMOS diffusion (diff outside nwell) that holds gates. Its ring
-# is a merged tap polygon with a hole that holds the whole diffusion, and the
-# hole may reach at most the limit beyond the diffusion on each side, so that
-# a ring around a whole block does not count.
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,8 +11,9 @@ import klayout.db as kdb
 
 from ingle.tech.layers import LAYERS
 
-# The generator's pair rings reach 3.015 um past the diffusion at most, on
-# the side of the met2 tracks. A second ring around the first reaches 4.055 um.
+# A hole may reach at most this far past its pair on any side, so that a ring
+# around a whole block does not count. The generator's pair rings reach
+# 3.015 um at most, and a second ring around the first reaches 4.055 um.
 REACH_UM = 3.5
 
 SIDES = ("left", "right", "bottom", "top")
@@ -27,9 +25,11 @@ class CheckError(Exception):
 
 @dataclass
 class Verdict:
-    name:   str
-    passed: bool
-    text:   str
+    name:       str
+    passed:     bool
+    text:       str
+    diffusions: tuple = ()
+    others:     tuple = ()
 
 
 # ===========================================================================
@@ -59,32 +59,70 @@ def region(layout, top, name):
     return kdb.Region(top.begin_shapes_rec(index)).merged()
 
 
-def pairs(layout, top, boxes=None):
-    """{name: diffusion region} of each pair: every NMOS diffusion that holds
-    gates, or the gate-holding NMOS diffusion inside each given box (um)."""
+def gated(layout, top):
+    """Every NMOS diffusion (diff outside nwell) that holds gates, and the gates."""
     nmos  = region(layout, top, "diff") - region(layout, top, "nwell")
     gates = nmos & region(layout, top, "poly")
-    held  = nmos.interacting(gates)
-    out   = {}
+    return nmos.interacting(gates), gates
+
+
+def clipped(held, gates, box, dbu, kind):
+    """The gated diffusions inside one box in um, each clipped to it."""
+    inside = (held & kdb.Region(kdb.DBox(*box).to_itype(dbu))).overlapping(gates)
+    if inside.is_empty():
+        raise CheckError(f"undecided: {kind} ({_um(box)}) holds no NMOS gates")
+    return [kdb.Region(polygon) for polygon in inside.each()]
+
+
+def pairs(layout, top, boxes=None, groups=()):
+    """Gated NMOS diffusions and [(name, members)] in order of position.
+    A pair is one gated diffusion, or the part of one inside a region of
+    boxes, and a group holds every gated part inside its box."""
+    held, gates = gated(layout, top)
+    dbu         = layout.dbu
+
+    # declared groups, each diffusion in one at most
+    found = {}
+    taken = kdb.Region()
+    for box in groups:
+        members = clipped(held, gates, box, dbu, "group")
+        whole   = held.overlapping(_union(members))
+        if not (whole & taken).is_empty():
+            raise CheckError(f"undecided: group ({_um(box)}) shares a diffusion with another group")
+        taken += whole
+        found["group " + " + ".join(_boxes(members, dbu))] = members
+
+    # single pairs outside every group
     if boxes is None:
-        for polygon in held.each():
-            out[_name(polygon.bbox(), layout.dbu)] = kdb.Region(polygon)
-        return out
-    for box in boxes:
-        inside = held & kdb.Region(kdb.DBox(*box).to_itype(layout.dbu))
-        if (inside & gates).is_empty():
-            raise CheckError(f"region ({_um(box)}) holds no NMOS gates")
-        out[_name(inside.bbox(), layout.dbu)] = inside
+        singles = [kdb.Region(polygon) for polygon in held.each()]
+    else:
+        singles = [member for box in boxes for member in clipped(held, gates, box, dbu, "region")]
+    for member in singles:
+        if member.overlapping(taken).is_empty():
+            found["pair " + _boxes([member], dbu)[0]] = [member]
+    return held, sorted(found.items(), key=lambda item: _edges(_union(item[1])))
+
+
+def _union(members):
+    return sum(members, kdb.Region()).merged()
+
+
+def _edges(diffusion):
+    box = diffusion.bbox()
+    return box.left, box.bottom, box.right, box.top
+
+
+def _boxes(regions, dbu):
+    """Names of diffusions by their boxes in um, in order of position."""
+    out = []
+    for box in sorted(_edges(r) for r in regions):
+        b = kdb.Box(*box).to_dtype(dbu)
+        out.append(f"({b.left:.3f}, {b.bottom:.3f}; {b.right:.3f}, {b.top:.3f})")
     return out
 
 
 def _um(values):
     return ", ".join(f"{v:.3f}" for v in values)
-
-
-def _name(box, dbu):
-    b = box.to_dtype(dbu)
-    return f"pair ({b.left:.3f}, {b.bottom:.3f}; {b.right:.3f}, {b.top:.3f})"
 
 
 # ===========================================================================
@@ -102,37 +140,59 @@ def reach(diffusion, hole):
     return (d.left - h.left, h.right - d.right, d.bottom - h.bottom, h.top - d.top)
 
 
-def judge(name, diffusion, tap, limit, dbu):
-    """Verdict on one pair: limit in dbu."""
+def judge(name, members, held, tap, limit, dbu):
+    """Verdict on one pair or group: limit in dbu."""
+    union  = _union(members)
+    found  = tuple(_boxes(members, dbu))
+    target = "the group" if len(members) > 1 else "the diffusion"
+
+    # holes that hold the whole pair or group
     rings = []
+    split = False
     for hole in holes(tap):
         inside = kdb.Region(hole)
-        if (diffusion - inside).is_empty():
-            rings.append(reach(diffusion, hole))
-        elif not (diffusion & inside).is_empty():
-            return Verdict(name, False, "undecided: a tap ring crosses the pair's diffusion")
+        for member in members:
+            if not (member & inside).is_empty() and not (member - inside).is_empty():
+                return Verdict(name, False, f"undecided: a tap ring crosses diffusion "
+                                            f"{_boxes([member], dbu)[0]}", found)
+        if (union - inside).is_empty():
+            rings.append((reach(union, hole), inside))
+        elif not (union & inside).is_empty():
+            split = True
+
+    # nearest ring, its reach and whatever else it holds
     if rings:
-        nearest = min(rings, key=max)
-        sides   = " ".join(f"{side} {value * dbu:.3f}" for side, value in zip(SIDES, nearest))
-        if max(nearest) <= limit:
-            return Verdict(name, True, f"ring of its own, inner edge {sides} um from the diffusion")
-        return Verdict(name, False, f"no ring of its own: the nearest ring's inner edge lies "
-                                    f"{sides} um from the diffusion, over {limit * dbu:.3f} um")
-    box = diffusion.bbox()
+        nearest, inside = min(rings, key=lambda ring: max(ring[0]))
+        sides  = " ".join(f"{side} {value * dbu:.3f}" for side, value in zip(SIDES, nearest))
+        others = tuple(_boxes(held.overlapping(inside).not_overlapping(union).each(), dbu))
+        if max(nearest) <= limit and not others:
+            return Verdict(name, True, f"ring of its own, inner edge {sides} um from {target}", found)
+        faults = []
+        if others:
+            faults.append(f"the nearest ring also holds {', '.join(others)}")
+        if max(nearest) > limit:
+            faults.append(f"the nearest ring's inner edge lies {sides} um from {target}, "
+                          f"over {limit * dbu:.3f} um")
+        return Verdict(name, False, "no ring of its own: " + " and ".join(faults), found, others)
+
+    # no hole holds it
+    if split:
+        return Verdict(name, False, "no ring of its own: no one ring holds the whole group", found)
+    box = union.bbox()
     if any(box.inside(polygon.bbox()) for polygon in tap.each()):
-        return Verdict(name, False, "the tap around the pair has a gap, no closed ring holds it")
-    return Verdict(name, False, "no tap ring around the pair")
+        return Verdict(name, False, "the tap around the pair has a gap, no closed ring holds it", found)
+    return Verdict(name, False, "no tap ring around the pair", found)
 
 
-def check(path, limit_um=REACH_UM, boxes=None):
-    """Verdicts of every pair in one GDS file; CheckError if it cannot be judged."""
+def check(path, limit_um=REACH_UM, boxes=None, groups=None):
+    """Verdicts of every pair and group in one GDS file; CheckError if it cannot be judged."""
     layout, top = read(path)
-    found = pairs(layout, top, boxes)
+    held, found = pairs(layout, top, boxes, groups or ())
     if not found:
         raise CheckError(f"undecided: {path} holds no NMOS gates, so no pair was found")
     tap   = region(layout, top, "tap")
     limit = round(limit_um / layout.dbu)
-    return [judge(name, diffusion, tap, limit, layout.dbu) for name, diffusion in found.items()]
+    return [judge(name, members, held, tap, limit, layout.dbu) for name, members in found]
 
 
 # ===========================================================================
@@ -142,19 +202,28 @@ def box_um(text):
     try:
         values = [float(v) for v in text.split(",")]
     except ValueError:
-        raise argparse.ArgumentTypeError(f"region {text!r} is not four numbers") from None
-    if len(values) != 4 or values[0] >= values[2] or values[1] >= values[3]:
-        raise argparse.ArgumentTypeError(f"region {text!r} is not x0,y0,x1,y1 with x0 < x1, y0 < y1")
+        raise argparse.ArgumentTypeError(f"{text!r} is not four numbers") from None
+    if (len(values) != 4 or not all(math.isfinite(v) for v in values)
+            or values[0] >= values[2] or values[1] >= values[3]):
+        raise argparse.ArgumentTypeError(f"{text!r} is not x0,y0,x1,y1 with x0 < x1, y0 < y1")
     return values
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="every differential pair inside a tap ring of its own")
+    parser = argparse.ArgumentParser(
+        description="every differential pair inside a tap ring of its own",
+        epilog="Boxes are in um, and one with a negative first value is written as --region=X0,Y0,X1,Y1 "
+               "or --group=X0,Y0,X1,Y1. A ring that also holds another gated NMOS diffusion, judged "
+               "or not, is not a ring of its own.")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--reach", type=float, default=REACH_UM,
                         help=f"largest ring to diffusion distance on any side, um (default {REACH_UM})")
     parser.add_argument("--region", type=box_um, action="append", dest="boxes", metavar="X0,Y0,X1,Y1",
-                        help="a pair's region in um, in place of every NMOS diffusion with gates")
+                        help="judge only the gated NMOS diffusions in this box, each clipped to it as a "
+                             "pair of its own (default every gated NMOS diffusion), repeatable")
+    parser.add_argument("--group", type=box_um, action="append", dest="groups", metavar="X0,Y0,X1,Y1",
+                        help="the gated NMOS diffusions in this box are one matched group that needs one "
+                             "ring of its own, judged whether or not a region holds it, repeatable")
     args = parser.parse_args(argv)
     if args.reach <= 0:
         parser.error("--reach must be positive")
@@ -162,7 +231,7 @@ def main(argv=None):
     failed = total = 0
     for path in args.gds:
         try:
-            verdicts = check(path, args.reach, args.boxes)
+            verdicts = check(path, args.reach, args.boxes, args.groups)
         except CheckError as error:
             print(f"{path}: FAIL {error}")
             failed += 1
@@ -175,7 +244,7 @@ def main(argv=None):
     if failed:
         print(f"rings: FAIL, {failed} of {total} items failed")
         return 1
-    print(f"rings: PASS, pairs checked: {total}, each in a ring of its own within {args.reach:.3f} um")
+    print(f"rings: PASS, pairs and groups checked: {total}, each in a ring of its own within {args.reach:.3f} um")
     return 0
 
 
