@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. design_review.rst: review findings of the plan and their tests
+.. design_review.rst: design review findings and what covers them
 .. ---------------------------------------------------------------------------
 
 =============
@@ -9,17 +9,17 @@ Design review
 1. Findings of the first review
 ===============================
 
-The plan of the Ingle oscillator (Ingle architecture) was changed after the
-findings R1 to R9 of its first design review (Design review of the
-architecture). The fix of each finding is now part of the plan. At present
-the project contains the technology, the mirror and differential pair
-primitives, the DO-CDTA sizing with its report (Sizing report), the
-DO-CDTA and oscillator schematics with the loop model of their mirror poles,
-and the start-up, tran and tune benches on the schematic (Bench report). The
-schematic tests of R1 and the hand against operating-point tests of R2, R3
-and R9 are built, in tests/test_schematic.py. The other tests come with a
-later step of the build order (Ingle architecture, section 8), and the table
-names that step.
+Ingle architecture was changed after the findings R1 to R9 of its first
+design review (Design review of the architecture). The fix of each finding is
+now part of the architecture, in the section that the fix column names. At
+present the project contains the technology, the four primitives with the
+ring enclosure check (Layout primitives), the DO-CDTA sizing with its report
+(Sizing report), the DO-CDTA and oscillator schematics with the loop model of
+their mirror poles, and the start-up, tran and tune benches on the schematic
+(Bench report). The schematic tests of R1 and the hand against
+operating-point tests of R2, R3 and R9 are built, in tests/test_schematic.py.
+Where a test or run is not built yet, the table names the step of the build
+order (Ingle architecture, section 8) that brings it.
 
 The findings, their fixes and their covering tests are listed in the following
 table. Section numbers in the fix column refer to Ingle architecture.
@@ -50,23 +50,25 @@ table. Section numbers in the fix column refer to Ingle architecture.
        all-pass part comes with the all-pass filter (step 8).
    * - R2
      - In moderate inversion a W ratio of 1.32 gave gm2/gm1 = 1.12 instead of
-       1.15 at nominal bias and 1.07 at a quarter of it. The output conductance of
-       short copies took most of the rest, ff_hot at 1.62 V did not oscillate
-       with 0.5 um copies, and copy sigmas of 3.5 to 11 % left about three
-       quarters of the samples starting against the 95 % required.
+       1.15 at nominal bias and 1.07 at a quarter of it. The output
+       conductance of short copies took most of the rest, ff_hot at 1.62 V
+       did not oscillate with 0.5 um copies, and copy sigmas of 3.5 to 11 %
+       left about three quarters of the samples starting against the 95 %
+       required.
      - High
      - The sizing code budgets the net excess eps with G1, G2 and the node
        capacitance ratio, takes sigma(eps) from device areas and holds eps at
        4 % plus 1.65 sigma at the worst corner and tuning end. Copies have
        1 % sigma and an L of 2 um or more, or are cascoded, and part of the
-       excess is a tail ratio (section 3.2).
+       excess is a tail ratio (section 3.2). Section 3.2 now asks 4 % plus
+       2.33 sigma, and finding R20 added a 300-sample start-up share.
      - The sizing table against ngspice operating points at every corner and
-       both tuning ends is built (Sizing report, sections 4 and 5). The eps
-       window of the plan is missed and listed. The 40-sample start-up bench
-       at 1.62 V at every corner and the tune bench at both ends run through
-       signoff on the schematic (Bench report, section 4). The start-up
-       share at ss_cold (0.925) misses the specification's 0.95 and is
-       listed. Corner closure comes with step 7.
+       both tuning ends is built (Sizing report, sections 4 and 5). The
+       eps_eq window that the sizing code checks is missed and listed. The
+       40-sample start-up bench at 1.62 V at every corner and the tune bench
+       at both ends run through signoff on the schematic (Bench report,
+       section 4). The start-up share at ss_cold (0.925) misses the
+       specification's 0.95 and is listed. Corner closure comes with step 7.
    * - R3
      - The io1 output carries G2 V2 beside the C2 current and departs from
        quadrature by atan(G2 / (w C2)), which is 3.3 to 3.9 degrees with
@@ -88,7 +90,7 @@ table. Section numbers in the fix column refer to Ingle architecture.
        reached 0.16 V peak against the 0.15 V saturation limit at ss_cold,
        THD was 9 to 11 %, the frequency fell 12.7 % below eq. (9), and the
        zero-crossing and fundamental phases differed by 4 to 7 degrees. The p
-       input current reached the planned Ib0.
+       input current reached the Ib0 that the architecture then set (5 uA).
      - Medium
      - eps at nominal is set near 8 to 10 %, C and gm are centred on the
        simulated large-signal frequency, the phase error is taken from fitted
@@ -171,11 +173,12 @@ table. Section numbers in the fix column refer to Ingle architecture.
 2. Cases of the second review
 =============================
 
-A second review of the plan (Cases from a second review of the plan) raised
-three cases. Each held for the plan. Case 1 was simulated on a lone mirror
-(section 5). Cases 2 and 3 concern benches, and each is answered by a rule
-that the bench follows (sections 2.2 and 2.3). The all-pass benches of case 2
-are not built yet. The tune bench of case 3 is built.
+A second review of the architecture, made before the second round of its
+design review, raised three cases. Each held for the architecture as it then
+stood. Case 1 was simulated on a lone mirror (section 5). Cases 2 and 3
+concern benches, and each is answered by a rule that the bench follows
+(sections 2.2 and 2.3). The all-pass benches of case 2 are not built yet. The
+tune bench of case 3 is built.
 
 The cases and their status are listed in the following table.
 
@@ -187,16 +190,17 @@ The cases and their status are listed in the following table.
      - Failing case
      - Status
    * - 1
-     - A mirror pole delays every copy, and the plan leaves this delay out of
-       the phase and start-up budgets. With 1 % copies the delay of the io2
-       output alone can exceed the phase_error limit, and the lag in the loop
-       copies adds negative damping on top of the planned eps.
+     - A mirror pole delays every copy, and the architecture then left this
+       delay out of the phase and start-up budgets. With 1 % copies the delay
+       of the io2 output alone can exceed the phase_error limit, and the lag
+       in the loop copies adds negative damping on top of the budgeted eps.
      - Holds. The simulation of section 5 gives a lag of 13.4 degrees on a
        direct copy and 16.8 degrees on an inverted copy at 1 MHz for 1 %
-       copies, which is more than the case estimates. The plan was changed
-       for it (Ingle architecture, section 3.5), and the second round of
-       section 4 covers the change. The loop model of the Sizing report,
-       section 5, carries every mirror pole into eps_eq and the phase error.
+       copies, which is more than the case estimates. The architecture was
+       changed for it (Ingle architecture, section 3.5), and the findings of
+       the second round (section 3) cover the change. The loop model of the
+       Sizing report, section 5, carries every mirror pole into eps_eq and
+       the phase error.
    * - 2
      - An all-pass output has flat gain, so the pole is naturally read where
        the output phase crosses 90 degrees. Read that way, phase_at_pole
@@ -250,14 +254,14 @@ against the ten cycles before. When the test is not met at an end, the bench
 prints no frequency or phase figure for that end, and tune_low or tune_high
 stays unmet.
 
-4. Findings of the second round
+3. Findings of the second round
 ===============================
 
-The change of the plan for mirror poles (Ingle architecture, section 3.5)
-brought the findings R10 to R14 (Design review of the architecture, second
-round). Each is covered by the loop model of the Sizing report, section 5
-(``make loop``, ingle/design/model.py), its comparisons with the schematic and
-tests/test_model.py, as the following table lists.
+The change of the architecture for mirror poles (Ingle architecture,
+section 3.5) brought the findings R10 to R14 (Design review of the
+architecture, second round). Each is covered by the loop model of the Sizing
+report, section 5 (``make loop``, ingle/design/model.py), its comparisons with
+the schematic and tests/test_model.py, as the following table lists.
 
 .. list-table::
    :header-rows: 1
@@ -296,11 +300,13 @@ tests/test_model.py, as the following table lists.
      - The halved column of the loop model at every corner and tuning end,
        from its own ngspice operating point and pole pair (Sizing report,
        section 5), and the halved pole pair against all poles of the
-       schematic at tt and ss_cold. The start-up fault is a [[fault]] of
-       signoff/qosc.toml, whose run gave started = 0 in all 120 samples of
-       the halved pair. signoff judges a fault only on a row that passes
-       without it, so the fault stays pending until startup_yield passes,
-       and tests/test_fault.py stands in (Bench report, section 6).
+       schematic at tt and ss_cold. At ss_cold the halved eps_eq differs from
+       the schematic by 0.033 against 0.03, and the miss is listed. The
+       start-up fault is a [[fault]] of signoff/qosc.toml, whose run gave
+       started = 0 in all 120 samples of the halved pair. signoff judges a
+       fault only on a row that passes without it, so the fault stays
+       pending until startup_yield passes, and tests/test_fault.py stands in
+       (Bench report, section 6).
    * - R12
      - The p path lag enters the all-pass output with nothing to cancel it,
        and the phase at the pole falls short of 85 to 95 degrees.
@@ -309,9 +315,10 @@ tests/test_model.py, as the following table lists.
        the model.
      - The all-pass column of the loop model and a schematic .ac of the
        all-pass connection at ss_cold and ff_hot, within 1 degree of the
-       model (Sizing report, section 5). The model gives 84 to 86 degrees at
-       the nominal bias, under the target of 88, because the copy gains of
-       x1a, x1c and the p path set the phase at gm1 / C1t. The miss is listed.
+       model (Sizing report, section 5). The model gives 84.4 to 86.3
+       degrees wherever the loop oscillates, under the target of 88, because
+       the copy gains of x1a, x1c and the p path set the phase at gm1 / C1t
+       (finding R21). The miss is listed.
        The ac bench after extraction comes with the all-pass filter (step 8).
    * - R13
      - The phase budget counted the mismatch of the repeated copies, which the
@@ -322,8 +329,10 @@ tests/test_model.py, as the following table lists.
      - The model phase error at every corner and tuning end and the transient
        phase error at 1.62 V at every corner (Sizing report, sections 4 and
        7), and tran.phase_dev_deg at every corner at 1.62 V through signoff.
-       startup.phase_dev_deg over 40 samples is measured where the samples
-       start, and the stretch row is missed (Bench report, section 4).
+       The stretch row startup.phase_dev_deg is not measured, because the
+       samples that do not start print no phase. Over the samples that start
+       its mean plus three sigma exceeds 3 degrees at every corner, and the
+       miss is listed (Bench report, section 4).
    * - R14
      - A single-pole model left out the input diode of the p path, served all
        outputs with one transfer and missed the excess phase of long devices.
@@ -336,6 +345,173 @@ tests/test_model.py, as the following table lists.
        and tests/test_model.py, whose cases check a p path pole against an n
        path pole, the bench gain of each copy against the operating point and
        the fitted lag against the single pole.
+
+4. Findings of the third round
+==============================
+
+The third round of the design review took the layout and closure steps of
+the architecture before the oscillator layout was drawn, and brought the
+findings R15 to R21 (Design review of the architecture, third round). The
+architecture was changed for each, in the section that the fix column names.
+No finding of this round is covered in full yet. Each row gives the part that
+is built and the step of the build order (Ingle architecture, section 8) that
+brings the rest.
+
+The findings, their fixes and what covers them are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The benches inject noise at xq.node1. When the extracted qosc holds no
+       net of that name, ngspice makes a floating node, prints two gmin notes
+       and runs on. With the source on a missing net, samples that start
+       within 15 us at ss_cold and 1.62 V start after 60 us or not at all,
+       and at tt the start moves from 7.5 us to 45 us. The start-up share is
+       then measured on solver noise.
+     - High
+     - node1, node2 and every other net that a bench probes or injects into
+       are labelled in the qosc top cell. Each post script fails when the
+       injection node does not sit at its operating-point voltage at the
+       start (Ingle architecture, sections 4.3 and 5.2).
+     - Open. On the schematic the benches inject at xq.node1, a net of
+       netlist/qosc.spice. The start-up, tran and tune benches write
+       v(xq.node1), but no post script of ingle/measure/bench.py compares it
+       with an operating-point voltage, and no test renders a bench against
+       a netlist without node1 and expects the post script to fail. The
+       labels of the qosc top cell, the post script check with that test and
+       the benches after extraction come with the oscillator top cell
+       (step 6).
+   * - R16
+     - tune_high is 2.197 MHz on the schematic against at least 2.0. The MiM
+       array adds about 6.4 % of wiring to each capacitor (mimcc_m
+       extraction), which alone gives 2.074 MHz. Junctions and 10 to 50 fF of
+       wiring on the mirror nodes and on nodes 1 and 2 give 2.02 to
+       2.04 MHz. freq_typ falls by the same 6 %.
+     - High
+     - The MiM unit is shrunk by the wiring fraction that extraction adds to
+       each capacitor, which keeps C1/C2 and eps_eq (Ingle architecture,
+       section 4.3). The review puts the shrunk unit near 10.4 um a side.
+     - Open. tune_high is met on the schematic at 2.197 MHz (Bench report,
+       section 4), and about 6.4 % of each capacitor of mimcc_m is wiring in
+       its extraction (Layout primitives, section 3). The unit in
+       design/do_cdta.toml is still 10.75 um, because the sizing code
+       (ingle/design/sizing.py) sets the unit side from the MiM density
+       alone. tune.f_high_mhz and tran.freq_mhz after extraction, beside the
+       schematic figures in the Bench report, come with the oscillator top
+       cell (step 6). tune_high and freq_typ wait for the layout in the
+       pending list.
+   * - R17
+     - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
+       -3.2e-4 per fF on node 2, +2.7e-4 per fF on node 1 and -3.6e-4 per fF
+       of node 1 to node 2 coupling. 20 fF of coupling and 30 fF more on
+       node 2 take eps_eq from 0.110 to 0.093. The unequal 13/12 array cannot
+       use the half turn that equalises the wiring of mimcc_m, and each
+       column puts a C2 trunk beside the C1 trunk of the next column.
+     - High
+     - A vss met4 shield lies between the C1 and C2 trunks, and node 1 and
+       node 2 are routed with equal length (Ingle architecture, section 4.3).
+       The extracted node capacitances are reported.
+     - Open. The oscillator layout is not drawn.
+       ingle/measure/parasitics.py sums the wiring capacitance of named nets
+       of an extracted netlist (``make pair-caps``, for the pair drains), but
+       no layout report prints the capacitance of node1 and node2 and the
+       coupling between them. That report and eps_eq after extraction come
+       with the oscillator top cell (step 6).
+   * - R18
+     - A 2 mV offset of the output half against the loop half of
+       transconductor 2 moves eps_eq by -0.008, because the stronger half
+       also takes tail current from the other. A 1 % error of finger width
+       (4 nm of 0.42 um) moves it by +0.009. No primitive holds four pair
+       sides on one tail.
+     - Medium
+     - The two halves are drawn as one common-centroid quad with shared
+       dummies (Ingle architecture, section 4.3). The quad lies on one
+       diffusion.
+     - Open. The loop and output halves share the tail t2 in
+       netlist/do_cdta.spice. The pair primitive (ingle/primitives/diffpair.py)
+       draws two sides, and pair_offset is met on diffpair_m (Layout
+       primitives, section 5), not on a quad. The quad with its offset
+       figure, LVS of the DO-CDTA and the start-up share after extraction
+       come with the DO-CDTA layout (step 6).
+   * - R19
+     - The gm of the Vref diode over its 600 um2 decap puts a pole at 0.35 to
+       0.43 MHz, below f0, and Vref keeps 4 to 5 mV of ripple. At ss_cold
+       eps_eq is 0.110 with 24 decap fingers, 0.123 with 12 and 0.153 with
+       none, while the phase error moves from +0.15 to +0.42 and +2.16
+       degrees. The loop model leaves the Vref node out.
+     - Medium
+     - The loop model holds the Vref node with its decap (Ingle
+       architecture, section 3.5). The decap is sized with eps_eq and the
+       phase at every corner.
+     - Open. The loop model holds Vref at signal ground.
+       ingle/design/nodes.py counts vref among the bias nets, and
+       ingle/design/model.py therefore has no Vref node and drives no signal
+       onto the reference gates of the pairs. The schematic holds the decap
+       (24 nfet_01v8 fingers of 5 um by 5 um), and the pole pair of its loop
+       admittance stands beside the model at every corner and tuning end
+       (Sizing report, section 5). tests/test_model.py compares the model
+       with the schematic at tt with the decap only. The sizing attempts
+       record that the first attempt, without the decap, put the model
+       eps_eq under the schematic's (Sizing report, section 5). The Vref
+       node of the model, its comparison with the loop admittance with and
+       without the decap, and the sizing of the decap come with the start-up
+       closure (step 7).
+   * - R20
+     - 300 start-up samples at ss_cold and 1.62 V on the schematic start in
+       285 cases (0.950). Seven are damped and eight grow too slowly for the
+       bench. eps_eq there is 0.099 to 0.110 against the former floor of
+       0.155, because a window reaching up to 0.2 at ff_hot and 1.98 V could
+       not hold a corner spread of 0.092. The halved pair measures 0.5 to
+       0.56 below the whole design, and the fault does not need the cap.
+     - High
+     - The cap of 0.2 is replaced by the headroom of node 1 and node 2 and
+       by a nominal phase error within 1.5 degrees at ff_hot and 1.98 V. The
+       floor becomes a start-up share of at least 0.99 over 300 samples at
+       ss_cold, 1.62 V and the nominal bias, beside eps_eq of at least 4 %
+       plus 2.33 sigma(eps) (Ingle architecture, sections 3.2 and 3.5).
+     - Open. ingle/design/check.py still holds eps_eq to the former window
+       (a floor of 0.04 plus 1.65 sigma(eps) and a ceiling of 0.2), which is
+       missed and listed. The 40-sample rows run through signoff on the
+       schematic, and startup_yield misses at ss_cold with 0.925 (Bench
+       report, section 4). The 300-sample run of the review (signoff sim of
+       the start-up bench at ss_cold on the schematic, at commit 3d0bebe)
+       gave 0.950 against 0.99 (Design review of the architecture, third
+       round). The start-up fault gave started = 0 in all 120 samples.
+       signoff does not judge it until startup_yield passes, and
+       tests/test_fault.py stands in (Bench report, section 6). The 300-sample
+       run after extraction and the 500-sample ``make mc``, which is not
+       written yet, come with the start-up closure (step 7).
+   * - R21
+     - The all-pass output at w = gm1 / C1t is (j + 1 - 2a) / (j + 1), where
+       a is the gain of the doubled copy. a = 0.93 gives 85.7 degrees, at the
+       edge of 85 to 95, and the 84.4 to 86.3 degrees of the loop model do
+       not improve with a larger C1.
+     - High
+     - The copies that form the all-pass output are cascoded or drain-matched
+       to within 3 % of their ratio at every corner (Ingle architecture,
+       section 3.5). The model reports a beside the phase.
+     - Open. The all-pass column of the loop model gives 84.4 to 86.3
+       degrees wherever the loop oscillates, and a schematic .ac of the
+       all-pass connection agrees within 1 degree at ss_cold and ff_hot
+       (Sizing report, section 5). The miss is listed.
+       ingle/design/model.py reports the all-pass phase and pole frequency
+       but not the copy gain a. The gain of each copy at tt and the nominal
+       bias is in the table of diode nodes (Sizing report, section 5), and
+       tests/test_model.py::test_the_bench_gain_of_each_copy_matches_the_operating_point
+       compares it with the operating point at tt. Of the copies that form
+       the all-pass output, only the NMOS sides of z3 and x1c are cascoded,
+       and the gains of x1a, x1c and the p path are 0.93 to 0.99 of unity
+       (Sizing report, section 4). The ac bench after extraction at every
+       corner and the copy gain from an operating point come with the
+       all-pass filter (step 8).
 
 5. Mirror delay study
 =====================
@@ -460,7 +636,8 @@ the gate area.
 At one overdrive and current, halving the area doubles the pole frequency and
 raises the copy sigma by a factor of 1.41. A lag of this size on io2, with no
 matching lag on the io1 path, would exceed the phase_error limit of the
-specification (-3 to +3 degrees). Its effect on phase_error and eps depends on how the delays of the io1 and io2
-paths and of the loop copies combine in the DO-CDTA, which is not built yet.
-That part of the case is listed as pending and is answered by the rule of
-section 2.1.
+specification (-3 to +3 degrees). Its effect on phase_error and eps depends
+on how the delays of the io1 and io2 paths and of the loop copies combine in
+the DO-CDTA. That part of the case is answered by the rule of section 2.1
+through the loop model of the Sizing report, section 5, whose missed targets
+are listed as pending.
