@@ -81,7 +81,7 @@ def drawn(path, margins, diff=(0, 0, 10000, 2000)):
 # ===========================================================================
 # generator
 # ===========================================================================
-def test_rings_wrap_the_planned_cells():
+def test_rings_wrap_the_pairs_and_pmos_mirrors():
     assert ring.CELLS == {
         "ring_p_s": ("p", "diffpair_s"), "ring_p_m": ("p", "diffpair_m"), "ring_p_l": ("p", "diffpair_l"),
         "ring_n_s": ("n", "mirror_p_s"), "ring_n_m": ("n", "mirror_p_m"), "ring_n_l": ("n", "mirror_p_l"),

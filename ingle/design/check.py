@@ -32,7 +32,7 @@ KICK         = 0.1e-6
 # whose drains sit on a diode.
 DIODES = re.compile(r"^(mb|mpb|mr|md|mc|mk\w+|mq\w+|mdp|mdn|mqp)_0$")
 
-# section 3.2 of the plan
+# sizing targets
 EPS_FLOOR      = 0.04
 EPS_SIGMAS     = 1.65
 EPS_CEILING    = 0.20
