@@ -153,7 +153,9 @@ table. Section numbers in the fix column refer to Ingle architecture.
        make test) with a limit of 3.5 um. tests/test_rings.py builds a pair
        in two nested rings and deletes the inner ring's tap by a patch to a
        copy of the generator, and the check then fails while the outer ring
-       stays (Layout primitives, section 4). The fault on the oscillator
+       stays (Layout primitives, section 4). A ring that also holds another
+       gated NMOS diffusion is not a ring of its own, and tests/test_rings.py
+       holds two pairs in one ring, which fail. The fault on the oscillator
        layout comes with the DO-CDTA and oscillator layout (step 6).
    * - R9
      - The bias input, replica tail and PMOS references take 5 to 6 I0
@@ -383,12 +385,12 @@ table.
        start (Ingle architecture, sections 4.3 and 5.2).
      - Open. On the schematic the benches inject at xq.node1, a net of
        netlist/qosc.spice. The start-up, tran and tune benches write
-       v(xq.node1), but no post script of ingle/measure/bench.py compares it
-       with an operating-point voltage, and no test renders a bench against
-       a netlist without node1 and expects the post script to fail. The
-       labels of the qosc top cell, the post script check with that test and
-       the benches after extraction come with the oscillator top cell
-       (step 6).
+       v(xq.node1), but no post script (benches/post.py, with the figures of
+       ingle/measure/bench.py) compares it with an operating-point voltage,
+       and no test renders a bench against a netlist without node1 and
+       expects the post script to fail. The labels of the qosc top cell, the
+       post script check with that test and the benches after extraction
+       come with the oscillator top cell (step 6).
    * - R16
      - tune_high is 2.197 MHz on the schematic against at least 2.0. The MiM
        array adds about 6.4 % of wiring to each capacitor (mimcc_m
@@ -440,7 +442,9 @@ table.
        draws two sides, and pair_offset is met on diffpair_m (Layout
        primitives, section 5), not on a quad. The quad with its offset
        figure, LVS of the DO-CDTA and the start-up share after extraction
-       come with the DO-CDTA layout (step 6).
+       come with the DO-CDTA layout (step 6). The ring check takes a quad
+       drawn on separate diffusions as one matched group only where the
+       caller declares it (--group), and fails it otherwise.
    * - R19
      - The gm of the Vref diode over its 600 um2 decap puts a pole at 0.35 to
        0.43 MHz, below f0, and Vref keeps 4 to 5 mV of ripple. At ss_cold
