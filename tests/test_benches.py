@@ -99,4 +99,4 @@ def test_injected_noise_level_against_noise_within_2_db(tmp_path):
         assert abs(entry["match_db"]) <= 2.0, name
     level = render.load_noise()
     assert level["density_a_rthz"] == pytest.approx(min(entry["density_a_rthz"] for entry in found.values()),
-                                                    rel=0.01)
+                                                    rel=0.01, abs=0)

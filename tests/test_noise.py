@@ -253,4 +253,4 @@ def test_noise_level_against_the_density_of_held_samples(tmp_path):
     t = numpy.arange(held.size) * step / 10
     frequency, psd = noise.welch(t, held, step / 10, 8192)
     low = (frequency > 0) & (frequency < 0.05 / step)
-    assert math.sqrt(psd[low].mean()) == pytest.approx(level, rel=0.03)
+    assert math.sqrt(psd[low].mean()) == pytest.approx(level, rel=0.03, abs=0)

@@ -26,10 +26,9 @@ def corners(*densities):
 def test_the_lowest_corner_is_injected_wherever_it_stands(densities, lowest):
     table = tomllib.loads(noise_level.dumps(corners(*densities), STEP))
     assert table["level"]["corner"] == lowest
-    assert table["level"]["density_a_rthz"] == pytest.approx(5.4e-12)
+    assert table["level"]["density_a_rthz"] == 5.4e-12
     assert table["level"]["step_s"] == STEP
-    assert [table["corner"][name]["density_a_rthz"] for name in ("tt", "ss_cold", "ff_hot")] == \
-        pytest.approx(list(densities))
+    assert [table["corner"][name]["density_a_rthz"] for name in ("tt", "ss_cold", "ff_hot")] == list(densities)
 
 
 def test_the_level_file_reads_back_for_the_benches(tmp_path):

@@ -17,8 +17,8 @@ def test_drain_area_of_the_small_pair_against_its_columns(root):
         hand = columns.count(net) * SD_LENGTH * w / 1000
         assert found[net]["area_um2"] == pytest.approx(hand, rel=1e-6)
         assert found[net]["perimeter_um"] == pytest.approx(columns.count(net) * 2 * (SD_LENGTH + w / 1000))
-    assert found["d1"]["wiring_f"] == pytest.approx(4.154e-15, rel=1e-3)
-    assert found["d2"]["wiring_f"] == pytest.approx(4.297e-15, rel=1e-3)
+    assert found["d1"]["wiring_f"] == pytest.approx(4.154e-15, rel=1e-3, abs=0)
+    assert found["d2"]["wiring_f"] == pytest.approx(4.297e-15, rel=1e-3, abs=0)
 
 
 def write(tmp_path, body):
@@ -32,8 +32,8 @@ def test_wiring_sums_capacitors_on_either_side(tmp_path):
                            "X1 s g2 d2 vss nfet ad=1 pd=4 as=2 ps=6 w=2 l=1\n"
                            "C0 d1 d2 1e-15\nC1 vss d1 2e-15\nC2 d2 g2 5e-15\n")
     found = read(path)
-    assert found["d1"] == {"area_um2": 1.0, "perimeter_um": 4.0, "wiring_f": pytest.approx(3e-15)}
-    assert found["d2"] == {"area_um2": 2.0, "perimeter_um": 6.0, "wiring_f": pytest.approx(6e-15)}
+    assert found["d1"] == {"area_um2": 1.0, "perimeter_um": 4.0, "wiring_f": pytest.approx(3e-15, rel=1e-9, abs=0)}
+    assert found["d2"] == {"area_um2": 2.0, "perimeter_um": 6.0, "wiring_f": pytest.approx(6e-15, rel=1e-9, abs=0)}
 
 
 def test_missing_netlist_fails(tmp_path):
