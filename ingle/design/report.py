@@ -46,16 +46,16 @@ DESIGN_TEXT = [
     "current is inverted once into a PMOS diode whose copies source into z1, z2 and z3, and the n current is "
     "copied by cascoded NMOS sinks, so each z node receives Ip - In (design review R1). The n diode is "
     "cascoded like its copies so that their drain voltages match. Vref and the cascode gate are set by narrow "
-    "nfet_01v8 diodes fed from the PMOS reference. The plan asks for a Vref from a replica of the pair and "
-    "tail, but a replica tail in series with a current-source feed has no defined drain voltage, so a narrow "
-    "diode stands in. Vref holds the reference gates of all three pairs, whose tails swing with nodes 1 and "
-    "2 and couple into it through their gate-source capacitance. An nfet_01v8 gate capacitor of "
-    "{decap_area} therefore holds Vref (section 5 gives its effect).",
-    "The PMOS diode loads of the plan were not used because of headroom. At ss_cold the kit fit gives a "
-    "pfet_01v8 Vsg of {vsg_ss_1} at 1 uA per square and {vsg_ss_2} at 2 uA per square (gm/Id of {gmid_ss_1} "
-    "and {gmid_ss_2}). Such a load would leave {drain_low} to {drain_high} at the pair drains at 1.62 V, "
-    "against a pair gate near {vref_ss}. The fold holds the pair drains one nfet_01v8 Vgs above ground "
-    "instead.",
+    "nfet_01v8 diodes fed from the PMOS reference. Ingle architecture, section 3.1, makes Vref with a replica "
+    "of the pair and tail, but a replica tail in series with a current-source feed has no defined drain "
+    "voltage, so a narrow diode stands in. Vref holds the reference gates of all three pairs, whose tails "
+    "swing with nodes 1 and 2 and couple into it through their gate-source capacitance. An nfet_01v8 gate "
+    "capacitor of {decap_area} therefore holds Vref (section 5 gives its effect).",
+    "The folded outputs were chosen over the PMOS diode loads of Ingle architecture, section 3.1, because of "
+    "headroom. At ss_cold the kit fit gives a pfet_01v8 Vsg of {vsg_ss_1} at 1 uA per square and {vsg_ss_2} at "
+    "2 uA per square (gm/Id of {gmid_ss_1} and {gmid_ss_2}). Such a load would leave {drain_low} to "
+    "{drain_high} at the pair drains at 1.62 V, against a pair gate near {vref_ss}. The fold holds the pair "
+    "drains one nfet_01v8 Vgs above ground instead.",
     "The three pairs are equal, so gm2 equals gm1 over every corner and inversion level, and the start-up "
     "excess comes from C1 over C2 ({c1_units} and {c2_units} MiM units of {unit_w} um by {unit_l} um, "
     "{capacitance_1} and {capacitance_2} at tt). Halving the fingers of the loop half (the start-up fault) "
@@ -539,9 +539,9 @@ def paragraph(text):
     return textwrap.fill(glued, WIDTH, break_long_words=False, break_on_hyphens=False).replace(NBSP, " ")
 
 
-def render(results, fits, figures, origin, source, name):
+def render(results, fits, figures, origin, name):
     table, misses = targets(results)
-    context = {"name": name, "source": source, "design_text": design(results, fits), "provenance": origin,
+    context = {"name": name, "design_text": design(results, fits), "provenance": origin,
                "paper": reference(figures), "fits": device_fits(fits, results), "targets": table, "misses": misses,
                "operating": operating_points(results), "transients": transients(results),
                "mismatch": mismatch(results), "headroom": headroom(results), "schematic": schematic(results),
@@ -556,10 +556,8 @@ def render(results, fits, figures, origin, source, name):
 def report(results_path=RESULTS, out=OUT, fits_path=fit.OUT):
     results = load(results_path)
     fits = fit.load(fits_path)
-    source = Path(results_path).resolve()
-    source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
     try:
-        text = render(results, fits, paper.reproduce(), results["provenance"], source, Path(out).name)
+        text = render(results, fits, paper.reproduce(), results["provenance"], Path(out).name)
     except KeyError as error:
         raise ReportError(f"{results_path} has no key {error}") from None
     except (TypeError, AttributeError, ValueError) as error:
