@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# render.py: oscillator benches rendered from the sizes and the noise level
+# render.py: oscillator benches rendered from the sizes and noise level
 # ---------------------------------------------------------------------------
 import argparse
 import math

@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------
 # ring.py: guard ring of tap around any cell
 # ---------------------------------------------------------------------------
-# On each side the ring's inner edge sits at the least distance from the
-# wrapped cell's shapes that the spacing rules between the ring's layers and
-# the cell's allow. The ring's met1 is strapped to the cell's body pin at both
-# ends of that pin, and an N-well ring's well covers the whole cell.
 import klayout.db as kdb
 import numpy as np
 
@@ -39,7 +35,8 @@ CELLS.update({f"ring_n_{size}": ("n", f"mirror_p_{size}") for size in mirror.SIZ
 
 class Ring:
     """A closed tap ring of kind 'p' (substrate, p-tap) or 'n' (N-well, n-tap)
-    around a laygo2 design, on the design's body net."""
+    around a laygo2 design, on the design's body net. An N-well ring's well
+    covers the whole cell."""
 
     def __init__(self, tech, name, kind, cell, body=None):
         if kind not in BODY:
@@ -87,7 +84,9 @@ class Ring:
         return out
 
     def hole(self):
-        """Inner edge of the ring's tap, ((x0, y0), (x1, y1)) in nm."""
+        """Inner edge of the ring's tap, ((x0, y0), (x1, y1)) in nm, on each side
+        as close to the cell's shapes as the spacing rules between the ring's
+        layers and the cell's allow."""
         t      = self.tech
         insets = RingGeometry.insets(t)
         low    = np.array([np.inf, np.inf])

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # templates.py: laygo2 templates for transistors, taps, rings and vias
 # ---------------------------------------------------------------------------
-# Coordinates are integer nanometres. A transistor's origin is the lower left
-# corner of its diffusion.
 import numpy as np
 
 import laygo2.object as lo
@@ -14,6 +12,7 @@ class GeometryError(ValueError):
 
 
 def _rect(xy, layer, purpose="drawing", netname=None):
+    """Rectangle at integer nanometre coordinates."""
     return lo.Rect(xy=np.array(xy, dtype=int), layer=[layer, purpose], netname=netname)
 
 
@@ -43,7 +42,8 @@ def _virtual(name, cellname, elements, pins, bbox, shape, pitch, transform):
 # transistor
 # ===========================================================================
 class MosGeometry:
-    """Geometry of one transistor row: nf gates over one diffusion.
+    """Geometry of one transistor row: nf gates over one diffusion, origin at
+    the diffusion's lower left corner.
 
     gates holds one entry per finger, (group, side), where side is "top",
     "bottom" or None. Neighbouring fingers of one group and side share one
