@@ -20,12 +20,13 @@ post script (``python -m ingle.measure.bench``) prints the figures.
 
 Every transient injects a noise current at node 1 whose level is the device
 noise of that node (section 3), with one noise sample per 50 ns, near
-1/(20 f0). The plan names ngspice's trnoise source, which does not repeat
-from run to run, so a signoff run and its fault run would draw different
-noise. The benches use ngspice's trrandom source instead, Gaussian and held
-for each step, which repeats for the seed of each sample. Lengths are counted in cycles of 0.8 times the frequency that the
-sizing centres the design on, because the transients at ss_cold run near 0.93
-of it. The benches are listed in the following table.
+1/(20 f0). Ingle architecture, section 3.4, names ngspice's trnoise source,
+which does not repeat from run to run, so a signoff run and its fault run
+would draw different noise. The benches use ngspice's trrandom source instead,
+Gaussian and held for each step, which repeats for the seed of each sample.
+Lengths are counted in cycles of 0.8 times the frequency that the sizing
+centres the design on, because the transients at ss_cold run near 0.93 of it.
+The benches are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +87,11 @@ non-zero.
 
 The damped static case is the DO-CDTA with C1 of 13 units and C2 raised from
 12 to 18 units, which puts its pole pair in the left half plane without a
-change to the cell. The plan damps the loop by a smaller gm2 tail instead.
-The capacitor keeps the bench on the signed-off cell, so that the same bench
-runs on the extracted netlist later. The input noise density of node 1 is
-read from .noise at the peak of the output density, which lies near f0.
+change to the cell. Ingle architecture, section 3.4, damps the loop by a
+smaller gm2 tail instead. The capacitor keeps the bench on the signed-off
+cell, so that the same bench runs on the extracted netlist later. The input
+noise density of node 1 is read from .noise at the peak of the output density,
+which lies near f0.
 
 The densities of ``make noise`` (at the working tree of this change, 1.62 V)
 are listed in the following table. The benches inject the lowest,
@@ -116,8 +118,8 @@ output density, averaged over 0.7 to 1.3 times the damped peak. The
 transient drops its first 20 us and must not grow. With the trrandom source
 the match is +0.05 dB at tt, -0.12 dB at ss_cold and -0.11 dB at ff_hot
 (ingle.measure.noise.run_bench at the working tree of this change, equal in
-two runs), against the 2 dB of the plan. With trnoise it had scattered from
--0.39 to +0.53 dB over three runs.
+two runs), against the 2 dB of Ingle architecture, section 3.4. With trnoise
+it had scattered from -0.39 to +0.53 dB over three runs.
 
 4. Figures on the schematic
 ===========================
@@ -306,28 +308,28 @@ section 4 every one of the 120 samples of the faulty copy gave started = 0,
 with no simulator error. An earlier run with trnoise, in which the item
 startup_yield/schematic happened to pass at ss_cold, showed that signoff
 takes 40 equal counts for a sign that mismatch is not acting. The start-up
-bench therefore prints tail_rms_ua beside started. signoff judges a fault only where its row passes
-without it, and startup_yield cannot pass before the layout exists, so the
-fault is listed as pending. tests/test_fault.py stands in. It applies the
-patch to a copy, renders the netlists and the start-up bench, and runs one
-sample per corner at 1.62 V. The design starts at every corner and the
-faulty copy starts at none.
+bench therefore prints tail_rms_ua beside started. signoff judges a fault only
+where its row passes without it, and startup_yield cannot pass before the
+layout exists, so the fault is listed as pending. tests/test_fault.py stands
+in. It applies the patch to a copy, renders the netlists and the start-up
+bench, and runs one sample per corner at 1.62 V. The design starts at every
+corner and the faulty copy starts at none.
 
 7. CI budget
 ============
 
 ``make bench-time`` times one start-up run at ss_cold (nominal sample) on one
 core, signoff's own set-up included. At commit f2596b4 it printed 10.5 s
-(``make bench-time``), under the 12 s of the plan. The start-up rows and the
-fault each run 120 samples, so the start-up runs take about 42 minutes of
-one core.
+(``make bench-time``), under the 12 s budget of Ingle architecture,
+section 5.5. The start-up rows and the fault each run 120 samples, so the
+start-up runs take about 42 minutes of one core.
 
 CI was timed once on two cores: ``bash .ci/run`` on a clean clone of commit
 28e6618, held to two cores with taskset, with an empty HOME. It ended with
 exit status 0 after 30.1 minutes, and used 54.6 minutes of processor time.
-The times of its parts are listed in the following table, beside the budget
-of the plan. The layout rows are estimates, because the oscillator is not
-drawn yet.
+The times of its parts are listed in the following table, beside the budget of
+Ingle architecture, section 5.5. The layout rows are estimates, because the
+oscillator is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +337,7 @@ drawn yet.
 
    * - Item
      - Runs
-     - Plan
+     - Budget
      - Two cores, 28e6618
    * - Python set-up and make
      - 1
@@ -372,10 +374,11 @@ drawn yet.
      - 60 min
      - 30.1 min now, about 47 to 53 min with the estimates
 
-The sample count and the noise step stay as the specification and the plan
-set them (40 samples at three corners, 50 ns). The margin left for the
-layout stage is small, and the start-up bench length (60 cycles of 0.8 MHz)
-is the one figure to shorten if the extracted runs are slower than expected.
+The sample count stays as the specification sets it (40 samples at three
+corners), and the noise step stays near the 1/(20 f0) of Ingle architecture,
+section 3.4 (50 ns). The margin left for the layout stage is small, and the
+start-up bench length (60 cycles of 0.8 MHz) is the one figure to shorten if
+the extracted runs are slower than expected.
 
 8. Trial of a larger C1
 =======================
