@@ -16,7 +16,8 @@ plain ngspice deck with a title line, fed from {vdd}, and instantiates the
 qosc or do_cdta cell by name. signoff supplies the models, the corner, the
 seed and the cells (signoff/qosc.toml). Each deck writes its waveforms with
 wrdata and a parameter record of its own length and expected amplitude, and a
-post script (``python -m ingle.measure.bench``) prints the figures.
+post script (``python -m benches.post``) prints the figures that
+ingle/measure/bench.py takes from the run folder.
 
 Every transient injects a noise current at node 1 whose level is the device
 noise of that node (section 3), with one noise sample per 50 ns, near
@@ -65,7 +66,9 @@ tests/test_benches.py run it at every corner.
 
 The fundamental of each output is a least-squares fit of an offset and seven
 harmonics over a whole number of cycles, at the one frequency common to both
-outputs (ingle/measure/waves.py). The phase error is the io1 to io2
+outputs (ingle/measure/waves.py), found as the frequency of least fit
+residual by a bounded Brent search (scipy.optimize.minimize_scalar). The
+phase error is the io1 to io2
 fundamental phase minus 90 degrees, and the amplitude ratio is that of io2 to
 io1. Zero crossings give phase_zc_dev_deg, which is a cross-check only.
 THD is the root sum of harmonics 2 to 7 over the fundamental. The supply
@@ -93,8 +96,8 @@ cell, so that the same bench runs on the extracted netlist later. The input
 noise density of node 1 is read from .noise at the peak of the output density,
 which lies near f0.
 
-The densities of ``make noise`` (at the working tree of this change, 1.62 V)
-are listed in the following table. The benches inject the lowest,
+The densities of ``make noise`` (ingle/design/noise_level.py on the tree of
+commit d4e8308, 1.62 V) are listed in the following table. The benches inject the lowest,
 5.443 pA/rtHz, which is a Gaussian amplitude of 17.2 nA held for 50 ns.
 
 .. list-table::
@@ -114,12 +117,14 @@ are listed in the following table. The benches inject the lowest,
      - 5.689
 
 The match is the density of V1 from the noise transient over the .noise
-output density, averaged over 0.7 to 1.3 times the damped peak. The
-transient drops its first 20 us and must not grow. With the trrandom source
-the match is +0.05 dB at tt, -0.12 dB at ss_cold and -0.11 dB at ff_hot
-(ingle.measure.noise.run_bench at the working tree of this change, equal in
-two runs), against the 2 dB of Ingle architecture, section 3.4. With trnoise
-it had scattered from -0.39 to +0.53 dB over three runs.
+output density, averaged over 0.7 to 1.3 times the damped peak. The density
+of V1 is Welch's estimate (scipy.signal.welch) with Hann windows of eight
+periods of the peak, half overlapped. The transient drops its first 20 us
+and must not grow. With the trrandom source the match is +0.05 dB at tt,
+-0.12 dB at ss_cold and -0.11 dB at ff_hot (the same ``make noise`` run),
+against the 2 dB of Ingle architecture, section 3.4. The own Welch estimate
+that scipy replaced gave the same three figures at commit 3f07cb4. With
+trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
 
 4. Figures on the schematic
 ===========================
@@ -291,6 +296,14 @@ following table.
      -
      - 2 dB
 
+The noise bench prints the injected level noise_level_pa, the rms of the
+source times the square root of twice its step. tests/test_noise.py compares
+it with the hand figure of the committed level (17.21 nA held for 50 ns gives
+5.442 pA/rtHz) and with the Welch density of Gaussian samples held for one
+step, below a twentieth of the step rate. At commit ddb538f the held samples
+of 1 nA for 50 ns gave 0.3161 pA/rtHz against a level of 0.3162 pA/rtHz
+(bound 3 %).
+
 ngspice .pz of the oscillator reaches its iteration limit (Sizing report,
 section 5), so the hand frequency is compared with all poles of the
 linearised schematic from ngspice matrix dumps. The eq. (20) figure is
@@ -310,8 +323,10 @@ startup_yield/schematic happened to pass at ss_cold, showed that signoff
 takes 40 equal counts for a sign that mismatch is not acting. The start-up
 bench therefore prints tail_rms_ua beside started. signoff judges a fault only
 where its row passes without it, and startup_yield cannot pass before the
-layout exists, so the fault is listed as pending. tests/test_fault.py stands
-in. It applies the patch to a copy, renders the netlists and the start-up
+layout exists, so signoff asks for the fault as a pending row until then.
+signoff lock refuses a plain pending row that the locked list does not hold,
+so the row qosc:faults:gm2_half_width carries the prefix 'tool:' and says
+why. tests/test_fault.py stands in. It applies the patch to a copy, renders the netlists and the start-up
 bench, and runs one sample per corner at 1.62 V. The design starts at every
 corner and the faulty copy starts at none.
 
