@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_model.py: loop model against hand roots and the schematic
 # ---------------------------------------------------------------------------
+import cmath
 import math
 
 import numpy as np
@@ -63,6 +64,47 @@ def test_a_flat_determinant_finds_no_root():
     flat = model.Loop(lambda s: 1.0, lambda s: 1.0, lambda s: ((0.0, 0.0), (0.0, 0.0)))
     with pytest.raises(model.ModelError):
         flat.root(6e6j)
+
+
+# ---------------------------------------------------------------------------
+# root search
+# ---------------------------------------------------------------------------
+ROOT = complex(1e5, 7e6)
+
+
+def linear(root=ROOT):
+    """A loop whose determinant is s - root."""
+    return model.Loop(lambda s: s - root, lambda s: 1.0, lambda s: ((0.0, 0.0), (0.0, 0.0)))
+
+
+@pytest.mark.parametrize("factor", [0.8, 1.25])
+def test_a_guess_below_or_above_the_root_finds_it(factor):
+    hand = max(np.roots([C1 * C2, GM1 * C2 - GM2 * C1, GM1 * GM2]), key=lambda root: root.imag)
+    assert abs(ideal().root(factor * hand) - hand) <= 1e-9 * abs(hand)
+    assert abs(linear().root(factor * ROOT) - ROOT) <= model.ROOT_TOL * abs(ROOT)
+
+
+# a linear determinant settles in three steps of the search from 0.9 of its root
+@pytest.mark.parametrize("steps, settles", [(3, True), (2, False)])
+def test_a_root_search_one_step_short_of_its_bound_fails(monkeypatch, steps, settles):
+    monkeypatch.setattr(model, "ROOT_ITER", steps)
+    if settles:
+        assert abs(linear().root(0.9 * ROOT) - ROOT) <= model.ROOT_TOL * abs(ROOT)
+    else:
+        with pytest.raises(model.ModelError, match="no root"):
+            linear().root(0.9 * ROOT)
+
+
+def test_a_determinant_without_a_root_fails():
+    rootless = model.Loop(lambda s: cmath.exp(s / 1e6), lambda s: 1.0, lambda s: ((0.0, 0.0), (0.0, 0.0)))
+    with pytest.raises(model.ModelError, match="no root"):
+        rootless.root(6e6j)
+
+
+@pytest.mark.parametrize("guess", [0.0, complex(math.nan, 6e6), complex(0.0, math.inf)])
+def test_a_guess_without_a_scale_fails(guess):
+    with pytest.raises(model.ModelError, match="cannot start"):
+        linear().root(guess)
 
 
 # ---------------------------------------------------------------------------

@@ -320,3 +320,102 @@ def test_the_fitted_k_prime_is_the_square_law_of_its_own_gm_id(fits):
             table = fits[kind][corner]
             for density, kp, gm_id in zip(fits["density"], table["kp_op"], table["gm_id"]):
                 assert kp == pytest.approx(gm_id ** 2 * density * 1e-6 / 2, rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# tuning search
+# ---------------------------------------------------------------------------
+def frequency_law(rising):
+    """A hand frequency of 1 MHz at I0 that rises or falls as the square root of ibias."""
+    power = 0.5 if rising else -0.5
+    return lambda fits, sizes, corner, ibias: 1e6 * (ibias / sizing.I0) ** power
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("target", [0.6e6, 1.5e6])
+def test_the_tuning_search_finds_the_bias_below_and_above_the_nominal(monkeypatch, rising, target):
+    monkeypatch.setattr(sizing, "large_frequency", frequency_law(rising))
+    hand = sizing.I0 * (target / 1e6) ** (2 if rising else -2)
+    assert sizing.tuning_bias(None, None, target) == pytest.approx(hand, rel=1e-14)
+
+
+@pytest.mark.parametrize("share, inside", [(1 - 1e-9, True), (1 + 1e-9, False)])
+def test_a_target_just_past_the_top_of_the_bias_range_fails(monkeypatch, share, inside):
+    monkeypatch.setattr(sizing, "large_frequency", frequency_law(True))
+    top = sizing.TUNE_RANGE[1] * sizing.I0
+    target = share * frequency_law(True)(None, None, "tt", top)
+    if inside:
+        assert sizing.tuning_bias(None, None, target) == pytest.approx(top, rel=1e-8)
+    else:
+        with pytest.raises(sizing.SizingError, match="no ibias"):
+            sizing.tuning_bias(None, None, target)
+
+
+# the rising law reaches 0.6 MHz in five steps of the search
+@pytest.mark.parametrize("steps, settles", [(5, True), (4, False)])
+def test_a_tuning_search_one_step_short_of_its_bound_fails(monkeypatch, steps, settles):
+    monkeypatch.setattr(sizing, "large_frequency", frequency_law(True))
+    monkeypatch.setattr(sizing, "TUNE_ITER", steps)
+    if settles:
+        assert sizing.tuning_bias(None, None, 0.6e6) == pytest.approx(0.36 * sizing.I0, rel=1e-14)
+    else:
+        with pytest.raises(sizing.SizingError, match="does not settle"):
+            sizing.tuning_bias(None, None, 0.6e6)
+
+
+@pytest.mark.parametrize("law, target", [
+    (frequency_law(True), 100e6),
+    (lambda fits, sizes, corner, ibias: 1e6, 1.5e6),
+    (lambda fits, sizes, corner, ibias: math.nan, 1.5e6),
+])
+def test_a_tuning_target_without_a_bias_fails(monkeypatch, law, target):
+    monkeypatch.setattr(sizing, "large_frequency", law)
+    with pytest.raises(sizing.SizingError, match="no ibias"):
+        sizing.tuning_bias(None, None, target)
+
+
+# ---------------------------------------------------------------------------
+# mirror width search
+# ---------------------------------------------------------------------------
+def mirror_fits(a, b):
+    """A kit fit with gm/Id 11 at 1 uA per square and sigma(Vt) sqrt(W L)
+    = a + b / W mV um at every size."""
+    sides = (0.5, 1.0, 2.0, 4.0)
+    return {"corners": ["tt"], "density": [0.5, 1.0, 2.0],
+            "n": {"tt": {"gm_id": [12.0, 11.0, 10.0],
+                         "pelgrom": {"w_um": list(sides), "l_um": list(sides),
+                                     "sigma_vt_mv": [(a + b / side) / side for side in sides]}}}}
+
+
+def hand_width(a, b, ratio):
+    """Root of w = k (a + b / w), the copy sigma rule of the fold mirror."""
+    _, sigma, gm_id = sizing.MIRRORS["fold"]
+    k = math.sqrt(2 * ratio) * gm_id * 1e-3 / sigma
+    return (k * a + math.sqrt((k * a) ** 2 + 4 * k * b)) / 2
+
+
+# the search starts from the square device, 2 um wide at W / L = 4
+@pytest.mark.parametrize("a, b, above", [(3.0, 2.0, True), (1.0, 0.5, False)])
+def test_the_mirror_width_search_finds_a_root_above_or_below_its_start(a, b, above):
+    hand = hand_width(a, b, 4.0)
+    assert (hand > 2.0) is above
+    assert sizing.mirror_width(mirror_fits(a, b), "fold", 4.0) == pytest.approx(hand, rel=1e-13)
+    assert sizing.mirror_geometry(mirror_fits(a, b), "fold", 4e-6) == (sizing.snap(hand), sizing.snap(hand / 4))
+
+
+# the first law settles in five steps of the search
+@pytest.mark.parametrize("steps, settles", [(5, True), (4, False)])
+def test_a_mirror_width_search_one_step_short_of_its_bound_fails(monkeypatch, steps, settles):
+    monkeypatch.setattr(sizing, "WIDTH_ITER", steps)
+    if settles:
+        assert sizing.mirror_width(mirror_fits(3.0, 2.0), "fold", 4.0) == pytest.approx(hand_width(3.0, 2.0, 4.0),
+                                                                                         rel=1e-13)
+    else:
+        with pytest.raises(sizing.SizingError, match="does not settle"):
+            sizing.mirror_width(mirror_fits(3.0, 2.0), "fold", 4.0)
+
+
+@pytest.mark.parametrize("a", [0.0, math.nan])
+def test_a_mirror_without_a_positive_width_fails(a):
+    with pytest.raises(sizing.SizingError, match="reached"):
+        sizing.mirror_width(mirror_fits(a, 0.0), "fold", 4.0)

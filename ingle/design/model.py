@@ -10,13 +10,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from netlist import cells
 from netlist.emit import emit
 
 from . import eigen, fit, loop, nodes, sizing, spice
 
-# Newton search of the dominant root
+# secant root search
 ROOT_STEP   = 1e-7
 ROOT_TOL    = 1e-12
 ROOT_ITER   = 60
@@ -52,20 +53,18 @@ class Loop:
         return m11 * m22 - m12 * m21
 
     def root(self, guess):
-        """The root of det M nearest a guess, by Newton's method."""
-        s = complex(guess)
-        scale = abs(s)
-        for _ in range(ROOT_ITER):
-            h = ROOT_STEP * scale
-            value = self.det(s)
-            slope = (self.det(s + h) - self.det(s - h)) / (2 * h)
-            if slope == 0:
-                raise ModelError("the loop determinant has a flat point")
-            step = value / slope
-            s -= step
-            if abs(step) < ROOT_TOL * scale:
-                return s
-        raise ModelError(f"no root of the loop determinant near {guess:.4g}")
+        """The root of det M near a guess, by the secant method. The second
+        start point and the stop are relative to the guess."""
+        start = complex(guess)
+        scale = abs(start)
+        if not 0 < scale < math.inf:
+            raise ModelError(f"the root search cannot start from {guess}")
+        root, result = optimize.newton(self.det, start, x1=start * (1 + ROOT_STEP), tol=ROOT_TOL * scale,
+                                       maxiter=ROOT_ITER, full_output=True, disp=False)
+        if not result.converged:
+            raise ModelError(f"no root of the loop determinant near {start:.4g} "
+                             f"after {result.iterations} steps")
+        return complex(root)
 
 
 def pair_figures(root):
@@ -107,23 +106,29 @@ class Graph:
     voltages of node1 and node2 and the current into the input net."""
 
     def __init__(self, top, figures, shapes=None, inputs=None):
-        self.top = top
+        self.top     = top
         self.figures = figures
-        self.shapes = shapes or {}
-        self.inputs = inputs or {}
-        self.groups = top["groups"]
+        self.shapes  = shapes or {}
+        self.inputs  = inputs or {}
+        self.groups  = top["groups"]
+        self.trim    = {}
+
+        # diode nodes and their poles
         self.diodes = nodes.diode_nodes(top)
         self.poles = {node: nodes.op_pole(top, node, internal, figures)
                       for node, (_, internal) in self.diodes.items()}
+
+        # tail nodes of the pairs
         self.tails = {entry["s"] for entry in self.groups.values()
                       if entry["g"] not in self.diodes and entry["g"] not in nodes.BIAS_NETS
                       and entry["s"] not in ("vdd", "vss")}
+
+        # low-frequency copy gains
         self.gain = {}
-        for node, (diode, internal) in self.diodes.items():
+        for node in self.diodes:
             conductance = self.poles[node][0]
             for name in self.copies(node):
                 self.gain[name] = self.total(name, "gm") / conductance
-        self.trim = {}
 
     def total(self, name, key):
         return abs(nodes._figure(self.figures, name, key)) * self.groups[name]["fingers"]
@@ -143,6 +148,8 @@ class Graph:
         drain = {}
         zero = [0j, 0j, 0j]
         unit = {net: [1.0 if k == i else 0.0 for k in range(3)] for i, net in enumerate(INPUTS)}
+
+        # tail node voltages
         for tail in self.tails:
             members = [name for name, entry in self.groups.items() if entry["s"] == tail]
             load = sum(self.total(name, "gm") + self.total(name, "gmbs") + self.total(name, "gds")
@@ -152,6 +159,8 @@ class Graph:
             drive = [sum(self.total(name, "gm") * unit.get(self.groups[name]["g"], zero)[k] for name in members)
                      for k in range(3)]
             source = [value / load for value in drive]
+
+            # member drain currents
             for name in members:
                 gm, gmbs, gds = (self.total(name, key) for key in ("gm", "gmbs", "gds"))
                 gate = unit.get(self.groups[name]["g"], zero)
@@ -159,14 +168,18 @@ class Graph:
                 # cdg is the drain charge's gate term, so it lags the drain current
                 forward = gm - s * self.total(name, "cdg")
                 drain[name] = [scale * (forward * gate[k] - (gm + gmbs + gds) * source[k]) for k in range(3)]
+
+        # mirrors in feed order
         pending = dict(self.diodes)
         while pending:
             for node in list(pending):
-                diode, internal = pending[node]
+                diode, _ = pending[node]
                 feeds = [name for name, entry in self.groups.items()
                          if entry["g"] not in QUIET and name != diode and self._reaches(name) == node]
                 if any(name not in drain for name in feeds):
                     continue
+
+                # current into the diode node
                 injection = [-sum(drain[name][k] for name in feeds) for k in range(3)]
 
                 # a copy whose drain swings with a capacitor node feeds it back through cgd
@@ -175,8 +188,12 @@ class Graph:
                     if swing:
                         coupling = s * self.total(name, "cgd")
                         injection = [injection[k] + coupling * swing[k] for k in range(3)]
+
+                # signal input
                 if node in self.inputs:
                     injection = [injection[k] + unit[self.inputs[node]][k] for k in range(3)]
+
+                # copy currents
                 for name in self.copies(node):
                     h = self.transfer(name, node, s)
                     drain[name] = [h * value for value in injection]
@@ -184,6 +201,8 @@ class Graph:
                 break
             else:
                 raise ModelError(f"the signal graph does not resolve at {', '.join(sorted(pending))}")
+
+        # currents into the nets
         into = {}
         for name, value in drain.items():
             net = self._reaches(name)
@@ -205,10 +224,13 @@ class Graph:
         """(conductance, capacitance) of the DO-CDTA on a capacitor node."""
         conductance = capacitance = 0.0
         for name, entry in self.groups.items():
+            # gate side
             if entry["g"] == net:
                 capacitance += self.total(name, "cgg")
                 if entry["s"] in self.tails:
                     capacitance -= self.total(name, "cgs") * self.follow(entry["s"], net)
+
+            # drain side
             if entry["d"] == net:
                 capacitance += self.total(name, "cdd")
                 bottom = next((other for other, part in self.groups.items() if part["d"] == entry["s"]), None)
@@ -379,13 +401,20 @@ LEVELS   = (("nominal", "ibias_ua"), ("low", "ibias_low_ua"), ("high", "ibias_hi
 EXTRA    = (("ss_cold_1v8", "ss_cold", 1.8), ("ff_hot_1v8", "ff_hot", 1.8))
 DAMPED   = (("tt_damped", "tt", 1.8), ("ss_cold_damped", "ss_cold", 1.62))
 
-# The damped case keeps this share of the gm2 tail fingers.
-DAMPED_TAIL = 0.6
+# share of the gm2 tail fingers in the damped case
+DAMPED_TAIL  = 0.6
 
 # all-pass connection: node 2 and the transconductor 2 outputs are held
 ALLPASS_NETS = {"z2": "hold2", "x1b": "hold2", "x2a": "hold_x2a", "x2b": "io2"}
 
-WORKDIR  = loop.ROOT / "build" / "loop"
+# The halved and damped cases run near 0.9 of the whole design's frequency.
+SLOWER       = 0.9
+
+# The linear pole pair of the schematic sat at 0.82 of the hand eq. (20)
+# figure at tt, so the admittance band is centred there.
+LINEAR_SHARE = 0.82
+
+WORKDIR      = loop.ROOT / "build" / "loop"
 
 
 def conditions(corners, sizes):
@@ -431,24 +460,20 @@ def expected_frequency(fits, sizes, corner, ibias):
     return sizing.large_frequency(fits, sizes, fit_corner(corner), ibias) / sizing.CENTRING * LINEAR_SHARE
 
 
-# The halved and damped cases run near 0.9 of the whole design's frequency.
-SLOWER = 0.9
-
-# The linear pole pair of the schematic sat at 0.82 of the hand eq. (20)
-# figure at tt, so the admittance band is centred there.
-LINEAR_SHARE = 0.82
-
-
 def run_loops(fits, sizes, corners, workdir):
     """{condition: loop.sp figures with the .ac pole pair} and the netlists."""
     table = variants(sizes)
     nets = {variant: render(entry, Path(workdir) / "netlist" / variant) for variant, entry in table.items()}
+
+    # loop runs
     jobs, meta = [], []
     for name, corner, ibias, variant in conditions(corners, sizes):
         expected = expected_frequency(fits, sizes, corner, ibias) * (1.0 if variant == "whole" else SLOWER)
         jobs.append(loop.loop_job(Path(workdir) / "loop" / name, corner, ibias, expected, nets[variant],
                                   sizes["capacitor"]))
         meta.append((name, corner, ibias, variant, expected))
+
+    # pole pairs
     found = {}
     for (name, corner, ibias, variant, expected), figures in zip(meta, spice.run_all(jobs)):
         # An undecided pole pair is kept as a failed condition, never dropped.
@@ -493,12 +518,16 @@ def evaluate(figures, corner, nets, shapes, sizes, fits, allpass_units):
     """Model figures of one condition at its corner."""
     unit = figures["c_unit"]
     c1, c2 = (unit * sizes["capacitor"][key] for key in ("c1_units", "c2_units"))
+
+    # oscillator
     graph = Graph(connected(nets), figures, shapes)
     pair = solve(graph, c1, c2)
     out = {"freq_hz": pair["freq_hz"], "eps_eq": pair["eps_eq"], "c1t": pair["c1t"], "c2t": pair["c2t"],
            "ac_freq_hz": figures.get("pole_f_hz"), "ac_eps_eq": figures.get("eps_eq")}
     out["phase_dev_deg"] = output_phase(graph, c1, c2, pair["freq_hz"]) - 90.0
     out["sigma_eps"], out["sigma_terms"] = sigma_eps(graph, c1, c2, fits, fit_corner(corner))
+
+    # all-pass connection
     gap = Graph(connected(nets, allpass=True), figures, shapes, inputs={"p": "in"})
     out["allpass_deg"], out["allpass_pole_hz"] = allpass_phase(gap, allpass_units * unit)
     out["poles_mhz"] = {node: pole[2] / 1e6 for node, pole in graph.poles.items()}
@@ -563,6 +592,8 @@ def run_allpass(loops, nets, corners, sizes, shapes, workdir):
     units = sizes["allpass"]["c1_units"]
     c1 = "\n".join(f"Xc1_{i} node1 vss sky130_fd_pr__cap_mim_m3_1 w={unit['w']} l={unit['l']}"
                    for i in range(units))
+
+    # all-pass runs
     jobs, meta = [], []
     for name in ALLPASS_CASES:
         entry = loops[name]
@@ -573,6 +604,8 @@ def run_allpass(loops, nets, corners, sizes, shapes, workdir):
         folder = Path(workdir) / "allpass" / name
         jobs.append((body, folder, corner, {"title": "all-pass connection", "figures": ("ac_done",)}))
         meta.append((name, folder))
+
+    # model and schematic phases
     found = {}
     for (name, folder), figures in zip(meta, spice.run_all(jobs)):
         graph = Graph(connected(nets["whole"], allpass=True), figures, shapes, inputs={"p": "in"})
@@ -593,14 +626,20 @@ def run_mirror(loops, nets, corners, shapes, workdir):
     entry = loops[name]
     top = connected(nets["whole"])
     corner = corners[entry["corner"]].at(entry["vdd"])
+
+    # node bench
     jobs, meta = nodes.node_jobs(top, voltages(entry), entry, corner, Path(workdir) / "nodes" / name)
     keep = [k for k, item in enumerate(meta) if item[0] == node]
     spice.run_all([jobs[k] for k in keep])
+
+    # bench phase
     _, internal, copies, place = meta[keep[0]]
     frequency, current = nodes.read_transfer(place / "transfer.txt", copies)[copy_name]
     target = entry["model"]["freq_hz"]
     bench = current / current[np.argmin(frequency)]
     measured = math.degrees(float(np.interp(target, frequency, np.unwrap(np.angle(bench)))))
+
+    # fitted phase
     _, _, pole = nodes.op_pole(top, node, internal, entry)
     k1, k2 = shapes[copy_name]
     fitted = math.degrees(cmath.phase(nodes.transfer(2j * math.pi * target, pole, k1, k2)))
@@ -615,6 +654,8 @@ def study(fits, sizes, corners, workdir=WORKDIR):
     loops, nets = run_loops(fits, sizes, corners, workdir)
     shapes, fitted = run_shapes(loops, nets["whole"], corners, workdir)
     units = sizes["allpass"]["c1_units"]
+
+    # model of every condition
     for name, entry in loops.items():
         if "error" in entry:
             entry["model"] = {"error": entry["error"]}
@@ -624,6 +665,8 @@ def study(fits, sizes, corners, workdir=WORKDIR):
             entry["model"] = evaluate(entry, corner, nets[entry["variant"]], shapes, sizes, fits, units)
         except (ModelError, nodes.NodeError, fit.FitError) as error:
             entry["model"] = {"error": str(error)}
+
+    # second simulations
     for name in EIGEN_CASES + tuple(case for case, _, _ in DAMPED) + ALLPASS_CASES + (MIRROR_CASE[0],):
         if "error" in loops[name]["model"]:
             raise ModelError(f"the comparison condition {name} failed: {loops[name]['model']['error']}")

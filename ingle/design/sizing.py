@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy
+from scipy import optimize
 
 from . import fit, paper
 
@@ -88,6 +89,17 @@ MIN_W       = 0.42
 # The hand drain capacitance per um of width (junction and overlap) is an
 # estimate; the operating-point report gives the simulated one.
 DRAIN_PER_UM = 1.0e-15
+
+# tuning search: ibias range in I0, stop in A, relative stop (the tightest
+# that brentq accepts) and steps
+TUNE_RANGE  = (0.2, 6.0)
+TUNE_XTOL   = 1e-24
+TUNE_RTOL   = 4 * numpy.finfo(float).eps
+TUNE_ITER   = 100
+
+# mirror width fixed point: relative stop and steps
+WIDTH_TOL   = 1e-14
+WIDTH_ITER  = 20
 
 
 class SizingError(ValueError):
@@ -183,13 +195,29 @@ def currents():
 
 def mirror_geometry(fits, key, current):
     """(w, l) of a mirror family from its sigma and gm/Id targets at tt."""
-    model, sigma, gm_id = MIRRORS[key]
+    model, _, gm_id = MIRRORS[key]
     ratio = current / (density_for(fits, model, "tt", gm_id) * 1e-6)
-    w = math.sqrt(ratio)
-    for _ in range(20):
-        area = 2.0 * (gm_id * avt(fits, model, w) * 1e-3 / sigma) ** 2
-        w = math.sqrt(area * ratio)
+    w = mirror_width(fits, key, ratio)
     return max(snap(w), MIN_W), snap(w / ratio)
+
+
+def mirror_width(fits, key, ratio):
+    """Width (um) at which a mirror of W / L = ratio meets its copy sigma
+    target. It is a fixed point, because the Pelgrom coefficient of the
+    nfet_01v8 card depends on the width."""
+    model, sigma, gm_id = MIRRORS[key]
+
+    def width(w):
+        w = float(w)
+        if not 0 < w < math.inf:
+            raise SizingError(f"the width search of the {key} mirror reached {w:g} um")
+        area = 2.0 * (gm_id * avt(fits, model, w) * 1e-3 / sigma) ** 2
+        return math.sqrt(area * ratio)
+
+    try:
+        return float(optimize.fixed_point(width, math.sqrt(ratio), xtol=WIDTH_TOL, maxiter=WIDTH_ITER))
+    except RuntimeError:
+        raise SizingError(f"the width of the {key} mirror does not settle in {WIDTH_ITER} steps") from None
 
 
 def size(fits):
@@ -272,14 +300,20 @@ def large_frequency(fits, sizes, corner, ibias):
 
 def tuning_bias(fits, sizes, frequency):
     """ibias that puts the hand large-signal frequency at tt on a target."""
-    low, high = 0.2 * I0, 6.0 * I0
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if large_frequency(fits, sizes, "tt", middle) < frequency:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    low, high = (share * I0 for share in TUNE_RANGE)
+    offset = lambda ibias: large_frequency(fits, sizes, "tt", ibias) - frequency
+
+    # the target must lie between the ends of the range
+    ends = offset(low), offset(high)
+    if not all(math.isfinite(end) for end in ends) or ends[0] * ends[1] > 0:
+        raise SizingError(f"no ibias from {low * 1e6:g} uA to {high * 1e6:g} uA puts the hand "
+                          f"frequency at {frequency / 1e6:g} MHz")
+
+    ibias, result = optimize.brentq(offset, low, high, xtol=TUNE_XTOL, rtol=TUNE_RTOL, maxiter=TUNE_ITER,
+                                    full_output=True, disp=False)
+    if not result.converged:
+        raise SizingError(f"the ibias for {frequency / 1e6:g} MHz does not settle in {TUNE_ITER} steps")
+    return ibias
 
 
 # ---------------------------------------------------------------------------
@@ -348,7 +382,7 @@ def corner_figures(fits, sizes, corner, vdd, ibias):
 
 
 def loop_sigmas(fits, sizes):
-    """Hand sigma of each loop copy and of eps (section 3.2 of the plan)."""
+    """Hand sigma of each loop copy and of eps (Ingle architecture, section 3.2)."""
     table = sizes["device"]
     flow = currents()
 
