@@ -122,7 +122,7 @@ def test_stacked_conductance_against_the_hand_formula():
     bottom = {"gds": 1e-7}
     cascode = {"gds": 2e-7, "gm": 4e-5, "gmbs": 8e-6}
     # g = gds1 gds2 / (gm2 + gmb2 + gds2 + gds1)
-    assert loop.stack_conductance(bottom, cascode) == pytest.approx(2e-14 / 4.83e-5)
+    assert loop.stack_conductance(bottom, cascode) == pytest.approx(2e-14 / 4.83e-5, rel=1e-6, abs=0)
 
 
 def test_figure_lines_that_hold_no_number_fail():

@@ -176,7 +176,7 @@ def test_netlist_follows_the_description(monkeypatch):
 # ===========================================================================
 def test_kit_coefficient_gives_the_hand_sigma():
     # sw_mm_cmim = 4.7e-3 um over a 10.9 um unit (10.75 um grown by 0.15 um)
-    assert mim.unit_sigma(10.75, 10.75) == pytest.approx(4.7e-3 / 10.9, rel=1e-9)
+    assert mim.unit_sigma(10.75, 10.75) == pytest.approx(4.7e-3 / 10.9, rel=1e-9, abs=0)
     assert mim.ratio_sigma_pct(8, 10.75, 10.75) == pytest.approx(0.02156, rel=1e-3)
 
 

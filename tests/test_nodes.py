@@ -165,9 +165,9 @@ def test_the_pole_of_node_n_against_a_hand_calculation(top):
     c = (part("mdn", "cgg") + part("mz1_n", "cgg") + part("mz2_n", "cgg") + part("mz3_n", "cgg")
          + part("mdn_c", "cdd") + part("msn", "cdd"))
     conductance, capacitance, pole = nodes.op_pole(top, "n", ("cn",), figures(N_NODE))
-    assert conductance == pytest.approx(gm, rel=1e-12)
-    assert capacitance == pytest.approx(c, rel=1e-12)
-    assert pole == pytest.approx(gm / (2 * math.pi * c), rel=1e-12)
+    assert conductance == pytest.approx(gm, rel=1e-12, abs=0)
+    assert capacitance == pytest.approx(c, rel=1e-12, abs=0)
+    assert pole == pytest.approx(gm / (2 * math.pi * c), rel=1e-12, abs=0)
 
 
 def test_a_missing_operating_point_figure_fails(top):

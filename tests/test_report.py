@@ -27,7 +27,7 @@ def hand():
     return {"gm1": 27e-6, "gm2": 30e-6, "g1": 1.6e-7, "g2": 2.4e-7, "cz1": 2e-14, "cz2": 2.4e-14,
             "cx1": 6e-15, "c1t": 3.13e-12, "c2t": 3.14e-12, "eps": 0.09, "f_eq9_hz": 1.45e6,
             "f_eq20_hz": 1.44e6, "f_large_hz": 1e6, "g2_over_wc2": 0.008, "idd_ua": 76.0,
-            "ib0_ua": 5.5, "peak_plan_ua": 3.4}
+            "ib0_ua": 5.5, "peak_input_ua": 3.4}
 
 
 def transient(corner, ibias):

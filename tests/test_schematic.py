@@ -129,4 +129,4 @@ def test_the_capacitor_unit_against_the_kit_card(design):
     unit = design["sizes"]["capacitor"]
     # typical MiM card: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um)
     hand = 2e-15 * (unit["w"] + 0.15) * (unit["l"] + 0.15)
-    assert design["loops"]["tt_nominal"]["c_unit"] == pytest.approx(hand, rel=0.01)
+    assert design["loops"]["tt_nominal"]["c_unit"] == pytest.approx(hand, rel=0.01, abs=0)

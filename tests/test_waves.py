@@ -138,8 +138,8 @@ def test_file_reads_back(tmp_path):
     t = jittered(2)
     a, b = pair(t)
     time, waves = read_wrdata(write_wrdata(tmp_path / "tran.txt", t, [a, b]), ["io1", "io2"])
-    assert time == pytest.approx(t, rel=1e-14)
-    assert waves["io2"] == pytest.approx(b, rel=1e-14)
+    assert time == pytest.approx(t, rel=1e-14, abs=0)
+    assert waves["io2"] == pytest.approx(b, rel=1e-14, abs=0)
 
 
 def test_missing_file_fails(tmp_path):

@@ -205,7 +205,7 @@ TARGETS = {
 HAND_FIGURES = {
     "g2_over_wc2": lambda hand: hand["g2_over_wc2"],
     "supply":      lambda hand: hand["idd_ua"],
-    "ib0_peak":    lambda hand: hand["ib0_ua"] / hand["peak_plan_ua"],
+    "ib0_peak":    lambda hand: hand["ib0_ua"] / hand["peak_input_ua"],
     "step_rise":   lambda hand: step_hand(hand) * 1e3,
 }
 

@@ -48,7 +48,7 @@ TAIL2_UNITS   = 32
 # transconductor 2 (faster nodes for x2a) and its output half (io2 only).
 FOLD_REST   = (1.5, 1.0, 1.0)
 
-# Ib0 covers 1.5 times the planned peak input current, which the transient
+# Ib0 covers 1.5 times the expected peak input current, which the transient
 # puts near 85 % of the loop half's share of the gm2 tail.
 PEAK_SHARE  = 0.85
 IB0_MARGIN  = 1.5
@@ -368,9 +368,9 @@ def corner_figures(fits, sizes, corner, vdd, ibias):
                 + 2 * flow["fold3_source"] + 2 * flow["fold3"] + 6 * flow["ib0"])
     out["idd_ua"] = branches * ibias * 1e6
 
-    # Ib0 against the planned peak input current
+    # Ib0 against the expected peak input current
     out["ib0_ua"] = flow["ib0"] * ibias * 1e6
-    out["peak_plan_ua"] = PEAK_SHARE * flow["tail2"] / 2 * ibias * 1e6
+    out["peak_input_ua"] = PEAK_SHARE * flow["tail2"] / 2 * ibias * 1e6
 
     # headroom of the stacked branches
     out["headroom_pinv_v"] = vdd - dev("pinv_diode", flow["ib0"]).vgs - input_copy.vdsat
