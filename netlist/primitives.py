@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------
 # primitives.py: type out the primitive schematics from their descriptions
 # ---------------------------------------------------------------------------
-# Each schematic comes from the cell's description (ports, units per port,
-# fingers per side, sizes and dummies), not from the layout's row
-# pattern, so that LVS compares two descriptions. One line per finger, so
-# that each finger carries its own mismatch in simulation.
 from ingle.primitives import diffpair, mirror
 from netlist.emit import command, subckt, um
 
@@ -19,6 +15,7 @@ def ports(name):
 
 
 def finger(name, d, g, s, b, kind, w, l):
+    """One line per finger, so that each finger carries its own mismatch in simulation."""
     return f"X{name} {d} {g} {s} {b} {MODEL[kind]} w={um(w)} l={um(l)}"
 
 
@@ -39,7 +36,7 @@ def mirror_cell(name):
 def pair_cell(name):
     size = diffpair.CELLS[name]
     per_side, w, l = diffpair.SIZES[size]
-    title = f"NMOS common-centroid pair, {per_side} fingers per side"
+    title = f"NMOS common-centroid pair, {per_side} fingers each"
     lines = []
     for drain, gate in (("d1", "g1"), ("d2", "g2")):
         for k in range(per_side):
@@ -50,8 +47,11 @@ def pair_cell(name):
 
 
 def netlist(name):
+    """Schematic of one cell from its description (ports, units per port, fingers
+    per side, sizes and dummies), not from the layout's row pattern, so that LVS
+    compares two descriptions."""
     title, ports, devices = mirror_cell(name) if name.startswith("mirror_") else pair_cell(name)
-    return subckt(name, title, "netlist/primitives.py from the descriptions in ingle/primitives", ports, devices)
+    return subckt(name, title, "netlist/primitives.py", ports, devices)
 
 
 def texts():

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # rings.py: type out the guard ring schematics
 # ---------------------------------------------------------------------------
-# A ring adds no device, so each ring cell holds one instance of the
-# primitive it wraps, with the ring on that primitive's body net.
 from ingle.primitives import ring
 from netlist.emit import command, subckt
 from netlist.primitives import ports
@@ -14,9 +12,11 @@ TITLE = {
 
 
 def netlist(name):
+    """A ring adds no device, so each ring cell holds one instance of the
+    primitive it wraps, with the ring on that primitive's body net."""
     kind, inner = ring.CELLS[name]
     pins = ports(inner)
-    return subckt(name, TITLE[kind].format(inner=inner), "netlist/rings.py from ingle/primitives", pins,
+    return subckt(name, TITLE[kind].format(inner=inner), "netlist/rings.py", pins,
                   [f"X0 {' '.join(pins)} {inner}"])
 
 
