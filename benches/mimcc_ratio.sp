@@ -1,13 +1,12 @@
-* mimcc_ratio.sp: ratio error of the two capacitors of the medium MiM array
-* ---------------------------------------------------------------------------
-* One source drives both top plates, so the coupling between C1 and C2
-* carries no current and each plate current gives that capacitor alone.
+* mimcc_ratio.sp: ratio error of the two capacitors of mimcc_m
 * ---------------------------------------------------------------------------
 
 * supply with the test signal
 Vdd   vdd  0    dc {vdd} ac 1
 
-* top plate current sensors
+* One source drives both top plates through their current sensors, so the
+* coupling between C1 and C2 carries no current and each sensor reads its
+* capacitor alone.
 Vc1   vdd  c1   0
 Vc2   vdd  c2   0
 

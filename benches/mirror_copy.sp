@@ -1,4 +1,4 @@
-* mirror_copy.sp: systematic copy error of every mirror, outputs at half the supply
+* mirror_copy.sp: systematic copy error of every mirror
 * ---------------------------------------------------------------------------
 
 * supply and references, 10 uA into each reference unit
@@ -11,7 +11,7 @@ Iref_ps ps_in 0   10u
 Iref_pm pm_in 0   20u
 Iref_pl pl_in 0   10u
 
-* output sensors
+* output sensors, outputs held at half the supply
 Vns1 half ns1 0
 Vnm1 half nm1 0
 Vnm2 half nm2 0

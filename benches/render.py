@@ -38,7 +38,6 @@ NOISE_SETTLE   = 20e-6
 NOISE_STOP     = 420e-6
 
 
-
 class RenderError(ValueError):
     pass
 

@@ -1,11 +1,10 @@
 * allpass.sp: DO-CDTA schematic in the all-pass connection, small signal
 * ---------------------------------------------------------------------------
-* The sizing code fills the fields marked with at signs. The input current
-* enters p, x1a feeds n, and the output (z3 with x1c) is held at half the
-* supply. Node 2 and the transconductor 2 outputs are held.
-* ---------------------------------------------------------------------------
+* at-sign fields filled by ingle/design/spice.py
 .include @DO_CDTA@
 
+* The input current enters p, x1a feeds n and the output is z3 with x1c.
+* Node 2 and the transconductor 2 outputs are held.
 .subckt apq vdd vss ibias in out hold2 hold_x2a io2
 Xcdta vdd vss ibias in n node1 hold2 out n hold2 out hold_x2a io2 do_cdta
 @C1@

@@ -1,8 +1,5 @@
 * kprime.sp: square-law figures of both devices against current density
 * ---------------------------------------------------------------------------
-* fit.py fills the field marked with at signs, the densities in uA per
-* square.
-* ---------------------------------------------------------------------------
 
 * supply and gate sweep, |Vgs| = v(sweep)
 Vdd   vdd   0     {vdd}
@@ -47,7 +44,7 @@ foreach model n p
   let vdsat   = abs(@m.x{$model}.msky130_fd_pr__{$model}fet_01v8[vdsat])
   let cgg     = @m.x{$model}.msky130_fd_pr__{$model}fet_01v8[cgg]
 
-  * figures at each density
+  * figures at each density, in uA per square from fit.py
   foreach target @DENSITIES@
     meas dc at_vgs   find v(sweep) when density=$target
     meas dc at_gm    find gm       when density=$target

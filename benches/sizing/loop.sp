@@ -1,9 +1,6 @@
 * loop.sp: oscillator schematic operating point and loop admittance
 * ---------------------------------------------------------------------------
-* The sizing code fills the fields marked with at signs. A small-signal current is
-* injected at node 1 and then at node 2, and the node voltages give the
-* impedance matrix whose inverse is the loop admittance.
-* ---------------------------------------------------------------------------
+* at-sign fields filled by ingle/design/spice.py
 .include @DO_CDTA@
 .include @QOSC@
 
@@ -100,7 +97,8 @@ foreach dev @PFETS@
   echo "op_{$dev}_css = $&css_"
 end
 
-* loop admittance around the expected frequency
+* A small-signal current is injected at node 1 and then at node 2, and the
+* node voltages give the impedance matrix whose inverse is the loop admittance.
 ac lin @POINTS@ @FSTART@ @FSTOP@
 wrdata inject1.txt v(xq.node1) v(xq.node2)
 wrdata outputs1.txt i(Vio1) i(Vio2)

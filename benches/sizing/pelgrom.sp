@@ -1,9 +1,5 @@
 * pelgrom.sp: threshold and current spread of many independent devices
 * ---------------------------------------------------------------------------
-* Under a mismatch section every instance of the kit subcircuit draws its
-* own AGAUSS, and one operating point gives one sample per device. fit.py
-* fills the fields marked with at signs.
-* ---------------------------------------------------------------------------
 
 * supply and bias in strong inversion, |Vds| = 0.9 V
 Vdd   vdd   0     {vdd}
@@ -12,10 +8,12 @@ Vdn   dn    0     0.9
 Vgp   vdd   gp    1.4
 Vdp   vdd   dp    0.9
 
-* devices x<model><size>_<index>
+* devices x<model><size>_<index>, from fit.py
 @DEVICES@
 
 .control
+* Under a mismatch section every instance of the kit subcircuit draws its
+* own AGAUSS, and one operating point gives one sample per device.
 op
 
 * bias

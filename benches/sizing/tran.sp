@@ -1,8 +1,6 @@
 * tran.sp: oscillator schematic transient from a small kick
 * ---------------------------------------------------------------------------
-* The sizing code fills the fields marked with at signs, and counts the length in cycles
-* of the expected frequency. The outputs are held at half the supply.
-* ---------------------------------------------------------------------------
+* at-sign fields filled by ingle/design/spice.py
 .include @DO_CDTA@
 .include @QOSC@
 
@@ -19,6 +17,7 @@ Ikick 0     xq.node1 pulse(0 @KICK@ 0.5u 10n 10n 100n 1)
 .save v(xq.node1) v(xq.node2) i(Vio1) i(Vio2) i(Vdd)
 .save @m.xq.xcdta.xmdp_0.msky130_fd_pr__nfet_01v8[id] @m.xq.xcdta.xmdn_0.msky130_fd_pr__nfet_01v8[id]
 .control
+* length counted in cycles of the expected frequency
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let io1 = i(Vio1)
 let io2 = i(Vio2)

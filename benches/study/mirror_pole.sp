@@ -1,9 +1,9 @@
 * mirror_pole.sp: pole and phase lag of 1 % mirror copies
 * ---------------------------------------------------------------------------
-* ngspice does not expand $PDK_ROOT in a netlist, so the run command writes
-* models.spice (the tt section of the SKY130 library) into the run folder.
-* ---------------------------------------------------------------------------
 .option scale=1e-6
+
+* ngspice does not expand $PDK_ROOT in a netlist, so make study-mirror-pole
+* writes models.spice (the tt section of the SKY130 library) into the run folder.
 .include models.spice
 
 * PMOS diode with two copies, NMOS inversion on the second copy
