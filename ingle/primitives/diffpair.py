@@ -1,13 +1,6 @@
 # ---------------------------------------------------------------------------
 # diffpair.py: common-centroid NMOS differential pair with dummies
 # ---------------------------------------------------------------------------
-# Sides A (g1, d1) and B (g2, d2) are drawn in ABBA order. With four or more
-# fingers per side each unit is two fingers around its drain, the row ends on
-# the source and each end dummy is shorted on it. With two fingers per side
-# each unit is one finger and d1 lies at both ends, so d2 is split into two
-# columns by two dummies on a middle source column, and each end dummy runs
-# from d1 to an outer source column. Each drain column then lies beside one
-# signal gate and one dummy gate.
 from .row import DUMMY, Row
 
 # cell: (fingers per side, finger w, l in nm)
@@ -19,7 +12,9 @@ SIZES = {
 
 PORTS = ["d1", "d2", "g1", "g2", "s", "vss"]
 
-# dummies of each size: (drain, source), gate and body on vss
+# dummies of each size: (drain, source), gate and body on vss. At two fingers
+# per side two dummies on a middle source column split d2, and each end dummy
+# runs from d1 to an outer source column.
 DUMMIES = {"s": [("d1", "s"), ("d2", "s"), ("d2", "s"), ("d1", "s")], "m": [("s", "s")] * 2,
            "l": [("s", "s")] * 2}
 
@@ -27,6 +22,11 @@ DUMMIES = {"s": [("d1", "s"), ("d2", "s"), ("d2", "s"), ("d1", "s")], "m": [("s"
 TRACKS = ["g1", "d1", "d2", "g2", "s"]
 
 
+# Sides A (g1, d1) and B (g2, d2) are drawn in ABBA order. With four or more
+# fingers per side each unit is two fingers around its drain, and the row ends
+# on the source with each end dummy shorted on it. With two fingers per side
+# each unit is one finger and d1 lies at both ends, so that each drain column
+# lies beside one signal gate and one dummy gate.
 def pattern(per_side):
     """Gate groups and column nets of the whole row, dummies included."""
     if per_side == 2:

@@ -1,13 +1,6 @@
 # ---------------------------------------------------------------------------
 # mimcc.py: common-centroid MiM capacitor pair with a dummy ring
 # ---------------------------------------------------------------------------
-# C1 and C2 units sit in ABBA and BAAB rows (a checkerboard at two columns)
-# on one met3 bottom plate (vss), inside one ring of dummy units whose top
-# plates step down to that plate. Each array column has a met4 trunk of C1 on
-# its left and of C2 on its right, so every top plate reaches its trunk on a
-# short stub and no two nets cross. The C1 trunks rise to a bus above the
-# array and the C2 trunks fall to a bus below it. A half turn of the medium
-# and large arrays swaps C1 and C2, so both nets carry the same wiring.
 from dataclasses import dataclass
 
 import numpy as np
@@ -59,7 +52,10 @@ def describe(size):
 
 
 def pattern(size):
-    """Nets of the array units, bottom row first, without the dummy ring."""
+    """Nets of the array units, bottom row first, without the dummy ring. C1
+    and C2 sit in ABBA and BAAB rows (a checkerboard at two columns), and a
+    half turn of the medium and large arrays swaps C1 and C2, so both nets
+    carry the same wiring."""
     found = describe(size)
     rows, columns = found.rows, found.columns
     grid = [[NETS[((c + 1) // 2 + r) % 2] for c in range(columns)] for r in range(rows)]
@@ -71,7 +67,8 @@ def pattern(size):
 
 
 def placement(size):
-    """Nets of every unit, bottom row first, with the dummy ring."""
+    """Nets of every unit, bottom row first, with the dummy ring, whose top
+    plates step down to the bottom plate."""
     core = pattern(size)
     columns = len(core[0])
     edge = [DUMMY] * (columns + 2)
@@ -121,7 +118,7 @@ class Array:
         return (self.origin[0] + column * self.pitch[0], self.origin[1] + row * self.pitch[1])
 
     def sheet(self):
-        """The met3 bottom plate under every unit."""
+        """The met3 bottom plate (vss) under every unit."""
         low  = self.corner(0, 0)
         high = self.corner(self.columns + 1, self.rows + 1)
         m = self.margin
@@ -129,7 +126,9 @@ class Array:
 
     def grid(self):
         """met4 routing grid: per array column its C1 trunk, plate edges and
-        C2 trunk; per array row its stub track, with a bus track each end."""
+        C2 trunk; per array row its stub track, with a bus track each end.
+        With C1 left and C2 right of each column, every top plate reaches its
+        trunk on a short stub and no two nets cross."""
         reach = self.gap + self.wire // 2
         columns = []
         for c in range(self.columns):
@@ -168,7 +167,7 @@ class Array:
                 else:
                     dsn.route(grid=rg, mn=[[4 * c + 2, r + 1], [4 * c + 3, r + 1]])
 
-        # trunks and buses
+        # trunks, C1 up to the bus above and C2 down to the bus below
         for c in range(self.columns):
             dsn.route(grid=rg, mn=[[4 * c, 1], [4 * c, top]])
             dsn.route(grid=rg, mn=[[4 * c + 3, self.rows], [4 * c + 3, 0]])

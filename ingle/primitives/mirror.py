@@ -1,11 +1,6 @@
 # ---------------------------------------------------------------------------
 # mirror.py: multi-output current mirror with dummies
 # ---------------------------------------------------------------------------
-# Each unit is two fingers around its drain, and neighbouring units share a
-# source column on the rail. A one-unit reference is split into the two end
-# fingers, and a two-unit reference puts one unit at each end, so that it
-# shares the centroid of the outputs placed symmetrically between them. Each
-# dummy has its reference end column, or the rail, on both of its sides.
 from .row import DUMMY, Row
 
 # cell: (output units from the left, reference units, finger w, l in nm)
@@ -17,8 +12,9 @@ SIZES = {
 
 FINGERS_PER_UNIT = 2
 
-# dummies by reference units: (drain, source), gate and body on the rail; a
-# dummy wholly on the rail is left out, as LVS drops it
+# dummies by reference units: (drain, source), gate and body on the rail. Each
+# has its reference end column, or the rail, on both of its sides, and a
+# dummy wholly on the rail is left out, as LVS drops it.
 DUMMIES = {1: [("in", "in")] * 2, 2: []}
 
 
@@ -43,11 +39,16 @@ def ratio(size):
 
 
 def row(tech, kind, size):
+    """The mirror row: each unit is two fingers around its drain, and
+    neighbouring units share a source column on the rail."""
     order, reference, w, l = SIZES[size]
     rail = "vss" if kind == "n" else "vdd"
     body = []
     for net in order:
         body += [net, rail]
+    # A one-unit reference is split into the two end fingers, and a two-unit
+    # reference puts one unit at each end, so that it shares the centroid of
+    # the outputs placed symmetrically between them.
     if reference == 1:
         columns = ["in", "in", rail] + body + ["in", "in"]
     elif reference == 2:

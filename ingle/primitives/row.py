@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------
 # row.py: one transistor row with tap, risers and met2 tracks
 # ---------------------------------------------------------------------------
-# A row holds, from the bottom: a tap strip whose met1 rail is the body net,
-# the transistor diffusion with dummy gates tied to the rail through bottom
-# contact bars, the top contact bars of the signal gates, and one met2 track
-# per signal net. Sources, drains and gates reach their tracks on met1 risers.
 from dataclasses import dataclass
 
 import numpy as np
@@ -80,6 +76,10 @@ class Row:
 
     # -----------------------------------------------------------------------
     def layout(self):
+        """The row, from the bottom: a tap strip whose met1 rail is the body net,
+        the transistor diffusion with dummy gates tied to the rail through bottom
+        contact bars, the top contact bars of the signal gates, and one met2 track
+        per signal net. Sources, drains and gates reach their tracks on met1 risers."""
         t   = self.tech
         g   = self.geometry
         dsn = Design(name=self.name, libname="ingle")

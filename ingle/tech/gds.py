@@ -1,9 +1,6 @@
 # ---------------------------------------------------------------------------
 # gds.py: write laygo2 designs to GDS with klayout.db
 # ---------------------------------------------------------------------------
-# laygo2's own exporter needs gdspy and puts labels on layer 0, so the cells
-# are written here; each design-level pin becomes a pin shape and a label on
-# its metal's pin purpose.
 import numpy as np
 
 import klayout.db as kdb
@@ -45,7 +42,10 @@ def flatten(design):
 
 
 def write(tech, designs, path):
-    """Write laygo2 designs as flat top cells of one GDS file (1 nm database unit)."""
+    """Write laygo2 designs as flat top cells of one GDS file (1 nm database unit).
+    laygo2's own exporter needs gdspy and puts labels on layer 0, so the cells are
+    written here, and each design-level pin becomes a pin shape and a label on its
+    metal's pin purpose."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     for design in designs:

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # mim.py: laygo2 template of a MiM unit, kit mismatch figures
 # ---------------------------------------------------------------------------
-# Coordinates are integer nanometres. A unit's origin is the lower left
-# corner of its capm top plate.
 import math
 import os
 import re
@@ -23,7 +21,8 @@ SIDES = {"left": (0, 0), "right": (0, 1), "bottom": (1, 0), "top": (1, 1)}
 # ===========================================================================
 class MimGeometry:
     """One sky130_fd_pr__cap_mim_m3_1 unit: capm of w by l on a met3 bottom
-    plate, a via3 array to a met4 plate of the same size.
+    plate, a via3 array to a met4 plate of the same size. Coordinates are
+    integer nanometres from the lower left corner of the capm top plate.
 
     tie names the side on which the met4 plate steps down to the met3 bottom
     plate through a row of via3 outside the capm (a shorted dummy), or None.
