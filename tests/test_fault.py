@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_fault.py: the start-up fault on the schematic, one run per corner
+# test_fault.py: the start-up fault on the schematic
 # ---------------------------------------------------------------------------
 import shutil
 import subprocess

@@ -1,4 +1,6 @@
-# a rule file cut off in the middle of a table
+# ---------------------------------------------------------------------------
+# garbled_rules.toml: rule file cut off inside a table
+# ---------------------------------------------------------------------------
 [rules]
 "m1.2" = 0.14
 "m1.1" =

@@ -1,4 +1,6 @@
-# a rule file with a spacing of the wrong sign
+# ---------------------------------------------------------------------------
+# negative_rule.toml: rule file with a spacing of the wrong sign
+# ---------------------------------------------------------------------------
 [rules]
 "m1.2" = -0.14
 

@@ -1,4 +1,6 @@
-# a rule file that lost its layout pitches
+# ---------------------------------------------------------------------------
+# rules_without_pitch.toml: rule file that lost its layout pitches
+# ---------------------------------------------------------------------------
 [rules]
 "m1.2" = 0.14
 
