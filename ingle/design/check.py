@@ -52,7 +52,7 @@ STEP_TIME      = 0.4e-6
 
 # run and source paths named in the report
 COMMAND = "make sizing"
-STEPS   = ("python -m ingle.design.sizing", "python -m netlist.cells",
+STEPS   = ("python -m ingle.design.sizing", "python -m netlist.cells", "python -m benches.render",
            "python -m ingle.design.check", "python -m ingle.design.report")
 SOURCES = ("ingle", "design", "netlist", "benches", "signoff")
 
