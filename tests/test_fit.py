@@ -32,7 +32,7 @@ def fits(avts):
 @pytest.fixture
 def fit_file(tmp_path):
     path = tmp_path / "kit_fit.toml"
-    path.write_text(fit.dumps(fits([3.5, 3.9, 3.6]), "python -m ingle.design.fit"))
+    path.write_text(fit.dumps(fits([3.5, 3.9, 3.6])))
     return path
 
 

@@ -77,7 +77,7 @@ def test_a_bad_size_file_fails(sizes, tmp_path, edit, message):
     bad = copy.deepcopy(sizes)
     edit(bad)
     path = tmp_path / "sizes.toml"
-    path.write_text(sizing.dumps(bad, "test") if "capacitor" in bad else "[device]\n")
+    path.write_text(sizing.dumps(bad) if "capacitor" in bad else "[device]\n")
     with pytest.raises(cells.SizeError, match=message):
         cells.load(path)
 
