@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_loop.py: pole pair from the loop admittance, and the bench fields
+# test_loop.py: loop admittance pole pair and bench fields
 # ---------------------------------------------------------------------------
 import math
 

@@ -1,5 +1,6 @@
 * mdump.sp: oscillator circuit matrices at two frequencies
 * ---------------------------------------------------------------------------
+* at-sign fields filled by ingle/design/spice.py
 .include @DO_CDTA@
 .include @QOSC@
 

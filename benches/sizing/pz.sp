@@ -1,5 +1,6 @@
 * pz.sp: ngspice pole-zero analysis of the oscillator schematic
 * ---------------------------------------------------------------------------
+* at-sign fields filled by ingle/design/spice.py
 .include @DO_CDTA@
 .include @QOSC@
 
