@@ -6,14 +6,17 @@ import os
 import sys
 from pathlib import Path
 
-from ingle.design import fit, sizing
 from ingle.measure import bench
 from ingle.measure.waves import MeasureError
-from netlist import cells
 
 
 def hand_frequency(vdd, ibias):
     """The eq. (20) frequency of the sizing code at tt for the committed sizes."""
+    # Only the tran bench at tt needs the sizing, which adds half a second to
+    # the load of each of some 250 post script runs, so it is loaded here.
+    from ingle.design import fit, sizing
+    from netlist import cells
+
     try:
         fits, sizes = fit.load(fit.OUT), cells.load(sizing.SIZES)
     except (fit.FitError, cells.SizeError) as error:

@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from . import envelope, noise, waves
+from . import envelope, waves
 
 FIT_CYCLES = 20
 TAIL_SHARE = 0.25
@@ -113,6 +113,9 @@ def tune(folder):
 def noise_match(folder):
     """Figures of the noise bench. The injected level is the one-sided density
     of a Gaussian source of rms_a held for step_s, rms_a sqrt(2 step_s)."""
+    # scipy.signal takes near half a second to load, so only this bench loads it
+    from . import noise
+
     params = read_params(folder / "noise.params", ("settle_s", "rms_a", "step_s"))
     ac = noise.read_noise(folder / "noise_ac.txt")
     t, data = waves.read_wrdata(folder / "noise_tran.txt", ("v1",))
