@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_noise.py: power density, band power and the noise match
+# test_noise.py: power density, level and the noise match
 # ---------------------------------------------------------------------------
 import math
 
@@ -37,7 +37,9 @@ def test_welch_keeps_the_power_of_a_tone():
     t = numpy.arange(int(400e-6 / STEP)) * STEP
     x = 3e-3 * numpy.cos(2 * math.pi * 1.1e6 * t)
     frequency, psd = noise.welch(t, x, STEP, 400)
-    assert noise.band_power(frequency, psd, 0.5e6, 2e6) == pytest.approx(3e-3 ** 2 / 2, rel=0.02)
+    inside = (frequency >= 0.5e6) & (frequency <= 2e6)
+    power = numpy.trapezoid(psd[inside], frequency[inside])
+    assert power == pytest.approx(3e-3 ** 2 / 2, rel=0.02)
 
 
 @pytest.mark.parametrize("points, passed", [(2 * 64, True), (2 * 64 - 1, False)])
@@ -57,16 +59,6 @@ def test_welch_refuses_a_segment_of_one_point():
     t, x = white(20e-6)
     with pytest.raises(MeasureError, match="too short"):
         noise.welch(t, x, STEP, 1)
-
-
-def test_band_power_of_a_flat_density():
-    frequency = numpy.linspace(0, 2e6, 201)
-    assert noise.band_power(frequency, numpy.full(201, 3.0), 0.5e6, 1.5e6) == pytest.approx(3e6)
-
-
-def test_band_power_needs_points():
-    with pytest.raises(MeasureError, match="fewer than 3"):
-        noise.band_power(numpy.array([0.0, 1e6]), numpy.ones(2), 0.0, 1e6)
 
 
 def filtered(seconds, shape, seed=5):

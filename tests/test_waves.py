@@ -238,3 +238,20 @@ def test_repeated_time_point_reads(tmp_path):
     path = write_wrdata(tmp_path / "tran.txt", numpy.array([0.0, 1.0, 1.0, 2.0]), [numpy.ones(4)] * 2)
     time, _ = read_wrdata(path, ["io1", "io2"])
     assert list(time) == [0.0, 1.0, 1.0, 2.0]
+
+
+# ---------------------------------------------------------------------------
+# frequency search
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("steps, settles", [(10, True), (9, False)])
+def test_a_frequency_search_one_step_short_of_its_bound_fails(monkeypatch, steps, settles):
+    # this search settles in 10 steps
+    from ingle.measure import waves
+    t = jittered(25.37)
+    a, b = pair(t)
+    monkeypatch.setattr(waves, "SEARCH_STEPS", steps)
+    if settles:
+        assert waves.refine_frequency(t, [a, b], 1.004 * FREQ, CYCLES) == pytest.approx(FREQ, rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="no least residual frequency"):
+            waves.refine_frequency(t, [a, b], 1.004 * FREQ, CYCLES)

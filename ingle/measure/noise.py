@@ -65,14 +65,6 @@ def welch(t, x, step, segment):
                         detrend="constant", scaling="density")
 
 
-def band_power(frequency, density, low, high):
-    """Integral of a density over low to high by the trapezium rule."""
-    inside = (frequency >= low) & (frequency <= high)
-    if numpy.count_nonzero(inside) < 3:
-        raise MeasureError(f"fewer than 3 points between {low:g} and {high:g} Hz")
-    return float(numpy.trapezoid(density[inside], frequency[inside]))
-
-
 # ---------------------------------------------------------------------------
 # match
 # ---------------------------------------------------------------------------
