@@ -65,7 +65,7 @@ sizing: $(VENV)/done
 	$(PY) -m ingle.design.check
 	$(PY) -m ingle.design.report
 
-# trnoise level of node 1 from .noise at every corner, then the benches
+# injected noise level of node 1 from .noise at every corner, then the benches
 noise: netlists
 	$(PY) -m ingle.design.noise_level
 	$(PY) -m benches.render
