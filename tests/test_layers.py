@@ -6,7 +6,7 @@ import ast
 import pytest
 
 # lowest first: each package imports only from itself and those before it
-LAYERS   = ("ingle.tech", "ingle.primitives", "ingle.checks", "netlist", "ingle.measure", "ingle.design",
+LAYERS   = ("ingle.tech", "ingle.primitives", "ingle.cells", "ingle.checks", "netlist", "ingle.measure", "ingle.design",
             "benches")
 PACKAGES = ("ingle", "netlist", "benches")
 

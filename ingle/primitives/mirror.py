@@ -2,6 +2,7 @@
 # mirror.py: multi-output current mirror with dummies
 # ---------------------------------------------------------------------------
 from .row import DUMMY, Row
+from .strip import Segment
 
 # cell: (output units from the left, reference units, finger w, l in nm)
 SIZES = {
@@ -65,3 +66,132 @@ def ports(kind, size):
 
 
 CELLS = {f"mirror_{kind}_{size}": (kind, size) for kind in "np" for size in SIZES}
+
+
+# ===========================================================================
+# mirrors of any size, for the cells
+# ===========================================================================
+def shorted(net):
+    """Gate group of a dummy finger shorted to net on its gate and both columns."""
+    return f"short_{net}"
+
+
+def singles(w, l, drains, rail, gate="gate"):
+    """Segments of one-finger mirror devices, two to a diffusion around a shared
+    source on the rail, [a, a, rail, b, b], with a dummy shorted to each drain
+    at the ends. An odd last device has a DUMMY on the rail at its source end.
+    Returns the segments and the gate nets of their shorted dummies."""
+    segments, nets = [], {}
+    for i in range(0, len(drains), 2):
+        pair = drains[i:i + 2]
+        nets.update({shorted(net): net for net in pair})
+        if len(pair) == 2:
+            a, b = pair
+            segments.append(Segment(w, l, [shorted(a), gate, gate, shorted(b)], [a, a, rail, b, b]))
+        else:
+            a = pair[0]
+            segments.append(Segment(w, l, [shorted(a), gate, DUMMY], [a, a, rail, rail]))
+    return segments, nets
+
+
+def _interleave(counts):
+    """Labels spread in proportion to their counts, in a fixed order."""
+    keyed = [((j + 0.5) / count, k, label) for k, (label, count) in enumerate(counts.items())
+             for j in range(count)]
+    return [label for _, _, label in sorted(keyed)]
+
+
+def centroid(fingers, rows):
+    """Units of a multi-output mirror on rows, two fingers around each drain.
+
+    fingers   {drain net: finger count}
+    Returns (grid, lone): grid[r][c] is the drain net of each unit or None for a
+    dummy unit, and lone maps (row, 'left' or 'right') to a net with one finger
+    left over, drawn at that end of the row. The grid is point-symmetric, so a
+    net with an even unit count shares the array's centroid; two nets with an
+    odd count share one symmetric pair of places near the middle, so their
+    centroids lie equally far from it on opposite sides.
+    """
+    if rows < 1:
+        raise ValueError(f"a mirror array needs at least one row, not {rows}")
+    for net, count in fingers.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"mirror net {net} has {count!r} fingers")
+    units   = {net: count // 2 for net, count in fingers.items()}
+    columns = max(1, -(-sum(units.values()) // rows))
+    cells   = [(r, c) for r in range(rows) for c in range(columns)]
+    orbits  = []
+    for r, c in cells:
+        image = (rows - 1 - r, columns - 1 - c)
+        if (r, c) <= image:
+            orbits.append(((r, c), image))
+
+    # leftover units pair up on the middle orbits
+    odd   = [net for net in units if units[net] % 2]
+    whole = {net: units[net] // 2 for net in units if units[net] // 2}
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    # a row is about twice as tall as a unit is wide
+    middle = sorted(orbits, key=lambda o: (2 * abs(o[0][0] - centre[0]) + abs(o[0][1] - centre[1]), o))
+    grid   = [[None] * columns for _ in range(rows)]
+    used   = set()
+    for i in range(0, len(odd), 2):
+        if not middle:
+            raise ValueError("no place left for the odd mirror units")
+        orbit = middle.pop(0)
+        used.add(orbit)
+        (r0, c0), (r1, c1) = orbit
+        grid[r0][c0] = odd[i]
+        if orbit[0] != orbit[1]:
+            grid[r1][c1] = odd[i + 1] if i + 1 < len(odd) else None
+        elif i + 1 < len(odd):
+            raise ValueError("an odd unit count is left without a place")
+    free = [orbit for orbit in orbits if orbit not in used]
+    labels = _interleave(whole)
+    if len(labels) > len(free):
+        raise ValueError(f"{len(labels)} unit pairs do not fit {len(free)} places")
+    for label, ((r0, c0), (r1, c1)) in zip(labels, free):
+        grid[r0][c0] = grid[r1][c1] = label
+
+    # single fingers at opposite ends of mirrored rows
+    lone  = {}
+    spare = [net for net, count in fingers.items() if count % 2]
+    for i, net in enumerate(spare):
+        r = ((rows - 1) // 2 - i // 2) % rows
+        lone[(r, "left") if i % 2 == 0 else (rows - 1 - r, "right")] = net
+    if len(lone) != len(spare):
+        raise ValueError(f"{len(spare)} single fingers do not fit the ends of {rows} rows")
+    return grid, lone
+
+
+def centroid_segments(w, l, grid, lone, rail, gate="gate"):
+    """One segment per row of a centroid() grid: DUMMY fingers on the rail at
+    both ends, a dummy unit as two more, and a single finger at a row end with
+    a dummy shorted to its drain beyond it. Rows without a single finger at an
+    end where another row has one get one more DUMMY there, so that the units
+    of every row line up."""
+    ends = {side for _, side in lone}
+    segments, nets = [], {}
+    for r, row in enumerate(grid):
+        left, right = lone.get((r, "left")), lone.get((r, "right"))
+        if left:
+            nets[shorted(left)] = left
+            gates, columns = [shorted(left), gate], [left, left, rail]
+        else:
+            gates, columns = [DUMMY], [rail, rail]
+            if "left" in ends:
+                gates, columns = [DUMMY, DUMMY], [rail, rail, rail]
+        for net in row:
+            gates += [gate, gate] if net else [DUMMY, DUMMY]
+            columns += [net or rail, rail]
+        if right:
+            nets[shorted(right)] = right
+            gates += [gate, shorted(right)]
+            columns += [right, right]
+        else:
+            gates.append(DUMMY)
+            columns.append(rail)
+            if "right" in ends:
+                gates.append(DUMMY)
+                columns.append(rail)
+        segments.append(Segment(w, l, gates, columns))
+    return segments, nets

@@ -494,3 +494,50 @@ def mcon_template(tech):
 
     return UserDefinedTemplate(name="mcon", bbox_func=lambda p: bbox,
                                pins_func=lambda p: {}, generate_func=generate)
+
+
+def via2_template(tech):
+    """met2 to met3 via centred on the origin, with landing pads on both metals."""
+    cut = tech.rule("via2.1a")
+    lo2 = tech.rule("via2.4")
+    hi2 = tech.rule("via2.4a")
+    enc = tech.rule("via2.5")
+
+    def box(ex, ey):
+        return [[-cut // 2 - ex, -cut // 2 - ey], [cut // 2 + ex, cut // 2 + ey]]
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        el = {
+            "via":  _rect(box(0, 0), "via2"),
+            "met2": _rect(box(hi2, lo2), "met2"),
+            "met3": _rect(box(enc, enc), "met3"),
+        }
+        return _virtual(name, "via2", el, {}, np.array(box(hi2, enc)), shape, pitch, transform)
+
+    return UserDefinedTemplate(name="via2", bbox_func=lambda p: np.array(box(hi2, enc)),
+                               pins_func=lambda p: {}, generate_func=generate)
+
+
+def rail_via_template(tech):
+    """met1 to met3 stack of via1 and via2 centred on the origin, for a tap rail."""
+    cut1 = tech.rule("via.1a")
+    cut2 = tech.rule("via2.1a")
+    m2x  = max(cut1 // 2 + tech.rule("m2.5"), cut2 // 2 + tech.rule("via2.4a"))
+    m2y  = max(cut1 // 2 + tech.rule("m2.4"), cut2 // 2 + tech.rule("via2.4"))
+    m1x  = cut1 // 2 + tech.rule("via.5a")
+    m1y  = cut1 // 2 + tech.rule("via.4a")
+    m3   = cut2 // 2 + tech.rule("via2.5")
+    bbox = np.array([[-m2x, -m2y], [m2x, m2y]])
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        el = {
+            "via1": _rect([[-cut1 // 2, -cut1 // 2], [cut1 // 2, cut1 // 2]], "via1"),
+            "met1": _rect([[-m1x, -m1y], [m1x, m1y]], "met1"),
+            "met2": _rect([[-m2x, -m2y], [m2x, m2y]], "met2"),
+            "via2": _rect([[-cut2 // 2, -cut2 // 2], [cut2 // 2, cut2 // 2]], "via2"),
+            "met3": _rect([[-m3, -m3], [m3, m3]], "met3"),
+        }
+        return _virtual(name, "rail_via", el, {}, bbox, shape, pitch, transform)
+
+    return UserDefinedTemplate(name="rail_via", bbox_func=lambda p: bbox,
+                               pins_func=lambda p: {}, generate_func=generate)
