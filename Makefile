@@ -7,7 +7,7 @@ PY      := $(VENV)/bin/python
 GDS     := build/gds
 CONFIGS := signoff/primitives.toml signoff/qosc.toml
 
-SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml
+SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml design/do_cdta.toml
 
 .PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time pair-caps study-mirror-pole clean
 
@@ -30,15 +30,18 @@ netlists: $(VENV)/done
 	$(PY) -m netlist.cells
 	$(PY) -m benches.render
 
-# layouts
+# layouts: the primitives at three sizes and the DO-CDTA
 layouts: $(GDS)/done
 $(GDS)/done: $(VENV)/done $(SOURCES)
 	$(PY) -m ingle.primitives.build $(GDS)
+	$(PY) -m ingle.cells.do_cdta $(GDS)
 	touch $@
 
-# each differential pair inside a tap ring of its own
+# each differential pair inside a tap ring of its own, the DO-CDTA's named
 check-rings: layouts
 	$(PY) -m ingle.checks.rings $(GDS)/ring_p_*.gds
+	regions=$$($(PY) -m ingle.cells.do_cdta --ring-regions) && \
+	    $(PY) -m ingle.checks.rings $(GDS)/do_cdta.gds $$regions
 
 # sign-off of every configuration, after the pending list
 signoff: all

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -90,17 +91,22 @@ def pairs(layout, top, boxes=None, groups=()):
         if not (whole & taken).is_empty():
             raise CheckError(f"undecided: group ({_um(box)}) shares a diffusion with another group")
         taken += whole
-        found["group " + " + ".join(_boxes(members, dbu))] = members
+        found[f"{_label(box, 'group')} " + " + ".join(_boxes(members, dbu))] = members
 
     # single pairs outside every group
     if boxes is None:
-        singles = [kdb.Region(polygon) for polygon in held.each()]
+        singles = [("pair", kdb.Region(polygon)) for polygon in held.each()]
     else:
-        singles = [member for box in boxes for member in clipped(held, gates, box, dbu, "region")]
-    for member in singles:
+        singles = [(_label(box, "pair"), member) for box in boxes
+                   for member in clipped(held, gates, box, dbu, "region")]
+    for label, member in singles:
         if member.overlapping(taken).is_empty():
-            found["pair " + _boxes([member], dbu)[0]] = [member]
+            found[f"{label} " + _boxes([member], dbu)[0]] = [member]
     return held, sorted(found.items(), key=lambda item: _edges(_union(item[1])))
+
+
+def _label(box, default):
+    return getattr(box, "name", None) or default
 
 
 def _union(members):
@@ -198,30 +204,42 @@ def check(path, limit_um=REACH_UM, boxes=None, groups=None):
 # ===========================================================================
 # command line
 # ===========================================================================
+class Named(list):
+    """Box corners in um with the name that verdicts give it."""
+
+    def __init__(self, values, name=None):
+        super().__init__(values)
+        self.name = name
+
+
 def box_um(text):
+    name, _, numbers = text.rpartition("=")
+    if name and not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise argparse.ArgumentTypeError(f"{name!r} is not a name of letters, digits and underscores")
     try:
-        values = [float(v) for v in text.split(",")]
+        values = [float(v) for v in numbers.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not four numbers") from None
     if (len(values) != 4 or not all(math.isfinite(v) for v in values)
             or values[0] >= values[2] or values[1] >= values[3]):
         raise argparse.ArgumentTypeError(f"{text!r} is not x0,y0,x1,y1 with x0 < x1, y0 < y1")
-    return values
+    return Named(values, name or None)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="every differential pair inside a tap ring of its own",
         epilog="Boxes are in um, and one with a negative first value is written as --region=X0,Y0,X1,Y1 "
-               "or --group=X0,Y0,X1,Y1. A ring that also holds another gated NMOS diffusion, judged "
+               "or --group=X0,Y0,X1,Y1. A box may carry a name that the verdict gives, as "
+               "--region=pair1=X0,Y0,X1,Y1. A ring that also holds another gated NMOS diffusion, judged "
                "or not, is not a ring of its own.")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--reach", type=float, default=REACH_UM,
                         help=f"largest ring to diffusion distance on any side, um (default {REACH_UM})")
-    parser.add_argument("--region", type=box_um, action="append", dest="boxes", metavar="X0,Y0,X1,Y1",
+    parser.add_argument("--region", type=box_um, action="append", dest="boxes", metavar="[NAME=]X0,Y0,X1,Y1",
                         help="judge only the gated NMOS diffusions in this box, each clipped to it as a "
                              "pair of its own (default every gated NMOS diffusion), repeatable")
-    parser.add_argument("--group", type=box_um, action="append", dest="groups", metavar="X0,Y0,X1,Y1",
+    parser.add_argument("--group", type=box_um, action="append", dest="groups", metavar="[NAME=]X0,Y0,X1,Y1",
                         help="the gated NMOS diffusions in this box are one matched group that needs one "
                              "ring of its own, judged whether or not a region holds it, repeatable")
     args = parser.parse_args(argv)

@@ -59,23 +59,35 @@ def ringed(tech, name, item, kind, body=None):
 # ===========================================================================
 # spines
 # ===========================================================================
+@dataclass
+class Use:
+    """One track or tap rail of a net: kind 'track' or 'rail', its y, the span
+    where a spine may meet it and the x range drawn (nm)."""
+    kind: str
+    y: int
+    span: tuple
+    drawn: tuple
+
+
 def uses(item):
-    """{net: [(kind, y, x0, x1)]}: every track and tap rail of the block's strips,
-    kind 'track' or 'rail', in nm."""
+    """{net: [Use]} of every track and tap rail of the block's strips."""
     out = {}
     for strip, (dx, dy) in item.strips:
         _, above, below = strip.heights()
-        x0, x1 = strip.span
+        span = (strip.span[0] + dx, strip.span[1] + dx)
         for net, y in list(above.items()) + list(below.items()):
-            out.setdefault(net, []).append(("track", y + dy, x0 + dx, x1 + dx))
-        out.setdefault(strip.rail, []).append(("rail", strip.rail_y() + dy, dx, dx + strip.width))
+            x0, x1 = strip.extent(net)
+            out.setdefault(net, []).append(Use("track", y + dy, span, (x0 + dx, x1 + dx)))
+        rail = (dx, dx + strip.width)
+        out.setdefault(strip.rail, []).append(Use("rail", strip.rail_y() + dy, rail, rail))
     return out
 
 
-def spines(tech, item, ports, start=0):
+def spines(tech, item, ports, start=0, apart=()):
     """{net: x} of one met3 spine for every port and every net used in two
-    places or more. Nets with the narrowest common span take slots first,
-    one spine pitch apart from start."""
+    places or more. Nets with the narrowest common span take slots first, each
+    the free slot nearest the middle of its tracks; the nets of each pair in
+    apart get slots that are not neighbours."""
     pitch  = tech.pitch("spine_wire") + tech.rule("m3.2")
     margin = tech.rule("via2.1a") // 2 + tech.rule("via2.4a")
     table  = uses(item)
@@ -83,41 +95,54 @@ def spines(tech, item, ports, start=0):
         if net not in table:
             raise GeometryError(f"{item.design.name}: port {net} has no track or rail")
     wanted = [net for net in table if net in ports or len(table[net]) > 1]
-    spans  = {net: (max(u[2] for u in table[net]) + margin, min(u[3] for u in table[net]) - margin)
+    spans  = {net: (max(u.span[0] for u in table[net]) + margin, min(u.span[1] for u in table[net]) - margin)
               for net in wanted}
-    taken, out = set(), {}
+    taken, out = {}, {}
     for net in sorted(wanted, key=lambda n: (spans[n][1] - spans[n][0], n)):
         low, high = spans[net]
-        slot = max(0, -(-(low - start) // pitch))
-        while start + slot * pitch <= high and slot in taken:
-            slot += 1
-        if start + slot * pitch > high:
+        centres = sorted((u.drawn[0] + u.drawn[1]) / 2 for u in table[net] if u.kind == "track")
+        target  = centres[len(centres) // 2] if centres else low
+        first, last = -(-(low - start) // pitch), (high - start) // pitch
+        if first > last:
+            raise GeometryError(f"{item.design.name}: no spine slot for net {net} "
+                                f"between x = {low} and {high} nm")
+        banned = {taken[b] + step for a, b in apart if a == net and b in taken for step in (-1, 1)}
+        banned |= {taken[a] + step for a, b in apart if b == net and a in taken for step in (-1, 1)}
+        free = [slot for slot in range(max(first, 0), last + 1) if slot not in taken.values()
+                and slot not in banned]
+        if not free:
             raise GeometryError(f"{item.design.name}: no spine slot left for net {net} "
                                 f"between x = {low} and {high} nm")
-        taken.add(slot)
-        out[net] = start + slot * pitch
+        taken[net] = min(free, key=lambda slot: (abs(start + slot * pitch - target), slot))
+        out[net] = start + taken[net] * pitch
     return out
 
 
-def join(tech, name, item, ports, start=0):
+def join(tech, name, item, ports, start=0, apart=()):
     """The block with a met3 spine per shared net, a via on each of its tracks
     and rails, and each port's spine run down to the block's bottom edge,
-    where it carries the port's pin."""
+    where it carries the port's pin. A track that ends short of its spine is
+    drawn on to it."""
     dsn = Design(name=name, libname="ingle")
     dsn.append(_placed(item.design, f"{name}_body", [0, 0]))
     (_, bottom), _ = item.extent()
     table = uses(item)
-    xs    = spines(tech, item, ports, start)
+    xs    = spines(tech, item, ports, start, apart)
     half  = tech.pitch("spine_wire") // 2
+    wire  = tech.pitch("wire") // 2
     reach = tech.rule("via2.1a") // 2 + tech.rule("via2.5")
     track_via, rail_via = via2_template(tech), rail_via_template(tech)
     for net, x in sorted(xs.items()):
         ys = []
-        for i, (kind, y, _, _) in enumerate(table[net]):
-            via = (track_via if kind == "track" else rail_via).generate(name=f"v_{net}_{i}")
-            via.xy = np.array([x, y])
+        for i, use in enumerate(table[net]):
+            via = (track_via if use.kind == "track" else rail_via).generate(name=f"v_{net}_{i}")
+            via.xy = np.array([x, use.y])
             dsn.append(via)
-            ys.append(y)
+            ys.append(use.y)
+            if use.kind == "track" and not use.drawn[0] <= x <= use.drawn[1]:
+                x0, x1 = min(x, use.drawn[0]), max(x, use.drawn[1])
+                dsn.append(lo.Rect(xy=np.array([[x0 - wire, use.y - wire], [x1 + wire, use.y + wire]]),
+                                   layer=["met2", "drawing"], netname=net))
         low, high = min(ys) - reach, max(ys) + reach
         if net in ports:
             low = bottom

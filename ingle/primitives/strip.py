@@ -35,7 +35,8 @@ class Strip:
               on these nets get bottom contact bars
     rail      body net, on the tap rail; DUMMY fingers are tied to it
     sources   nets that are sources in the schematic (default: the rail)
-    span      (x0, x1) of the tracks in nm (default the strip's width)
+    span      (x0, x1) in nm where spines may meet the tracks (default the
+              strip's width); a track is drawn over its risers only
 
     A finger whose gate net equals both its columns is a shorted dummy, which
     LVS leaves out like a DUMMY on the rail.
@@ -79,8 +80,10 @@ class Strip:
             x = tech.snap(x + g.width + gap)
         self.width = self.xs[-1] + self.geometries[-1].width
         self.span  = tuple(span) if span else (0, self.width)
+        for net in tracks:
+            self.extent(net)
         if self.span[0] > 0 or self.span[1] < self.width:
-            raise GeometryError(f"{name}: tracks of {self.span} do not cover the strip's {self.width} nm")
+            raise GeometryError(f"{name}: a span of {self.span} does not cover the strip's {self.width} nm")
 
     def _side(self, group):
         if group == DUMMY:
@@ -201,11 +204,11 @@ class Strip:
                 dsn.append(lo.Rect(xy=np.array([[li[0][0], tap_li.xy[0][1]], [li[1][0], li[1][1]]]),
                                    layer=["li1", "drawing"]))
 
-        # met2 tracks and their pins
+        # met2 tracks over their risers, and their pins
         half = t.pitch("wire") // 2
-        x0, x1 = self.span
         for net, y in ys.items():
-            box = np.array([[x0, y - half], [x1, y + half]])
+            x0, x1 = self.extent(net)
+            box = np.array([[x0 - half, y - half], [x1 + half, y + half]])
             dsn.append(lo.Rect(xy=box, layer=["met2", "drawing"], netname=net))
             dsn.append(lo.Pin(xy=box, layer=["met2", "pin"], netname=net, name=net))
         dsn.append(lo.Pin(xy=rail.xy, layer=["met1", "pin"], netname=self.rail, name=self.rail))
@@ -217,6 +220,32 @@ class Strip:
             dsn.append(lo.Rect(xy=np.array([[-enc, -enc], [self.width + enc, high + enc]]),
                                layer=["nwell", "drawing"]))
         return dsn
+
+    def risers(self):
+        """{net: [x]} of the met1 risers that land on each track (nm)."""
+        out = {}
+        for i, (segment, g) in enumerate(zip(self.segments, self.geometries)):
+            x0 = self.xs[i]
+            for j, net in enumerate(segment.columns):
+                if net != self.rail:
+                    out.setdefault(net, []).append(x0 + g.column_x(j))
+            for k, group in enumerate(segment.gates):
+                if group != DUMMY:
+                    out.setdefault(self.gate_nets[group], []).append(x0 + g.gate_x(k))
+        return out
+
+    def extent(self, net):
+        """x of the first and last riser on a net's track (nm)."""
+        found = self.risers().get(net)
+        if not found:
+            raise GeometryError(f"{self.name}: track {net} has no riser")
+        return min(found), max(found)
+
+    def diffusions(self):
+        """Box of each segment's diffusion, ((x0, y0), (x1, y1)) in nm."""
+        diff_y = self.heights()[0]
+        return [((x, diff_y), (x + g.width, diff_y + s.w))
+                for x, g, s in zip(self.xs, self.geometries, self.segments)]
 
     def rail_y(self):
         """Centre of the tap rail (nm)."""
