@@ -1,16 +1,20 @@
 # ---------------------------------------------------------------------------
 # primitives.py: type out the primitive schematics from their descriptions
 # ---------------------------------------------------------------------------
-from ingle.primitives import diffpair, mirror
+from ingle.primitives import decap, diffpair, mirror, quad
 from netlist.emit import command, subckt, um
 
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
 def ports(name):
-    """Ports of a mirror or pair cell, from its description."""
+    """Ports of a mirror, pair, quad or decap cell, from its description."""
     if name.startswith("mirror_"):
         return mirror.ports(*mirror.CELLS[name])
+    if name in quad.CELLS:
+        return quad.ports(quad.CELLS[name])
+    if name in decap.CELLS:
+        return decap.ports(decap.CELLS[name])
     return diffpair.ports(diffpair.CELLS[name])
 
 
@@ -46,16 +50,41 @@ def pair_cell(name):
     return title, diffpair.ports(size), lines
 
 
+def quad_cell(name):
+    """The end dummies are shorted to the tail and left out."""
+    size  = quad.CELLS[name]
+    found = quad.describe(size)
+    title = f"NMOS common-centroid quad, {found.fingers} fingers each"
+    lines = []
+    for drain, gate in quad.HALVES.values():
+        for k in range(found.fingers):
+            lines.append(finger(f"{drain}_{k}", drain, gate, "s", "vss", "n", found.w, found.l))
+    return title, quad.ports(size), lines
+
+
+def decap_cell(name):
+    """The end dummies lie wholly on vss and are left out."""
+    size  = decap.CELLS[name]
+    found = decap.describe(size)
+    title = f"NMOS gate-capacitor decap, {found.fingers} fingers"
+    lines = [finger(f"g_{k}", "vss", "g", "vss", "vss", "n", found.w, found.l) for k in range(found.fingers)]
+    return title, decap.ports(size), lines
+
+
+CELLS = {**{name: mirror_cell for name in mirror.CELLS}, **{name: pair_cell for name in diffpair.CELLS},
+         **{name: quad_cell for name in quad.CELLS}, **{name: decap_cell for name in decap.CELLS}}
+
+
 def netlist(name):
     """Schematic of one cell from its description (ports, units per port, fingers
     per side, sizes and dummies), not from the layout's row pattern, so that LVS
     compares two descriptions."""
-    title, ports, devices = mirror_cell(name) if name.startswith("mirror_") else pair_cell(name)
+    title, ports, devices = CELLS[name](name)
     return subckt(name, title, "netlist/primitives.py", ports, devices)
 
 
 def texts():
-    return {name: netlist(name) for name in list(mirror.CELLS) + list(diffpair.CELLS)}
+    return {name: netlist(name) for name in CELLS}
 
 
 def main(argv=None):

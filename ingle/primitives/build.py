@@ -8,22 +8,26 @@ from pathlib import Path
 from ingle.tech import load
 from ingle.tech.gds import write
 
-from . import diffpair, mimcc, mirror, ring
+from . import decap, diffpair, mimcc, mirror, quad, ring
 
 
 def rows(tech):
-    """Every primitive row, by cell name."""
+    """Every primitive row and strip, by cell name."""
     out = {}
     for name, (kind, size) in mirror.CELLS.items():
         out[name] = mirror.row(tech, kind, size)
     for name, size in diffpair.CELLS.items():
         out[name] = diffpair.row(tech, size)
+    for name, size in quad.CELLS.items():
+        out[name] = quad.row(tech, size)
+    for name, size in decap.CELLS.items():
+        out[name] = decap.row(tech, size)
     return out
 
 
 def layouts(tech):
-    """Every primitive cell's generator, by cell name: the rows, the rings
-    around them and the MiM arrays."""
+    """Every primitive cell's generator, by cell name: the rows and strips,
+    the rings around them and the MiM arrays."""
     out = rows(tech)
     for name, (kind, inner) in ring.CELLS.items():
         out[name] = ring.Ring(tech, name, kind, out[inner].layout())
