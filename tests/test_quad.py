@@ -171,7 +171,7 @@ def test_ring_around_each_size_lies_within_the_ring_check_reach(tech):
     for size in quad.SIZES:
         reach = ring.Ring(tech, f"ring_{size}", "p", quad.row(tech, size).layout()).reach()
         assert max(reach) <= limit, (size, reach)
-        assert reach[3] == 3015, (size, reach)
+        assert reach == (630, 630, 2510, 3015), size
 
 
 # ===========================================================================
