@@ -12,7 +12,7 @@ Design review
 Ingle architecture was changed after the findings R1 to R9 of its first
 design review (Design review of the architecture). The fix of each finding is
 now part of the architecture, in the section that the fix column names. At
-present the project contains the technology, the four primitives with the
+present the project contains the technology, the six primitives with the
 ring enclosure check (Layout primitives), the DO-CDTA sizing with its report
 (Sizing report), the DO-CDTA and oscillator schematics with the loop model of
 their mirror poles, and the start-up, tran and tune benches on the schematic
@@ -438,11 +438,13 @@ table.
        dummies (Ingle architecture, section 4.3). The quad lies on one
        diffusion.
      - Open. The loop and output halves share the tail t2 in
-       netlist/do_cdta.spice. The pair primitive (ingle/primitives/diffpair.py)
-       draws two sides, and pair_offset is met on diffpair_m (Layout
-       primitives, section 5), not on a quad. The quad with its offset
-       figure, LVS of the DO-CDTA and the start-up share after extraction
-       come with the DO-CDTA layout (step 6). The ring check takes a quad
+       netlist/do_cdta.spice. The quad primitive (ingle/primitives/quad.py)
+       draws the four halves on one diffusion with shared dummies, and
+       quad_s, quad_m and quad_l are clean in DRC and LVS through
+       signoff/primitives.toml (Layout primitives, section 5). pair_offset
+       is met on diffpair_m (Layout primitives, section 7), not on a quad.
+       The offset figure of the quad, LVS of the DO-CDTA and the start-up
+       share after extraction come with the DO-CDTA layout (step 6). The ring check takes a quad
        drawn on separate diffusions as one matched group only where the
        caller declares it (--group), and fails it otherwise.
    * - R19

@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. primitives.rst: mirrors, common-centroid pair, MiM arrays and guard rings
+.. primitives.rst: mirrors, pair, quad, decaps, MiM arrays and guard rings
 .. ---------------------------------------------------------------------------
 
 =================
@@ -97,13 +97,17 @@ the fingers per side, the finger size and the dummies), and not from the row
 pattern that the layout draws. LVS therefore compares two descriptions. Every
 finger is one line, so that each carries its own mismatch in simulation. A
 dummy that lies wholly on the rail is left out, because LVS drops it, and
-every other dummy is a line of its own. The MiM arrays are typed out by
+every other dummy is a line of its own. The quads are typed out from the
+finger count of each half and the decaps from their finger count. The
+shorted end dummies of a quad (gate and both columns on s) and the end
+dummies of a decap (wholly on vss) are left out, because LVS drops them. The
+MiM arrays are typed out by
 netlist/mimcc.py from the units of each capacitor, and each ring cell by
 netlist/rings.py as one instance of the primitive it wraps.
 
 The [[fault]] pair_columns_swapped of signoff/primitives.toml swaps the first
 d1 and d2 columns of diffpair_s in the row pattern only, and its build remakes
-the layouts. LVS of diffpair_s must then fail. It did in the run of section 5.
+the layouts. LVS of diffpair_s must then fail. It did in the run of section 7.
 
 3. MiM arrays
 =============
@@ -245,7 +249,7 @@ A box whose first value is negative is written with an equals sign
 garbled box, a region or group that holds no gate, a diffusion in two groups
 and any case the check cannot decide fail.
 
-In ``make check-rings`` at the commit of section 5 each ring_p cell passed,
+In ``make check-rings`` at the commit of section 7 each ring_p cell passed,
 with the inner edge 0.630 um from the diffusion on the left and right,
 1.730 um below and 3.015 um above, where the pair's met2 tracks lie inside the
 ring. tests/test_rings.py covers the limit at 3.495, 3.500 and 3.505 um, a
@@ -261,7 +265,181 @@ group with a third diffusion in its ring and a group split over two rings,
 which fail, and two pairs in rings of their own, which pass. Each of these is
 drawn in both orders.
 
-5. Measured figures
+5. Common-centroid quad
+=======================
+
+quad_s, quad_m and quad_l hold the loop half and the output half of
+transconductor 2 as four NMOS halves on one diffusion over one tail (s), with
+shared dummies (Ingle architecture, section 4.3). The halves are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - Drain
+     - Gate
+     - Role
+   * - A
+     - d1
+     - g1
+     - loop pair
+   * - B
+     - d2
+     - g2
+     - loop pair
+   * - C
+     - d3
+     - g1
+     - output pair
+   * - D
+     - d4
+     - g2
+     - output pair
+
+Each unit is two fingers around its drain, and neighbouring units share a
+source column on the tail. Whole pairs of units of every half are placed as a
+palindrome, taken in the turn A, B, C, D, so that every half with an even
+unit count has the centroid of the row. An odd unit of a half is placed in
+the middle of the row, with A and B innermost and C and D beyond them. The
+finger at each end is a dummy whose gate and both columns lie on the tail,
+which LVS drops. The gates are contacted on bars below the diffusion and run
+on two met2 tracks between the diffusion and the tap rail (g1 above g2). The
+drains and the tail rise to five met2 tracks above the diffusion, ordered d3,
+d1, s, d2, d4 from the bottom. d1 and d2 therefore each lie between the tail
+and an output drain, and d3 and d4 each between a loop drain and the edge of
+the cell.
+
+The quad cells are listed in the following table (finger W = 0.42 um,
+L = 2 um, ports d1 d2 d3 d4 g1 g2 s vss). The unit order excludes the tail
+dummy at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers per half
+     - Unit order from the left
+     - Size (um)
+     - Area (um2)
+   * - quad_s
+     - 2
+     - C A B D
+     - 24.870 x 5.375
+     - 133.68
+   * - quad_m
+     - 4
+     - A B C D D C B A
+     - 44.230 x 5.375
+     - 237.74
+   * - quad_l
+     - 8
+     - A B C D A B C D D C B A D C B A
+     - 82.950 x 5.375
+     - 445.86
+
+At two fingers per half each half is one unit, and no palindrome exists.
+quad_s therefore keeps the centroid of each pair and not of each half. A and
+B lie half a unit either side of the centre, and C and D one and a half
+units. The generator (quad.strip in ingle/primitives/quad.py) takes the
+finger count of each half and the net names from its caller, so that the
+DO-CDTA layout draws the quad on its own nets. With the loop pair halved by
+the start-up fault (2, 2, 4 and 4 fingers) the units are C D A B D C. C and D
+then keep the centroid of the row, and A and B lie half a unit either side of
+it. An odd finger count, a missing half or net and a count that is not a
+positive whole number raise GeometryError.
+
+A P-substrate ring around the quad is drawn by the DO-CDTA layout. Its inner
+edge lies 0.630 um from the diffusion on the left and right, 2.510 um below
+and 3.015 um above at all three sizes, which is within the 3.5 um reach of
+the ring check. These distances are those of the ring generator of
+section 4 around each quad cell, which tests/test_quad.py asserts
+(``.venv/bin/python -m pytest -q tests/test_quad.py`` passed at commit
+c02aeb8).
+
+The drains of the extracted quads are listed in the following table. They
+were read by ``python -m ingle.measure.parasitics`` from the netlists that
+``signoff run signoff/primitives.toml`` extracted at commit 2f57640 (the run
+named at the end of section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - d1 junction (um2, um)
+     - d2 junction (um2, um)
+     - d1 wiring (fF)
+     - d2 wiring (fF)
+   * - quad_s
+     - 0.176, 1.68
+     - 0.176, 1.68
+     - 5.906
+     - 5.723
+   * - quad_m
+     - 0.353, 3.36
+     - 0.353, 3.36
+     - 10.526
+     - 10.312
+   * - quad_l
+     - 0.706, 6.72
+     - 0.706, 6.72
+     - 19.763
+     - 19.486
+
+6. Gate-capacitor decaps
+========================
+
+decap_s, decap_m and decap_l are NMOS gate capacitors from g to vss on one
+diffusion over the tap. All source and drain columns lie on the vss rail,
+and the gates are contacted on bars above the diffusion and rise to one met2
+track g. The finger at each end is a dummy whose gate is tied to the rail in
+li1, and it lies wholly on vss, which LVS drops. The Vref decap of the
+DO-CDTA (24 fingers of 5 um by 5 um) is two strips of 12 fingers, the size of
+decap_l. The generator (decap.strip in ingle/primitives/decap.py) also takes
+the gate net, the rail and the kind, and a finger count that is not a
+positive whole number raises GeometryError.
+
+The decap cells are listed in the following table (finger W = 5 um,
+L = 5 um, ports g vss). The gate area is the drawn W times L of all signal
+fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers
+     - Gate area (um2)
+     - Size (um)
+     - Area (um2)
+   * - decap_s
+     - 2
+     - 50
+     - 22.350 x 7.335
+     - 163.94
+   * - decap_m
+     - 6
+     - 150
+     - 44.030 x 7.335
+     - 322.96
+   * - decap_l
+     - 12
+     - 300
+     - 76.550 x 7.335
+     - 561.49
+
+Each size of the quad and the decap is one description entry (fingers, W
+and L in nm). An unknown size, an entry that is not three positive whole
+numbers, a finger width under the kit's 0.42 um and, for the quad, an odd
+finger count per half raise GeometryError in both the layout and the
+schematic.
+
+The quad and decap figures of sections 5 and 6 were made by ``signoff run
+signoff/primitives.toml -v -j 2`` at commit 2f57640, held to two cores, and
+the sizes were read from the same build with klayout.db. The quad and
+decap cells were clean in KLayout and Magic DRC and in LVS, and the run
+ended SIGNOFF PASS.
+
+7. Measured figures
 ===================
 
 The figures below were made by ``signoff run signoff/primitives.toml`` at
@@ -348,7 +526,7 @@ The junctions are equal and agree with the drawn columns (each 0.42 um by
 d2 carries 3 to 4 % more wiring than d1, because its riser crosses the d1
 track.
 
-6. Figures against hand estimates
+8. Figures against hand estimates
 =================================
 
 The kit's mismatch model gives each finger a threshold shift of

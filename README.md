@@ -13,7 +13,9 @@ The technology (layers, rules, transistor, tap, ring and MiM templates,
 grids) and the primitive library are built: common-centroid multi-output NMOS
 and PMOS current mirrors with dummies (mirror_n_s, mirror_n_m, mirror_n_l,
 mirror_p_s, mirror_p_m, mirror_p_l), the common-centroid NMOS differential
-pair (diffpair_s, diffpair_m, diffpair_l), the common-centroid MiM capacitor
+pair (diffpair_s, diffpair_m, diffpair_l), the common-centroid NMOS quad of
+four halves on one tail (quad_s, quad_m, quad_l), the NMOS gate-capacitor
+decap (decap_s, decap_m, decap_l), the common-centroid MiM capacitor
 pair (mimcc_s, mimcc_m, mimcc_l), and P-substrate and N-well guard rings
 around the pairs and PMOS mirrors (ring_p_s, ring_p_m, ring_p_l, ring_n_s,
 ring_n_m, ring_n_l). The ring enclosure check (ingle/checks/rings.py) runs on
