@@ -1,16 +1,18 @@
 # ---------------------------------------------------------------------------
 # primitives.py: type out the primitive schematics from their descriptions
 # ---------------------------------------------------------------------------
-from ingle.primitives import diffpair, mirror
+from ingle.primitives import cascode, diffpair, mirror
 from netlist.emit import command, subckt, um
 
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
 def ports(name):
-    """Ports of a mirror or pair cell, from its description."""
+    """Ports of a mirror, cascoded mirror or pair cell, from its description."""
     if name.startswith("mirror_"):
         return mirror.ports(*mirror.CELLS[name])
+    if name.startswith("cascode_"):
+        return cascode.ports(cascode.CELLS[name])
     return diffpair.ports(diffpair.CELLS[name])
 
 
@@ -46,16 +48,31 @@ def pair_cell(name):
     return title, diffpair.ports(size), lines
 
 
+def cascode_cell(name):
+    """Shorted dummies are left out, because LVS drops them."""
+    size  = cascode.CELLS[name]
+    found = cascode.describe(size)
+    count = len(found.outputs)
+    title = f"cascoded mirror, {found.reference} reference, {count} output{'s' if count > 1 else ''}"
+    lines = [finger(f.name, f.d, f.g, f.s, cascode.RAIL, "n", f.w, f.l) for f in cascode.fingers(size)]
+    return title, cascode.ports(size), lines
+
+
 def netlist(name):
     """Schematic of one cell from its description (ports, units per port, fingers
     per side, sizes and dummies), not from the layout's row pattern, so that LVS
     compares two descriptions."""
-    title, ports, devices = mirror_cell(name) if name.startswith("mirror_") else pair_cell(name)
+    if name.startswith("mirror_"):
+        title, ports, devices = mirror_cell(name)
+    elif name.startswith("cascode_"):
+        title, ports, devices = cascode_cell(name)
+    else:
+        title, ports, devices = pair_cell(name)
     return subckt(name, title, "netlist/primitives.py", ports, devices)
 
 
 def texts():
-    return {name: netlist(name) for name in list(mirror.CELLS) + list(diffpair.CELLS)}
+    return {name: netlist(name) for name in list(mirror.CELLS) + list(diffpair.CELLS) + list(cascode.CELLS)}
 
 
 def main(argv=None):

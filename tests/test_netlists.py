@@ -70,7 +70,7 @@ def test_the_row_draws_what_the_description_types(tech, root, cell):
 # ---------------------------------------------------------------------------
 def test_each_typed_out_schematic_opens_with_a_banner_naming_its_generator():
     texts = {**primitives.texts(), **mimcc.texts(), **rings.texts()}
-    assert len(texts) == 18
+    assert len(texts) == 21
     for name, text in texts.items():
         lines = text.splitlines()
         assert lines[0] == lines[2] == RULE, name

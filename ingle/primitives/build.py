@@ -8,7 +8,7 @@ from pathlib import Path
 from ingle.tech import load
 from ingle.tech.gds import write
 
-from . import diffpair, mimcc, mirror, ring
+from . import cascode, diffpair, mimcc, mirror, ring
 
 
 def rows(tech):
@@ -23,12 +23,14 @@ def rows(tech):
 
 def layouts(tech):
     """Every primitive cell's generator, by cell name: the rows, the rings
-    around them and the MiM arrays."""
+    around them, the MiM arrays and the cascoded mirrors."""
     out = rows(tech)
     for name, (kind, inner) in ring.CELLS.items():
         out[name] = ring.Ring(tech, name, kind, out[inner].layout())
     for name, size in mimcc.CELLS.items():
         out[name] = mimcc.array(tech, size)
+    for name, size in cascode.CELLS.items():
+        out[name] = cascode.CascodeMirror(tech, size)
     return out
 
 

@@ -14,9 +14,10 @@ grids) and the primitive library are built: common-centroid multi-output NMOS
 and PMOS current mirrors with dummies (mirror_n_s, mirror_n_m, mirror_n_l,
 mirror_p_s, mirror_p_m, mirror_p_l), the common-centroid NMOS differential
 pair (diffpair_s, diffpair_m, diffpair_l), the common-centroid MiM capacitor
-pair (mimcc_s, mimcc_m, mimcc_l), and P-substrate and N-well guard rings
+pair (mimcc_s, mimcc_m, mimcc_l), P-substrate and N-well guard rings
 around the pairs and PMOS mirrors (ring_p_s, ring_p_m, ring_p_l, ring_n_s,
-ring_n_m, ring_n_l). The ring enclosure check (ingle/checks/rings.py) runs on
+ring_n_m, ring_n_l), and NMOS mirrors with cascoded branches (cascode_s,
+cascode_m, cascode_l). The ring enclosure check (ingle/checks/rings.py) runs on
 the built rings. The primitives and their figures are described in
 doc/primitives.rst.
 
