@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. primitives.rst: mirrors, common-centroid pair, MiM arrays and guard rings
+.. primitives.rst: mirrors, cascoded mirrors, pair, MiM arrays, guard rings
 .. ---------------------------------------------------------------------------
 
 =================
@@ -103,7 +103,7 @@ netlist/rings.py as one instance of the primitive it wraps.
 
 The [[fault]] pair_columns_swapped of signoff/primitives.toml swaps the first
 d1 and d2 columns of diffpair_s in the row pattern only, and its build remakes
-the layouts. LVS of diffpair_s must then fail. It did in the run of section 5.
+the layouts. LVS of diffpair_s must then fail. It did in the run of section 6.
 
 3. MiM arrays
 =============
@@ -245,7 +245,7 @@ A box whose first value is negative is written with an equals sign
 garbled box, a region or group that holds no gate, a diffusion in two groups
 and any case the check cannot decide fail.
 
-In ``make check-rings`` at the commit of section 5 each ring_p cell passed,
+In ``make check-rings`` at the commit of section 6 each ring_p cell passed,
 with the inner edge 0.630 um from the diffusion on the left and right,
 1.730 um below and 3.015 um above, where the pair's met2 tracks lie inside the
 ring. tests/test_rings.py covers the limit at 3.495, 3.500 and 3.505 um, a
@@ -261,7 +261,83 @@ group with a third diffusion in its ring and a group split over two rings,
 which fail, and two pairs in rings of their own, which pass. Each of these is
 drawn in both orders.
 
-5. Measured figures
+5. Cascoded mirrors
+===================
+
+cascode_s, cascode_m and cascode_l are NMOS current mirrors with cascoded
+branches, as used by transconductor 1 and the current differencing unit of
+the DO-CDTA. Each branch has a bottom device whose source is on vss and whose
+gate is on in. A plain branch ends at the bottom device's drain. In a
+cascoded branch the bottom device's drain is an inner node (the port's name
+with _mid, such as out1_mid), and a cascode device whose gate is on casc
+connects that node to the port. A diode reference ties the drain of its
+bottom device to in. A cascoded reference is a diode across both of its
+devices, because the bottom device's gate is on in, the drain of its cascode,
+as in the current differencing unit. Every device is one finger with its
+body on vss. The bottom fingers are 2.85 um wide and 1.85 um long, and the
+cascode fingers 2.7 um wide and 0.5 um long.
+
+The cells are listed in the following table. The area is the signoff figure
+(area_um2) of the run at the end of this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Reference
+     - Outputs
+     - Ports
+     - Area (um2)
+   * - cascode_s
+     - diode
+     - out1 cascoded
+     - in out1 casc vss
+     - 122.90
+   * - cascode_m
+     - diode
+     - out1 plain, out2 and out3 cascoded
+     - in out1 out2 out3 casc vss
+     - 287.17
+   * - cascode_l
+     - cascoded
+     - out1, out2 and out3 cascoded
+     - in out1 out2 out3 casc vss
+     - 332.89
+
+Each cell is two strips of NMOS diffusions, stacked 1 um apart. The bottom
+strip holds the bottom devices, two to a diffusion around a source column on
+the vss tap rail, with a dummy at each end shorted to the drain beside it
+(drain, gate and source on one net), which LVS drops. An odd last device has
+a dummy on the rail at its source end. The cascode strip above holds one
+diffusion for each cascode, with the source column, the cascode gate and the
+drain column, and a shorted dummy at each end. Its tap rail is vss as well,
+because its tap is the substrate too. Both strips draw the branches from the
+left in the same order, which puts the reference near the middle (out1, in,
+out2, out3, and in, out1 in cascode_s). Each strip has one met2 track above
+its diffusions for each of its nets, and the tracks of both strips run over
+the width of the wider strip.
+
+The strips are joined by one met3 spine for each port and for each net that
+is used in both strips. A spine is 0.4 um wide, and the spines are placed
+0.7 um apart from the left. Each spine has a via2 on every track of its net
+and a via1 and via2 stack on every tap rail of its net. The nets whose
+tracks share the narrowest span take their places first. Every port's spine
+runs down to the bottom edge of the cell, where it carries the port's met3
+pin. The pins of the strips are removed, and the met3 pins are therefore the
+only labels of a cell.
+
+netlist/primitives.py types out each schematic from the description in
+ingle/primitives/cascode.py (the kind of the reference and of each output,
+and the two finger sizes), with one line for each finger and none for the
+shorted dummies. tests/test_cascode.py compares the devices that both strips
+draw with that description.
+
+All three cells were clean in KLayout and Magic DRC, in LVS and in
+extraction in ``signoff run signoff/primitives.toml`` at commit d3c57fb
+(held to two cores), which ended SIGNOFF PASS. No bench of the library
+measures the cascoded mirrors.
+
+6. Measured figures
 ===================
 
 The figures below were made by ``signoff run signoff/primitives.toml`` at
@@ -348,7 +424,7 @@ The junctions are equal and agree with the drawn columns (each 0.42 um by
 d2 carries 3 to 4 % more wiring than d1, because its riser crosses the d1
 track.
 
-6. Figures against hand estimates
+7. Figures against hand estimates
 =================================
 
 The kit's mismatch model gives each finger a threshold shift of
