@@ -1,16 +1,18 @@
 # ---------------------------------------------------------------------------
 # primitives.py: type out the primitive schematics from their descriptions
 # ---------------------------------------------------------------------------
-from ingle.primitives import decap, diffpair, mirror, quad
+from ingle.primitives import cascode, decap, diffpair, mirror, quad
 from netlist.emit import command, subckt, um
 
 MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 
 def ports(name):
-    """Ports of a mirror, pair, quad or decap cell, from its description."""
+    """Ports of a mirror, cascoded mirror, pair, quad or decap cell, from its description."""
     if name.startswith("mirror_"):
         return mirror.ports(*mirror.CELLS[name])
+    if name in cascode.CELLS:
+        return cascode.ports(cascode.CELLS[name])
     if name in quad.CELLS:
         return quad.ports(quad.CELLS[name])
     if name in decap.CELLS:
@@ -71,8 +73,19 @@ def decap_cell(name):
     return title, decap.ports(size), lines
 
 
+def cascode_cell(name):
+    """Shorted dummies are left out, because LVS drops them."""
+    size  = cascode.CELLS[name]
+    found = cascode.describe(size)
+    count = len(found.outputs)
+    title = f"cascoded mirror, {found.reference} reference, {count} output{'s' if count > 1 else ''}"
+    lines = [finger(f.name, f.d, f.g, f.s, cascode.RAIL, "n", f.w, f.l) for f in cascode.fingers(size)]
+    return title, cascode.ports(size), lines
+
+
 CELLS = {**{name: mirror_cell for name in mirror.CELLS}, **{name: pair_cell for name in diffpair.CELLS},
-         **{name: quad_cell for name in quad.CELLS}, **{name: decap_cell for name in decap.CELLS}}
+         **{name: cascode_cell for name in cascode.CELLS}, **{name: quad_cell for name in quad.CELLS},
+         **{name: decap_cell for name in decap.CELLS}}
 
 
 def netlist(name):
