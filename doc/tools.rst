@@ -52,6 +52,18 @@ Each is listed with its reason.
        shapes by layer. The wrapped cell itself is placed unchanged as a
        laygo2 virtual instance, and the straps from the ring to the cell's
        body rail are laygo2 Rect objects.
+   * - The met2 tracks of a strip (ingle/primitives/strip.py), which run
+       only over the risers of their net
+     - laygo2 Rect and Pin objects placed directly
+     - A strip holds diffusions of several finger lengths side by side, so
+       its risers lie on one routing grid per diffusion (as in a row), and a
+       track that joins them spans several grids.
+   * - The met3 spines, via2 and rail via stacks that join the strips of a
+       stack (ingle/primitives/stack.py)
+     - laygo2 Rect, Pin and user-defined via templates placed directly
+     - The x of each spine is chosen per net from the span of the tracks it
+       meets, and the y of each via from the track or rail that it lands on,
+       so the places do not form a fixed grid.
    * - Clearance of the ring straps, and the ring enclosure check
      - klayout.db
      - Region operations (merge, holes, interaction) on the built GDS. The

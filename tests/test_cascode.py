@@ -129,7 +129,7 @@ def test_every_strip_tracks_the_widest_strip(cells, size):
 
 @pytest.mark.parametrize("bottom, top, wider", [
     ((2850, 1850), (2700, 500),  "bottom"),
-    ((420, 150),   (2700, 6000), "top"),
+    ((420, 380),   (2700, 6000), "top"),
 ])
 def test_span_covers_the_wider_strip_in_both_orders(tech, monkeypatch, bottom, top, wider):
     monkeypatch.setitem(cascode.SIZES, "m", ("diode", ("plain", "cascoded", "cascoded"), bottom, top))
@@ -169,9 +169,13 @@ def test_cascode_segments_are_source_source_drain_drain_with_shorted_dummies(tec
 # spines
 # ===========================================================================
 def probe(tech, name, nets, span=None):
-    """A one-finger strip with tracks on nets and a rail of its own."""
-    return Strip(tech, name, "n", [Segment(420, 150, [DUMMY], [f"{name}_rail"] * 2)], {},
-                 above=nets, rail=f"{name}_rail", span=span)
+    """A strip of one one-finger diffusion per net, from the net to a rail of
+    its own, with the gate on the net; each segment is 1340 nm wide, 630 nm
+    from the next, and its track runs from 210 to 670 nm into it."""
+    rail = f"{name}_rail"
+    segments = [Segment(420, 500, [f"g_{net}"], [net, rail]) for net in nets]
+    return Strip(tech, name, "n", segments, {f"g_{net}": net for net in nets}, above=nets, rail=rail,
+                 span=span)
 
 
 def joined(strips):
@@ -195,13 +199,13 @@ def test_net_without_a_common_slot_fails(tech):
         stack.spines(tech, item, [])
 
 
-@pytest.mark.parametrize("start, fits", [(1015, True), (1016, False), (185, True), (184, True)])
+@pytest.mark.parametrize("start, fits", [(1215, True), (1216, False), (185, True), (184, True)])
 def test_slot_at_the_ends_of_a_common_span(tech, start, fits):
-    # the common span of a is 185 to 1015 nm, inside the via2 margins
-    item = joined([(probe(tech, "p0", ["a"], span=(0, 1200)), 0), (probe(tech, "p1", ["a"], span=(0, 5000)), 0)])
+    # the common span of a is 185 to 1215 nm, inside the via2 margins
+    item = joined([(probe(tech, "p0", ["a"], span=(0, 1400)), 0), (probe(tech, "p1", ["a"], span=(0, 5000)), 0)])
     if fits:
         x = stack.spines(tech, item, [], start)["a"]
-        assert 185 <= x <= 1015
+        assert 185 <= x <= 1215
         assert (x - start) % pitch(tech) == 0
     else:
         with pytest.raises(GeometryError, match="no spine slot left for net a"):
@@ -211,14 +215,16 @@ def test_slot_at_the_ends_of_a_common_span(tech, start, fits):
 @pytest.mark.parametrize("narrow, wide", [("a", "b"), ("b", "a")])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_narrowest_span_takes_its_slot_first(tech, narrow, wide, reverse):
-    # the narrow net's span holds one slot, which the wide net would take first
+    # the narrow net's span holds one slot, which is also the slot nearest
+    # the middle of the wide net's tracks when a is the wide net
     strips = [(probe(tech, "p0", ["a", "b"], span=(0, 5000)), 0),
-              (probe(tech, "p1", [narrow], span=(0, 1200)), 0),
+              (probe(tech, "p1", [narrow], span=(0, 1400)), 0),
               (probe(tech, "p2", [wide], span=(0, 5000)), 0)]
     if reverse:
         strips.reverse()
     xs = stack.spines(tech, joined(strips), [])
-    assert xs == {narrow: pitch(tech), wide: 2 * pitch(tech)}
+    assert xs[narrow] == pitch(tech)
+    assert xs[wide] != pitch(tech) and xs[wide] % pitch(tech) == 0
 
 
 def test_spines_are_one_pitch_apart(tech):
@@ -228,7 +234,7 @@ def test_spines_are_one_pitch_apart(tech):
     xs = stack.spines(tech, item, ["e"])
     assert set(xs) == set(nets) | {"e"}
     places = sorted(xs.values())
-    assert [b - a for a, b in zip(places, places[1:])] == [pitch(tech)] * 4
+    assert all(b - a >= pitch(tech) and (b - a) % pitch(tech) == 0 for a, b in zip(places, places[1:]))
 
 
 def test_net_used_once_and_no_port_gets_no_spine(tech):

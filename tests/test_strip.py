@@ -71,7 +71,7 @@ def test_rail_on_a_track_fails(tech, above, below):
 @pytest.mark.parametrize("start, end", [(5, 0), (0, -5), (5, -5)])
 def test_span_that_does_not_cover_the_strip_fails(tech, start, end):
     width = pair_strip(tech).width
-    with pytest.raises(GeometryError, match="do not cover"):
+    with pytest.raises(GeometryError, match="does not cover"):
         pair_strip(tech, span=(start, width + end))
 
 
@@ -108,7 +108,7 @@ def test_devices_of_every_segment_carry_its_size(tech):
 
 def test_finger_on_its_gate_net_one_side_only_is_a_device(tech):
     segment = Segment(1000, 500, ["t"], ["s", "d"])
-    devices = pair_strip(tech, [segment]).devices()
+    devices = pair_strip(tech, [segment], above=["d", "s"]).devices()
     assert [(d.d, d.g, d.s) for d in devices] == [("d", "s", "s")]
 
 
@@ -181,9 +181,6 @@ def test_segments_lie_an_implant_space_apart(tech):
 # ===========================================================================
 # listed misses
 # ===========================================================================
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="a gate group on the rail passes the constructor, and layout() looks up a track "
-                          "for the rail and raises KeyError")
 def test_gate_group_on_the_rail_is_drawn_or_refused(tech):
     segment = Segment(1000, 500, [DUMMY, "a", "r", DUMMY], ["vss", "s", "d", "vss", "vss"])
     try:
@@ -192,3 +189,18 @@ def test_gate_group_on_the_rail_is_drawn_or_refused(tech):
         strip.layout()
     except GeometryError:
         return
+
+
+@pytest.mark.parametrize("l, passed", [(375, False), (380, True)])
+def test_short_gate_puts_risers_too_close(tech, l, passed):
+    segment = Segment(1000, l, ["g", "g"], ["vss", "d", "vss"])
+    if passed:
+        Strip(tech, "strip", "n", [segment], {"g": "a"}, ["d", "a"], "vss")
+    else:
+        with pytest.raises(GeometryError, match="within a met1 space"):
+            Strip(tech, "strip", "n", [segment], {"g": "a"}, ["d", "a"], "vss")
+
+
+def test_track_without_a_riser_fails(tech):
+    with pytest.raises(GeometryError, match="track g has no riser"):
+        pair_strip(tech, [Segment(1000, 500, ["t"], ["s", "d"])])

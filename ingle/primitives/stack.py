@@ -103,9 +103,6 @@ def spines(tech, item, ports, start=0, apart=()):
         centres = sorted((u.drawn[0] + u.drawn[1]) / 2 for u in table[net] if u.kind == "track")
         target  = centres[len(centres) // 2] if centres else low
         first, last = -(-(low - start) // pitch), (high - start) // pitch
-        if first > last:
-            raise GeometryError(f"{item.design.name}: no spine slot for net {net} "
-                                f"between x = {low} and {high} nm")
         banned = {taken[b] + step for a, b in apart if a == net and b in taken for step in (-1, 1)}
         banned |= {taken[a] + step for a, b in apart if b == net and a in taken for step in (-1, 1)}
         free = [slot for slot in range(max(first, 0), last + 1) if slot not in taken.values()

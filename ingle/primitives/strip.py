@@ -51,12 +51,19 @@ class Strip:
             raise GeometryError(f"{name}: a net has two tracks")
         if rail in tracks:
             raise GeometryError(f"{name}: the rail {rail} has no track")
+        # a column riser passes the gate contacts half a poly pitch away
+        shortest = 2 * (tech.pitch("wire") + tech.rule("m1.2")) - tech.pitch("sd_length")
         for segment in segments:
+            if segment.l < shortest:
+                raise GeometryError(f"{name}: gate length {segment.l} nm puts the column risers within a met1 "
+                                    f"space of the gate contacts (at least {shortest} nm)")
             if len(segment.columns) != len(segment.gates) + 1:
                 raise GeometryError(f"{name}: a segment needs one more column than gates")
             for group in segment.gates:
                 if group != DUMMY and group not in gate_nets:
                     raise GeometryError(f"{name}: gate group {group} has no net")
+                if group != DUMMY and gate_nets[group] == rail:
+                    raise GeometryError(f"{name}: gate group {group} is on the rail, which a DUMMY draws")
             for net in set(segment.columns) | {gate_nets[g] for g in segment.gates if g != DUMMY}:
                 if net != rail and net not in tracks:
                     raise GeometryError(f"{name}: net {net} has no track")
