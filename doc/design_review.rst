@@ -383,7 +383,10 @@ table.
        are labelled in the qosc top cell. Each post script fails when the
        injection node does not sit at its operating-point voltage at the
        start (Ingle architecture, sections 4.3 and 5.2).
-     - Open. On the schematic the benches inject at xq.node1, a net of
+     - Open. Every port of the DO-CDTA, among them z1 (node 1) and z2
+       (node 2), reaches metal at the bottom edge of the DO-CDTA as a met3
+       pin, so that the qosc top cell can join and label it (DO-CDTA
+       layout, section 2). On the schematic the benches inject at xq.node1, a net of
        netlist/qosc.spice. The start-up, tran and tune benches write
        v(xq.node1), but no post script (benches/post.py, with the figures of
        ingle/measure/bench.py) compares it with an operating-point voltage,
@@ -421,12 +424,13 @@ table.
      - A vss met4 shield lies between the C1 and C2 trunks, and node 1 and
        node 2 are routed with equal length (Ingle architecture, section 4.3).
        The extracted node capacitances are reported.
-     - Open. The oscillator layout is not drawn.
-       ingle/measure/parasitics.py sums the wiring capacitance of named nets
-       of an extracted netlist (``make pair-caps``, for the pair drains), but
-       no layout report prints the capacitance of node1 and node2 and the
-       coupling between them. That report and eps_eq after extraction come
-       with the oscillator top cell (step 6).
+     - Open. The DO-CDTA is drawn, with the spines of z1 (node 1) and z2
+       (node 2) kept from being neighbours, and the DO-CDTA layout report
+       gives their extracted capacitance and coupling inside the DO-CDTA
+       (DO-CDTA layout, sections 2 and 5). The MiM array with its vss
+       shield and equal-length node routing, the node capacitances of the
+       whole oscillator and eps_eq after extraction come with the
+       oscillator top cell (step 6).
    * - R18
      - A 2 mV offset of the output half against the loop half of
        transconductor 2 moves eps_eq by -0.008, because the stronger half
@@ -441,12 +445,15 @@ table.
        netlist/do_cdta.spice. The quad primitive (ingle/primitives/quad.py)
        draws the four halves on one diffusion with shared dummies, and
        quad_s, quad_m and quad_l are clean in DRC and LVS through
-       signoff/primitives.toml (Layout primitives, section 5). pair_offset
-       is met on diffpair_m (Layout primitives, section 7), not on a quad.
-       The offset figure of the quad, LVS of the DO-CDTA and the start-up
-       share after extraction come with the DO-CDTA layout (step 6). The ring check takes a quad
-       drawn on separate diffusions as one matched group only where the
-       caller declares it (--group), and fails it otherwise.
+       signoff/primitives.toml (Layout primitives, section 5). The DO-CDTA
+       layout draws the quad of transconductor 2 with it, in a P-substrate
+       ring of its own, and passes LVS with it (DO-CDTA layout, sections 3
+       and 4). pair_offset is met on diffpair_m (Layout primitives,
+       section 8), not on a quad. The offset figure of the quad and the
+       start-up share after extraction come with the oscillator top cell
+       (step 6). The ring check takes a quad drawn on separate diffusions as
+       one matched group only where the caller declares it (--group), and
+       fails it otherwise.
    * - R19
      - The gm of the Vref diode over its 600 um2 decap puts a pole at 0.35 to
        0.43 MHz, below f0, and Vref keeps 4 to 5 mV of ripple. At ss_cold

@@ -88,6 +88,19 @@ ports d1 d2 g1 g2 s vss, D is a dummy).
      - D AA BB BB AA AA BB BB AA D
      - 26.23 x 6.17
 
+The quad, the decaps, the cascoded mirrors and the DO-CDTA are drawn as
+strips (ingle/primitives/strip.py). A strip generalises the row: it holds
+several diffusions of one kind side by side over one tap strip, each with
+its own finger width and length, 0.63 um apart so that their implants keep
+their spacing. Gates whose net has a track below the diffusions are
+contacted on bottom bars, and the others on top bars. A dummy finger is
+either a DUMMY on the rail, as in a row, or a shorted dummy, whose gate and
+both columns lie on one net and whose gate rises to that net's track. LVS
+drops both kinds. A track is drawn over the risers of its net only. A strip
+refuses a gate group on the rail, a track without a riser and a gate length
+under 0.38 um, at which a column riser would lie within a met1 space of the
+gate contacts beside it.
+
 2. Schematics
 =============
 

@@ -29,8 +29,11 @@ The sizing report (doc/sizing.rst) compares every sizing target with ngspice
 at the three corners and both tuning ends. The start-up, tran and tune benches
 of the oscillator run through signoff on the schematic, with the start-up
 fault, and the bench report (doc/benches.rst) gives their figures. The
-oscillator is not drawn yet, so signoff/qosc.toml judges no layout and holds
-each row on the schematic. Everything that the specification names and that
+DO-CDTA is drawn from the primitives (ingle/cells/do_cdta.py), and
+signoff/qosc.toml signs it off in DRC, LVS and extraction. Its floorplan,
+matched groups and extracted figures are in doc/layout.rst. The oscillator's
+top cell is not drawn yet, so signoff/qosc.toml holds each oscillator row on
+the schematic. Everything that the specification names and that
 is not built or met yet is listed in signoff/pending.
 
 ## 2. Set-up and use
@@ -46,7 +49,8 @@ The second runs the tests and then the sign-off.
 
 `make` alone builds without the sign-off, which is what the start-up fault of
 signoff/qosc.toml rebuilds. `make test` also runs `make check-rings`, the
-guard ring enclosure check on the built ring cells.
+guard ring enclosure check on the built ring cells and on the two ringed
+pairs of the DO-CDTA (pair 1 and the quad of transconductor 2).
 
 Two further targets remake the generated design files and are run by hand,
 not by CI. Their output is committed.
