@@ -9,7 +9,8 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml design/do_cdta.toml
 
-.PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time pair-caps study-mirror-pole clean
+.PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time pair-caps layout-caps \
+        study-mirror-pole clean
 
 all: netlists layouts
 
@@ -78,6 +79,11 @@ pair-caps: layouts
 	signoff extract signoff/primitives.toml diffpair_s diffpair_m diffpair_l
 	$(PY) -m ingle.measure.parasitics build/extracted/diffpair_s.spice build/extracted/diffpair_m.spice \
 	    build/extracted/diffpair_l.spice
+
+# extracted node capacitances of the DO-CDTA, and the loop model with them
+layout-caps: layouts
+	signoff extract signoff/qosc.toml do_cdta
+	$(PY) -m ingle.design.wiring build/extracted/do_cdta.spice
 
 # one start-up run at ss_cold, nominal sample, on one core
 bench-time: netlists

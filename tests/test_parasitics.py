@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_parasitics.py: drain junctions and wiring of an extracted pair
+# test_parasitics.py: junctions and wiring of extracted netlists
 # ---------------------------------------------------------------------------
 import pytest
 
 from ingle.primitives import diffpair
-from ingle.measure.parasitics import ParasiticError, main, read
+from ingle.measure.parasitics import ParasiticError, coupling, junctions, main, node_figures, parse, read
 
 SD_LENGTH = 0.42
 
@@ -83,3 +83,96 @@ def test_bad_value_fails_the_command(tmp_path, capsys):
     assert main([str(path)]) == 1
     captured = capsys.readouterr()
     assert "is not finite" in captured.err and "nan um2" not in captured.out
+
+
+# ---------------------------------------------------------------------------
+# nets of a connected cell
+# ---------------------------------------------------------------------------
+CELL = (".subckt cell vdd vss z1 z2 x1b fa1\n"
+        "X0 z1 fa1 vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=1 l=1\n"
+        "X1 z2 fa1 vdd vdd sky130_fd_pr__pfet_01v8 ad=3 pd=8 as=5 ps=12 w=1 l=1\n"
+        "X2 x1b fa1 vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.25 ps=2 w=1 l=1\n"
+        "X3 fa1 fa1 fa1 vss sky130_fd_pr__nfet_01v8 ad=0.125 pd=1 as=0.0625 ps=0.5 w=2 l=3\n")
+MERGE = {"z1": "node1", "z2": "node2", "x1b": "node2"}
+
+
+def cell(tmp_path, capacitors):
+    path = tmp_path / "cell.spice"
+    path.write_text(CELL + capacitors + ".ends cell\n")
+    return parse(path)
+
+
+@pytest.mark.parametrize("capacitors", [
+    "C0 z1 z2 1e-15\nC1 x1b z1 2e-15\nC2 vss z1 4e-15\nC3 z1 vdd 8e-15\n",
+    "C0 z2 z1 1e-15\nC1 z1 x1b 2e-15\nC2 z1 vss 4e-15\nC3 vdd z1 8e-15\n",
+])
+def test_capacitors_sum_in_either_order_of_their_nets(tmp_path, capacitors):
+    parsed = cell(tmp_path, capacitors + "C4 z2 x1b 16e-15\nC5 fa1 z2 32e-15\n")
+    assert coupling(parsed, "node1", "node2", MERGE) == pytest.approx(3e-15, rel=1e-12, abs=0)
+    assert coupling(parsed, "node2", "node1", MERGE) == pytest.approx(3e-15, rel=1e-12, abs=0)
+    found = node_figures(parsed, ["node1", "node2"], MERGE)
+    assert found["node1"]["to_vss_f"] == pytest.approx(4e-15, rel=1e-12, abs=0)
+    assert found["node1"]["to_vdd_f"] == pytest.approx(8e-15, rel=1e-12, abs=0)
+    assert found["node1"]["to_nets_f"] == pytest.approx(3e-15, rel=1e-12, abs=0)
+
+    # z2 to x1b is shorted in the oscillator, so it is left out
+    assert found["node2"]["to_nets_f"] == pytest.approx(35e-15, rel=1e-12, abs=0)
+    assert found["node2"]["to_vss_f"] == 0.0
+
+
+def test_junctions_are_summed_by_net_and_kind(tmp_path):
+    parsed = cell(tmp_path, "C0 z1 z2 1e-15\n")
+    found = junctions(parsed, MERGE)
+    assert found[("node1", "n")] == (1.0, 4.0)
+    assert found[("node2", "p")] == (3.0, 8.0)
+    assert found[("node2", "n")] == (0.5, 3.0)
+    assert found[("fa1", "n")] == (0.125 + 0.0625, 1.0 + 0.5)
+    assert found[("vss", "n")] == (2.0 + 0.25, 6.0 + 2.0)
+    assert found[("vdd", "p")] == (5.0, 12.0)
+    figures = node_figures(parsed, ["node2", "fa1"], MERGE)
+    assert figures["node2"]["area_um2"] == 3.5 and figures["node2"]["perimeter_um"] == 11.0
+    assert figures["fa1"]["dummy_um2"] == 6.0 and figures["node2"]["dummy_um2"] == 0.0
+
+
+def test_a_named_net_that_nothing_reaches_fails(tmp_path):
+    parsed = cell(tmp_path, "C0 z1 z2 1e-15\n")
+    with pytest.raises(ParasiticError, match="reaches the net fb1"):
+        node_figures(parsed, ["node1", "fb1"], MERGE)
+
+
+def test_an_unknown_device_model_fails(tmp_path):
+    parsed = cell(tmp_path, "X4 z1 fa1 vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=1 l=1\n")
+    with pytest.raises(ParasiticError, match="unknown model"):
+        junctions(parsed)
+
+
+@pytest.mark.parametrize("capacitors, message", [
+    ("C0 z1 z2\n", "unparsed capacitor"),
+    ("C0 z1 z2 1e-15 m=2\n", "unparsed capacitor"),
+    ("+ z1 z2 1e-15\n", "unparsed line"),
+    ("X4 z1 fa1 vss\n", "unparsed device"),
+    ("C0 z1 z2 1e-15f\n", "not a number"),
+    (".subckt other a b\n", "second subcircuit"),
+])
+def test_a_garbled_cell_netlist_fails(tmp_path, capacitors, message):
+    with pytest.raises(ParasiticError, match=message):
+        cell(tmp_path, capacitors)
+
+
+def test_a_missing_cell_netlist_fails(tmp_path):
+    with pytest.raises(ParasiticError, match="cannot read"):
+        parse(tmp_path / "do_cdta.spice")
+
+
+def test_node2_of_the_extracted_do_cdta_by_hand(root):
+    """z2 and x1b form node 2. Their lines to the rails and to z1 and the
+    drains of x1b, typed from the fixture."""
+    parsed = parse(root / "tests" / "fixtures" / "do_cdta_extracted.spice")
+    merge = {"z1": "node1", "z2": "node2", "x1b": "node2"}
+    found = node_figures(parsed, ["node2"], merge)["node2"]
+    assert found["to_vss_f"] == pytest.approx(6.58306e-15 + 8.2231e-16, rel=1e-9, abs=0)
+    assert found["to_vdd_f"] == pytest.approx(4.27265e-15 + 3.36246e-15, rel=1e-9, abs=0)
+    assert coupling(parsed, "node1", "node2", merge) == pytest.approx(5.92064e-15, rel=1e-9, abs=0)
+    sides = junctions(parsed)
+    assert sides[("x1b", "n")] == pytest.approx((0.567 + 0.567 + 2.268, 3.12 + 3.12 + 12.48), rel=1e-12)
+    assert sides[("x1b", "p")] == pytest.approx((1.0605 + 1.0605 + 4.242, 5.47 + 5.47 + 21.88), rel=1e-12)

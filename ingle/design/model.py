@@ -103,19 +103,24 @@ def _rename(line, mapping):
 
 class Graph:
     """Currents of every device of the connected DO-CDTA, linear in the
-    voltages of node1 and node2 and the current into the input net."""
+    voltages of node1 and node2 and the current into the input net. wiring
+    holds the wiring capacitance of nets to ground, taken on node 1, node 2,
+    the diode nodes and the tails, and coupling that between node1 and node2,
+    which is also part of their wiring."""
 
-    def __init__(self, top, figures, shapes=None, inputs=None):
-        self.top     = top
-        self.figures = figures
-        self.shapes  = shapes or {}
-        self.inputs  = inputs or {}
-        self.groups  = top["groups"]
-        self.trim    = {}
+    def __init__(self, top, figures, shapes=None, inputs=None, wiring=None, coupling=0.0):
+        self.top      = top
+        self.figures  = figures
+        self.shapes   = shapes or {}
+        self.inputs   = inputs or {}
+        self.wiring   = wiring or {}
+        self.coupling = coupling
+        self.groups   = top["groups"]
+        self.trim     = {}
 
         # diode nodes and their poles
         self.diodes = nodes.diode_nodes(top)
-        self.poles = {node: nodes.op_pole(top, node, internal, figures)
+        self.poles = {node: nodes.op_pole(top, node, internal, figures, self.wiring.get(node, 0.0))
                       for node, (_, internal) in self.diodes.items()}
 
         # tail nodes of the pairs
@@ -156,6 +161,7 @@ class Graph:
                        + s * self.total(name, "css") for name in members)
             feeds = [name for name, entry in self.groups.items() if entry["d"] == tail]
             load += sum(self.total(name, "gds") + s * self.total(name, "cdd") for name in feeds)
+            load += s * self.wiring.get(tail, 0.0)
             drive = [sum(self.total(name, "gm") * unit.get(self.groups[name]["g"], zero)[k] for name in members)
                      for k in range(3)]
             source = [value / load for value in drive]
@@ -238,7 +244,7 @@ class Graph:
                     conductance += loop.stack_conductance(_scaled(self, bottom), _scaled(self, name))
                 else:
                     conductance += self.total(name, "gds")
-        return conductance, capacitance
+        return conductance, capacitance + self.wiring.get(net, 0.0)
 
     def follow(self, tail, net):
         """Low-frequency share of a net's voltage that the tail node follows."""
@@ -264,12 +270,15 @@ def oscillator(graph, c1, c2):
     g1, cz1 = graph.node_load("node1")
     g2, cz2 = graph.node_load("node2")
 
+    # The coupling to the other node is part of each node's wiring, so only
+    # its cross term is added here.
     def alpha(s):
         _, into = graph.currents(s)
         first, second = into.get("node1"), into.get("node2")
         if first is None or second is None:
             raise ModelError("the DO-CDTA drives no current into node 1 or node 2")
-        return ((first[0], first[1]), (second[0], second[1]))
+        cross = s * graph.coupling
+        return ((first[0], first[1] + cross), (second[0] + cross, second[1]))
 
     return Loop(lambda s: s * (c1 + cz1) + g1, lambda s: s * (c2 + cz2) + g2, alpha), (c1 + cz1, c2 + cz2)
 

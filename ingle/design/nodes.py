@@ -15,7 +15,9 @@ RAILS     = {"vdd": "vdd", "vss": "0"}
 SWEEP     = (1e4, 1e10, 40)
 FIT_BAND  = (2e5, 1e7)
 
-DEVICE = re.compile(r"^X(\S+)_(\d+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) w=(\S+) l=(\S+)\s*$", re.M)
+# Junction areas and perimeters may follow the length.
+DEVICE = re.compile(r"^X(\S+)_(\d+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) w=(\S+) l=(\S+)"
+                    r"(?: [ap][ds]=\S+)*\s*$", re.M)
 
 
 class NodeError(RuntimeError):
@@ -93,11 +95,12 @@ def load(top, node, internal=()):
 # ---------------------------------------------------------------------------
 # operating-point pole
 # ---------------------------------------------------------------------------
-def op_pole(top, node, internal, figures):
+def op_pole(top, node, internal, figures, wiring=0.0):
     """(conductance, capacitance, pole in Hz) of one diode node from the
-    first-finger figures of the operating point."""
+    first-finger figures of the operating point, with wiring capacitance
+    to ground added to the node."""
     diode, _ = diode_nodes(top)[node]
-    conductance, capacitance = 0.0, 0.0
+    conductance, capacitance = 0.0, wiring
     for name, entry in load(top, node, internal).items():
         part = lambda key: abs(_figure(figures, name, key)) * entry["fingers"]
         if entry["g"] == node:

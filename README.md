@@ -56,6 +56,7 @@ not by CI. Their output is committed.
 | `make noise` | design/noise.toml, the injected noise level of node 1 from .noise on the damped static case at every corner, then the benches |
 | `make bench-time` | one start-up run at ss_cold on one core, timed and printed |
 | `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
+| `make layout-caps` | the wiring and junctions of node 1, node 2 and every diode node of the extracted DO-CDTA, and the loop model and its second simulations with them (build/wiring) |
 
 ## 3. Tools
 
@@ -105,8 +106,8 @@ following table.
 | ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
 | ingle/primitives | one primitive generator per file, and the build script |
 | ingle/checks | own layout checks: the guard ring enclosure check |
-| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise density and its match, the figures of each bench from its run folder, and the drain capacitance of extracted pairs |
-| ingle/design | kit fits, DO-CDTA sizing, loop model, ngspice checks of the sizing, the injected noise level, report generator |
+| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise density and its match, the figures of each bench from its run folder, and the junctions and wiring of extracted netlists |
+| ingle/design | kit fits, DO-CDTA sizing, loop model, the loop model with the extracted wiring, ngspice checks of the sizing, the injected noise level, report generator |
 | design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the injected noise level (noise.toml) |
 | netlist | primitive schematics typed out from the cells' descriptions by netlist/primitives.py, netlist/mimcc.py and netlist/rings.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
 | benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), their post scripts (benches/post.py), sizing decks in benches/sizing, studies in benches/study |
