@@ -263,3 +263,14 @@ def test_the_wiring_sensitivities_keep_the_signs_of_the_design_review(wired_run)
     assert found["node1"] > 0 and found["node2"] < 0 and found["coupling"] < 0
     assert found["coupling"] < found["node2"]
     assert wired_run["graph"].coupling == pytest.approx(5.92064e-15, rel=1e-9, abs=0)
+
+
+def test_diode_node_wiring_raises_eps_eq_and_capacitor_node_wiring_lowers_it(wired_run, parsed):
+    nets = loop.netlists()
+    found = wiring.shares(nets, wired_run["figures"], {}, parsed, cells.load(sizing.SIZES))
+    bare = wiring.model_figures(model.Graph(model.connected(nets), wired_run["figures"]), wired_run["figures"],
+                                cells.load(sizing.SIZES))
+    assert set(found) == {"capacitor nodes", "diode nodes", "tails"}
+    assert found["diode nodes"]["eps_eq"] > bare["eps_eq"] > found["capacitor nodes"]["eps_eq"]
+    for part in ("capacitor nodes", "diode nodes"):
+        assert found[part]["freq_hz"] < bare["freq_hz"]

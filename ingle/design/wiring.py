@@ -235,20 +235,17 @@ def sensitivities(graph, figures, sizes):
 
 
 def shares(nets, figures, shapes, parsed, sizes):
-    """{part: (eps_eq, frequency in Hz)} of the model with the wiring of one
-    part of the nets alone: node 1 and node 2 with their coupling, the
-    diode nodes, and the tails."""
+    """{part: model figures} with the wiring of one part of the nets alone:
+    node 1 and node 2 with their coupling, the diode nodes, and the tails."""
     top = model.connected(nets)
     table, coupling = wiring_table(parsed, merge_map(nets))
     probe = model.Graph(top, figures, shapes)
     parts = {"capacitor nodes": ({"node1", "node2"}, coupling), "diode nodes": (set(probe.diodes), 0.0),
              "tails": (set(probe.tails), 0.0)}
-    c1, c2 = capacitors(figures, sizes)
     found = {}
     for part, (members, cross) in parts.items():
         chosen = {net: value for net, value in table.items() if net in members}
-        pair = model.solve(model.Graph(top, figures, shapes, wiring=chosen, coupling=cross), c1, c2)
-        found[part] = (pair["eps_eq"], pair["freq_hz"])
+        found[part] = model_figures(model.Graph(top, figures, shapes, wiring=chosen, coupling=cross), figures, sizes)
     return found
 
 
@@ -384,17 +381,20 @@ def femto(value):
 
 
 def node_lines(result):
-    """Lines of the node table."""
+    """Lines of the node table; added is the wiring and junction capacitance
+    over the model's own."""
     lines = [f"{'net':<8}{'cell nets':<12}{'to vss':>8}{'to vdd':>8}{'to nets':>8}{'largest':>16}"
-             f"{'area':>8}{'perim':>8}{'dummy':>8}{'junct':>8}{'model':>8}",
+             f"{'area':>8}{'perim':>8}{'dummy':>8}{'junct':>8}{'model':>8}{'added':>8}",
              f"{'':<8}{'':<12}{'fF':>8}{'fF':>8}{'fF':>8}{'fF':>16}{'um2':>8}{'um':>8}{'um2':>8}"
-             f"{'fF':>8}{'fF':>8}"]
+             f"{'fF':>8}{'fF':>8}{'%':>8}"]
     for entry in result["nodes"]:
         largest = f"{entry['largest'][0]} {entry['largest'][1] * 1e15:.2f}" if entry["largest"] else "-"
+        added = entry["to_vss_f"] + entry["to_vdd_f"] + entry["to_nets_f"] + entry["junction_f"]
+        share = f"{added / entry['model_f'] * 100:8.0f}" if entry["model_f"] else f"{'-':>8}"
         lines.append(f"{entry['net']:<8}{','.join(entry['ports']):<12}{femto(entry['to_vss_f'])}"
                      f"{femto(entry['to_vdd_f'])}{femto(entry['to_nets_f'])}{largest:>16}"
                      f"{entry['area_um2']:8.2f}{entry['perimeter_um']:8.1f}{entry['dummy_um2']:8.2f}"
-                     f"{femto(entry['junction_f'])}{femto(entry['model_f'])}")
+                     f"{femto(entry['junction_f'])}{femto(entry['model_f'])}{share}")
     lines.append(f"node1 to node2 coupling {result['coupling_f'] * 1e15:.3f} fF")
     return lines
 
@@ -417,9 +417,11 @@ def run_lines(result):
                          f"{entry['eigen']['eps_eq']:+9.4f}{own[2]}"
                          f"{entry['ac']['phase_dev_deg']:+8.3f}")
     base = result["runs"]["schematic"][TABLE_AT]["model"]
-    for part, (eps, frequency) in result["shares"].items():
-        lines.append(f"wiring of the {part} alone at {TABLE_AT} (model): eps_eq {eps - base['eps_eq']:+.4f}, "
-                     f"frequency {frequency / base['freq_hz'] - 1:+.2%}")
+    for part, found in result["shares"].items():
+        lines.append(f"wiring of the {part} alone at {TABLE_AT} (model): "
+                     f"eps_eq {found['eps_eq'] - base['eps_eq']:+.4f}, "
+                     f"frequency {found['freq_hz'] / base['freq_hz'] - 1:+.2%}, "
+                     f"phase {found['phase_dev_deg'] - base['phase_dev_deg']:+.3f} deg")
     sense = result["sensitivity"]
     lines.append(f"d eps_eq per fF at {SENSE_AT} (model): node1 {sense['node1']:+.2e}, "
                  f"node2 {sense['node2']:+.2e}, coupling {sense['coupling']:+.2e}")
