@@ -74,6 +74,20 @@ def test_an_extraction_without_capacitors_fails(tmp_path):
         wiring.extracted_netlist(SCHEMATIC, write(tmp_path, text))
 
 
+def test_two_capacitors_of_one_name_fail(tmp_path):
+    text = EXTRACTED.read_text().replace("Cw517 z1 z2", "Cw516 z1 z2")
+    with pytest.raises(wiring.WiringError, match="two capacitors Cw516"):
+        wiring.extracted_netlist(SCHEMATIC, write(tmp_path, text))
+
+
+def test_a_dummy_without_its_size_fails(tmp_path):
+    text = EXTRACTED.read_text().replace("ad=0.567 pd=3.12 as=2.268 ps=12.48 w=2.7 l=0.5\nX253",
+                                         "ad=0.567 pd=3.12 as=2.268 ps=12.48 w=2.7\nX253")
+    assert text != EXTRACTED.read_text()
+    with pytest.raises(wiring.WiringError, match="dummy X252 has no w or l"):
+        wiring.dummy_lines(write(tmp_path, text), nodes.topology(SCHEMATIC))
+
+
 def test_a_schematic_without_its_end_fails(parsed, tmp_path):
     path = tmp_path / "do_cdta.spice"
     path.write_text(SCHEMATIC.read_text().replace(".ends do_cdta", ""))
