@@ -132,25 +132,29 @@ the following table.
        diffusion over the tail t2, shared end dummies shorted to the tail,
        gate tracks z2 and vref below the diffusion (design review R18)
    * - NMOS and PMOS one-finger mirrors
-     - mirror.singles: two devices to a diffusion around a shared source on
-       the rail, a dummy shorted to each drain at the ends
+     - mirror.singles: two devices to a diffusion with a DUMMY on the rail
+       between their sources and each drain at an end of the diffusion
    * - Cascodes
      - cascode.segments: one diffusion per cascode with a dummy shorted to
-       each of its columns
+       its inner source node and the drain at the end of the diffusion
    * - Vref decap
      - decap.strip: two strips of 12 gate capacitors with DUMMY ends on vss
 
 A dummy is either wholly on the rail (a DUMMY finger) or shorted (gate and
 both columns on one net). LVS drops both, so the schematic holds no dummy
-lines. Four places fall short of an exact common centroid. The fold sources
-fa1 and fb1 have five units each, so each has one unit at one of the two
-middle places of its strip, and their centroids lie a fifth of a unit pitch
-either side of the middle. The input sources n and p have 11 fingers each,
-so each has one finger at an end of its strip (n on the left, p on the
-right), without a dummy beyond its drain but with a dummy shorted to it.
-The one-finger mirrors cannot share a centroid, and each of their devices
-has the same neighbours (a shorted dummy at its drain and a device or
-DUMMY at its source).
+lines. A shorted dummy adds its gate capacitance to its net, so shorted
+dummies sit only on the tails t1 and t2 and on the inner nodes of the
+cascodes, and no dummy loads node 1, node 2, an output or a diode node. The
+cost is a drain at the end of a diffusion in the one-finger mirrors, the
+cascodes and at the single fingers of n and p. Three places fall short of
+an exact common centroid. The fold sources fa1 and fb1 have five units
+each, so each has one unit at one of the two middle places of its strip,
+and their centroids lie a fifth of a unit pitch either side of the middle.
+The input sources n and p have 11 fingers each, so each has one finger at
+an end of its strip (n on the left, p on the right) in place of the end
+dummy. The one-finger mirrors cannot share a centroid, and each of their
+devices has the same neighbours (a diffusion end at its drain and a DUMMY
+at its source).
 
 4. Sign-off and ring check
 ==========================

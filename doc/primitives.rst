@@ -496,12 +496,13 @@ The cells are listed in the following table. The area is the signoff figure
      - 332.89
 
 Each cell is two strips of NMOS diffusions, stacked 1 um apart. The bottom
-strip holds the bottom devices, two to a diffusion around a source column on
-the vss tap rail, with a dummy at each end shorted to the drain beside it
-(drain, gate and source on one net), which LVS drops. An odd last device has
-a dummy on the rail at its source end. The cascode strip above holds one
-diffusion for each cascode, with the source column, the cascode gate and the
-drain column, and a shorted dummy at each end. Its tap rail is vss as well,
+strip holds the bottom devices, two to a diffusion with a dummy on the vss
+rail between their source columns, and each drain at an end of its
+diffusion, so that no dummy loads a branch. An odd last device is drawn with
+the rail dummy beside its source. The cascode strip above holds one
+diffusion for each cascode, with a dummy shorted to the inner node (drain,
+gate and source on one net, which LVS drops), the source column, the cascode
+gate and the drain column at the end of the diffusion. Its tap rail is vss as well,
 because its tap is the substrate too. Both strips draw the branches from the
 left in the same order, which puts the reference near the middle (out1, in,
 out2, out3, and in, out1 in cascode_s). Each strip has one met2 track above

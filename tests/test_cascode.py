@@ -148,13 +148,11 @@ def test_reference_sits_near_the_middle():
 # ===========================================================================
 # cascode segments
 # ===========================================================================
-def test_cascode_segments_are_source_source_drain_drain_with_shorted_dummies(tech):
+def test_cascode_segments_are_source_source_drain_with_a_shorted_dummy(tech):
     pieces, nets = cascode.segments(2700, 500, [("out1", "out1_mid"), ("in", "in_mid")], gate="bias")
-    assert [p.columns for p in pieces] == [["out1_mid", "out1_mid", "out1", "out1"],
-                                           ["in_mid", "in_mid", "in", "in"]]
-    assert [p.gates for p in pieces] == [[shorted("out1_mid"), "bias", shorted("out1")],
-                                         [shorted("in_mid"), "bias", shorted("in")]]
-    assert nets == {shorted(net): net for net in ("out1", "out1_mid", "in", "in_mid")}
+    assert [p.columns for p in pieces] == [["out1_mid", "out1_mid", "out1"], ["in_mid", "in_mid", "in"]]
+    assert [p.gates for p in pieces] == [[shorted("out1_mid"), "bias"], [shorted("in_mid"), "bias"]]
+    assert nets == {shorted(net): net for net in ("out1_mid", "in_mid")}
     assert all((p.w, p.l) == (2700, 500) for p in pieces)
 
     strip = Strip(tech, "probe", "n", pieces, {"bias": "casc", **nets},
@@ -162,7 +160,7 @@ def test_cascode_segments_are_source_source_drain_drain_with_shorted_dummies(tec
                   sources=["out1_mid", "in_mid"])
     assert [(d.d, d.g, d.s) for d in strip.devices()] == [("out1", "casc", "out1_mid"),
                                                            ("in", "casc", "in_mid")]
-    assert strip.dummies() == 4
+    assert strip.dummies() == 2
 
 
 # ===========================================================================

@@ -233,8 +233,8 @@ def test_single_fingers_go_to_opposite_row_ends():
     assert lone == {(0, "left"): "n", (0, "right"): "p"}
     segments, nets = mirror.centroid_segments(1000, 2000, grid, lone, "vdd")
     (segment,) = segments
-    assert segment.columns[:3] == ["n", "n", "vdd"] and segment.columns[-3:] == ["vdd", "p", "p"]
-    assert nets == {mirror.shorted("n"): "n", mirror.shorted("p"): "p"}
+    assert segment.columns[:2] == ["n", "vdd"] and segment.columns[-2:] == ["vdd", "p"]
+    assert segment.gates[0] == segment.gates[-1] == "gate" and nets == {}
 
 
 @pytest.mark.parametrize("fingers, rows, message", [
@@ -254,7 +254,21 @@ def test_rows_line_up_when_one_row_has_a_single_finger():
     assert len({len(s.gates) for s in segments}) == 1
 
 
-def test_single_finger_mirrors_pair_on_a_shared_source():
+def test_single_finger_mirrors_pair_with_a_dummy_between_their_sources():
     segments, nets = mirror.singles(1900, 2300, ["fa1", "pi1a", "x1a"], "vss", "gate")
-    assert [s.columns for s in segments] == [["fa1", "fa1", "vss", "pi1a", "pi1a"], ["x1a", "x1a", "vss", "vss"]]
-    assert nets == {mirror.shorted(n): n for n in ("fa1", "pi1a", "x1a")}
+    assert [s.columns for s in segments] == [["fa1", "vss", "vss", "pi1a"], ["x1a", "vss", "vss"]]
+    assert [s.gates for s in segments] == [["gate", mirror.DUMMY, "gate"], ["gate", mirror.DUMMY]]
+    assert nets == {}
+
+
+def test_no_dummy_loads_a_signal_net(built):
+    _, found = built
+    for group in found.values():
+        for strip in group:
+            for segment in strip.segments:
+                for k, name in enumerate(segment.gates):
+                    if name == mirror.DUMMY:
+                        continue
+                    net = strip.gate_nets[name]
+                    if segment.columns[k] == segment.columns[k + 1] == net:
+                        assert net in do_cdta.QUIET or net in {s for _, s in do_cdta.CASCODES}, (strip.name, net)

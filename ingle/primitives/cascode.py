@@ -126,13 +126,14 @@ def fingers(size):
 # layout
 # ===========================================================================
 def segments(w, l, devices, gate="cascode"):
-    """One diffusion per cascode device, given as (drain, source): [s, s, d, d]
-    with a dummy shorted to each column net. Returns the segments and the gate
-    nets of their shorted dummies."""
+    """One diffusion per cascode device, given as (drain, source): [s, s, d],
+    with a dummy shorted to the inner source node and the drain at the end of
+    the diffusion, so that no dummy loads the output. Returns the segments
+    and the gate nets of their shorted dummies."""
     out, nets = [], {}
     for drain, source in devices:
-        nets.update({shorted(drain): drain, shorted(source): source})
-        out.append(Segment(w, l, [shorted(source), gate, shorted(drain)], [source, source, drain, drain]))
+        nets[shorted(source)] = source
+        out.append(Segment(w, l, [shorted(source), gate], [source, source, drain]))
     return out, nets
 
 

@@ -77,21 +77,20 @@ def shorted(net):
 
 
 def singles(w, l, drains, rail, gate="gate"):
-    """Segments of one-finger mirror devices, two to a diffusion around a shared
-    source on the rail, [a, a, rail, b, b], with a dummy shorted to each drain
-    at the ends. An odd last device has a DUMMY on the rail at its source end.
-    Returns the segments and the gate nets of their shorted dummies."""
-    segments, nets = [], {}
+    """Segments of one-finger mirror devices, two to a diffusion with a DUMMY
+    on the rail between their sources, [a, rail, rail, b]. Each drain lies at
+    an end of its diffusion, so that no dummy loads a signal net, and every
+    device has the same neighbours. An odd last device is drawn as
+    [a, rail, rail]. Returns the segments and the gate nets of their shorted
+    dummies, of which there are none."""
+    segments = []
     for i in range(0, len(drains), 2):
         pair = drains[i:i + 2]
-        nets.update({shorted(net): net for net in pair})
         if len(pair) == 2:
-            a, b = pair
-            segments.append(Segment(w, l, [shorted(a), gate, gate, shorted(b)], [a, a, rail, b, b]))
+            segments.append(Segment(w, l, [gate, DUMMY, gate], [pair[0], rail, rail, pair[1]]))
         else:
-            a = pair[0]
-            segments.append(Segment(w, l, [shorted(a), gate, DUMMY], [a, a, rail, rail]))
-    return segments, nets
+            segments.append(Segment(w, l, [gate, DUMMY], [pair[0], rail, rail]))
+    return segments, {}
 
 
 def _interleave(counts):
@@ -165,33 +164,18 @@ def centroid(fingers, rows):
 
 def centroid_segments(w, l, grid, lone, rail, gate="gate"):
     """One segment per row of a centroid() grid: DUMMY fingers on the rail at
-    both ends, a dummy unit as two more, and a single finger at a row end with
-    a dummy shorted to its drain beyond it. Rows without a single finger at an
-    end where another row has one get one more DUMMY there, so that the units
-    of every row line up."""
-    ends = {side for _, side in lone}
-    segments, nets = [], {}
+    both ends and a dummy unit as two more. A single finger takes the place
+    of the end DUMMY of its row, with its drain at the end of the diffusion,
+    so that the units of every row line up. Returns the segments and the gate
+    nets of their shorted dummies, of which there are none."""
+    segments = []
     for r, row in enumerate(grid):
         left, right = lone.get((r, "left")), lone.get((r, "right"))
-        if left:
-            nets[shorted(left)] = left
-            gates, columns = [shorted(left), gate], [left, left, rail]
-        else:
-            gates, columns = [DUMMY], [rail, rail]
-            if "left" in ends:
-                gates, columns = [DUMMY, DUMMY], [rail, rail, rail]
+        gates, columns = ([gate], [left, rail]) if left else ([DUMMY], [rail, rail])
         for net in row:
             gates += [gate, gate] if net else [DUMMY, DUMMY]
             columns += [net or rail, rail]
-        if right:
-            nets[shorted(right)] = right
-            gates += [gate, shorted(right)]
-            columns += [right, right]
-        else:
-            gates.append(DUMMY)
-            columns.append(rail)
-            if "right" in ends:
-                gates.append(DUMMY)
-                columns.append(rail)
+        gates.append(gate if right else DUMMY)
+        columns.append(right or rail)
         segments.append(Segment(w, l, gates, columns))
-    return segments, nets
+    return segments, {}
