@@ -386,8 +386,8 @@ table.
      - Open. Every port of the DO-CDTA, among them z1 (node 1) and z2
        (node 2), reaches metal at the bottom edge of the DO-CDTA as a met3
        pin, so that the qosc top cell can join and label it (DO-CDTA
-       layout, section 2). On the schematic the benches inject at xq.node1, a net of
-       netlist/qosc.spice. The start-up, tran and tune benches write
+       layout, section 2). On the schematic the benches inject at
+       xq.node1, a net of netlist/qosc.spice. The start-up, tran and tune benches write
        v(xq.node1), but no post script (benches/post.py, with the figures of
        ingle/measure/bench.py) compares it with an operating-point voltage,
        and no test renders a bench against a netlist without node1 and

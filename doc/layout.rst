@@ -11,8 +11,7 @@ primitive library. The generator reads the finger sizes and counts of
 design/do_cdta.toml and holds its own table of drains, gates and sources,
 written apart from the schematic template, so that LVS compares two
 descriptions. ``make layouts`` writes build/gds/do_cdta.gds. The figures of
-this document were made at commit 16d1468 unless a section names another
-run.
+sections 1 to 4 were made at commit 805fdcd, and each names its command.
 
 1. Floorplan
 ============
@@ -51,7 +50,7 @@ come first.
      - 16 fingers of 0.42 um by 2 um
      - P-substrate ring of its own
    * - NMOS fold, inversion and input mirrors, Vref and cascode diodes
-     - 3
+     - 2
      - 23 one-finger devices
      - none
    * - Vref decap
@@ -65,8 +64,9 @@ come first.
 
 The blocks are placed 1 um apart, measured between their drawn shapes. The
 PMOS strips share one N-well ring, whose well covers all of them. The
-outline is 81.325 um by 132.110 um and its area is 10744 um2 (signoff
-figure do_cdta.area_um2 of the run in section 4).
+outline is 81.325 um by 128.815 um and its area is 10476 um2 (signoff
+figure do_cdta.area_um2 of the run in section 4). The cell holds the 241
+devices of the schematic and 49 dummies.
 
 2. Routing
 ==========
@@ -159,9 +159,9 @@ at its source).
 4. Sign-off and ring check
 ==========================
 
-``signoff run signoff/qosc.toml`` at commit 16d1468 passed do_cdta in drc
-(KLayout deck and Magic), in lvs (241 devices and 13 ports match) and in pex
-(1190 fF of wiring). The oscillator's top cell is not drawn yet, and
+``signoff run signoff/qosc.toml --only drc,lvs,pex`` at commit 805fdcd
+passed do_cdta in drc (KLayout deck and Magic), in lvs (241 devices and 13
+ports match) and in pex (1115 fF of wiring). The oscillator's top cell is not drawn yet, and
 signoff/qosc.toml keeps it on its schematic (layout = "" for qosc), so its
 rows still run on the schematic and wait for the top cell on the pending
 list.
