@@ -198,11 +198,10 @@ copy and expects the quad to have no tap ring while pair 1 still passes.
 The extraction of the DO-CDTA layout gives each net its wiring capacitors
 (to vss, to vdd and to the other nets) and each device its drain and source
 area and perimeter. All figures of this section were made by ``make
-layout-caps`` at commit 8805e7a, which runs ``signoff extract
+layout-caps`` at commit 805fdcd, which runs ``signoff extract
 signoff/qosc.toml do_cdta`` and then ``python -m ingle.design.wiring
-build/extracted/do_cdta.spice``. The layout still holds the stand-in quad and
-decap primitives. The wiring will move when the library versions land, and
-the same command then remakes the figures below.
+build/extracted/do_cdta.spice``. The layout of that commit holds the library
+quad and decap primitives and the dummies described in section 3.
 
 Nets are named as in the oscillator. Node 1 is z1, node 2 joins z2 and x1b, n
 joins x1a and p joins x2a, because the oscillator ties those ports together.
@@ -244,213 +243,220 @@ table (capacitances in fF, areas in um2, perimeters in um).
      - Added
    * - node1
      - z1
-     - 3.97
-     - 4.36
-     - 18.51
-     - node2 (5.92)
-     - 13.80
-     - 70.7
-     - 14.96
-     - 13.68
+     - 3.35
+     - 2.83
+     - 18.81
+     - fa1 (5.34)
+     - 4.60
+     - 23.6
+     - 0.00
+     - 4.56
      - 13.18
-     - 307 %
+     - 224 %
    * - node2
      - z2, x1b
-     - 7.41
-     - 7.64
-     - 32.30
-     - node1 (5.92)
-     - 25.29
-     - 130.9
-     - 25.66
-     - 25.28
+     - 7.04
+     - 4.86
+     - 31.64
+     - io1 (5.79)
+     - 7.85
+     - 40.8
+     - 0.00
+     - 7.88
      - 25.76
-     - 282 %
+     - 200 %
    * - fa1
      - fa1
-     - 5.00
-     - 1.99
-     - 22.15
-     - pb (7.90)
-     - 5.60
-     - 37.2
-     - 4.37
-     - 6.51
+     - 4.60
+     - 1.96
+     - 20.55
+     - pb (7.82)
+     - 3.25
+     - 22.2
+     - 0.00
+     - 3.63
      - 73.72
-     - 48 %
+     - 42 %
    * - fa2
      - fa2
-     - 5.38
+     - 3.99
      - 1.80
-     - 29.75
-     - pb (8.93)
-     - 4.81
-     - 32.6
-     - 4.78
-     - 5.65
+     - 29.87
+     - pb (9.15)
+     - 2.73
+     - 18.9
+     - 0.00
+     - 3.07
      - 53.60
-     - 79 %
+     - 72 %
    * - fa3
      - fa3
-     - 5.49
-     - 1.64
-     - 22.20
-     - fb3 (6.91)
-     - 4.15
-     - 29.4
-     - 2.58
-     - 4.87
+     - 3.89
+     - 1.66
+     - 24.68
+     - fb3 (7.07)
+     - 2.54
+     - 18.0
+     - 0.00
+     - 2.85
      - 29.71
-     - 115 %
+     - 111 %
    * - fb1
      - fb1
-     - 6.59
-     - 2.25
-     - 22.82
-     - n (6.10)
-     - 5.60
-     - 37.2
-     - 4.37
-     - 6.51
+     - 5.41
+     - 2.16
+     - 22.33
+     - pb (5.81)
+     - 3.25
+     - 22.2
+     - 0.00
+     - 3.63
      - 98.65
-     - 39 %
+     - 34 %
    * - fb2
      - fb2
-     - 6.50
-     - 1.76
-     - 26.60
-     - fa2 (8.66)
-     - 4.81
-     - 32.6
-     - 4.78
-     - 5.64
+     - 4.79
+     - 1.71
+     - 27.63
+     - vref (7.60)
+     - 2.73
+     - 18.9
+     - 0.00
+     - 3.07
      - 53.77
-     - 75 %
+     - 69 %
    * - fb3
      - fb3
-     - 4.41
-     - 1.27
-     - 21.35
-     - fa3 (6.91)
-     - 4.15
-     - 29.4
-     - 2.58
-     - 4.86
+     - 6.49
+     - 1.28
+     - 21.14
+     - fa3 (7.07)
+     - 2.54
+     - 18.0
+     - 0.00
+     - 2.85
      - 29.57
-     - 108 %
+     - 107 %
    * - n
      - n, x1a
-     - 8.86
-     - 6.44
-     - 35.50
-     - pb (9.25)
-     - 18.23
-     - 106.1
-     - 17.06
-     - 19.22
+     - 6.93
+     - 5.36
+     - 37.62
+     - pb (9.37)
+     - 6.57
+     - 38.9
+     - 0.00
+     - 6.91
      - 122.21
-     - 57 %
+     - 46 %
    * - p
      - p, x2a
-     - 7.57
-     - 8.06
-     - 41.12
-     - pb (14.17)
-     - 16.89
-     - 99.4
-     - 21.28
-     - 18.02
+     - 6.91
+     - 6.24
+     - 35.60
+     - pp (8.39)
+     - 6.13
+     - 36.8
+     - 0.00
+     - 6.50
      - 60.96
-     - 123 %
+     - 91 %
    * - pi1a
      - pi1a
-     - 2.11
-     - 6.77
-     - 12.68
-     - node2 (3.16)
-     - 9.82
-     - 52.2
-     - 13.71
-     - 9.68
+     - 1.93
+     - 5.76
+     - 11.38
+     - io1 (4.68)
+     - 2.92
+     - 15.6
+     - 0.00
+     - 2.91
      - 142.76
-     - 22 %
+     - 15 %
    * - pi1b
      - pi1b
-     - 2.01
-     - 5.66
-     - 12.48
-     - fa2 (4.79)
-     - 9.82
-     - 52.2
-     - 13.71
-     - 9.68
+     - 0.80
+     - 4.54
+     - 14.08
+     - fb1 (5.45)
+     - 2.92
+     - 15.6
+     - 0.00
+     - 2.91
      - 95.67
-     - 31 %
+     - 23 %
    * - pi2b
      - pi2b
-     - 7.38
-     - 5.71
-     - 7.44
-     - p (3.37)
-     - 8.11
-     - 44.1
-     - 14.01
-     - 8.08
+     - 3.88
+     - 5.56
+     - 7.52
+     - p (2.36)
+     - 2.42
+     - 13.2
+     - 0.00
+     - 2.43
      - 94.16
-     - 30 %
+     - 21 %
    * - pi3b
      - pi3b
-     - 2.58
-     - 4.27
-     - 17.75
-     - p (3.30)
-     - 5.48
-     - 31.6
-     - 6.63
-     - 5.60
+     - 7.18
+     - 3.61
+     - 6.17
+     - p (2.55)
+     - 1.64
+     - 9.5
+     - 0.00
+     - 1.69
      - 42.01
-     - 72 %
+     - 44 %
    * - pp
      - pp
-     - 3.87
-     - 7.77
-     - 19.57
-     - p (8.82)
-     - 15.72
-     - 80.3
-     - 18.88
-     - 15.23
+     - 2.95
+     - 6.50
+     - 21.64
+     - p (8.39)
+     - 4.66
+     - 23.9
+     - 0.00
+     - 4.56
      - 276.52
-     - 17 %
+     - 13 %
    * - cn
      - cn
-     - 2.50
+     - 2.46
      - 0.00
-     - 14.87
-     - c1b (3.07)
-     - 8.16
-     - 44.7
-     - 6.62
-     - 11.17
+     - 7.24
+     - pi1a (2.74)
+     - 6.36
+     - 34.9
+     - 1.35
+     - 8.71
      -
      -
 
-Node 1 and node 2 couple by 5.92 fF, all of it between z1 and z2 (x1b has
-no capacitor to z1). Their wiring of 26.8 fF and 47.4 fF is 0.9 % of C1 and
-1.7 % of C2 (3.09 pF and 2.85 pF at tt, Sizing report, section 1). The
-large added share of those two rows is taken over the small capacitance of
-the DO-CDTA and not over the node. The diode nodes carry 20 fF (pi1b) to
-57 fF (p) of wiring, near the 10 to 50 fF that finding R16 of the design
-review assumed. With the junctions their capacitance grows by 17 % (pp) to
-123 % (p), which lowers their poles by 15 % to 55 %. p, fa3 and fb3 more
-than double.
+Node 1 and node 2 couple by 3.20 fF, all of it between z1 and z2 (x1b has
+no capacitor to z1). Each node has a larger neighbour than the other node,
+fa1 (5.34 fF) for node 1 and io1 (5.79 fF) for node 2. Their wiring of
+25.0 fF and 43.5 fF is 0.8 % of C1 and 1.5 % of C2 (3.09 pF and 2.85 pF at
+tt, Sizing report, section 1). The large added share of those two rows is
+taken over the small capacitance of the DO-CDTA and not over the node. The
+diode nodes carry 17 fF (pi2b and pi3b) to 50 fF (n) of wiring, within the
+10 to 50 fF that finding R16 of the design review assumed. With the
+junctions their capacitance grows by 13 % (pp) to 111 % (fa3), which lowers
+their poles by 11 % to 53 %. fa3 and fb3 more than double.
 
-Each dummy of the layout (78 of the 319 extracted devices) has its drain,
-source and gate on one net, and its gate capacitance to the body loads that
-net. Node 1 carries 15.0 um2 of dummy gate and node 2 25.7 um2. No column
-gives that capacitance, because the loop model has no operating point of the
-dummies. Its effect on the loop is given by the dummies netlist in the next
-section.
+The extracted netlist of the same run holds 290 devices, and 49 of them are
+dummies whose drain, gate and source sit on one net. Of the dummies, 38 lie
+wholly on a rail (25 on vss and 13 on vdd) and load no signal net. The other
+11 are the shorted dummies of section 3, one on the inner source node of each
+of the seven cascodes (cn, c1b, c1c, c2b, cz1, cz2 and cz3, 1.35 um2 of gate
+each) and two on each tail (t1 and t2, 1.68 um2 of gate each). Node 1,
+node 2 and the diode nodes carry no dummy gate, and cn is the only net of
+the table with one. No column gives the dummies' capacitance, because the
+loop model has no operating point of the dummies. The dummies netlist of the
+next section adds the 11 shorted dummies. Against the junctions netlist it
+raises eps_eq by about 0.0001 (loop admittance and all poles) and lowers the
+frequency by less than 0.01 % at every condition.
 
 5.2 Loop model with the extracted wiring
 ----------------------------------------
@@ -464,7 +470,7 @@ schematic
     section 5.
 
 wiring
-    The schematic with the 520 extracted wiring capacitors added inside the
+    The schematic with the 514 extracted wiring capacitors added inside the
     do_cdta subcircuit.
 
 junctions
@@ -475,8 +481,9 @@ junctions
     finger width back.
 
 dummies
-    The junctions netlist with the extracted dummies on signal nets added as
-    devices, without areas of their own.
+    The junctions netlist with the 11 extracted dummies on signal nets (the
+    tails and the cascode inner nodes) added as devices, without areas of
+    their own.
 
 The figures take the extraction as follows.
 
@@ -525,31 +532,31 @@ degrees).
      - +0.471
    * - tt_nominal
      - wiring
-     - 1.1600
-     - 1.1382
-     - +0.1741
-     - +0.1871
-     - +0.1858
-     - +1.534
-     - +1.469
+     - 1.1621
+     - 1.1412
+     - +0.1735
+     - +0.1909
+     - +0.1896
+     - +1.463
+     - +1.292
    * - tt_nominal
      - junctions
-     - 1.1503
-     - 1.1287
-     - +0.1781
-     - +0.1909
-     - +0.1897
-     - +1.669
-     - +1.637
+     - 1.1588
+     - 1.1379
+     - +0.1756
+     - +0.1931
+     - +0.1918
+     - +1.531
+     - +1.388
    * - tt_nominal
      - dummies
      -
-     - 1.1119
+     - 1.1379
      -
-     - +0.1981
-     - +0.1969
+     - +0.1932
+     - +0.1919
      -
-     - +1.777
+     - +1.368
    * - tt_1v62_nominal
      - schematic
      - 1.1656
@@ -561,31 +568,31 @@ degrees).
      - +0.283
    * - tt_1v62_nominal
      - wiring
-     - 1.1416
-     - 1.1200
-     - +0.1540
-     - +0.1673
-     - +0.1661
-     - +1.342
-     - +1.271
+     - 1.1436
+     - 1.1229
+     - +0.1534
+     - +0.1711
+     - +0.1699
+     - +1.272
+     - +1.096
    * - tt_1v62_nominal
      - junctions
-     - 1.1319
-     - 1.1105
-     - +0.1580
-     - +0.1712
-     - +0.1700
-     - +1.478
-     - +1.440
+     - 1.1404
+     - 1.1197
+     - +0.1556
+     - +0.1733
+     - +0.1721
+     - +1.340
+     - +1.193
    * - tt_1v62_nominal
      - dummies
      -
-     - 1.0932
+     - 1.1197
      -
-     - +0.1780
-     - +0.1770
+     - +0.1734
+     - +0.1722
      -
-     - +1.579
+     - +1.171
    * - ss_cold_nominal
      - schematic
      - 1.0865
@@ -597,31 +604,31 @@ degrees).
      - +0.159
    * - ss_cold_nominal
      - wiring
-     - 1.0678
-     - 1.0484
-     - +0.1173
-     - +0.1315
-     - +0.1316
-     - +1.020
-     - +0.967
+     - 1.0694
+     - 1.0507
+     - +0.1169
+     - +0.1349
+     - +0.1351
+     - +0.961
+     - +0.825
    * - ss_cold_nominal
      - junctions
-     - 1.0596
-     - 1.0404
-     - +0.1207
-     - +0.1348
-     - +0.1350
-     - +1.142
-     - +1.122
+     - 1.0667
+     - 1.0480
+     - +0.1187
+     - +0.1369
+     - +0.1370
+     - +1.021
+     - +0.912
    * - ss_cold_nominal
      - dummies
      -
-     - 1.0256
+     - 1.0480
      -
-     - +0.1404
-     - +0.1406
+     - +0.1370
+     - +0.1371
      -
-     - +1.252
+     - +0.898
    * - ff_hot_nominal
      - schematic
      - 1.2330
@@ -633,31 +640,31 @@ degrees).
      - +0.701
    * - ff_hot_nominal
      - wiring
-     - 1.2021
-     - 1.1783
-     - +0.2168
-     - +0.2284
-     - +0.2266
-     - +1.942
-     - +1.896
+     - 1.2046
+     - 1.1819
+     - +0.2161
+     - +0.2327
+     - +0.2308
+     - +1.859
+     - +1.683
    * - ff_hot_nominal
      - junctions
-     - 1.1915
-     - 1.1680
-     - +0.2211
-     - +0.2325
-     - +0.2307
-     - +2.082
-     - +2.068
+     - 1.2011
+     - 1.1784
+     - +0.2183
+     - +0.2350
+     - +0.2331
+     - +1.930
+     - +1.784
    * - ff_hot_nominal
      - dummies
      -
-     - 1.1494
+     - 1.1783
      -
-     - +0.2411
-     - +0.2393
+     - +0.2351
+     - +0.2332
      -
-     - +2.215
+     - +1.757
    * - ff_hot_1v62_nominal
      - schematic
      - 1.2056
@@ -669,58 +676,65 @@ degrees).
      - +0.353
    * - ff_hot_1v62_nominal
      - wiring
-     - 1.1759
-     - 1.1525
-     - +0.1881
-     - +0.2002
-     - +0.1984
-     - +1.601
-     - +1.533
+     - 1.1784
+     - 1.1561
+     - +0.1874
+     - +0.2045
+     - +0.2026
+     - +1.519
+     - +1.324
    * - ff_hot_1v62_nominal
      - junctions
-     - 1.1652
-     - 1.1420
-     - +0.1924
-     - +0.2044
-     - +0.2026
-     - +1.744
-     - +1.709
+     - 1.1748
+     - 1.1525
+     - +0.1897
+     - +0.2069
+     - +0.2049
+     - +1.592
+     - +1.427
    * - ff_hot_1v62_nominal
      - dummies
      -
-     - 1.1225
+     - 1.1524
      -
-     - +0.2126
-     - +0.2108
+     - +0.2070
+     - +0.2051
      -
-     - +1.854
+     - +1.395
 
-The wiring raises eps_eq by 0.018 to 0.026 in the model and by 0.021 to 0.030
-in all poles, lowers the frequency by 2.2 % to 3.1 % (all poles) and raises
-the phase error by 0.70 to 0.98 degrees in the model. The junctions add about
-0.004 to eps_eq and 0.12 to 0.14 degrees to the model's phase error, and the
-dummies another 0.006 to 0.009 of eps_eq (all poles) and 1.4 % to 1.7 % less
-frequency. With the wiring and the junctions the model lies within 0.015 of
-all poles in eps_eq and 2.1 % in frequency, against 0.011 and 1.4 % on the
-schematic. That is inside the bounds of its comparison with the schematic
-(0.03 and 5 %).
+The wiring raises eps_eq by 0.017 to 0.025 in the model and by 0.025 to 0.034
+in all poles, lowers the frequency by 2.0 % to 2.8 % (all poles) and raises
+the phase error by 0.64 to 0.90 degrees in the model. The junctions add about
+0.002 to eps_eq and 0.06 to 0.07 degrees to the model's phase error, and
+lower the frequency by about 0.3 %. The dummies add about 0.0001 to eps_eq and
+move the frequency by less than 0.01 % (all poles). The .ac phase error of
+the dummies rows lies 0.01 to 0.03 degrees under that of the junctions rows
+because it is read at the all-poles frequency, which is 1.8 % to 1.9 % below
+the model frequency at which the junctions rows are read. With the wiring and
+the junctions the model lies within 0.018 of all poles in eps_eq and 1.9 % in
+frequency, against 0.011 and 1.4 % on the schematic. That is inside the
+bounds of its comparison with the schematic (0.03 and 5 %).
 
 The model with the wiring of one part of the nets alone gives the shares at
-tt. The diode nodes raise eps_eq by 0.033 and the phase error by 0.81
-degrees, while node 1 and node 2 with their coupling lower eps_eq by 0.011 and
-raise the phase error by 0.05 degrees. The tails change neither. The loop lag
-of the slower mirror poles therefore moves eps_eq and the phase, and the
-capacitance of node 1 and node 2 moves them far less. At ss_cold and 1.62 V the
-model gives +2.60e-4 of eps_eq per fF on node 1, -3.14e-4 per fF on node 2 and
--3.65e-4 per fF of coupling, against +2.7e-4, -3.2e-4 and -3.6e-4 from the
-loop admittance in finding R17 of the design review.
+tt. The diode nodes raise eps_eq by 0.031 and the phase error by 0.76
+degrees, while node 1 and node 2 with their coupling lower eps_eq by 0.009 and
+raise the phase error by 0.02 degrees. The tails lower eps_eq by 0.0002 and
+the phase error by 0.003 degrees. The loop lag of the slower mirror poles
+therefore sets most of the change, and the capacitance of node 1 and node 2
+moves eps_eq by less than a third as much and the phase far less. At ss_cold
+and 1.62 V the model gives +2.60e-4 of eps_eq per fF on node 1, -3.14e-4 per
+fF on node 2 and -3.65e-4 per fF of coupling, against +2.7e-4, -3.2e-4 and
+-3.6e-4 from the loop admittance in finding R17 of the design review.
 
 At the nominal bias the schematic met two sizing targets (Sizing report,
 section 4) that the wiring alone takes out of reach. eps_eq at ff_hot and
-1.98 V is 0.217 in the model and 0.227 in all poles, over the ceiling of 0.2
-(0.191 on the schematic). The model's nominal phase error is 1.94 degrees at
-ff_hot and 1.98 V, 1.60 at ff_hot and 1.62 V and 1.53 at tt, over the
-1.5 degree target (0.96 at most on the schematic), and with the junctions
-and the dummies the .ac phase error reaches 2.2 degrees at ff_hot. eps_eq
-rises at all five conditions, ss_cold included. Its floor was not rechecked,
-because sigma(eps) was not rerun.
+1.98 V is 0.216 in the model and 0.231 in all poles, over the ceiling of 0.2
+(0.191 on the schematic). At ff_hot and 1.62 V the model stays under the
+ceiling (0.187), while all poles give 0.203. The model's nominal phase error
+with the wiring is 1.86 degrees at ff_hot and 1.98 V and 1.52 at ff_hot and
+1.62 V, over the 1.5 degree target (0.96 at most on the schematic), and
+1.46 at tt and 1.8 V, under it. With the junctions the model's phase error
+at tt and 1.8 V rises to 1.53 degrees and exceeds the target as well, and the
+.ac phase error reaches 1.78 degrees at ff_hot and 1.98 V. eps_eq rises at all
+five conditions, ss_cold included. Its floor was not rechecked, because
+sigma(eps) was not rerun.
