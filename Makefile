@@ -80,10 +80,11 @@ pair-caps: layouts
 	$(PY) -m ingle.measure.parasitics build/extracted/diffpair_s.spice build/extracted/diffpair_m.spice \
 	    build/extracted/diffpair_l.spice
 
-# extracted node capacitances of the DO-CDTA, and the loop model with them
+# extracted node capacitances of the DO-CDTA, and the loop model with them,
+# numpy held to one thread beside the ngspice workers
 layout-caps: layouts
 	signoff extract signoff/qosc.toml do_cdta
-	$(PY) -m ingle.design.wiring build/extracted/do_cdta.spice
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m ingle.design.wiring build/extracted/do_cdta.spice
 
 # one start-up run at ss_cold, nominal sample, on one core
 bench-time: netlists

@@ -409,9 +409,12 @@ table.
        its extraction (Layout primitives, section 3). The unit in
        design/do_cdta.toml is still 10.75 um, because the sizing code
        (ingle/design/sizing.py) sets the unit side from the MiM density
-       alone. tune.f_high_mhz and tran.freq_mhz after extraction, beside the
-       schematic figures in the Bench report, come with the oscillator top
-       cell (step 6). tune_high and freq_typ wait for the layout in the
+       alone. The wiring of the DO-CDTA layout alone lowers the pole pair
+       frequency of the loop model's second simulation by 2.0 % to 2.8 % at
+       the nominal bias (DO-CDTA layout, section 5.2), before the MiM array
+       adds its own. tune.f_high_mhz and tran.freq_mhz after extraction,
+       beside the schematic figures in the Bench report, come with the
+       oscillator top cell (step 6). tune_high and freq_typ wait for the layout in the
        pending list.
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by

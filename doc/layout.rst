@@ -17,8 +17,8 @@ sections 1 to 4 were made at commit 805fdcd, and each names its command.
 ============
 
 The cell is a stack of transistor strips (Layout primitives, section 1),
-each a row of diffusions of one kind over its own tap strip. The blocks are listed from the bottom edge upwards in the
-following table. Node 1 (z1) and node 2 (z2) leave the cell at the bottom
+each a row of diffusions of one kind over its own tap strip. The blocks are
+listed from the bottom edge upwards in the following table. Node 1 (z1) and node 2 (z2) leave the cell at the bottom
 edge towards the MiM array of the oscillator, so the blocks that hold them
 come first.
 
@@ -185,8 +185,9 @@ pairs, whose boxes the generator prints (``python -m ingle.cells.do_cdta
 
 The [[fault]] ring_deleted of signoff/qosc.toml (tests/faults/
 quad_ring_deleted.patch) removes the quad's ring and keeps pair 1's ring and
-the N-well ring. ``make check-rings`` then printed "rings: FAIL", which
-signoff counted as caught. tests/test_do_cdta.py builds the same patched
+the N-well ring. In ``bash .ci/run`` on a clean clone at commit 16d1468, which
+ran ``signoff run signoff/qosc.toml`` whole, ``make check-rings`` then
+printed "rings: FAIL" in the patched copy, which signoff counted as caught. tests/test_do_cdta.py builds the same patched
 copy and expects the quad to have no tap ring while pair 1 still passes.
 
 5. Extracted node capacitances

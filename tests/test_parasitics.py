@@ -176,3 +176,14 @@ def test_node2_of_the_extracted_do_cdta_by_hand(root):
     sides = junctions(parsed)
     assert sides[("x1b", "n")] == pytest.approx((0.567 + 0.567 + 2.268, 3.12 + 3.12 + 12.48), rel=1e-12)
     assert sides[("x1b", "p")] == pytest.approx((1.0605 + 1.0605 + 4.242, 5.47 + 5.47 + 21.88), rel=1e-12)
+
+
+@pytest.mark.parametrize("params", ["l=1", "w=1"])
+def test_dummy_without_its_size_fails(tmp_path, params):
+    path = tmp_path / "dummy.spice"
+    path.write_text(".subckt cell a vss\n"
+                    "X0 a a a vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 " + params + "\n"
+                    "X1 a vss vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=1 l=1\n"
+                    "C0 a vss 1e-15\n.ends\n")
+    with pytest.raises(ParasiticError, match="dummy on a has no w or l"):
+        node_figures(parse(path), ["a"])

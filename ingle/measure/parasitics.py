@@ -136,13 +136,17 @@ def junctions(parsed, merge=None):
 
 def dummies(parsed, merge=None):
     """{net: gate area in um2} of the devices whose four terminals but the
-    body sit on one net, the dummies tied to that net."""
+    body sit on one net, the dummies tied to that net. A dummy without its
+    w or l is an error."""
     merge = merge or {}
     found = {}
     for device in parsed["devices"]:
         if device["d"] == device["g"] == device["s"]:
+            params = device["params"]
+            if "w" not in params or "l" not in params:
+                raise ParasiticError(f"dummy on {device['d']} has no w or l")
             net = merge.get(device["d"], device["d"])
-            found[net] = found.get(net, 0.0) + device["params"].get("w", 0.0) * device["params"].get("l", 0.0)
+            found[net] = found.get(net, 0.0) + params["w"] * params["l"]
     return found
 
 
