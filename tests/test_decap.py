@@ -7,6 +7,7 @@ from collections import Counter
 import pytest
 
 from ingle.primitives import decap
+from ingle.primitives import strip as strip_module
 from ingle.primitives.row import DUMMY
 from ingle.tech.templates import GeometryError
 from netlist import primitives as schematic
@@ -46,7 +47,7 @@ def test_width_at_the_kit_minimum_is_drawn(tech, monkeypatch):
 
 
 def test_least_width_is_the_kits(tech):
-    assert decap.MIN_WIDTH == tech.rule("difftap.2")
+    assert strip_module.MIN_WIDTH == tech.rule("difftap.2")
 
 
 @pytest.mark.parametrize("fingers", [0, -1, 2.0, "2", None])

@@ -8,6 +8,7 @@ import pytest
 
 from ingle.checks import rings as check
 from ingle.primitives import quad, ring
+from ingle.primitives import strip as strip_module
 from ingle.tech.templates import GeometryError
 from netlist import primitives as schematic
 
@@ -62,7 +63,7 @@ def test_width_at_the_kit_minimum_is_drawn(tech, monkeypatch):
 
 
 def test_least_width_is_the_kits(tech):
-    assert quad.MIN_WIDTH == tech.rule("difftap.2")
+    assert strip_module.MIN_WIDTH == tech.rule("difftap.2")
 
 
 @pytest.mark.parametrize("fingers", [3, 5])

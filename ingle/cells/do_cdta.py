@@ -140,8 +140,9 @@ def nbias_strips(tech, sizes, span):
 
 
 def pbias_strips(tech, sizes, span):
+    """One strip per matched set, every set of the one PMOS reference's size."""
     gate, rail, rows = PBIAS
-    w, l = _common(sizes, [role for row in rows for role in row.values()], "p")
+    _common(sizes, [role for row in rows for role in row.values()], "p")
     return [strip for r, row in enumerate(rows)
             for strip in bias_strips(tech, sizes, gate, rail, row, 1, "p", f"pbias{r}_", span)]
 
@@ -211,9 +212,7 @@ def quad_strip(tech, sizes, span):
     roles = QUAD["roles"]
     w, l = _common(sizes, roles.values(), "n")
     fingers = {half: sizes[role]["fingers"] for half, role in roles.items()}
-    found = quad.strip(tech, "quad", fingers, w, l, QUAD["nets"])
-    return Strip(tech, found.name, found.kind, found.segments, found.gate_nets, found.above, found.rail,
-                 below=found.below, sources=found.sources, span=span)
+    return quad.strip(tech, "quad", fingers, w, l, QUAD["nets"], span=span)
 
 
 def decap_strips(tech, sizes, span):
@@ -224,9 +223,7 @@ def decap_strips(tech, sizes, span):
     for r in range(rows):
         count = min(per_row, left)
         left -= count
-        found = decap.strip(tech, f"decap{r}", count, dev["w"], dev["l"], gate=gate, rail="vss")
-        out.append(Strip(tech, found.name, found.kind, found.segments, found.gate_nets, found.above,
-                         found.rail, sources=found.sources, span=span))
+        out.append(decap.strip(tech, f"decap{r}", count, dev["w"], dev["l"], gate=gate, rail="vss", span=span))
     return out
 
 

@@ -1,11 +1,10 @@
 # ---------------------------------------------------------------------------
 # quad.py: common-centroid NMOS quad on one tail
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass
-
 from ingle.tech.templates import GeometryError
 
 from .strip import Segment, Strip
+from .strip import describe as strip_size
 
 # cell: (fingers per half, finger w, l in nm)
 SIZES = {
@@ -13,9 +12,6 @@ SIZES = {
     "m": (4, 420, 2000),
     "l": (8, 420, 2000),
 }
-
-# least finger width, the kit's difftap.2
-MIN_WIDTH = 420
 
 FINGERS_PER_UNIT = 2
 
@@ -39,26 +35,9 @@ BELOW = ["g1", "g2"]
 TAIL = "T"
 
 
-@dataclass(frozen=True)
-class Size:
-    """One quad: fingers per half, finger w and l in nm."""
-    fingers: int
-    w: int
-    l: int
-
-
 def describe(size):
     """The checked description of one quad size."""
-    if size not in SIZES:
-        raise GeometryError(f"no quad size {size!r} (known: {', '.join(SIZES)})")
-    entry = SIZES[size]
-    if (not isinstance(entry, tuple) or len(entry) != 3
-            or any(isinstance(v, bool) or not isinstance(v, int) or v <= 0 for v in entry)):
-        raise GeometryError(f"quad size {size}: {entry!r} is not three positive whole numbers "
-                            "(fingers per half, w and l in nm)")
-    found = Size(*entry)
-    if found.w < MIN_WIDTH:
-        raise GeometryError(f"quad size {size}: finger width {found.w} nm is below {MIN_WIDTH} nm")
+    found = strip_size(SIZES, size, "quad", "fingers per half")
     if found.fingers % FINGERS_PER_UNIT:
         raise GeometryError(f"quad size {size}: {found.fingers} fingers per half are odd, "
                             "and a unit is two fingers")
@@ -99,10 +78,10 @@ def units(fingers):
     return left + middle + left[::-1]
 
 
-def strip(tech, name, fingers, w, l, nets, rail="vss"):
+def strip(tech, name, fingers, w, l, nets, rail="vss", span=None):
     """fingers: {"A": n, "B": n, "C": n, "D": n} finger counts; nets: {"d1", "d2", "d3", "d4", "g1", "g2", "s"} -> net names.
     A has drain d1 and gate g1, B drain d2 gate g2, C drain d3 gate g1, D drain d4 gate g2; all sources on s.
-    Returns a Strip."""
+    span is the Strip's. Returns a Strip."""
     if not isinstance(nets, dict) or any(key not in nets for key in NETS):
         raise GeometryError(f"{name}: quad nets must name each of {', '.join(NETS)}")
     order = units(fingers)
@@ -120,7 +99,7 @@ def strip(tech, name, fingers, w, l, nets, rail="vss"):
     gate_nets[TAIL] = tail
     return Strip(tech, name, "n", [Segment(w, l, gates, columns)], gate_nets,
                  above=[nets[key] for key in ABOVE], rail=rail, below=[nets[key] for key in BELOW],
-                 sources=[tail])
+                 sources=[tail], span=span)
 
 
 def row(tech, size):

@@ -14,6 +14,34 @@ from ingle.tech.templates import GeometryError, MosGeometry, mcon_template, mos_
 from .row import DUMMY, Device
 
 
+# least finger width, the kit's difftap.2
+MIN_WIDTH = 420
+
+
+@dataclass(frozen=True)
+class Size:
+    """One size of a strip cell: fingers, finger w and l in nm."""
+    fingers: int
+    w: int
+    l: int
+
+
+def describe(table, size, cell, fingers="fingers"):
+    """The checked Size of one entry of a cell's size table; a garbled entry
+    raises GeometryError naming it."""
+    if size not in table:
+        raise GeometryError(f"no {cell} size {size!r} (known: {', '.join(table)})")
+    entry = table[size]
+    if (not isinstance(entry, tuple) or len(entry) != 3
+            or any(isinstance(v, bool) or not isinstance(v, int) or v <= 0 for v in entry)):
+        raise GeometryError(f"{cell} size {size}: {entry!r} is not three positive whole numbers "
+                            f"({fingers}, w and l in nm)")
+    found = Size(*entry)
+    if found.w < MIN_WIDTH:
+        raise GeometryError(f"{cell} size {size}: finger width {found.w} nm is below {MIN_WIDTH} nm")
+    return found
+
+
 @dataclass
 class Segment:
     """One diffusion: finger w and l in nm, the gate group of each finger and
