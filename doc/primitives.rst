@@ -483,17 +483,17 @@ The cells are listed in the following table. The area is the signoff figure
      - diode
      - out1 cascoded
      - in out1 casc vss
-     - 122.90
+     - 94.29
    * - cascode_m
      - diode
      - out1 plain, out2 and out3 cascoded
      - in out1 out2 out3 casc vss
-     - 287.17
+     - 221.59
    * - cascode_l
      - cascoded
      - out1, out2 and out3 cascoded
      - in out1 out2 out3 casc vss
-     - 332.89
+     - 256.87
 
 Each cell is two strips of NMOS diffusions, stacked 1 um apart. The bottom
 strip holds the bottom devices, two to a diffusion with a dummy on the vss
@@ -528,9 +528,10 @@ shorted dummies. tests/test_cascode.py compares the devices that both strips
 draw with that description.
 
 All three cells were clean in KLayout and Magic DRC, in LVS and in
-extraction in ``signoff run signoff/primitives.toml`` at commit d3c57fb
-(held to two cores), which ended SIGNOFF PASS. No bench of the library
-measures the cascoded mirrors.
+extraction in ``signoff run signoff/primitives.toml`` at commit 62d0535 (in
+``bash .ci/run`` on a clean clone, held to six cores), which ended SIGNOFF
+PASS and gave the areas of the table. No bench of the library measures the
+cascoded mirrors.
 
 8. Measured figures
 ===================
