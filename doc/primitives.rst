@@ -97,9 +97,9 @@ contacted on bottom bars, and the others on top bars. A dummy finger is
 either a DUMMY on the rail, as in a row, or a shorted dummy, whose gate and
 both columns lie on one net and whose gate rises to that net's track. LVS
 drops both kinds. A track is drawn over the risers of its net only. A strip
-refuses a gate group on the rail, a track without a riser and a gate length
-under 0.38 um, at which a column riser would lie within a met1 space of the
-gate contacts beside it.
+refuses a gate group on the rail and a track without a riser. A strip and a
+row both refuse a gate length under 0.38 um, at which a column riser would
+lie within a met1 space of the gate contacts beside it.
 
 2. Schematics
 =============

@@ -107,3 +107,12 @@ def test_mirror_dummies_are_shorted(tech):
 def test_tracks_out_of_order_fail(tech):
     with pytest.raises(ValueError, match="ascending"):
         routing_m1m2(tech, 500, 210, [2000, 1500])
+
+
+@pytest.mark.parametrize("l, passed", [(375, False), (380, True)])
+def test_short_gate_puts_row_risers_too_close(tech, l, passed):
+    if passed:
+        Row(tech, "row", "n", 1000, l, ["g", "g"], ["vss", "d", "vss"], {"g": "a"}, ["d", "a"], "vss")
+    else:
+        with pytest.raises(GeometryError, match="within a met1 space"):
+            Row(tech, "row", "n", 1000, l, ["g", "g"], ["vss", "d", "vss"], {"g": "a"}, ["d", "a"], "vss")

@@ -15,6 +15,18 @@ from ingle.tech.templates import (GeometryError, MosGeometry, mcon_template, mos
 DUMMY = "dummy"
 
 
+def shortest_gate(tech):
+    """Least gate length at which a column riser keeps a met1 space from the
+    gate contacts half a poly pitch away (nm)."""
+    return 2 * (tech.pitch("wire") + tech.rule("m1.2")) - tech.pitch("sd_length")
+
+
+def check_gate(tech, name, l):
+    if l < shortest_gate(tech):
+        raise GeometryError(f"{name}: gate length {l} nm puts the column risers within a met1 "
+                            f"space of the gate contacts (at least {shortest_gate(tech)} nm)")
+
+
 @dataclass
 class Device:
     """One finger of the schematic: name, drain, gate, source, body, w and l in nm."""
@@ -43,6 +55,7 @@ class Row:
                  sources=None):
         if len(columns) != len(gates) + 1:
             raise GeometryError("a row needs one more column than gates")
+        check_gate(tech, name, l)
         for group in gates:
             if group != DUMMY and group not in gate_nets:
                 raise GeometryError(f"gate group {group} has no net")

@@ -11,7 +11,7 @@ from laygo2.object.database import Design
 from ingle.tech.grids import routing_m1m2
 from ingle.tech.templates import GeometryError, MosGeometry, mcon_template, mos_template, tap_template
 
-from .row import DUMMY, Device
+from .row import DUMMY, Device, check_gate
 
 
 # least finger width, the kit's difftap.2
@@ -79,12 +79,8 @@ class Strip:
             raise GeometryError(f"{name}: a net has two tracks")
         if rail in tracks:
             raise GeometryError(f"{name}: the rail {rail} has no track")
-        # a column riser passes the gate contacts half a poly pitch away
-        shortest = 2 * (tech.pitch("wire") + tech.rule("m1.2")) - tech.pitch("sd_length")
         for segment in segments:
-            if segment.l < shortest:
-                raise GeometryError(f"{name}: gate length {segment.l} nm puts the column risers within a met1 "
-                                    f"space of the gate contacts (at least {shortest} nm)")
+            check_gate(tech, name, segment.l)
             if len(segment.columns) != len(segment.gates) + 1:
                 raise GeometryError(f"{name}: a segment needs one more column than gates")
             for group in segment.gates:
