@@ -2,6 +2,7 @@
 # post.py: post scripts of the oscillator benches
 # ---------------------------------------------------------------------------
 import argparse
+import functools
 import os
 import sys
 from pathlib import Path
@@ -10,18 +11,29 @@ from ingle.measure import bench
 from ingle.measure.waves import MeasureError
 
 
-def hand_frequency(vdd, ibias):
-    """The eq. (20) frequency of the sizing code at tt for the committed sizes."""
+def hand_frequency(run_cells, vdd, ibias):
+    """The eq. (20) frequency at tt, with C1, C2 and the wiring of node 1
+    and node 2 taken from the qosc cell of the run and the device terminal
+    capacitances from the sizing code, and the node capacitances it used."""
     # Only the tran bench at tt needs the sizing, which adds half a second to
     # the load of each of some 250 post script runs, so it is loaded here.
-    from ingle.design import fit, sizing
+    from ingle.design import fit, paper, sizing
+    from ingle.measure import node_capacitance
     from netlist import cells
 
     try:
         fits, sizes = fit.load(fit.OUT), cells.load(sizing.SIZES)
-    except (fit.FitError, cells.SizeError) as error:
+        found = node_capacitance.read(run_cells)
+    except (fit.FitError, cells.SizeError, node_capacitance.CapacitanceError) as error:
         raise MeasureError(str(error)) from None
-    return sizing.corner_figures(fits, sizes, "tt", vdd, ibias)["f_eq20_hz"]
+    hand = sizing.corner_figures(fits, sizes, "tt", vdd, ibias)
+    c1, c2 = found["node1"]["mim_f"], found["node2"]["mim_f"]
+    cz1 = hand["cz1"] + found["node1"]["wiring_f"]
+    cz2 = hand["cz2"] + found["node2"]["wiring_f"]
+    frequency = paper.f_osc_parasitic(hand["gm1"], hand["gm2"], c1, c2, cz1, cz2, hand["cx1"])
+    return frequency, [("c1t_ff", (c1 + cz1) * 1e15), ("c2t_ff", (c2 + cz2 + hand["cx1"]) * 1e15),
+                       ("node1_wiring_ff", found["node1"]["wiring_f"] * 1e15),
+                       ("node2_wiring_ff", found["node2"]["wiring_f"] * 1e15)]
 
 
 def main(argv=None):
@@ -50,7 +62,7 @@ def main(argv=None):
         if arguments.bench == "startup":
             lines = bench.startup(folder)
         elif arguments.bench == "tran":
-            lines = bench.tran(folder, corner, vdd, hand_frequency)
+            lines = bench.tran(folder, corner, vdd, functools.partial(hand_frequency, folder / "cells.spice"))
         elif arguments.bench == "tune":
             lines = bench.tune(folder)
         else:

@@ -20,13 +20,15 @@ def write(path, t, columns):
                             for k, time in enumerate(t)))
 
 
-def oscillating(folder, name, amplitude=3e-6, lag_deg=1.0, stop=STOP, idd=90e-6, extra=True, second=(0.0, 0.0)):
+def oscillating(folder, name, amplitude=3e-6, lag_deg=1.0, stop=STOP, idd=90e-6, extra=True, second=(0.0, 0.0),
+                rest=0.9):
     """Output pair with io2 lagging io1 by 90 degrees plus lag_deg, and node
-    voltages with a second harmonic of the given amplitudes (V)."""
+    voltages with a second harmonic of the given amplitudes (V), node 1
+    about rest."""
     t = numpy.linspace(0, stop, int(stop * FREQ * 100) + 1)
     io1 = amplitude * numpy.cos(OMEGA * t)
     io2 = amplitude * numpy.cos(OMEGA * t - math.radians(90 + lag_deg))
-    v1 = 0.9 + 0.1 * numpy.cos(OMEGA * t) + second[0] * numpy.cos(2 * OMEGA * t)
+    v1 = rest + 0.1 * numpy.cos(OMEGA * t) + second[0] * numpy.cos(2 * OMEGA * t)
     v2 = 0.9 + 0.2 * numpy.sin(OMEGA * t) + second[1] * numpy.cos(2 * OMEGA * (t - 0.25 / FREQ))
     columns = [v1, v2, io1, io2, numpy.full_like(t, 2e-6)]
     if extra:
@@ -61,13 +63,14 @@ def test_startup_that_did_not_start_prints_no_phase(tmp_path):
 def test_tran_prints_the_hand_error_at_tt_only(tmp_path):
     oscillating(tmp_path, "tran.txt")
     params(tmp_path, "tran.params", stop_s=STOP, expected_a=4e-6)
-    typical = dict(bench.tran(tmp_path, "tt", 1.8, hand=lambda vdd, ibias: 1.25e6))
+    typical = dict(bench.tran(tmp_path, "tt", 1.8, hand=lambda vdd, ibias: (1.25e6, [("c1t_ff", 3000.0)])))
     assert typical["freq_mhz"] == pytest.approx(1.0, rel=1e-5)
     assert typical["freq_hand_err_pct"] == pytest.approx(-20.0, abs=1e-3)
     assert typical["idd_ua"] == pytest.approx(90.0)
     assert typical["amp_ratio_db"] == pytest.approx(0.0, abs=2e-3)
     assert typical["v1_peak_v"] == pytest.approx(0.1, rel=1e-3)
     assert typical["v2_peak_v"] == pytest.approx(0.2, rel=1e-3)
+    assert typical["c1t_ff"] == 3000.0
     assert "freq_hand_err_pct" not in dict(bench.tran(tmp_path, "ss_cold", 1.62, hand=unused))
 
 
@@ -96,12 +99,31 @@ def test_crossing_phase_has_the_value_and_sign_of_the_lag(tmp_path, lag_deg):
     assert found["phase_zc_dev_deg"] == pytest.approx(lag_deg, abs=0.01)
 
 
-def test_the_hand_frequency_is_the_sizing_figure_at_the_bias():
+def schematic_cells(root, folder):
+    """The cells file of a run on the schematic, as signoff writes it."""
+    path = folder / "cells.spice"
+    path.write_text("".join((root / "netlist" / f"{name}.spice").read_text() for name in ("do_cdta", "qosc")))
+    return path
+
+
+def test_the_hand_frequency_is_the_sizing_figure_at_the_bias(root, tmp_path):
     from ingle.design import fit, sizing
     from netlist import cells
     figures = sizing.corner_figures(fit.load(fit.OUT), cells.load(sizing.SIZES), "tt", 1.8, 2e-6)
-    assert post.hand_frequency(1.8, 2e-6) == figures["f_eq20_hz"]
-    assert post.hand_frequency(1.8, 4e-6) > 1.2 * figures["f_eq20_hz"]
+    frequency, extra = post.hand_frequency(schematic_cells(root, tmp_path), 1.8, 2e-6)
+    assert frequency == figures["f_eq20_hz"]
+    assert post.hand_frequency(schematic_cells(root, tmp_path), 1.8, 4e-6)[0] > 1.2 * figures["f_eq20_hz"]
+    assert dict(extra) == {"c1t_ff": figures["c1t"] * 1e15, "c2t_ff": figures["c2t"] * 1e15,
+                           "node1_wiring_ff": 0.0, "node2_wiring_ff": 0.0}
+
+
+def test_the_hand_frequency_without_a_qosc_cell_fails(root, tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((root / "netlist" / "do_cdta.spice").read_text())
+    with pytest.raises(MeasureError, match="no subcircuit qosc"):
+        post.hand_frequency(path, 1.8, 2e-6)
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.hand_frequency(tmp_path / "none.spice", 1.8, 2e-6)
 
 
 def test_tune_prints_each_end_that_started(tmp_path):
@@ -121,6 +143,76 @@ def test_a_trace_that_stops_early_fails(tmp_path):
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
     with pytest.raises(MeasureError, match="before the bench's stop"):
         bench.startup(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# injection guard
+# ---------------------------------------------------------------------------
+LOW, HIGH = bench.REST_WINDOW
+
+
+# 0.8927 V is node 1 at t = 0 in the start-up bench at tt, 1.8 V
+@pytest.mark.parametrize("volts, passed", [(LOW - 1e-3, False), (LOW + 1e-3, True), (0.8927, True),
+                                           (HIGH - 1e-3, True), (HIGH + 1e-3, False), (0.0, False)])
+def test_injection_node_just_inside_and_past_each_edge(volts, passed):
+    t, v = numpy.array([0.0, 1e-9]), numpy.array([volts, 0.9])
+    if passed:
+        bench.injection_at_rest("run.txt", t, v)
+    else:
+        with pytest.raises(MeasureError, match="the injection node reads .* at t = 0"):
+            bench.injection_at_rest("run.txt", t, v)
+
+
+def test_a_trace_that_does_not_start_at_the_operating_point_fails():
+    with pytest.raises(MeasureError, match="not at the operating point"):
+        bench.injection_at_rest("run.txt", numpy.array([1e-9, 2e-9]), numpy.array([0.9, 0.9]))
+
+
+def noise_files(folder, rest):
+    (folder / "noise.params").write_text("settle_s = 0\nrms_a = 1e-8\nstep_s = 5e-8\n")
+    (folder / "noise_ac.txt").write_text("".join(f" {f:e} 1e-12 {f:e} 1e-6\n" for f in (4e5, 1e6, 1.6e6)))
+    t = numpy.linspace(0, 1e-5, 201)
+    (folder / "noise_tran.txt").write_text("".join(f" {time:.12e} {rest + 1e-3 * math.sin(OMEGA * time): .12e}\n"
+                                                   for time in t))
+
+
+# Node 1 about -0.1 V puts the first sample at 0 V, where a floating node sits.
+@pytest.mark.parametrize("name", ["startup", "tran", "tune_low", "tune_high", "noise"])
+def test_every_bench_fails_on_a_floating_injection_node(tmp_path, name):
+    floating = {key: -0.1 if key == name else 0.9 for key in ("startup", "tran", "tune_low", "tune_high")}
+    oscillating(tmp_path, "startup.txt", extra=False, rest=floating["startup"])
+    oscillating(tmp_path, "tran.txt", rest=floating["tran"])
+    oscillating(tmp_path, "tune_low.txt", rest=floating["tune_low"])
+    oscillating(tmp_path, "tune_high.txt", rest=floating["tune_high"])
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    params(tmp_path, "tran.params", stop_s=STOP, expected_a=4e-6)
+    params(tmp_path, "tune.params", low_stop_s=STOP, low_expected_a=4e-6, high_stop_s=STOP, high_expected_a=4e-6)
+    noise_files(tmp_path, 0.0 if name == "noise" else 0.9)
+    run = {"startup": lambda: bench.startup(tmp_path), "tran": lambda: bench.tran(tmp_path, "ss_cold", 1.62, unused),
+           "tune": lambda: bench.tune(tmp_path), "noise": lambda: bench.noise_match(tmp_path)}
+    file = "noise_tran" if name == "noise" else name
+    with pytest.raises(MeasureError, match=f"{file}.txt: the injection node reads 0 V"):
+        run[name.split("_")[0]]()
+
+
+@pytest.mark.parametrize("line, message", [
+    (" 0.0 0.9 0.0 0.9 0.0 0.0 0.0 0.0 0.0\n", "9 columns, expected 10"),
+    (" 0.0 0.9 0.0 0.9 0.0 0.0 0.0 0.0 0.0 2e-6x\n", "'2e-6x' is not a number"),
+])
+def test_a_missing_column_or_garbled_first_line_fails(tmp_path, line, message):
+    oscillating(tmp_path, "startup.txt", extra=False)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    rows = (tmp_path / "startup.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "startup.txt").write_text(line + "".join(rows[1:]))
+    with pytest.raises(MeasureError, match=f"startup.txt:1: {message}"):
+        bench.startup(tmp_path)
+
+
+def test_command_line_fails_on_a_floating_injection_node(tmp_path, capsys):
+    oscillating(tmp_path, "startup.txt", extra=False, rest=-0.1)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "the injection node reads 0 V at t = 0" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------------------

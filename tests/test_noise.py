@@ -221,7 +221,9 @@ def test_density_is_read_between_sweep_points():
 # injected level of the noise bench
 # ---------------------------------------------------------------------------
 def noise_folder(folder, rms, step):
+    """A noise bench run folder, node 1 about its operating point of 0.9 V."""
     ac, t, v1 = shaped()
+    v1 = v1 + 0.9
     frequency, output, _ = ac
     (folder / "noise_ac.txt").write_text("".join(f" {f:.9e} {1e-12:.9e} {f:.9e} {o:.9e}\n"
                                                  for f, o in zip(frequency, output)))

@@ -13,6 +13,11 @@ PARAM      = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 COLUMNS    = {"startup": ("v1", "v2", "io1", "io2", "ibias"),
               "tran":    ("v1", "v2", "io1", "io2", "ibias", "idd")}
 
+# The injection node at t = 0 must lie in this window, which holds node 1 near
+# Vref at every corner, supply and tuning end (0.67 to 1.27 V on the schematic,
+# mismatch adding 23 mV), because a floating node reads 0 V there.
+REST_WINDOW = (0.4, 1.5)
+
 
 def read_params(path, names):
     """{name: number} of a bench's parameter record; every name must be there."""
@@ -40,6 +45,17 @@ def read_params(path, names):
     return found
 
 
+def injection_at_rest(path, t, v):
+    """The injection node must sit at its operating point at t = 0."""
+    low, high = REST_WINDOW
+    if t[0] != 0:
+        raise waves.MeasureError(f"{path}: the trace starts at {t[0]:g} s, not at the operating point")
+    if not low <= v[0] <= high:
+        raise waves.MeasureError(f"{path}: the injection node reads {v[0]:.4g} V at t = 0, outside "
+                                 f"{low:g} to {high:g} V of its operating point, so the noise may be "
+                                 f"injected at a floating node")
+
+
 def quadrature_figures(t, data, suffix=""):
     """Frequency and phase deviation of the output pair, named freq_mhz and
     phase_dev_deg, or f_END_mhz and phase_dev_END_deg at a tuning end."""
@@ -52,6 +68,7 @@ def startup(folder):
     """Figures of the start-up bench: started, the tail rms and the phase."""
     params = read_params(folder / "startup.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "startup.txt", COLUMNS["startup"])
+    injection_at_rest(folder / "startup.txt", t, data["v1"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
     lines = [("started", int(start.started)), ("tail_rms_ua", tail_rms(t, data["io1"]) * 1e6)]
     if start.started:
@@ -71,9 +88,10 @@ def tail_rms(t, x, share=TAIL_SHARE):
 
 def tran(folder, corner, vdd, hand):
     """Figures of the tran bench; hand(vdd, ibias) gives the hand frequency
-    that the typical corner is compared with."""
+    that the typical corner is compared with, and figures printed beside it."""
     params = read_params(folder / "tran.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "tran.txt", COLUMNS["tran"])
+    injection_at_rest(folder / "tran.txt", t, data["v1"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
     if not start.started:
         return [("started", 0)]
@@ -88,7 +106,9 @@ def tran(folder, corner, vdd, hand):
         lines.append((f"{node}_peak_v", max(rest - low, high - rest)))
     if corner == "tt":
         ibias = waves.mean(t, data["ibias"])
-        lines.append(("freq_hand_err_pct", (quad.freq / hand(vdd, ibias) - 1) * 100))
+        frequency, extra = hand(vdd, ibias)
+        lines.append(("freq_hand_err_pct", (quad.freq / frequency - 1) * 100))
+        lines += extra
     return lines
 
 
@@ -98,6 +118,7 @@ def tune(folder):
     lines = []
     for end in ("low", "high"):
         t, data = waves.read_wrdata(folder / f"tune_{end}.txt", COLUMNS["tran"])
+        injection_at_rest(folder / f"tune_{end}.txt", t, data["v1"])
         start = envelope.started(t, data["io1"], data["io2"], params[f"{end}_expected_a"], params[f"{end}_stop_s"])
         lines.append((f"started_{end}", int(start.started)))
         if start.started:
@@ -119,6 +140,7 @@ def noise_match(folder):
     params = read_params(folder / "noise.params", ("settle_s", "rms_a", "step_s"))
     ac = noise.read_noise(folder / "noise_ac.txt")
     t, data = waves.read_wrdata(folder / "noise_tran.txt", ("v1",))
+    injection_at_rest(folder / "noise_tran.txt", t, data["v1"])
     ratio, centre = noise.match(ac, (t, data["v1"]), params["settle_s"], params["step_s"])
     level = params["rms_a"] * math.sqrt(2 * params["step_s"])
     return [("noise_match_db", ratio), ("noise_peak_mhz", centre / 1e6),

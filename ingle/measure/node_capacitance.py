@@ -1,0 +1,209 @@
+# ---------------------------------------------------------------------------
+# node_capacitance.py: C1, C2 and node wiring of the qosc cell
+# ---------------------------------------------------------------------------
+import math
+import re
+from pathlib import Path
+
+from ingle.design import sizing
+
+CELL   = "qosc"
+NODES  = ("node1", "node2")
+MIM    = "sky130_fd_pr__cap_mim_m3_1"
+MOS    = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+VALUE  = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)$")
+SCALE  = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class CapacitanceError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# netlist
+# ---------------------------------------------------------------------------
+def cards(text):
+    """(line number, lower-case words) of each card, continuation lines joined
+    and comments dropped."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise CapacitanceError(f"line {number}: a continuation line opens the file")
+            found[-1][1].extend(line[1:].split())
+        else:
+            found.append((number, line.split()))
+    return found
+
+
+def subcircuits(text):
+    """{name: [(line number, words)]} of each subcircuit's body."""
+    found, name, body = {}, None, None
+    for number, words in cards(text):
+        if words[0] == ".subckt":
+            if name is not None:
+                raise CapacitanceError(f"line {number}: subcircuit inside {name}")
+            if len(words) < 2:
+                raise CapacitanceError(f"line {number}: subcircuit without a name")
+            name, body = words[1], []
+        elif words[0] == ".ends":
+            if name is None:
+                raise CapacitanceError(f"line {number}: .ends outside a subcircuit")
+            found[name] = body
+            name = None
+        elif name is not None:
+            body.append((number, words))
+    if name is not None:
+        raise CapacitanceError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def farads(word, number):
+    hit = VALUE.match(word)
+    if not hit:
+        raise CapacitanceError(f"line {number}: '{word}' is not a capacitance")
+    value = float(hit.group(1)) * SCALE[hit.group(2)]
+    if not math.isfinite(value) or value < 0:
+        raise CapacitanceError(f"line {number}: '{word}' is not a capacitance")
+    return value
+
+
+def instance(words, number):
+    """Nets, model and parameters of an X card."""
+    params = {}
+    positional = []
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise CapacitanceError(f"line {number}: unparsed parameter '{word}'")
+            params[key] = value
+        elif params:
+            raise CapacitanceError(f"line {number}: '{word}' follows the parameters")
+        else:
+            positional.append(word)
+    if len(positional) < 2:
+        raise CapacitanceError(f"line {number}: an instance without nets or model")
+    return positional[:-1], positional[-1], params
+
+
+def size(params, key, number):
+    try:
+        value = float(params[key])
+    except KeyError:
+        raise CapacitanceError(f"line {number}: MiM device without {key}") from None
+    except ValueError:
+        raise CapacitanceError(f"line {number}: {key}={params[key]} is not a number in um") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CapacitanceError(f"line {number}: {key}={params[key]} is not a positive size")
+    return value
+
+
+def multiplier(params, number):
+    """Device count of a MiM card, from m or mult."""
+    word = params.get("mult", params.get("m", "1"))
+    try:
+        value = float(word)
+    except ValueError:
+        raise CapacitanceError(f"line {number}: multiplier {word} is not a number") from None
+    if not value.is_integer() or value < 1:
+        raise CapacitanceError(f"line {number}: multiplier {word} is not a whole count")
+    return int(value)
+
+
+def holds_capacitance(name, cells, seen=()):
+    """Whether a subcircuit or one below it holds a C card or a MiM device."""
+    if name in seen:
+        raise CapacitanceError(f"subcircuit {name} instantiates itself")
+    for number, words in cells[name]:
+        if words[0].startswith("c"):
+            return True
+        if words[0].startswith("x"):
+            _, model, _ = instance(words, number)
+            if model == MIM or (model in cells and holds_capacitance(model, cells, seen + (name,))):
+                return True
+    return False
+
+
+# ---------------------------------------------------------------------------
+# node figures
+# ---------------------------------------------------------------------------
+def read(path, cell=CELL, nodes=NODES):
+    """{node: {mim_f, wiring_f}} of the cell in a cells netlist, with the
+    node to node coupling under coupling_f. The MiM capacitance is that of
+    the kit's typical card, as the sizing takes it. The wiring of a node is
+    every C card from it to another net, so a C card between the two nodes
+    counts on both."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CapacitanceError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+    try:
+        return figures(subcircuits(text), cell, nodes)
+    except CapacitanceError as error:
+        raise CapacitanceError(f"{path}: {error}") from None
+
+
+def figures(cells, cell, nodes):
+    if cell not in cells:
+        raise CapacitanceError(f"no subcircuit {cell}")
+    mim = {node: {} for node in nodes}
+    wiring = {node: 0.0 for node in nodes}
+    coupling = 0.0
+    for number, words in cells[cell]:
+        kind = words[0][0]
+        touched = [node for node in nodes if node in words[1:]]
+
+        # wiring capacitors
+        if kind == "c":
+            if len(words) != 4:
+                raise CapacitanceError(f"line {number}: unparsed capacitor '{' '.join(words)}'")
+            first, second, value = words[1], words[2], farads(words[3], number)
+            if first == second:
+                continue
+            for node in nodes:
+                if node in (first, second):
+                    wiring[node] += value
+            if set(nodes) == {first, second}:
+                coupling += value
+
+        # devices and subcircuits
+        elif kind == "x":
+            nets, model, params = instance(words, number)
+            touched = [node for node in nodes if node in nets]
+            if not touched or MOS.match(model):
+                continue
+            if model == MIM:
+                if len(nets) != 2:
+                    raise CapacitanceError(f"line {number}: MiM device with {len(nets)} terminals")
+                if nets[0] == nets[1]:
+                    continue
+                units = multiplier(params, number)
+                shape = (size(params, "w", number), size(params, "l", number))
+                for node in touched:
+                    mim[node][shape] = mim[node].get(shape, 0) + units
+            elif model in cells and not holds_capacitance(model, cells):
+                continue
+            elif model in cells:
+                raise CapacitanceError(f"line {number}: subcircuit {model} on {', '.join(touched)} holds "
+                                       f"capacitors that are not counted, a flat cell is needed")
+            else:
+                raise CapacitanceError(f"line {number}: {model} on {', '.join(touched)} is not a MiM "
+                                       f"device, a transistor or a subcircuit of the file")
+
+        # every other card on a node could hold capacitance
+        elif touched:
+            raise CapacitanceError(f"line {number}: unparsed card on {', '.join(touched)}: '{' '.join(words)}'")
+
+    found = {}
+    for node in nodes:
+        if not mim[node]:
+            raise CapacitanceError(f"subcircuit {cell} has no MiM device on {node}")
+        found[node] = {"mim_f": sum(count * (sizing.MIM_DENSITY * (w + sizing.MIM_DW) * (l + sizing.MIM_DW))
+                                    for (w, l), count in mim[node].items()),
+                       "wiring_f": wiring[node]}
+    found["coupling_f"] = coupling
+    return found
