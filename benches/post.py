@@ -23,7 +23,7 @@ def hand_frequency(run_cells, vdd, ibias):
 
     try:
         fits, sizes = fit.load(fit.OUT), cells.load(sizing.SIZES)
-        found = node_capacitance.read(run_cells)
+        found = node_capacitance.read(run_cells, sizing.mim_capacitance)
     except (fit.FitError, cells.SizeError, node_capacitance.CapacitanceError) as error:
         raise MeasureError(str(error)) from None
     hand = sizing.corner_figures(fits, sizes, "tt", vdd, ibias)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_benches.py: bench figures at tt against second computations
 # ---------------------------------------------------------------------------
+import functools
 import math
 import re
 
@@ -26,12 +27,15 @@ def tran_run(root, tmp_path_factory):
     """The rendered tran bench at tt and 1.8 V, with ngspice's fourier of both outputs."""
     folder = tmp_path_factory.mktemp("tran")
     deck = (root / "benches" / "tran.sp").read_text()
-    body = spice.bench_body(deck, [root / "netlist" / f"{name}.spice" for name in ("do_cdta", "qosc")])
+    netlists = [root / "netlist" / f"{name}.spice" for name in ("do_cdta", "qosc")]
+    body = spice.bench_body(deck, netlists)
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists))
     spice.run(body.replace(".endc", FOURIER + ".endc"), folder, spice.corners()["tt"], title="tran with fourier")
     log = (folder / "run.out").read_text()
     thd = [float(value) for value in re.findall(r"THD:\s*([-+0-9.eE]+)\s*%", log)]
     t, data = waves.read_wrdata(folder / "tran.txt", bench.COLUMNS["tran"])
-    return {"figures": dict(bench.tran(folder, "tt", 1.8, post.hand_frequency)), "thd": thd, "t": t, "data": data}
+    hand = functools.partial(post.hand_frequency, folder / "cells.spice")
+    return {"figures": dict(bench.tran(folder, "tt", 1.8, hand)), "thd": thd, "t": t, "data": data}
 
 
 def test_the_tran_bench_oscillates_at_tt(tran_run):

@@ -21,6 +21,10 @@ WIRING2 = (3 + 12 + 4) * 1e-15
 SWAP    = {"node1": "node2", "node2": "node1"}
 
 
+def kit_unit(w, l):
+    return 2e-15 * (w + 0.15) * (l + 0.15)
+
+
 @pytest.fixture
 def case(root):
     return (root / "tests" / "cases" / "qosc_extracted_like.spice").read_text()
@@ -50,7 +54,7 @@ def hand_figures(vdd, ibias):
 @pytest.mark.parametrize("order", ["written", "swapped"])
 def test_own_case_against_hand_figures_in_both_orders(case, tmp_path, order):
     text = case if order == "written" else swapped(case)
-    found = node_capacitance.read(write(tmp_path, text))
+    found = node_capacitance.read(write(tmp_path, text), kit_unit)
     first, second = ("node1", "node2") if order == "written" else ("node2", "node1")
     assert found[first]["mim_f"] == pytest.approx(C1_MIM, rel=1e-12)
     assert found[first]["wiring_f"] == pytest.approx(WIRING1, rel=1e-12)
@@ -78,20 +82,20 @@ def test_hand_frequency_of_the_own_case_in_both_orders(case, tmp_path, order):
 @pytest.mark.parametrize("node", ["node1", "node2"])
 def test_a_missing_node_fails(case, tmp_path, node):
     with pytest.raises(CapacitanceError, match=f"no MiM device on {node}"):
-        node_capacitance.read(write(tmp_path, re.sub(rf"\b{node}\b", "node9", case)))
+        node_capacitance.read(write(tmp_path, re.sub(rf"\b{node}\b", "node9", case)), kit_unit)
 
 
 def test_a_missing_qosc_cell_fails(case, tmp_path):
     text = case.replace(".subckt qosc ", ".subckt qosc_core ").replace(".ends qosc", ".ends qosc_core")
     with pytest.raises(CapacitanceError, match="no subcircuit qosc"):
-        node_capacitance.read(write(tmp_path, text))
+        node_capacitance.read(write(tmp_path, text), kit_unit)
     with pytest.raises(MeasureError, match="no subcircuit qosc"):
         post.hand_frequency(write(tmp_path, text), 1.8, 2e-6)
 
 
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(CapacitanceError, match="cannot read"):
-        node_capacitance.read(tmp_path / "none.spice")
+        node_capacitance.read(tmp_path / "none.spice", kit_unit)
 
 
 # ---------------------------------------------------------------------------
@@ -122,31 +126,32 @@ def test_a_missing_file_fails(tmp_path):
 def test_a_garbled_card_fails(case, tmp_path, old, new, message):
     assert old in case
     with pytest.raises(CapacitanceError, match=message):
-        node_capacitance.read(write(tmp_path, case.replace(old, new)))
+        node_capacitance.read(write(tmp_path, case.replace(old, new)), kit_unit)
 
 
 def test_cards_off_the_nodes_are_left_out(case, tmp_path):
     text = case.replace("C4 fa3 t2 1e-15", "C4 fa3 t2 1e-15\nR0 fa3 t2 5\nD0 vss t2 sky130_fd_pr__diode_pw2nd_05v5")
-    assert node_capacitance.read(write(tmp_path, text)) == node_capacitance.read(write(tmp_path, case, "own.spice"))
+    own = write(tmp_path, case, "own.spice")
+    assert node_capacitance.read(write(tmp_path, text), kit_unit) == node_capacitance.read(own, kit_unit)
 
 
 def test_a_subcircuit_with_capacitors_on_a_node_fails(case, tmp_path):
     text = case.replace("C0 node1 vss 20e-15", "Xw node1 vss wire") + ".subckt wire a b\nC0 a b 20e-15\n.ends wire\n"
     with pytest.raises(CapacitanceError, match="subcircuit wire on node1 holds capacitors"):
-        node_capacitance.read(write(tmp_path, text))
+        node_capacitance.read(write(tmp_path, text), kit_unit)
 
 
 def test_an_unknown_subcircuit_on_a_node_fails(case, tmp_path):
     text = case.replace("C0 node1 vss 20e-15", "Xw node1 vss wire")
     with pytest.raises(CapacitanceError, match="wire on node1 is not a MiM device"):
-        node_capacitance.read(write(tmp_path, text))
+        node_capacitance.read(write(tmp_path, text), kit_unit)
 
 
 # ---------------------------------------------------------------------------
 # schematic
 # ---------------------------------------------------------------------------
 def test_the_schematic_gives_the_sizing_capacitors_and_no_wiring(root, tmp_path):
-    found = node_capacitance.read(write(tmp_path, schematic(root)))
+    found = node_capacitance.read(write(tmp_path, schematic(root)), sizing.mim_capacitance)
     c1, c2 = sizing.capacitance(cells.load(sizing.SIZES))
     assert (found["node1"]["mim_f"], found["node2"]["mim_f"]) == (c1, c2)
     assert found["node1"]["wiring_f"] == found["node2"]["wiring_f"] == found["coupling_f"] == 0.0

@@ -278,10 +278,15 @@ def size(fits):
     return sizes
 
 
+def mim_capacitance(w, l):
+    """One MiM device of w by l um on the kit's typical card."""
+    return MIM_DENSITY * (w + MIM_DW) * (l + MIM_DW)
+
+
 def capacitance(sizes):
     """Hand values of C1 and C2 from the kit's typical MiM card."""
     cap = sizes["capacitor"]
-    unit = MIM_DENSITY * (cap["w"] + MIM_DW) * (cap["l"] + MIM_DW)
+    unit = mim_capacitance(cap["w"], cap["l"])
     return cap["c1_units"] * unit, cap["c2_units"] * unit
 
 

@@ -5,8 +5,6 @@ import math
 import re
 from pathlib import Path
 
-from ingle.design import sizing
-
 CELL   = "qosc"
 NODES  = ("node1", "node2")
 MIM    = "sky130_fd_pr__cap_mim_m3_1"
@@ -131,23 +129,23 @@ def holds_capacitance(name, cells, seen=()):
 # ---------------------------------------------------------------------------
 # node figures
 # ---------------------------------------------------------------------------
-def read(path, cell=CELL, nodes=NODES):
+def read(path, unit, cell=CELL, nodes=NODES):
     """{node: {mim_f, wiring_f}} of the cell in a cells netlist, with the
-    node to node coupling under coupling_f. The MiM capacitance is that of
-    the kit's typical card, as the sizing takes it. The wiring of a node is
-    every C card from it to another net, so a C card between the two nodes
-    counts on both."""
+    node to node coupling under coupling_f. unit(w, l) is the capacitance
+    of one MiM device of w by l um. The wiring of a node is every C card
+    from it to another net, so a C card between the two nodes counts on
+    both."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CapacitanceError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
     try:
-        return figures(subcircuits(text), cell, nodes)
+        return figures(subcircuits(text), unit, cell, nodes)
     except CapacitanceError as error:
         raise CapacitanceError(f"{path}: {error}") from None
 
 
-def figures(cells, cell, nodes):
+def figures(cells, unit, cell, nodes):
     if cell not in cells:
         raise CapacitanceError(f"no subcircuit {cell}")
     mim = {node: {} for node in nodes}
@@ -202,8 +200,7 @@ def figures(cells, cell, nodes):
     for node in nodes:
         if not mim[node]:
             raise CapacitanceError(f"subcircuit {cell} has no MiM device on {node}")
-        found[node] = {"mim_f": sum(count * (sizing.MIM_DENSITY * (w + sizing.MIM_DW) * (l + sizing.MIM_DW))
-                                    for (w, l), count in mim[node].items()),
+        found[node] = {"mim_f": sum(count * unit(w, l) for (w, l), count in mim[node].items()),
                        "wiring_f": wiring[node]}
     found["coupling_f"] = coupling
     return found
