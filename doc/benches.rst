@@ -46,7 +46,8 @@ The benches are listed in the following table.
        20 whole cycles measured
      - started (only where it did not start), freq_mhz, phase_dev_deg,
        phase_zc_dev_deg, amp_ratio_db, idd_ua, thd_io1_pct, thd_io2_pct,
-       v1_peak_v, v2_peak_v, and freq_hand_err_pct at tt
+       v1_peak_v, v2_peak_v, and at tt freq_hand_err_pct with c1t_ff,
+       c2t_ff, node1_wiring_ff and node2_wiring_ff (section 5)
    * - tune
      - the lowest IBIAS (0.595 uA) for 60 cycles of 0.336 MHz, then the
        highest (7.78 uA) for 60 cycles of 1.64 MHz, noise step 24 ns
@@ -84,6 +85,75 @@ whole share (4 uA at the nominal bias). A trace with fewer than 21 rising
 crossings has not started. A trace that ends before the bench's stop time, a
 missing file and an unparsed line are errors, and the post script then exits
 non-zero.
+
+Each post script first checks that the noise enters a real node. Every
+transient of a bench writes the injection node (node 1) as the first vector of
+its wrdata file, and the first sample, at t = 0, is the operating point of the
+transient. The post script exits non-zero and names the file when that sample
+lies outside 0.4 to 1.5 V. A noise source on a net that the netlist does not
+hold makes a new node in ngspice, which floats at 0 V at t = 0 because the
+source is dc 0, and a start-up share would then be measured on solver noise
+(finding R15 of the design review). A probed net that the netlist does not
+hold is an ngspice error (no such vector), so only the injection node needs
+the check.
+
+Node 1 sits near Vref, the voltage of the Vref diode, which rises with IBIAS
+(within 40 mV of it in the runs below). The voltages of node 1 and node 2 at t = 0 on the
+schematic, nominal sample, are listed in the following table. They come from
+``signoff sim signoff/qosc.toml startup tran tune noise --corner
+tt,ss_cold,ff_hot --samples 0``, the same command for the noise bench alone
+with ``--schematic``, and ``signoff sim signoff/qosc.toml tune --corner
+tt,ss_cold,ff_hot --at vdd=1.62,1.98``, on the decks and netlists of commit
+f1f1d35. The noise bench writes node 1 alone, and its node 2 is taken from
+the operating point in the run log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench and supply, node 1 and node 2 (V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - startup, tran and noise at the corner's own supply
+     - 0.8927, 0.8953
+     - 0.9275, 0.9362
+     - 0.8541, 0.8512
+   * - tran at 1.62 V
+     - 0.8881, 0.8939
+     - 0.9275, 0.9362
+     - 0.8458, 0.8485
+   * - tran at 1.8 V
+     - 0.8927, 0.8953
+     - 0.9325, 0.9374
+     - 0.8501, 0.8498
+   * - tune, low end at 1.62, 1.8 and 1.98 V (node 1)
+     - 0.7349, 0.7385, 0.7419
+     - 0.7898, 0.7937, 0.7974
+     - 0.6730, 0.6764, 0.6797
+   * - tune, low end at 1.62, 1.8 and 1.98 V (node 2)
+     - 0.7371, 0.7380, 0.7389
+     - 0.7949, 0.7958, 0.7967
+     - 0.6716, 0.6725, 0.6734
+   * - tune, high end at 1.62, 1.8 and 1.98 V (node 1)
+     - 1.2040, 1.2357, 1.2454
+     - 1.1936, 1.2313, 1.2408
+     - 1.2215, 1.2592, 1.2702
+   * - tune, high end at 1.62, 1.8 and 1.98 V (node 2)
+     - 1.2518, 1.2541, 1.2557
+     - 1.2532, 1.2508, 1.2522
+     - 1.2619, 1.2774, 1.2798
+
+Ten mismatch samples of the start-up bench at each corner and 1.62 V
+(``signoff sim signoff/qosc.toml startup --corner tt,ss_cold,ff_hot
+--samples 10 --at vdd=1.62``, same commit) put node 1 from 23 mV below to
+15 mV above its nominal value. The nominal values span 0.673 to 1.270 V, and
+the window leaves 0.27 V below the lowest and 0.23 V above the highest, about
+ten times the largest shift by mismatch, while a floating node misses it by
+0.4 V. tests/test_injection.py renders the start-up bench against a copy of
+the schematic whose qosc cell has no node1, runs it at tt with ngspice and
+expects the post script to fail with the guard's message. The same bench on
+the schematic passes.
 
 3. Noise level
 ==============
@@ -305,10 +375,29 @@ of 1 nA for 50 ns gave 0.3161 pA/rtHz against a level of 0.3162 pA/rtHz
 (bound 3 %).
 
 ngspice .pz of the oscillator reaches its iteration limit (Sizing report,
-section 5), so the hand frequency is compared with all poles of the
-linearised schematic from ngspice matrix dumps. The eq. (20) figure is
-freq_hand_err_pct of the tran bench. It is computed by the sizing code at the
-measured bias for the committed sizes, at tt only.
+section 5), so the hand frequency is compared with all poles of the linearised
+schematic from ngspice matrix dumps. The eq. (20) figure is freq_hand_err_pct
+of the tran bench, at tt only and at the measured bias. gm1, gm2 and the
+device terminal capacitances Cz1, Cz2 and Cx1 are those of the sizing code for
+the committed sizes. C1 and C2 are the sky130_fd_pr__cap_mim_m3_1 devices on
+node1 and node2 of the qosc cell in the run folder's cells.spice
+(ingle/measure/node_capacitance.py), at 2 fF/um2 of (w + 0.15 um)(l + 0.15 um)
+as in the sizing code. Every C element from node1 to another net is added to
+Cz1, and every C element from node2 to Cz2 + Cx1, so a capacitor between node1
+and node2 counts on both nodes. On the schematic the cell holds 13 and 12 MiM
+units and no C element, which gives the sizing code's figure. After extraction
+the flat qosc cell holds the MiM devices and the wiring. A card on node1 or
+node2 that is not a transistor, a MiM device, a C element or a subcircuit
+without capacitors is an error, and so are a garbled card and a missing qosc
+cell. The bench prints the totals c1t_ff and c2t_ff and the wiring
+node1_wiring_ff and node2_wiring_ff beside freq_hand_err_pct. On the
+schematic, ``signoff sim signoff/qosc.toml tran --corner tt --samples 0`` at
+commit f806393 printed c1t_ff = 3109.05, c2t_ff = 2888.21, no wiring on either
+node and freq_hand_err_pct = -29.02, which the sizing code alone gave at
+commit f1f1d35. tests/test_node_capacitance.py checks the reading against hand
+figures of a flat cell written by hand in extraction form, with unequal nodes
+in both orders, and compares the hand figure of the schematic flattened into
+one cell with the sizing code's figure (bound 0.1 %).
 
 6. Start-up fault
 =================

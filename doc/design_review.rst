@@ -387,13 +387,12 @@ table.
        (node 2), reaches metal at the bottom edge of the DO-CDTA as a met3
        pin, so that the qosc top cell can join and label it (DO-CDTA
        layout, section 2). On the schematic the benches inject at
-       xq.node1, a net of netlist/qosc.spice. The start-up, tran and tune benches write
-       v(xq.node1), but no post script (benches/post.py, with the figures of
-       ingle/measure/bench.py) compares it with an operating-point voltage,
-       and no test renders a bench against a netlist without node1 and
-       expects the post script to fail. The labels of the qosc top cell, the
-       post script check with that test and the benches after extraction
-       come with the oscillator top cell (step 6).
+       xq.node1, a net of netlist/qosc.spice. Each post script fails when
+       node 1 is not at its operating point at t = 0 (Bench report, section
+       2), and tests/test_injection.py renders the start-up bench against a
+       netlist without node1 and expects the post script to fail. The labels
+       of the qosc top cell and the benches after extraction come with the
+       oscillator top cell (step 6).
    * - R16
      - tune_high is 2.197 MHz on the schematic against at least 2.0. The MiM
        array adds about 6.4 % of wiring to each capacitor (mimcc_m
