@@ -10,7 +10,7 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml design/do_cdta.toml
 
 .PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time pair-caps layout-caps \
-        study-mirror-pole clean
+        qosc-caps study-mirror-pole clean
 
 all: netlists layouts
 
@@ -31,11 +31,12 @@ netlists: $(VENV)/done
 	$(PY) -m netlist.cells
 	$(PY) -m benches.render
 
-# layouts: the primitives at three sizes and the DO-CDTA
+# layouts: the primitives at three sizes, the DO-CDTA and the oscillator
 layouts: $(GDS)/done
 $(GDS)/done: $(VENV)/done $(SOURCES)
 	$(PY) -m ingle.primitives.build $(GDS)
 	$(PY) -m ingle.cells.do_cdta $(GDS)
+	$(PY) -m ingle.cells.qosc $(GDS)
 	touch $@
 
 # each differential pair inside a tap ring of its own, the DO-CDTA's named
@@ -85,6 +86,12 @@ pair-caps: layouts
 layout-caps: layouts
 	signoff extract signoff/qosc.toml do_cdta
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m ingle.design.wiring build/extracted/do_cdta.spice
+
+# node1 and node2 of the extracted oscillator against the hand figure of
+# their drawn shapes
+qosc-caps: layouts
+	signoff extract signoff/qosc.toml do_cdta qosc
+	$(PY) -m ingle.measure.nodecaps build/extracted/qosc.spice build/extracted/do_cdta.spice
 
 # one start-up run at ss_cold, nominal sample, on one core
 bench-time: netlists

@@ -66,13 +66,16 @@ def pattern(size):
     return grid
 
 
-def placement(size):
-    """Nets of every unit, bottom row first, with the dummy ring, whose top
-    plates step down to the bottom plate."""
-    core = pattern(size)
+def ringed(core):
+    """Nets of every unit, bottom row first: the core inside a ring of
+    dummies, whose top plates step down to the bottom plate."""
     columns = len(core[0])
     edge = [DUMMY] * (columns + 2)
     return [edge] + [[DUMMY] + row + [DUMMY] for row in core] + [edge]
+
+
+def placement(size):
+    return ringed(pattern(size))
 
 
 def tie_side(row, column, rows):
@@ -88,29 +91,29 @@ def ports(size):
     return list(PORTS)
 
 
-class Array:
-    """The layout of one MiM array cell."""
+class Units:
+    """MiM units of w by l nm on one pitch, a core of nets inside a ring of
+    dummies, on one met3 bottom plate (vss). channel and row_gap are the
+    spaces between unit columns and rows, the kit's least by default, and
+    bottom the height of the lowest capm above the cell's origin, by default
+    the bottom plate's margin."""
 
-    def __init__(self, tech, name, size):
+    def __init__(self, tech, name, core, w, l, channel, bottom=None, row_gap=0):
         self.tech  = tech
         self.name  = name
-        self.size  = size
-        self.units = placement(size)
-        found = describe(size)
-        self.rows, self.columns, self.w, self.l = found.rows, found.columns, found.w, found.l
+        self.units = ringed(core)
+        self.rows, self.columns, self.w, self.l = len(core), len(core[0]), w, l
 
         t = tech
         self.wire = t.pitch("m4_wire")
         self.gap  = t.rule("m4.5b")
-        channel   = max(2 * self.gap + 2 * self.wire + t.rule("m4.2"), t.rule("capm.2a"))
-        row_gap   = max(t.rule("capm.2a"), t.rule("m4.5b"))
-        self.pitch = (self.w + channel, self.l + row_gap)
+        row_gap   = max(t.rule("capm.2a"), t.rule("m4.5b"), row_gap)
+        self.pitch = (self.w + max(channel, t.rule("capm.2a")), self.l + row_gap)
 
         tied = MimGeometry(t, self.w, self.l, "top")
+        self.tie_m4 = tied.tie_m4
         self.margin = max(tied.tie_m3, t.rule("capm.3"))
-        # a bus clears the ties of the ring by the wide-metal spacing
-        self.bus_offset = tied.tie_m4 + self.gap + self.wire // 2
-        self.origin = (self.margin, self.bus_offset + self.wire // 2)
+        self.origin = (self.margin, self.margin if bottom is None else bottom)
 
     # -----------------------------------------------------------------------
     def corner(self, column, row):
@@ -124,6 +127,33 @@ class Array:
         m = self.margin
         return [[low[0] - m, low[1] - m], [high[0] + self.w + m, high[1] + self.l + m]]
 
+    def place_units(self, dsn):
+        """Every unit, the ring's tied to the bottom plate, and the plate."""
+        pg = placement_array(self.tech, self.pitch, self.origin)
+        template = mim_template(self.tech)
+        ring_rows = self.rows + 2
+        for j, line in enumerate(self.units):
+            for i, net in enumerate(line):
+                tie = tie_side(j, i, ring_rows) if net == DUMMY else None
+                unit = template.generate(name=f"u{i}_{j}", params={"w": self.w, "l": self.l, "tie": tie})
+                dsn.place(unit, pg, mn=[i, j])
+        dsn.append(lo.Rect(xy=np.array(self.sheet()), layer=["met3", "drawing"], netname="vss"))
+
+
+class Array(Units):
+    """The layout of one MiM array cell."""
+
+    def __init__(self, tech, name, size):
+        self.size = size
+        found = describe(size)
+        wire, gap = tech.pitch("m4_wire"), tech.rule("m4.5b")
+        channel = 2 * gap + 2 * wire + tech.rule("m4.2")
+        # a bus clears the ties of the ring by the wide-metal spacing
+        bus_offset = MimGeometry(tech, found.w, found.l, "top").tie_m4 + gap + wire // 2
+        super().__init__(tech, name, pattern(size), found.w, found.l, channel, bus_offset + wire // 2)
+        self.bus_offset = bus_offset
+
+    # -----------------------------------------------------------------------
     def grid(self):
         """met4 routing grid: per array column its C1 trunk, plate edges and
         C2 trunk; per array row its stub track, with a bus track each end.
@@ -141,22 +171,11 @@ class Array:
 
     # -----------------------------------------------------------------------
     def layout(self):
-        t   = self.tech
         dsn = Design(name=self.name, libname="ingle")
-        pg  = placement_array(t, self.pitch, self.origin)
         rg  = self.grid()
-        template = mim_template(t)
-        ring_rows = self.rows + 2
 
-        # units and dummy ring
-        for j, line in enumerate(self.units):
-            for i, net in enumerate(line):
-                tie = tie_side(j, i, ring_rows) if net == DUMMY else None
-                unit = template.generate(name=f"u{i}_{j}", params={"w": self.w, "l": self.l, "tie": tie})
-                dsn.place(unit, pg, mn=[i, j])
-
-        # bottom plate
-        dsn.append(lo.Rect(xy=np.array(self.sheet()), layer=["met3", "drawing"]))
+        # units, dummy ring and bottom plate
+        self.place_units(dsn)
 
         # stubs from each plate to the trunk of its net
         top, last = self.rows + 1, 4 * (self.columns - 1)

@@ -21,6 +21,9 @@ def _shapes(obj, offset, transform, out):
     elif isinstance(obj, lo.Pin):
         xy = offset + np.dot(np.asarray(obj.xy), mt)
         out.append((obj.layer[0], "pin", xy, obj.netname))
+    elif isinstance(obj, lo.Text):
+        xy = offset + np.dot(np.asarray(obj.xy), mt)
+        out.append((obj.layer[0], "label", np.array([xy, xy]), obj.text))
     elif isinstance(obj, lo.Rect):
         xy = np.sort(np.asarray(obj.xy), axis=0)
         xy = xy + np.array([[-obj.hextension, -obj.vextension], [obj.hextension, obj.vextension]])
@@ -45,7 +48,8 @@ def write(tech, designs, path):
     """Write laygo2 designs as flat top cells of one GDS file (1 nm database unit).
     laygo2's own exporter needs gdspy and puts labels on layer 0, so the cells are
     written here, and each design-level pin becomes a pin shape and a label on its
-    metal's pin purpose."""
+    metal's pin purpose. A text becomes a label alone on its metal's label
+    purpose, which names a net without making it a port."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     for design in designs:
@@ -54,7 +58,8 @@ def write(tech, designs, path):
             lnum, dtype = tech.layer(layer, "drawing" if purpose == "drawing" else purpose)
             index = layout.layer(lnum, dtype)
             box = kdb.Box(x0, y0, x1, y1)
-            cell.shapes(index).insert(box)
+            if purpose != "label":
+                cell.shapes(index).insert(box)
             if text is not None:
                 cell.shapes(index).insert(kdb.Text(text, kdb.Trans(box.center())))
         # merge each layer so that overlapping pads become one polygon

@@ -541,3 +541,22 @@ def rail_via_template(tech):
 
     return UserDefinedTemplate(name="rail_via", bbox_func=lambda p: bbox,
                                pins_func=lambda p: {}, generate_func=generate)
+
+
+def via3_template(tech):
+    """met3 to met4 via centred on the origin, with landing pads on both metals."""
+    cut = tech.rule("via3.1")
+    m3  = cut // 2 + tech.rule("via3.5")
+    m4  = cut // 2 + tech.rule("m4.3")
+    bbox = np.array([[-m3, -m3], [m3, m3]])
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        el = {
+            "via":  _rect([[-cut // 2, -cut // 2], [cut // 2, cut // 2]], "via3"),
+            "met3": _rect([[-m3, -m3], [m3, m3]], "met3"),
+            "met4": _rect([[-m4, -m4], [m4, m4]], "met4"),
+        }
+        return _virtual(name, "via3", el, {}, bbox, shape, pitch, transform)
+
+    return UserDefinedTemplate(name="via3", bbox_func=lambda p: bbox,
+                               pins_func=lambda p: {}, generate_func=generate)
