@@ -111,9 +111,9 @@ def test_the_hand_frequency_is_the_sizing_figure_at_the_bias(root, tmp_path):
     from netlist import cells
     figures = sizing.corner_figures(fit.load(fit.OUT), cells.load(sizing.SIZES), "tt", 1.8, 2e-6)
     frequency, extra = post.hand_frequency(schematic_cells(root, tmp_path), 1.8, 2e-6)
-    assert frequency == figures["f_eq20_hz"]
-    assert post.hand_frequency(schematic_cells(root, tmp_path), 1.8, 4e-6)[0] > 1.2 * figures["f_eq20_hz"]
-    assert dict(extra) == {"c1t_ff": figures["c1t"] * 1e15, "c2t_ff": figures["c2t"] * 1e15,
+    assert frequency == figures["f_drawn_hz"]
+    assert post.hand_frequency(schematic_cells(root, tmp_path), 1.8, 4e-6)[0] > 1.2 * figures["f_drawn_hz"]
+    assert dict(extra) == {"c1t_ff": figures["c1t_drawn"] * 1e15, "c2t_ff": figures["c2t_drawn"] * 1e15,
                            "node1_wiring_ff": 0.0, "node2_wiring_ff": 0.0}
 
 

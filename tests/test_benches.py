@@ -94,7 +94,7 @@ def test_hand_frequency_against_all_poles_of_the_schematic(tt_run):
     sizes = cells.load(sizing.SIZES)
     hand = sizing.corner_figures(fit.load(fit.OUT), sizes, "tt", 1.8, sizes["bias"]["ibias_ua"] * 1e-6)
     frequency, _ = tt_run["eigen"]
-    assert frequency / hand["f_eq20_hz"] == pytest.approx(model.LINEAR_SHARE, abs=0.05)
+    assert frequency / hand["f_drawn_hz"] == pytest.approx(model.LINEAR_SHARE, abs=0.05)
 
 
 def test_injected_noise_level_against_noise_within_2_db(tmp_path):

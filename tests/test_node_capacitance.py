@@ -184,4 +184,4 @@ def test_the_flat_schematic_agrees_with_the_sizing_hand_frequency(root, tmp_path
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 25 and "do_cdta" not in text
     assert re.search(r"^X\d+ \S+ node1 .*nfet_01v8", text, re.M) and re.search(r"^X\d+ node2 .*pfet_01v8", text, re.M)
     frequency, _ = post.hand_frequency(write(tmp_path, text), 1.8, 2e-6)
-    assert frequency == pytest.approx(hand_figures(1.8, 2e-6)["f_eq20_hz"], rel=1e-3)
+    assert frequency == pytest.approx(hand_figures(1.8, 2e-6)["f_drawn_hz"], rel=1e-3)

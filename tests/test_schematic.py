@@ -46,7 +46,7 @@ def design(root, tmp_path_factory):
 def test_a_complex_pole_pair_in_the_right_half_plane_near_the_hand_frequency(design):
     nominal = design["loops"]["tt_nominal"]
     assert nominal["eps_eq"] > 0
-    assert 0.7 < nominal["pole_f_hz"] / design["hand"]["tt_nominal"]["f_eq20_hz"] < 1.3
+    assert 0.7 < nominal["pole_f_hz"] / design["hand"]["tt_nominal"]["f_drawn_hz"] < 1.3
 
 
 def test_the_halved_gm2_pair_puts_the_pair_in_the_left_half_plane(design):

@@ -167,8 +167,9 @@ def test_copy_sigma_against_a_hand_calculation(fits):
 
 def test_hand_frequency_is_eq9_of_the_reference_paper(fits, sizes):
     hand = sizing.corner_figures(fits, sizes, "tt", 1.8, sizing.I0)
-    c1, c2 = sizing.capacitance(sizes)
+    c1, c2 = sizing.wired(sizes)
     assert c1 / c2 == pytest.approx(sizes["capacitor"]["c1_units"] / sizes["capacitor"]["c2_units"])
+    assert c1 == pytest.approx(sizing.capacitance(sizes)[0] * (1 + sizing.WIRING_SHARE))
     assert hand["f_eq9_hz"] == pytest.approx(math.sqrt(hand["gm1"] * hand["gm2"] / (c1 * c2)) / (2 * math.pi))
     assert hand["f_eq20_hz"] < hand["f_eq9_hz"]
 

@@ -83,6 +83,15 @@ ALLPASS_UNITS = 32
 MIM_DENSITY = 2.0e-15
 MIM_DW      = 0.15
 
+# Extraction adds the wiring of the MiM array (trunks, buses and shields)
+# and of the DO-CDTA to C1 and C2. The unit is shrunk by that share, so that
+# the frequency and the tuning ends hold after extraction (design review
+# R16), and the hand figures count it as part of C1 and C2. The share is the
+# geometric mean of 10.2 % on node 1 and 11.2 % on node 2 (316.1 fF on
+# 3089.1 fF and 318.3 fF on 2851.4 fF) of the qosc layout of commit b78d7c7
+# with 10.75 um units (signoff extract, then python -m ingle.measure.nodecaps).
+WIRING_SHARE = 0.107
+
 GRID        = 0.05
 MIN_W       = 0.42
 
@@ -268,7 +277,8 @@ def size(fits):
     target = 2 * math.pi * F_TARGET / CENTRING
     total = math.sqrt(hand["gm1"] * hand["gm2"]) / target
     capacitance = total - (hand["cz1"] + hand["cz2"] + hand["cx1"]) / 2
-    side = math.sqrt(capacitance / math.sqrt(C1_UNITS * C2_UNITS) / MIM_DENSITY * 1e-12) * 1e6 - MIM_DW
+    unit = capacitance / (1 + WIRING_SHARE) / math.sqrt(C1_UNITS * C2_UNITS)
+    side = math.sqrt(unit / MIM_DENSITY * 1e-12) * 1e6 - MIM_DW
     capacitor = {"c1_units": C1_UNITS, "c2_units": C2_UNITS, "w": snap(side), "l": snap(side)}
 
     sizes = {"bias": {"ibias_ua": round(i0 * 1e6, 4)}, "capacitor": capacitor,
@@ -290,6 +300,11 @@ def capacitance(sizes):
     return cap["c1_units"] * unit, cap["c2_units"] * unit
 
 
+def wired(sizes):
+    """C1 and C2 with the wiring that extraction adds to each."""
+    return tuple(c * (1 + WIRING_SHARE) for c in capacitance(sizes))
+
+
 def large_frequency(fits, sizes, corner, ibias):
     """Hand large-signal frequency from the pairs alone; the terminal
     capacitances are those of the nominal bias."""
@@ -299,7 +314,7 @@ def large_frequency(fits, sizes, corner, ibias):
         entry = sizes["device"][role]
         gm.append(Device(fits, "n", corner, entry["w"] * entry["fingers"], entry["l"], flow["pair"] * ibias).gm)
     nominal = corner_figures(fits, sizes, corner, 1.8, I0)
-    c1, c2 = capacitance(sizes)
+    c1, c2 = wired(sizes)
     return paper.f_osc_parasitic(gm[0], gm[1], c1, c2, nominal["cz1"], nominal["cz2"], nominal["cx1"]) * CENTRING
 
 
@@ -359,12 +374,17 @@ def corner_figures(fits, sizes, corner, vdd, ibias):
     out["cz2"] = drain(pinv, cascode_z) + (pair2.cgg + pair2_out.cgg) / 2
     out["cx1"] = drain(inv1, cascode_x)
     if "capacitor" in sizes:
-        c1, c2 = capacitance(sizes)
+        c1, c2 = wired(sizes)
         c1t, c2t = c1 + out["cz1"], c2 + out["cz2"] + out["cx1"]
         out["c1t"], out["c2t"] = c1t, c2t
         out["eps"] = (out["gm2"] - out["gm1"] - out["g1"] - out["g2"] - out["gm1"] * (c2t - c1t) / c1t) / out["gm1"]
         out["f_eq9_hz"] = paper.f_osc(out["gm1"], out["gm2"], c1, c2)
         out["f_eq20_hz"] = paper.f_osc_parasitic(out["gm1"], out["gm2"], c1, c2, out["cz1"], out["cz2"], out["cx1"])
+
+        # the schematic, which holds the drawn MiM units without their wiring
+        drawn = capacitance(sizes)
+        out["c1t_drawn"], out["c2t_drawn"] = drawn[0] + out["cz1"], drawn[1] + out["cz2"] + out["cx1"]
+        out["f_drawn_hz"] = paper.f_osc_parasitic(out["gm1"], out["gm2"], *drawn, out["cz1"], out["cz2"], out["cx1"])
         out["f_large_hz"] = out["f_eq20_hz"] * CENTRING
         out["g2_over_wc2"] = out["g2"] / (2 * math.pi * out["f_eq20_hz"] * c2t)
 
