@@ -2,6 +2,7 @@
 # test_qosc.py: oscillator top cell, its MiM array and its faults
 # ---------------------------------------------------------------------------
 import subprocess
+import tomllib
 
 import numpy as np
 import pytest
@@ -93,8 +94,10 @@ def test_garbled_counts_are_refused(c1, c2):
         capacitors.pattern(c1, c2)
 
 
-def test_units_come_from_the_sizes():
-    assert capacitors.read_units() == {"c1": 13, "c2": 12, "w": 10750, "l": 10750}
+def test_units_come_from_the_sizes(root):
+    table = tomllib.loads((root / "design" / "do_cdta.toml").read_text())["capacitor"]
+    assert capacitors.read_units() == {"c1": table["c1_units"], "c2": table["c2_units"],
+                                       "w": round(table["w"] * 1000), "l": round(table["l"] * 1000)}
 
 
 def test_missing_sizes_fail(tmp_path):
