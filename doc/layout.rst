@@ -1,10 +1,10 @@
 .. ---------------------------------------------------------------------------
-.. layout.rst: DO-CDTA floorplan, matched groups and sign-off figures
+.. layout.rst: DO-CDTA and oscillator floorplans and sign-off figures
 .. ---------------------------------------------------------------------------
 
-==============
-DO-CDTA layout
-==============
+==============================
+DO-CDTA and oscillator layout
+==============================
 
 The DO-CDTA (do_cdta) is drawn whole by ingle/cells/do_cdta.py from the
 primitive library. The generator reads the finger sizes and counts of
@@ -161,10 +161,8 @@ at its source).
 
 ``signoff run signoff/qosc.toml --only drc,lvs,pex`` at commit 805fdcd
 passed do_cdta in drc (KLayout deck and Magic), in lvs (241 devices and 13
-ports match) and in pex (1115 fF of wiring). The oscillator's top cell is not drawn yet, and
-signoff/qosc.toml keeps it on its schematic (layout = "" for qosc), so its
-rows still run on the schematic and wait for the top cell on the pending
-list.
+ports match) and in pex (1115 fF of wiring). The oscillator's top cell was
+not drawn at that commit, and section 6 describes it.
 
 ``make check-rings`` at the same commit judged the DO-CDTA's two ringed
 pairs, whose boxes the generator prints (``python -m ingle.cells.do_cdta
@@ -739,3 +737,347 @@ at tt and 1.8 V rises to 1.53 degrees and exceeds the target as well, and the
 .ac phase error reaches 1.78 degrees at ff_hot and 1.98 V. eps_eq rises at all
 five conditions, ss_cold included. Its floor was not rechecked, because
 sigma(eps) was not rerun.
+
+6. Oscillator top cell
+======================
+
+6.1 Floorplan
+-------------
+
+The oscillator's top cell (qosc) is drawn by ingle/cells/qosc.py. It places
+the DO-CDTA of sections 1 to 3 above the C1 and C2 array of
+ingle/cells/capacitors.py, with a routing channel between them (Ingle
+architecture, section 4.3). The generator holds a table of the
+DO-CDTA ports and array ports that form each oscillator net, written apart
+from the schematic netlist/qosc.spice, so that LVS compares two
+descriptions. ``make layouts`` writes build/gds/qosc.gds as one flat cell,
+the array's shapes included. The figures of section 6 were made at commit
+b78d7c7, and each names its command.
+
+The parts of the cell are listed from the bottom edge upwards in the
+following table (heights in um from the bottom edge).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Heights
+     - Contents
+   * - MiM array
+     - 0 to 87.72
+     - 7 by 7 units on one met3 bottom plate (vss), C1 and C2 buses and the
+       shield bus between them
+   * - Channel
+     - 87.72 to 93.62
+     - seven met4 tracks on a 0.8 um pitch, met3 drops from the DO-CDTA pins
+   * - DO-CDTA
+     - 93.62 to 222.435
+     - the do_cdta cell, shifted 0.93 um to the right so that its z1 pin lies
+       above the array's C1 exit
+
+The outline is 103.400 um by 222.435 um, and its area is 23000 um2 (signoff
+figure qosc.area_um2 of ``signoff run signoff/qosc.toml --only
+drc,lvs,pex -v`` at commit b78d7c7), which is 58 % of the specification's
+area limit. The target outline of 120 um by 100 um cannot be met, because
+the DO-CDTA alone is 81.325 um by 128.815 um. The array sets the width
+(103.11 um), and the DO-CDTA's left edge lies 0.29 um left of the array's.
+
+6.2 MiM array
+-------------
+
+The array holds the c1_units and c2_units of the [capacitor] table of
+design/do_cdta.toml (13 and 12) as units of its w and l (10.75 um). The
+generator takes the squarest checkerboard that holds both counts with C1 and
+C2 on one centroid, and refuses counts for which no checkerboard does (13
+and 13, 13 and 11). For 13 and 12 it is 5 by 5 with C1 on the corners, and
+both centroids lie on the middle unit. The core is shown in the following
+table, top row first.
+
+.. list-table::
+   :header-rows: 0
+
+   * - C1
+     - C2
+     - C1
+     - C2
+     - C1
+   * - C2
+     - C1
+     - C2
+     - C1
+     - C2
+   * - C1
+     - C2
+     - C1
+     - C2
+     - C1
+   * - C2
+     - C1
+     - C2
+     - C1
+     - C2
+   * - C1
+     - C2
+     - C1
+     - C2
+     - C1
+
+A ring of 24 dummy units surrounds the core, each with its top plate tied
+to the bottom plate as in the MiM primitive. The bottom plates all lie on
+one met3 sheet, which is vss. The unit columns are 15.25 um apart (a 4.5 um
+channel) and the rows 12.05 um apart (a 1.3 um gap).
+
+Each unit column has its C1 trunk on the left and its C2 trunk on the right,
+and each top plate reaches its trunk on a met4 stub at the middle of its
+row. A channel between two unit columns holds five met4 lines, all 0.5 um
+wide, which are listed from left to right in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Net
+     - Spacing to the next line (um)
+   * - guard beside the left column
+     - vss
+     - 0.3
+   * - C2 trunk of the left column
+     - C2 (node2)
+     - 0.3
+   * - shield
+     - vss
+     - 0.3
+   * - C1 trunk of the right column
+     - C1 (node1)
+     - 0.3
+   * - guard beside the right column
+     - vss
+     - 0.4 to the plates
+
+The shield separates each C2 trunk from the next column's C1 trunk (design
+review R17). In a checkerboard a trunk also passes the plates of the other
+net in its column, and the plates of one column alternate. A guard
+segment therefore lies between a trunk and each plate of the other net, with
+a gap where the trunk's stubs cross the guard line, and a vss row shield
+lies in each gap between two rows of the core. Guards, shields and row
+shields sit on the bottom plate through a via3 in each row.
+
+Both nets leave the array at the top, towards the DO-CDTA. The C1 trunks end
+on the C1 bus. The C2 trunks step down to met3 jumpers, which pass under the
+C1 bus and the shield bus to the C2 bus above them. The jumpers start
+1.34 um above the top row's capm (capm.11 in Magic's rules). The shield bus
+is tied through met3 tongues of the bottom plate. The C1 trunk of the first
+column rises on past the shield bus and the C2 bus as the C1 exit. The C1
+and C2 buses are both 61.0 um long.
+
+The route of node1 and that of node2 are matched in length. The length of a
+net is the centre line of its met3 and met4 wires from the DO-CDTA's pins to
+the top plates, stubs included. The generator measures both on a first
+build and runs each trunk of the shorter net on below the lowest row by a
+fifth of the difference. At commit b78d7c7 the C1 trunks are 6.05 um longer,
+and both routes are 457.925 um long (``python -m ingle.cells.qosc`` and
+qosc.route_lengths, checked by tests/test_qosc.py).
+
+6.3 Channel and pins
+--------------------
+
+The channel holds one met4 track per net that joins two places or reaches
+the cell edge, and met3 drops 0.4 um wide fall from the DO-CDTA's pins to
+their tracks, with a via3 where they meet. The tracks are listed from the
+array upwards in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - Height (um)
+     - Joins
+   * - node2
+     - 88.27
+     - x1b, z2 and the left end of the C2 bus
+   * - vdd
+     - 89.07
+     - vdd and its pin at the left edge
+   * - n
+     - 89.87
+     - x1a and n
+   * - p
+     - 90.67
+     - x2a and p
+   * - ibias
+     - 91.47
+     - ibias and its pin at the right edge
+   * - io2
+     - 92.27
+     - x2b and its pin at the right edge
+   * - io1
+     - 93.07
+     - x1c, z3 and its pin at the right edge
+
+node1 needs no track. Its drop falls from z1 straight to the C1 exit, where
+a via3 joins them. The vss drop falls from the DO-CDTA's vss pin on to the
+bottom plate at its upper left corner, and a met3 stub takes vss to the left
+edge. node2 has the lowest track, next to the C2 bus, with the quiet vdd
+track above it, and io1 has the highest. node1 crosses the node2 and io1
+tracks once each, and the z2 drop crosses the io1 track. These crossings
+cannot be avoided, because the pins of node2 (x1b, z2) and of io1 (x1c, z3)
+lie on both sides of z1 along the DO-CDTA's bottom edge.
+
+Each port has a pin rectangle on metal that touches the outline, with its
+label on the pin purpose of that metal. The pins are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Pin (um)
+   * - vss
+     - met3
+     - left
+     - -0.29 to 0.21, 88.07 to 88.47
+   * - vdd
+     - met4
+     - left
+     - -0.29 to 0.21, 88.82 to 89.32
+   * - ibias
+     - met4
+     - right
+     - 102.61 to 103.11, 91.22 to 91.72
+   * - io2
+     - met4
+     - right
+     - 102.61 to 103.11, 92.02 to 92.52
+   * - io1
+     - met4
+     - right
+     - 102.61 to 103.11, 92.82 to 93.32
+
+node1 (on its met3 drop), node2, n and p (on their met4 tracks) are labelled
+in the top cell on the label purpose of their metal, which names a net in
+Magic without making it a port (design review R15). The DO-CDTA is placed
+without its pins and labels, so that none of its port names (z1, x1b and so
+on) names a net of the oscillator.
+
+6.4 Sign-off and faults
+-----------------------
+
+``signoff run signoff/qosc.toml --only drc,lvs,pex -v`` at commit b78d7c7
+passed qosc in drc (KLayout deck and Magic, no violation), in lvs (266
+devices and 5 ports match) and in pex (1704 fF of wiring), beside do_cdta
+as in section 4. ``make check-rings`` passed as in section 4.
+
+The two layout faults of Ingle architecture, section 5.3, are [[fault]]
+entries of signoff/qosc.toml, both rebuilt by ``make layouts``. They are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Change
+   * - c2_open
+     - tests/faults/c2_open.patch
+     - lvs:qosc
+     - the met4 link from the C2 bus to the node2 track is left out
+   * - metal_spacing
+     - tests/faults/metal_spacing.patch
+     - drc:qosc
+     - m4.2 narrowed from 0.30 um to 0.25 um in ingle/tech/rules.toml
+
+The metal_spacing patch narrows m4.2 because the array draws its guards,
+trunks and shields and the channel its tracks at that spacing, and the
+rebuilt cell then puts met4 lines 0.25 um apart.
+
+Each patch was applied to a copy of commit b78d7c7, rebuilt with ``make
+layouts`` and judged with ``signoff run signoff/qosc.toml --only
+drc,lvs,pex``. With c2_open, lvs failed on qosc with 33 nets in the layout
+against 32 in the schematic, the C2 plates forming a separate net, while
+drc and pex passed. With metal_spacing, drc failed on qosc in the KLayout
+deck (48 m4.2 and 4 m3.2 errors) and in Magic (777 met4.2 and 48 met3.2
+errors), while lvs passed. The m3.2 errors come from the met3 jumpers and
+tongues, which follow the met4 lines. ``signoff run signoff/qosc.toml --only
+faults`` also runs the start-up fault gm2_half_width with 240 start-up runs,
+which take more than 50 minutes on two cores, and the figures above come
+from the single runs.
+
+6.5 Extracted node capacitances
+-------------------------------
+
+``make qosc-caps`` extracts do_cdta and qosc (``signoff extract
+signoff/qosc.toml do_cdta qosc``) and compares node1 and node2 of the flat
+qosc netlist with a hand figure of the shapes that the oscillator adds
+(``python -m ingle.measure.nodecaps``). The wiring that the oscillator adds
+is the node's wiring in qosc less that of the DO-CDTA nets that form it (z1
+for node1, z2 and x1b for node2) in the do_cdta extraction. The hand figures
+are listed with their sources in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Figure
+     - Source
+   * - MiM unit
+     - 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 237.6 fF at 10.75 um
+     - sw_cap_mim_ca and sw_cap_mim_dw of the kit's parameters_cap_nom.spice
+   * - met4 over the bottom plate, top plates included
+     - 84.03 aF/um2
+     - Magic's sky130A.tech, extract style ngspice (defaultoverlap of met4
+       over met3)
+   * - met4 edge over the bottom plate
+     - 70.52 aF/um
+     - the same (defaultsideoverlap of met4 on to met3)
+   * - met4 facing other met4 within 1 um
+     - 94.0 aF/um divided by the spacing plus 0.57 um, at the nearest
+       neighbour, in place of the edge figure
+     - the same (defaultsidewall of met4)
+   * - met4 off the bottom plate
+     - 8.42 aF/um2 and 36.68 aF/um
+     - the same (defaultareacap and defaultperimeter of met4)
+   * - met3 drops and jumpers
+     - 12.37 aF/um2 and 40.99 aF/um
+     - the same (defaultareacap and defaultperimeter of met3)
+
+Magic counts the met4 over met3 area under each top plate as wiring besides
+the MiM device, which is 9.7 fF a unit. The hand figure counts it too, so
+that the two describe the same extraction. The figures of ``make
+qosc-caps`` at commit b78d7c7 are listed in the following table (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - MiM extracted
+     - MiM hand
+     - Wiring in qosc
+     - Added by qosc
+     - Hand
+     - Ratio
+   * - node1
+     - 3089.1
+     - 3089.1
+     - 316.1
+     - 291.1
+     - 271.0
+     - 1.074
+   * - node2
+     - 2851.4
+     - 2851.4
+     - 318.3
+     - 274.7
+     - 254.6
+     - 1.079
+
+The extraction holds 13 units of 10.75 um by 10.75 um on node1 and 12 on
+node2, as drawn. The added wiring lies 7 % and 8 % above the hand figure,
+within the 1.3 factor that tests/test_qosc.py allows either way, where a
+factor of 2 fails. The coupling between node1 and node2 is 3.91 fF, of which
+3.20 fF lies in the DO-CDTA (z1 to z2). The array and the channel add
+0.71 fF. The oscillator adds 9.4 % of C1 to node1 and 9.6 % of C2 to node2
+as wiring, against the 6.4 % of the MiM primitive that finding R16 of the
+design review uses to shrink the unit.

@@ -64,6 +64,30 @@ Each is listed with its reason.
      - The x of each spine is chosen per net from the span of the tracks it
        meets, and the y of each via from the track or rail that it lands on,
        so the places do not form a fixed grid.
+   * - The met3 jumpers, tongues, drops and pin stubs, the via3 and the net
+       labels of the oscillator's top cell (ingle/cells/capacitors.py,
+       ingle/cells/qosc.py)
+     - laygo2 Rect, Pin and Text objects and a user-defined via3 template
+       placed directly
+     - The met4 routing grids of the array and the channel carry no via,
+       and the met3 wires cross their tracks at places set by the DO-CDTA's
+       pins. The labels name nets without making them ports, which a laygo2
+       pin would do.
+   * - Net labels on the label purpose of a metal (ingle/tech/gds.py)
+     - klayout.db
+     - The writer puts each laygo2 Text as a lone label on the label purpose
+       of its metal (met3 on 70/5, met4 on 71/5), which Magic reads as a net
+       name and not as a port.
+   * - The DO-CDTA placed in the oscillator without its pins
+     - own Python copy of the laygo2 virtual instances
+     - The DO-CDTA's pins and the labels of its strips would name the
+       oscillator's nets by DO-CDTA port names (z1, x1b), so the copy leaves
+       every Pin object out.
+   * - The hand figure of the node capacitances (ingle/measure/nodecaps.py)
+     - klayout.db
+     - Region operations (merge, boolean, separation check with projection)
+       on the generator's shapes give each node's area over the bottom
+       plate, its free edge length and the met4 that faces it.
    * - Clearance of the ring straps, and the ring enclosure check
      - klayout.db
      - Region operations (merge, holes, interaction) on the built GDS. The
