@@ -166,9 +166,11 @@ cell, so that the same bench runs on the extracted netlist later. The input
 noise density of node 1 is read from .noise at the peak of the output density,
 which lies near f0.
 
-The densities of ``make noise`` (ingle/design/noise_level.py on the tree of
-commit d4e8308, 1.62 V) are listed in the following table. The benches inject the lowest,
-5.443 pA/rtHz, which is a Gaussian amplitude of 17.2 nA held for 50 ns.
+The densities of ``make noise`` with the MiM unit shrunk to 10.2 um
+(ingle/design/noise_level.py, 1.62 V, the run whose output commit c45bbb1
+holds) are listed in the following table. The benches inject the lowest,
+5.318 pA/rtHz, which is a Gaussian amplitude of 16.8 nA held for 50 ns. With
+the 10.75 um unit the lowest had been 5.443 pA/rtHz (commit d4e8308).
 
 .. list-table::
    :header-rows: 1
@@ -177,22 +179,24 @@ commit d4e8308, 1.62 V) are listed in the following table. The benches inject th
      - Damped peak (MHz)
      - Input density (pA/rtHz)
    * - tt
-     - 0.940
-     - 5.503
+     - 1.045
+     - 5.394
    * - ss_cold
-     - 0.880
-     - 5.443
+     - 0.970
+     - 5.318
    * - ff_hot
-     - 0.985
-     - 5.689
+     - 1.090
+     - 5.598
 
 The match is the density of V1 from the noise transient over the .noise
 output density, averaged over 0.7 to 1.3 times the damped peak. The density
 of V1 is Welch's estimate (scipy.signal.welch) with Hann windows of eight
 periods of the peak, half overlapped. The transient drops its first 20 us
-and must not grow. With the trrandom source the match is +0.05 dB at tt,
--0.12 dB at ss_cold and -0.11 dB at ff_hot (the same ``make noise`` run),
-against the 2 dB of Ingle architecture, section 3.4. The own Welch estimate
+and must not grow. With the trrandom source the match was +0.05 dB at tt,
+-0.12 dB at ss_cold and -0.11 dB at ff_hot with the 10.75 um unit (commit
+d4e8308), and +0.42, +0.38 and +0.07 dB in the run with the 10.2 um unit,
+which injected the former level of 5.443 pA/rtHz, against the 2 dB of Ingle
+architecture, section 3.4. The own Welch estimate
 that scipy replaced gave the same three figures at commit 3f07cb4. With
 trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
 
@@ -200,9 +204,10 @@ trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
 ===========================
 
 The figures of ``signoff run signoff/qosc.toml`` at commit 3f07cb4 (run in
-``bash .ci/run`` on a clean clone) are listed below. The oscillator has no
-layout yet, so every row is held on the schematic (the item ROW/schematic),
-and each row item itself stays open until the layout exists. The noise
+``bash .ci/run`` on a clean clone) are listed below. They are those of the
+schematic with the first MiM unit of 10.75 um, before the oscillator was laid
+out and the unit shrunk (section 5). At that commit every row was held on
+the schematic (the item ROW/schematic). The noise
 repeats for each seed, so a run at the same commit gives the same figures.
 
 The binding rows are listed in the following table. The start-up share is
@@ -319,7 +324,141 @@ The zero-crossing phase differs from the fitted phase by 5 to 12 degrees at
 these distortions, as finding R4 of the design review expects, so only the
 fitted phase is judged. Node 2 swings 0.166 V at ss_cold.
 
-5. Second computations
+5. Figures after extraction
+===========================
+
+The oscillator's top cell is drawn (DO-CDTA and oscillator layout, section
+6), and signoff judges every row on the netlist that it extracts from it, at
+the row's corners and with the 40 samples. The MiM unit is shrunk from
+10.75 um to 10.2 um by the wiring share of the extraction (design review R16).
+The figures of ``signoff run signoff/qosc.toml`` in ``bash .ci/run`` on a
+clean clone of commit c45bbb1 are listed below, beside the schematic figures
+of section 4. Every binding row but model_freq and model_phase, whose bench
+comes with the hand-over views, is met after extraction.
+
+The binding rows after extraction are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Schematic (section 4)
+   * - startup_yield (1.62 V)
+     - at least 0.95
+     - 1.000
+     - 0.975
+     - 1.000
+     - 0.975, 0.925, 1.000
+   * - freq_typ (1.8 V), MHz
+     - 0.85 to 1.15
+     - 0.940
+     -
+     -
+     - 0.980
+   * - tune_low (1.8 V), MHz
+     - at most 0.5
+     - 0.381
+     -
+     -
+     - 0.395
+   * - tune_high (1.8 V), MHz
+     - at least 2.0
+     - 2.141
+     -
+     -
+     - 2.197
+   * - phase_error (1.62 V), deg
+     - -3 to +3
+     - +1.72
+     - +1.26
+     - +2.03
+     - +0.74, +0.44, +0.92
+   * - amp_ratio, dB
+     - -1 to +1
+     - -0.30
+     - -0.01
+     - -0.46
+     - -0.20, +0.09, -0.38
+   * - supply_current (1.8 V), uA
+     - at most 100
+     - 91.4
+     - 89.8
+     - 93.1
+     - 91.4, 89.8, 93.1
+   * - area, um2
+     - at most 40000
+     - 21880
+     -
+     -
+     - not drawn
+
+At ss_cold one sample of 40 (sample 7) does not start. Both tuning ends
+start. freq_typ falls by 4.1 % and tune_high by 2.5 % from the schematic,
+because the wiring and junctions of the mirror nodes add to the loop lag
+besides the wiring of node 1 and node 2, which the unit shrink takes back
+(DO-CDTA and oscillator layout, section 5.2).
+The phase error rises by about 1 degree at every corner. Every start-up, tran
+and tune run of the extracted oscillator passed the injection guard of
+section 2, with node1 named by its label in the top cell.
+
+The stretch rows and the other figures of the tran bench at each corner's
+own supply after extraction are listed in the following table.
+phase_error_mc is not measured, because sample 7 at ss_cold prints no phase.
+Over the samples that started, its mean plus three sigma is +4.93 (tt,
+40 samples), +4.92 (ss_cold, 39 samples) and +4.88 degrees (ff_hot,
+40 samples), against +3.80, +3.96 and +3.54 degrees on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt, 1.8 V
+     - ss_cold, 1.62 V
+     - ff_hot, 1.98 V
+   * - frequency (MHz)
+     - 0.940
+     - 0.925
+     - 0.922
+   * - phase error, fitted (deg)
+     - +2.06
+     - +1.26
+     - +2.70
+   * - THD of io1 and io2 (%), limit 2 (stretch)
+     - 18.4, 13.1
+     - 14.1, 9.9
+     - 21.5, 15.1
+   * - node 1 and node 2 peaks (V)
+     - 0.140, 0.237
+     - 0.113, 0.186
+     - 0.168, 0.285
+   * - supply current (uA)
+     - 91.4
+     - 87.5
+     - 94.6
+   * - freq_hand_err_pct (%), limit -10 to +10 (stretch)
+     - -31.8
+     -
+     -
+   * - tune phase at the low and high ends (deg), limit -3 to +3 (stretch)
+     - +1.78, -2.11
+     -
+     -
+
+The hand frequency of freq_hand_err_pct takes C1, C2 and the wiring of
+node1 and node2 from the extracted netlist of the run (section 2): 3101.5 fF
+on node 1 and 2907.4 fF on node 2 with the device terminal capacitances, of
+which 296.3 fF and 299.7 fF are wiring. The tran frequency lies 31.8 % below
+that figure, against 29.0 % on the schematic, because the mirror nodes'
+wiring and junctions lower the linear pole pair, which eq. (20) leaves out.
+The tune bench draws 28.2 uA at the lowest bias and 338.3 uA at the highest.
+
+6. Second computations
 ======================
 
 Each kind of figure that signoff does not re-simulate is compared once with a
@@ -399,7 +538,7 @@ figures of a flat cell written by hand in extraction form, with unequal nodes
 in both orders, and compares the hand figure of the schematic flattened into
 one cell with the sizing code's figure (bound 0.1 %).
 
-6. Start-up fault
+7. Start-up fault
 =================
 
 The fault gm2_half_width of signoff/qosc.toml applies
@@ -419,7 +558,7 @@ why. tests/test_fault.py stands in. It applies the patch to a copy, renders the 
 bench, and runs one sample per corner at 1.62 V. The design starts at every
 corner and the faulty copy starts at none.
 
-7. CI budget
+8. CI budget
 ============
 
 ``make bench-time`` times one start-up run at ss_cold (nominal sample) on one
@@ -484,7 +623,7 @@ section 3.4 (50 ns). The margin left for the layout stage is small, and the
 start-up bench length (60 cycles of 0.8 MHz) is the one figure to shorten if
 the extracted runs are slower than expected.
 
-8. Trial of a larger C1
+9. Trial of a larger C1
 =======================
 
 Because the start-up share at ss_cold misses 0.95, C1 of 14 units was tried

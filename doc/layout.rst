@@ -751,8 +751,10 @@ architecture, section 4.3). The generator holds a table of the
 DO-CDTA ports and array ports that form each oscillator net, written apart
 from the schematic netlist/qosc.spice, so that LVS compares two
 descriptions. ``make layouts`` writes build/gds/qosc.gds as one flat cell,
-the array's shapes included. The figures of section 6 were made at commit
-b78d7c7, and each names its command.
+the array's shapes included. The figures of sections 6.1 to 6.5 were made
+at commit b78d7c7 with the first MiM unit of 10.75 um, and each names its
+command. Section 6.6 gives the cell with the unit shrunk to 10.2 um, which is
+the one signed off.
 
 The parts of the cell are listed from the bottom edge upwards in the
 following table (heights in um from the bottom edge).
@@ -1081,3 +1083,63 @@ factor of 2 fails. The coupling between node1 and node2 is 3.91 fF, of which
 0.71 fF. The oscillator adds 9.4 % of C1 to node1 and 9.6 % of C2 to node2
 as wiring, against the 6.4 % of the MiM primitive that finding R16 of the
 design review uses to shrink the unit.
+
+6.6 Shrunk unit and the node capacitances against R17
+------------------------------------------------------
+
+Extraction adds the wiring of the array, the channel and the DO-CDTA to C1
+and C2. In the extraction of section 6.5 that wiring is 316.1 fF on node1
+(10.2 % of C1) and 318.3 fF on node2 (11.2 % of C2). The sizing code
+(ingle/design/sizing.py) shrinks the MiM unit by the geometric mean of the
+two shares (10.7 %), which sets the unit to 10.2 um by 10.2 um in
+design/do_cdta.toml, and counts that share as part of C1 and C2 in its hand
+figures (design review R16). The rebuilt cell is 100.100 um by 218.585 um,
+and its area is 21880 um2 (signoff figure qosc.area_um2 of the CI run at
+commit c45bbb1), 55 % of the specification's area limit.
+
+The extracted node capacitances of the rebuilt cell (``make qosc-caps`` at
+commit c45bbb1) are listed in the following table (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - MiM extracted
+     - Wiring in qosc
+     - Added by qosc
+     - Hand
+     - Total
+     - Drawn 10.75 um units, no wiring
+   * - node1
+     - 2785.2
+     - 296.3
+     - 271.3
+     - 252.0
+     - 3081.5
+     - 3089.1
+   * - node2
+     - 2570.9
+     - 299.7
+     - 256.1
+     - 236.8
+     - 2870.6
+     - 2851.4
+
+The wiring does not shrink with the unit, because the trunks, buses and
+channel keep their length, so its share rises to 10.6 % on node1 and 11.7 %
+on node2. With it, C1 lies 7.6 fF below and C2 19.2 fF above the drawn
+10.75 um units, and their ratio falls from 1.0833 to 1.0735. The coupling
+between node1 and node2 stays at 3.91 fF, of which 3.20 fF lies in the
+DO-CDTA.
+
+Finding R17 of the design review gives the sensitivity of eps_eq at ss_cold
+and 1.62 V as +2.7e-4 per fF on node 1, -3.2e-4 per fF on node 2 and
+-3.6e-4 per fF of coupling. Applied to the changes above, they move eps_eq by
+about -0.010 (-0.002 from node 1, -0.006 from node 2 and -0.001 from the
+coupling), against the -0.017 of the review's failing case. The equal routes
+keep the wiring of the two nodes within 3.4 fF of each other, and the shields
+keep the coupling that the array and channel add to 0.71 fF. eps_eq after
+extraction is not computed by the loop model, which holds only the DO-CDTA's
+extraction (section 5). The start-up share after extraction, which signoff
+measures on this netlist, is given in the Bench report, section 5.
+
