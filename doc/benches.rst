@@ -543,19 +543,17 @@ one cell with the sizing code's figure (bound 0.1 %).
 
 The fault gm2_half_width of signoff/qosc.toml applies
 tests/faults/gm2_half_width.patch, which halves the fingers of the loop pair
-of transconductor 2 (4 to 2, finger W kept at 0.42 um) in design/do_cdta.toml,
-and its build ``make`` re-renders the netlists and benches. In the run of
-section 4 every one of the 120 samples of the faulty copy gave started = 0,
-with no simulator error. An earlier run with trnoise, in which the item
-startup_yield/schematic happened to pass at ss_cold, showed that signoff
-takes 40 equal counts for a sign that mismatch is not acting. The start-up
-bench therefore prints tail_rms_ua beside started. signoff judges a fault only
-where its row passes without it, and startup_yield cannot pass before the
-layout exists, so signoff asks for the fault as a pending row until then.
-signoff lock refuses a plain pending row that the locked list does not hold,
-so the row qosc:faults:gm2_half_width carries the prefix 'tool:' and says
-why. tests/test_fault.py stands in. It applies the patch to a copy, renders the netlists and the start-up
-bench, and runs one sample per corner at 1.62 V. The design starts at every
+of transconductor 2 (4 to 2, finger W kept at 0.42 um) in design/do_cdta.toml.
+Its build ``make`` re-renders the netlists and benches and rebuilds the
+layouts, so that the halved pair is drawn and extracted. signoff judges a
+fault only where its row passes without it. startup_yield passes after
+extraction (section 5), and signoff catches the fault by startup_yield, which
+is 0 in every one of the 120 samples at the three corners (``signoff run
+signoff/qosc.toml`` in ``bash .ci/run`` at commit c45bbb1). The start-up bench
+prints tail_rms_ua beside started, so that equal counts of a run where
+mismatch did not act can be told apart. tests/test_fault.py also applies the
+patch to a copy, renders the netlists and the start-up bench, and runs one
+sample per corner at 1.62 V on the schematic. The design starts at every
 corner and the faulty copy starts at none.
 
 8. CI budget

@@ -113,7 +113,7 @@ table. Section numbers in the fix column refer to Ingle architecture.
        nominal only, and one start-up run is budgeted at 12 s including model
        loading (sections 3.4, 5.2 and 5.5).
      - make bench-time, which times one start-up run at ss_cold on one core,
-       and the budget table of the Bench report, section 7, refreshed from
+       and the budget table of the Bench report, section 8, refreshed from
        it.
    * - R6
      - Below the nominal bias the pairs enter moderate inversion. The gm ratio
@@ -136,13 +136,12 @@ table. Section numbers in the fix column refer to Ingle architecture.
        more, and its build is make so that the layout is remade
        (section 5.3).
      - The fault halves the fingers of the loop pair (4 to 2 at 0.42 um) in
-       design/do_cdta.toml, and make re-renders the netlists and benches. Its
-       run through signoff on the schematic ended with no simulator error
-       and started = 0 in every sample, but signoff does not judge it while
-       startup_yield fails without it. tests/test_fault.py applies the patch
-       and runs the start-up bench once per corner (Bench report, section 6).
-       The layout part comes with the DO-CDTA and oscillator layout
-       (step 6).
+       design/do_cdta.toml, and make re-renders the netlists and benches and
+       rebuilds the layout, so that the halved pair is extracted. signoff
+       judges it after extraction and catches it by startup_yield, which is 0
+       in every sample at every corner (Bench report, section 7).
+       tests/test_fault.py applies the patch and runs the start-up bench on
+       the schematic once per corner.
    * - R8
      - A check that asks only for some closed tap ring around a pair still
        passes when the pair ring is deleted and a block-level ring remains.
@@ -303,12 +302,10 @@ the schematic and tests/test_model.py, as the following table lists.
        from its own ngspice operating point and pole pair (Sizing report,
        section 5), and the halved pole pair against all poles of the
        schematic at tt and ss_cold. At ss_cold the halved eps_eq differs from
-       the schematic by 0.033 against 0.03, and the miss is listed. The
-       start-up fault is a [[fault]] of signoff/qosc.toml, whose run gave
-       started = 0 in all 120 samples of the halved pair. signoff judges a
-       fault only on a row that passes without it, so the fault stays
-       pending until startup_yield passes, and tests/test_fault.py stands in
-       (Bench report, section 6).
+       the schematic by 0.031 against 0.03, and the miss is listed. The
+       start-up fault is a [[fault]] of signoff/qosc.toml. After extraction
+       startup_yield passes without it, and signoff catches the fault, whose
+       120 samples give started = 0 (Bench report, section 7).
    * - R12
      - The p path lag enters the all-pass output with nothing to cancel it,
        and the phase at the pole falls short of 85 to 95 degrees.
@@ -355,8 +352,8 @@ The third round of the design review took the layout and closure steps of
 the architecture before the oscillator layout was drawn, and brought the
 findings R15 to R21 (Design review of the architecture, third round). The
 architecture was changed for each, in the section that the fix column names.
-No finding of this round is covered in full yet. Each row gives the part that
-is built and the step of the build order (Ingle architecture, section 8) that
+R15 and R16 are covered in full. Each other row gives the part that is
+built and the step of the build order (Ingle architecture, section 8) that
 brings the rest.
 
 The findings, their fixes and what covers them are listed in the following
@@ -383,16 +380,14 @@ table.
        are labelled in the qosc top cell. Each post script fails when the
        injection node does not sit at its operating-point voltage at the
        start (Ingle architecture, sections 4.3 and 5.2).
-     - Open. Every port of the DO-CDTA, among them z1 (node 1) and z2
-       (node 2), reaches metal at the bottom edge of the DO-CDTA as a met3
-       pin, so that the qosc top cell can join and label it (DO-CDTA
-       layout, section 2). On the schematic the benches inject at
-       xq.node1, a net of netlist/qosc.spice. Each post script fails when
-       node 1 is not at its operating point at t = 0 (Bench report, section
-       2), and tests/test_injection.py renders the start-up bench against a
-       netlist without node1 and expects the post script to fail. The labels
-       of the qosc top cell and the benches after extraction come with the
-       oscillator top cell (step 6).
+     - Covered. node1, node2, n and p are labelled in the qosc top cell
+       (DO-CDTA and oscillator layout, section 6.3), and signoff maps the
+       benches' xq.node1 and xq.node2 on to the extracted oscillator by those
+       labels. Each post script fails when node 1 is not within 0.4 V to
+       1.5 V at t = 0 (Bench report, section 2), and tests/test_injection.py
+       renders the start-up bench against a netlist without node1 and
+       expects the post script to fail. Every start-up, tran and tune run
+       after extraction passed the guard (Bench report, section 5).
    * - R16
      - tune_high is 2.197 MHz on the schematic against at least 2.0. The MiM
        array adds about 6.4 % of wiring to each capacitor (mimcc_m
@@ -403,18 +398,13 @@ table.
      - The MiM unit is shrunk by the wiring fraction that extraction adds to
        each capacitor, which keeps C1/C2 and eps_eq (Ingle architecture,
        section 4.3). The review puts the shrunk unit near 10.4 um a side.
-     - Open. tune_high is met on the schematic at 2.197 MHz (Bench report,
-       section 4), and about 6.4 % of each capacitor of mimcc_m is wiring in
-       its extraction (Layout primitives, section 3). The unit in
-       design/do_cdta.toml is still 10.75 um, because the sizing code
-       (ingle/design/sizing.py) sets the unit side from the MiM density
-       alone. The wiring of the DO-CDTA layout alone lowers the pole pair
-       frequency of the loop model's second simulation by 2.0 % to 2.8 % at
-       the nominal bias (DO-CDTA layout, section 5.2), before the MiM array
-       adds its own. tune.f_high_mhz and tran.freq_mhz after extraction,
-       beside the schematic figures in the Bench report, come with the
-       oscillator top cell (step 6). tune_high and freq_typ wait for the layout in the
-       pending list.
+     - Covered. The sizing code shrinks the unit by the wiring share of
+       the oscillator's extraction (10.7 %, the geometric mean of 10.2 % on
+       node 1 and 11.2 % on node 2, more than the 6.4 % of mimcc_m because
+       of the shields), which sets it to 10.2 um a side (DO-CDTA and
+       oscillator layout, section 6.6). After extraction tune_high is
+       2.141 MHz and freq_typ 0.940 MHz, against 2.197 MHz and 0.980 MHz on
+       the schematic with the 10.75 um unit (Bench report, section 5).
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
        -3.2e-4 per fF on node 2, +2.7e-4 per fF on node 1 and -3.6e-4 per fF
@@ -426,13 +416,18 @@ table.
      - A vss met4 shield lies between the C1 and C2 trunks, and node 1 and
        node 2 are routed with equal length (Ingle architecture, section 4.3).
        The extracted node capacitances are reported.
-     - Open. The DO-CDTA is drawn, with the spines of z1 (node 1) and z2
-       (node 2) kept from being neighbours, and the DO-CDTA layout report
-       gives their extracted capacitance and coupling inside the DO-CDTA
-       (DO-CDTA layout, sections 2 and 5). The MiM array with its vss
-       shield and equal-length node routing, the node capacitances of the
-       whole oscillator and eps_eq after extraction come with the
-       oscillator top cell (step 6).
+     - Covered in part. A vss met4 shield lies between every C1 trunk and
+       the C2 trunk beside it and between the two buses, with vss guards
+       beside the plates of the other net, and node1 and node2 are both
+       457.925 um long (DO-CDTA and oscillator layout, section 6.2). After
+       extraction node 1 carries 296.3 fF of wiring and node 2 299.7 fF,
+       with 3.91 fF of coupling, of which the array and channel add 0.71 fF.
+       By the sensitivities of this finding these move eps_eq by about
+       -0.010 against the drawn 10.75 um units without wiring (section 6.6
+       of the same report). startup_yield after extraction is 1.000, 0.975
+       and 1.000 at tt, ss_cold and ff_hot (Bench report, section 5).
+       eps_eq itself is not computed after extraction, because the loop
+       model holds only the DO-CDTA's extraction.
    * - R18
      - A 2 mV offset of the output half against the loop half of
        transconductor 2 moves eps_eq by -0.008, because the stronger half
@@ -449,11 +444,11 @@ table.
        quad_s, quad_m and quad_l are clean in DRC and LVS through
        signoff/primitives.toml (Layout primitives, section 5). The DO-CDTA
        layout draws the quad of transconductor 2 with it, in a P-substrate
-       ring of its own, and passes LVS with it (DO-CDTA layout, sections 3
-       and 4). pair_offset is met on diffpair_m (Layout primitives,
-       section 8), not on a quad. The offset figure of the quad and the
-       start-up share after extraction come with the oscillator top cell
-       (step 6). The ring check takes a quad drawn on separate diffusions as
+       ring of its own, and passes LVS with it (DO-CDTA and oscillator
+       layout, sections 3 and 4). pair_offset is met on diffpair_m (Layout
+       primitives, section 8), not on a quad. After extraction the start-up
+       share is 1.000, 0.975 and 1.000 at tt, ss_cold and ff_hot (Bench
+       report, section 5). The offset figure of the quad is not measured. The ring check takes a quad drawn on separate diffusions as
        one matched group only where the caller declares it (--group), and
        fails it otherwise.
    * - R19
@@ -495,13 +490,14 @@ table.
      - Open. ingle/design/check.py still holds eps_eq to the former window
        (a floor of 0.04 plus 1.65 sigma(eps) and a ceiling of 0.2), which is
        missed and listed. The 40-sample rows run through signoff on the
-       schematic, and startup_yield misses at ss_cold with 0.925 (Bench
-       report, section 4). The 300-sample run of the review (signoff sim of
+       schematic with the 10.75 um unit, where startup_yield misses at
+       ss_cold with 0.925 (Bench report, section 4). After extraction it is
+       met with 1.000, 0.975 and 1.000 at tt, ss_cold and ff_hot (Bench
+       report, section 5). The 300-sample run of the review (signoff sim of
        the start-up bench at ss_cold on the schematic, at commit 3d0bebe)
        gave 0.950 against 0.99 (Design review of the architecture, third
-       round). The start-up fault gave started = 0 in all 120 samples.
-       signoff does not judge it until startup_yield passes, and
-       tests/test_fault.py stands in (Bench report, section 6). The 300-sample
+       round). signoff catches the start-up fault after extraction (Bench
+       report, section 7). The 300-sample
        run after extraction and the 500-sample ``make mc``, which is not
        written yet, come with the start-up closure (step 7).
    * - R21

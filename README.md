@@ -32,9 +32,12 @@ fault, and the bench report (doc/benches.rst) gives their figures. The
 DO-CDTA is drawn from the primitives (ingle/cells/do_cdta.py), and
 signoff/qosc.toml signs it off in DRC, LVS and extraction. Its floorplan,
 matched groups and extracted figures are in doc/layout.rst. The oscillator's
-top cell is not drawn yet, so signoff/qosc.toml holds each oscillator row on
-the schematic. Everything that the specification names and that
-is not built or met yet is listed in signoff/pending.
+top cell (ingle/cells/qosc.py) places the DO-CDTA above a shielded
+common-centroid array of C1 and C2 (ingle/cells/capacitors.py), and
+signoff/qosc.toml signs it off in DRC, LVS and extraction and judges every
+oscillator row on its extracted netlist. The figures after extraction are in
+doc/benches.rst. Everything that the specification names and that is not
+built or met yet is listed in signoff/pending.
 
 ## 2. Set-up and use
 
@@ -64,6 +67,7 @@ not by CI. Their output is committed.
 | `make bench-time` | one start-up run at ss_cold on one core, timed and printed |
 | `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
 | `make layout-caps` | the wiring and junctions of node 1, node 2 and every diode node of the extracted DO-CDTA, and the loop model and its second simulations with them (build/wiring) |
+| `make qosc-caps` | the MiM and wiring capacitance of node1 and node2 of the extracted oscillator against a hand figure of the drawn shapes |
 
 ## 3. Tools
 
