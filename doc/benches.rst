@@ -20,8 +20,11 @@ post script (``python -m benches.post``) prints the figures that
 ingle/measure/bench.py takes from the run folder.
 
 Every transient injects a noise current at node 1 whose level is the device
-noise of that node (section 3), with one noise sample per 50 ns, near
-1/(20 f0). Ingle architecture, section 3.4, names ngspice's trnoise source,
+noise of that node (section 3), with one noise sample per 100 ns, which is
+1/(10 f0). Ingle architecture, section 3.4, sets the step near 1/(20 f0).
+The coarser step halves the run time of the start-up bench, because every
+noise sample is a simulator breakpoint (section 8), and it lowers the held
+noise at f0 by 0.14 dB. Ingle architecture, section 3.4, names ngspice's trnoise source,
 which does not repeat from run to run, so a signoff run and its fault run
 would draw different noise. The benches use ngspice's trrandom source instead,
 Gaussian and held for each step, which repeats for the seed of each sample.
@@ -37,7 +40,7 @@ The benches are listed in the following table.
      - Run
      - Figures
    * - startup
-     - 60 cycles of 0.8 MHz (75 us) from noise, time step 50 ns
+     - 60 cycles of 0.8 MHz (75 us) from noise, time step 100 ns
      - started, tail_rms_ua (the rms of io1 over the last quarter, an analog
        figure that shows mismatch at work also where nothing starts),
        phase_dev_deg (only where started)
@@ -169,7 +172,7 @@ which lies near f0.
 The densities of ``make noise`` with the MiM unit shrunk to 10.2 um
 (ingle/design/noise_level.py, 1.62 V, the run whose output commit c45bbb1
 holds) are listed in the following table. The benches inject the lowest,
-5.318 pA/rtHz, which is a Gaussian amplitude of 16.8 nA held for 50 ns. With
+5.318 pA/rtHz, which is a Gaussian amplitude of 11.9 nA held for 100 ns. With
 the 10.75 um unit the lowest had been 5.443 pA/rtHz (commit d4e8308).
 
 .. list-table::
@@ -194,9 +197,9 @@ of V1 is Welch's estimate (scipy.signal.welch) with Hann windows of eight
 periods of the peak, half overlapped. The transient drops its first 20 us
 and must not grow. With the trrandom source the match was +0.05 dB at tt,
 -0.12 dB at ss_cold and -0.11 dB at ff_hot with the 10.75 um unit (commit
-d4e8308), and +0.42, +0.38 and +0.07 dB in the run with the 10.2 um unit,
-which injected the former level of 5.443 pA/rtHz, against the 2 dB of Ingle
-architecture, section 3.4. The own Welch estimate
+d4e8308), and -0.12, +0.00 and -0.37 dB with the 10.2 um unit and the
+100 ns step (the second ``make noise`` run, whose output commit 6192e43 holds), against the
+2 dB of Ingle architecture, section 3.4. The own Welch estimate
 that scipy replaced gave the same three figures at commit 3f07cb4. With
 trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
 
@@ -507,8 +510,7 @@ following table.
 
 The noise bench prints the injected level noise_level_pa, the rms of the
 source times the square root of twice its step. tests/test_noise.py compares
-it with the hand figure of the committed level (17.21 nA held for 50 ns gives
-5.442 pA/rtHz) and with the Welch density of Gaussian samples held for one
+it with a hand figure (17.21 nA held for 50 ns gives 5.442 pA/rtHz) and with the Welch density of Gaussian samples held for one
 step, below a twentieth of the step rate. At commit ddb538f the held samples
 of 1 nA for 50 ns gave 0.3161 pA/rtHz against a level of 0.3162 pA/rtHz
 (bound 3 %).

@@ -233,7 +233,7 @@ def noise_folder(folder, rms, step):
 
 
 def test_noise_level_by_hand(tmp_path):
-    # the committed level: 1.721e-8 A held for 50 ns, 1.721e-8 * sqrt(1e-7) = 5.442e-12 A/rtHz
+    # 1.721e-8 A held for 50 ns, 1.721e-8 * sqrt(1e-7) = 5.442e-12 A/rtHz
     found = dict(bench.noise_match(noise_folder(tmp_path, 1.721e-8, 50e-9)))
     assert found["noise_level_pa"] == pytest.approx(5.442, abs=1e-3)
 
