@@ -114,7 +114,9 @@ table. Section numbers in the fix column refer to Ingle architecture.
        loading (sections 3.4, 5.2 and 5.5).
      - make bench-time, which times one start-up run at ss_cold on one core,
        and the budget table of the Bench report, section 8, refreshed from
-       it.
+       it. On the extracted oscillator the noise step is 1/(10 f0), which
+       halves the start-up run time and keeps every row's figure (same
+       section).
    * - R6
      - Below the nominal bias the pairs enter moderate inversion. The gm ratio
        then departs from sqrt(I2/I1) by 38 % from 0.625 to 2.5 uA and by 14 %
