@@ -79,6 +79,15 @@ def test_hand_frequency_of_the_own_case_in_both_orders(case, tmp_path, order):
                                         rel=1e-12)
 
 
+@pytest.mark.parametrize("order", ["written", "swapped"])
+def test_own_case_counts_the_mim_devices_in_both_orders(case, tmp_path, order):
+    text = case if order == "written" else swapped(case)
+    found = node_capacitance.read(write(tmp_path, text), kit_unit)
+    first, second = ("node1", "node2") if order == "written" else ("node2", "node1")
+    # three single devices and one of m=2 on node 1
+    assert (found[first]["units"], found[second]["units"]) == (5, 2)
+
+
 @pytest.mark.parametrize("node", ["node1", "node2"])
 def test_a_missing_node_fails(case, tmp_path, node):
     with pytest.raises(CapacitanceError, match=f"no MiM device on {node}"):
@@ -185,3 +194,55 @@ def test_the_flat_schematic_agrees_with_the_sizing_hand_frequency(root, tmp_path
     assert re.search(r"^X\d+ \S+ node1 .*nfet_01v8", text, re.M) and re.search(r"^X\d+ node2 .*pfet_01v8", text, re.M)
     frequency, _ = post.hand_frequency(write(tmp_path, text), 1.8, 2e-6)
     assert frequency == pytest.approx(hand_figures(1.8, 2e-6)["f_drawn_hz"], rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# joined nets
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("order", ["written", "swapped"])
+def test_joined_nets_leave_out_their_inner_capacitors_in_both_orders(case, tmp_path, order):
+    nodes = {"a": ("node1",), "b": ("node2", "io1")}
+    if order == "swapped":
+        nodes = {"b": ("io1", "node2"), "a": ("node1",)}
+    found = node_capacitance.read_joined(write(tmp_path, case), "qosc", nodes)
+    # io1 to node2 lies inside b and is not counted
+    assert found["a"]["wiring_f"] == pytest.approx(WIRING1, rel=1e-12)
+    assert found["b"]["wiring_f"] == pytest.approx(15e-15, rel=1e-12)
+    assert found["coupling_f"] == pytest.approx(3e-15, rel=1e-12)
+
+
+def test_a_net_reached_by_one_capacitor_is_read(case, tmp_path):
+    text = case.replace("C4 fa3 t2 1e-15", "C4 fa3 vss 1e-15")
+    found = node_capacitance.read_joined(write(tmp_path, text), "qosc", {"a": ("fa3",), "b": ("node2",)})
+    assert found["a"]["wiring_f"] == pytest.approx(1e-15, rel=1e-12)
+
+
+def test_a_net_without_a_capacitor_fails(case, tmp_path):
+    text = case.replace("C4 fa3 t2 1e-15\n", "")
+    with pytest.raises(CapacitanceError, match="no capacitor of subcircuit qosc reaches fa3"):
+        node_capacitance.read_joined(write(tmp_path, text), "qosc", {"a": ("fa3",), "b": ("node2",)})
+
+
+@pytest.mark.parametrize("nodes", [{"a": ("node1",), "b": ("node2", "node1")}, {"a": ("node1",), "b": ()}])
+def test_nodes_that_share_or_lack_nets_fail(case, tmp_path, nodes):
+    with pytest.raises(CapacitanceError, match="each node needs nets of its own"):
+        node_capacitance.read_joined(write(tmp_path, case), "qosc", nodes)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C2 node1 node2 3e-15", "C2 node1 node2 3p3", "'3p3' is not a capacitance"),
+    ("C5 io1 node2 4e-15", "R5 io1 node2 4", "unparsed card on node2, io1"),
+    ("X10 io1 vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "X10 io1 vss sky130_fd_pr__cap_mim_m3_1 l=10",
+     "MiM device without w"),
+    (".subckt qosc ", ".subckt qosc_core ", "no subcircuit qosc$"),
+])
+def test_a_garbled_card_on_joined_nets_fails(case, tmp_path, old, new, message):
+    assert old in case
+    with pytest.raises(CapacitanceError, match=message):
+        node_capacitance.read_joined(write(tmp_path, case.replace(old, new)), "qosc",
+                                     {"a": ("node1",), "b": ("node2", "io1")})
+
+
+def test_a_missing_file_of_joined_nets_fails(tmp_path):
+    with pytest.raises(CapacitanceError, match="none.spice: cannot read"):
+        node_capacitance.read_joined(tmp_path / "none.spice", "qosc", {"a": ("node1",)})

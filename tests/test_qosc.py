@@ -12,6 +12,7 @@ import laygo2.object as lo
 
 from ingle.cells import capacitors, do_cdta, qosc
 from ingle.measure import nodecaps
+from ingle.measure.node_capacitance import CapacitanceError
 from ingle.tech.templates import GeometryError
 
 FAULTS = {"c2_open": "tests/faults/c2_open.patch", "metal_spacing": "tests/faults/metal_spacing.patch"}
@@ -374,33 +375,50 @@ def test_node_reading_counts_each_capacitor_once(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("C9 node1 vss", "unparsed capacitor line"),
-    ("C9 node1 vss x1", "not a number"),
-    ("C9 node1 vss -1e-15", "not a size or capacitance"),
-    ("X9 node1 vss sky130_fd_pr__cap_mim_m3_1 l=10", "two nets, w and l"),
-    ("X9 node1 vss foo w=1", "unparsed device line"),
-    ("R9 node1 vss 1", "unparsed line"),
+    ("C9 node1 vss", "unparsed capacitor"),
+    ("C9 node1 vss x1", "'x1' is not a capacitance"),
+    ("C9 node1 vss -1e-15", "'-1e-15' is not a capacitance"),
+    ("X9 node1 vss sky130_fd_pr__cap_mim_m3_1 l=10", "MiM device without w"),
+    ("X9 node1 sky130_fd_pr__cap_mim_m3_1 l=10 w=10", "MiM device with 1 terminals"),
+    ("X9 node1 vss foo w=1", "foo on node1 is not a MiM device"),
+    ("R9 node1 vss 1", "unparsed card on node1"),
 ])
-def test_garbled_netlist_fails(tmp_path, line, message):
-    with pytest.raises(nodecaps.NodeCapError, match=message):
-        nodecaps.extracted(*write(tmp_path, QOSC.replace(".ends qosc", f"{line}\n.ends qosc")), (2e-15, 0.15))
+@pytest.mark.parametrize("netlist", ["qosc", "do_cdta"])
+def test_garbled_netlist_fails(tmp_path, line, message, netlist):
+    if netlist == "qosc":
+        paths = write(tmp_path, QOSC.replace(".ends qosc", f"{line}\n.ends qosc"))
+    else:
+        line, message = line.replace("node1", "z1"), message.replace("node1", "z1")
+        paths = write(tmp_path, QOSC, CDTA.replace(".ends do_cdta", f"{line}\n.ends do_cdta"))
+    with pytest.raises(CapacitanceError, match=message):
+        nodecaps.extracted(*paths, (2e-15, 0.15))
 
 
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(nodecaps.NodeCapError, match="cannot read"):
-        nodecaps.parse(tmp_path / "none.spice")
+@pytest.mark.parametrize("missing", ["qosc", "do_cdta"])
+def test_missing_netlist_fails(tmp_path, missing):
+    paths = dict(zip(("qosc", "do_cdta"), write(tmp_path)))
+    paths[missing] = tmp_path / "none.spice"
+    with pytest.raises(CapacitanceError, match="none.spice: cannot read"):
+        nodecaps.extracted(paths["qosc"], paths["do_cdta"], (2e-15, 0.15))
 
 
 def test_netlist_without_a_node_fails(tmp_path):
     text = "\n".join(line for line in QOSC.splitlines() if "node2" not in line)
-    with pytest.raises(nodecaps.NodeCapError, match="reaches node2"):
+    with pytest.raises(CapacitanceError, match="no MiM device on node2"):
         nodecaps.extracted(*write(tmp_path, text), (2e-15, 0.15))
 
 
 def test_do_cdta_netlist_without_a_node_net_fails(tmp_path):
     text = CDTA.replace("C0 z1 vss 2e-15", "").replace("C3 z1 z2 0.5e-15", "")
-    with pytest.raises(nodecaps.NodeCapError, match="reaches z1"):
+    with pytest.raises(CapacitanceError, match="reaches z1"):
         nodecaps.extracted(*write(tmp_path, QOSC, text), (2e-15, 0.15))
+
+
+@pytest.mark.parametrize("cell", ["qosc", "do_cdta"])
+def test_netlist_without_its_cell_fails(tmp_path, cell):
+    qosc_text, cdta_text = (text.replace(f".subckt {cell} ", f".subckt {cell}_core ") for text in (QOSC, CDTA))
+    with pytest.raises(CapacitanceError, match=f"no subcircuit {cell}$"):
+        nodecaps.extracted(*write(tmp_path, qosc_text, cdta_text), (2e-15, 0.15))
 
 
 @pytest.mark.parametrize("measured, figure, inside", [

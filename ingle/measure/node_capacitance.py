@@ -127,62 +127,42 @@ def holds_capacitance(name, cells, seen=()):
 
 
 # ---------------------------------------------------------------------------
-# node figures
+# capacitors of a cell
 # ---------------------------------------------------------------------------
-def read(path, unit, cell=CELL, nodes=NODES):
-    """{node: {mim_f, wiring_f}} of the cell in a cells netlist, with the
-    node to node coupling under coupling_f. unit(w, l) is the capacitance
-    of one MiM device of w by l um. The wiring of a node is every C card
-    from it to another net, so a C card between the two nodes counts on
-    both."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CapacitanceError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
-    try:
-        return figures(subcircuits(text), unit, cell, nodes)
-    except CapacitanceError as error:
-        raise CapacitanceError(f"{path}: {error}") from None
-
-
-def figures(cells, unit, cell, nodes):
+def survey(cells, cell, nets):
+    """MiM devices on the nets as {net: {(w, l): count}} and every C card of
+    the cell between two nets as [(net, net, farads)]."""
     if cell not in cells:
         raise CapacitanceError(f"no subcircuit {cell}")
-    mim = {node: {} for node in nodes}
-    wiring = {node: 0.0 for node in nodes}
-    coupling = 0.0
+    mim = {net: {} for net in nets}
+    caps = []
     for number, words in cells[cell]:
         kind = words[0][0]
-        touched = [node for node in nodes if node in words[1:]]
+        touched = [net for net in nets if net in words[1:]]
 
         # wiring capacitors
         if kind == "c":
             if len(words) != 4:
                 raise CapacitanceError(f"line {number}: unparsed capacitor '{' '.join(words)}'")
             first, second, value = words[1], words[2], farads(words[3], number)
-            if first == second:
-                continue
-            for node in nodes:
-                if node in (first, second):
-                    wiring[node] += value
-            if set(nodes) == {first, second}:
-                coupling += value
+            if first != second:
+                caps.append((first, second, value))
 
         # devices and subcircuits
         elif kind == "x":
-            nets, model, params = instance(words, number)
-            touched = [node for node in nodes if node in nets]
+            terminals, model, params = instance(words, number)
+            touched = [net for net in nets if net in terminals]
             if not touched or MOS.match(model):
                 continue
             if model == MIM:
-                if len(nets) != 2:
-                    raise CapacitanceError(f"line {number}: MiM device with {len(nets)} terminals")
-                if nets[0] == nets[1]:
+                if len(terminals) != 2:
+                    raise CapacitanceError(f"line {number}: MiM device with {len(terminals)} terminals")
+                if terminals[0] == terminals[1]:
                     continue
                 units = multiplier(params, number)
                 shape = (size(params, "w", number), size(params, "l", number))
-                for node in touched:
-                    mim[node][shape] = mim[node].get(shape, 0) + units
+                for net in touched:
+                    mim[net][shape] = mim[net].get(shape, 0) + units
             elif model in cells and not holds_capacitance(model, cells):
                 continue
             elif model in cells:
@@ -192,15 +172,78 @@ def figures(cells, unit, cell, nodes):
                 raise CapacitanceError(f"line {number}: {model} on {', '.join(touched)} is not a MiM "
                                        f"device, a transistor or a subcircuit of the file")
 
-        # every other card on a node could hold capacitance
+        # every other card on a net could hold capacitance
         elif touched:
             raise CapacitanceError(f"line {number}: unparsed card on {', '.join(touched)}: '{' '.join(words)}'")
+    return mim, caps
 
+
+def wiring(caps, nets):
+    """Farads of the C cards from the nets to every other net, one between
+    two of the nets being inside them and left out."""
+    return sum((value for first, second, value in caps if (first in nets) != (second in nets)), 0.0)
+
+
+def coupling(caps, groups):
+    """Farads of the C cards between two of the groups of nets."""
+    owner = {net: i for i, members in enumerate(groups) for net in members}
+    return sum((value for first, second, value in caps
+                if first in owner and second in owner and owner[first] != owner[second]), 0.0)
+
+
+# ---------------------------------------------------------------------------
+# node figures
+# ---------------------------------------------------------------------------
+def read(path, unit, cell=CELL, nodes=NODES):
+    """{node: {mim_f, units, wiring_f}} of the cell in a cells netlist, with
+    the node to node coupling under coupling_f. unit(w, l) is the
+    capacitance of one MiM device of w by l um, and units counts the MiM
+    devices. The wiring of a node is every C card from it to another net,
+    so a C card between the two nodes counts on both."""
+    return in_file(path, figures, unit, cell, nodes)
+
+
+def read_joined(path, cell, nodes):
+    """{node: {wiring_f}} of the cell in a netlist, each node joining the
+    nets given as {node: nets}, with the coupling between nodes under
+    coupling_f. A C card between two nets of one node lies inside it and is
+    left out. Every net must be reached by a C card."""
+    return in_file(path, joined, cell, nodes)
+
+
+def in_file(path, figure, *args):
+    """figure(subcircuits of the file, *args), with its errors naming the file."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CapacitanceError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+    try:
+        return figure(subcircuits(text), *args)
+    except CapacitanceError as error:
+        raise CapacitanceError(f"{path}: {error}") from None
+
+
+def figures(cells, unit, cell, nodes):
+    mim, caps = survey(cells, cell, nodes)
     found = {}
     for node in nodes:
         if not mim[node]:
             raise CapacitanceError(f"subcircuit {cell} has no MiM device on {node}")
-        found[node] = {"mim_f": sum(count * unit(w, l) for (w, l), count in mim[node].items()),
-                       "wiring_f": wiring[node]}
-    found["coupling_f"] = coupling
+        found[node] = {"mim_f":    sum(count * unit(w, l) for (w, l), count in mim[node].items()),
+                       "units":    sum(mim[node].values()),
+                       "wiring_f": wiring(caps, {node})}
+    found["coupling_f"] = coupling(caps, [{node} for node in nodes])
+    return found
+
+
+def joined(cells, cell, nodes):
+    nets = [net for members in nodes.values() for net in members]
+    if not all(nodes.values()) or len(set(nets)) != len(nets):
+        raise CapacitanceError(f"each node needs nets of its own, not {nodes}")
+    _, caps = survey(cells, cell, nets)
+    missing = [net for net in nets if not any(net in (first, second) for first, second, _ in caps)]
+    if missing:
+        raise CapacitanceError(f"no capacitor of subcircuit {cell} reaches {', '.join(missing)}")
+    found = {node: {"wiring_f": wiring(caps, set(members))} for node, members in nodes.items()}
+    found["coupling_f"] = coupling(caps, [set(members) for members in nodes.values()])
     return found

@@ -2,14 +2,13 @@
 # nodecaps.py: node 1 and node 2 capacitance, extracted against drawn
 # ---------------------------------------------------------------------------
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ingle.cells import capacitors, do_cdta, qosc
+from ingle.measure import node_capacitance
 from ingle.tech import load
 from ingle.tech.gds import flatten
 from ingle.tech.mim import KitError, combined, kit_parameter
@@ -32,10 +31,6 @@ HALO         = 1.0      # um, the farthest met4 edge counted as a sidewall neigh
 
 # extracted over hand figure, both ways
 TOLERANCE = 1.3
-
-MIM   = "sky130_fd_pr__cap_mim_m3_1"
-CAP   = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-PARAM = re.compile(r"(\w+)=(\S+)")
 
 
 class NodeCapError(ValueError):
@@ -124,86 +119,15 @@ def hand(figures, kit):
 # ===========================================================================
 # extracted
 # ===========================================================================
-def number(word, path, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise NodeCapError(f"{path}:{line}: '{word}' is not a number") from None
-    if not math.isfinite(value) or value < 0:
-        raise NodeCapError(f"{path}:{line}: '{word}' is not a size or capacitance")
-    return value
-
-
-def parse(path):
-    """{mim: [(top, bottom, w, l)], caps: [(net, net, farads)]} of a flat
-    extracted netlist; transistor lines are read and left out."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NodeCapError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
-    mims, caps, subckt = [], [], False
-    for line_number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith(".subckt"):
-            if subckt:
-                raise NodeCapError(f"{path}:{line_number}: a second subcircuit")
-            subckt = True
-        elif line.startswith(".ends"):
-            continue
-        elif line.startswith("X"):
-            words = [w for w in line.split() if "=" not in w]
-            params = {key: number(value, path, line_number) for key, value in PARAM.findall(line)}
-            models = [i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__")]
-            if len(models) != 1:
-                raise NodeCapError(f"{path}:{line_number}: unparsed device line")
-            model = words[models[0]]
-            if model == MIM:
-                if models[0] != 3 or "w" not in params or "l" not in params:
-                    raise NodeCapError(f"{path}:{line_number}: a MiM line needs two nets, w and l")
-                mims.append((words[1], words[2], params["w"], params["l"]))
-        elif line.startswith("C"):
-            hit = CAP.match(line)
-            if not hit:
-                raise NodeCapError(f"{path}:{line_number}: unparsed capacitor line")
-            _, first, second, value = hit.groups()
-            caps.append((first, second, number(value, path, line_number)))
-        else:
-            raise NodeCapError(f"{path}:{line_number}: unparsed line")
-    if not subckt:
-        raise NodeCapError(f"{path}: no subcircuit")
-    return {"mim": mims, "caps": caps}
-
-
-def wiring(parsed, nets):
-    """Farads of the wiring capacitors that touch the nets, one between two
-    of them counted once and none inside the group."""
-    return sum(value for first, second, value in parsed["caps"] if (first in nets) != (second in nets))
-
-
-def extracted(qosc, cdta, kit, nets=NETS):
+def extracted(qosc_netlist, cdta_netlist, kit, nets=NETS):
     """{net: {wiring_f, added_f, mim_f, units}} of the oscillator's flat
     netlist, with added_f its wiring less that of the DO-CDTA's nets that
     form the node, and the node1 to node2 coupling in both."""
-    top, inner = parse(qosc), parse(cdta)
-    out = {}
-    for net in nets:
-        units = [(w, l) for first, _, w, l in top["mim"] if first == net]
-        reached = units or any(net in (a, b) for a, b, _ in top["caps"])
-        if not reached:
-            raise NodeCapError(f"{qosc}: no device or capacitor reaches {net}")
-        missing = [name for name in CDTA_NETS[net] if not any(name in (a, b) for a, b, _ in inner["caps"])]
-        if missing:
-            raise NodeCapError(f"{cdta}: no capacitor reaches {', '.join(missing)}")
-        total = wiring(top, {net})
-        out[net] = {"wiring_f": total, "added_f": total - wiring(inner, set(CDTA_NETS[net])),
-                    "mim_f": mim_farads(units, kit), "units": len(units)}
-    first, second = nets
-    out["coupling_f"] = sum(v for a, b, v in top["caps"] if {a, b} == {first, second})
-    out["cdta_coupling_f"] = sum(v for a, b, v in inner["caps"]
-                                 if (a in CDTA_NETS[first] and b in CDTA_NETS[second])
-                                 or (b in CDTA_NETS[first] and a in CDTA_NETS[second]))
+    top = node_capacitance.read(qosc_netlist, lambda w, l: mim_farads([(w, l)], kit), "qosc", nets)
+    inner = node_capacitance.read_joined(cdta_netlist, "do_cdta", {net: CDTA_NETS[net] for net in nets})
+    out = {net: {"wiring_f": top[net]["wiring_f"], "added_f": top[net]["wiring_f"] - inner[net]["wiring_f"],
+                 "mim_f": top[net]["mim_f"], "units": top[net]["units"]} for net in nets}
+    out["coupling_f"], out["cdta_coupling_f"] = top["coupling_f"], inner["coupling_f"]
     return out
 
 
@@ -242,7 +166,7 @@ def main(argv=None):
         kit = kit_mim()
         figures = hand(drawn(cell, cell.layout()), kit)
         found = extracted(args.qosc, args.do_cdta, kit)
-    except (NodeCapError, KitError, do_cdta.SizeError) as error:
+    except (NodeCapError, node_capacitance.CapacitanceError, KitError, do_cdta.SizeError) as error:
         print(f"nodecaps: {error}", file=sys.stderr)
         return 1
     print("\n".join(table(found, figures)))
