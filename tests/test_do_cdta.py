@@ -159,6 +159,20 @@ def test_garbled_sizes_fail(tmp_path, text, message):
         do_cdta.read_sizes(path)
 
 
+def test_sizes_key_that_is_not_a_table_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("capacitor = 3\n[device.a]\nmodel = 'n'\n")
+    with pytest.raises(do_cdta.SizeError, match="no \\[capacitor\\] table"):
+        do_cdta.read_table(path, "capacitor")
+
+
+def test_empty_sizes_table_is_read(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[capacitor]\n[device.a]\nmodel = 'n'\n")
+    assert do_cdta.read_table(path, "capacitor") == {}
+    assert do_cdta.read_table(path, "device") == {"a": {"model": "n"}}
+
+
 def test_group_of_two_sizes_fails(tech, root, tmp_path):
     text = (root / "design" / "do_cdta.toml").read_text()
     path = tmp_path / "sizes.toml"

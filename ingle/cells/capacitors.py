@@ -1,21 +1,16 @@
 # ---------------------------------------------------------------------------
 # capacitors.py: C1 and C2 as one shielded MiM array
 # ---------------------------------------------------------------------------
-import tomllib
-from pathlib import Path
-
 import numpy as np
 
 import laygo2.object as lo
 from laygo2.object.database import Design
 
-from ingle.cells.do_cdta import SizeError
+from ingle.cells.do_cdta import SIZES, SizeError, read_table
 from ingle.primitives.mimcc import Units
 from ingle.tech.grids import routing_m4
 from ingle.tech.templates import GeometryError, via3_template
 
-ROOT  = Path(__file__).resolve().parents[2]
-SIZES = ROOT / "design" / "do_cdta.toml"
 NAME  = "qosc_caps"
 NETS  = ("c1", "c2")
 PORTS = ["c1", "c2", "vss"]
@@ -24,15 +19,7 @@ PORTS = ["c1", "c2", "vss"]
 def read_units(path=SIZES):
     """Unit counts of C1 and C2 and the unit's w and l in nm, from the
     [capacitor] table of design/do_cdta.toml."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SizeError(f"cannot read {path}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path} is garbled: {error}") from None
-    found = table.get("capacitor")
-    if not isinstance(found, dict):
-        raise SizeError(f"{path} has no [capacitor] table")
+    found = read_table(path, "capacitor")
     try:
         c1, c2, w, l = found["c1_units"], found["c2_units"], found["w"], found["l"]
     except KeyError as error:

@@ -76,17 +76,23 @@ class SizeError(ValueError):
     pass
 
 
-def read_sizes(path=SIZES):
-    """The device table of design/do_cdta.toml, sizes in nm."""
+def read_table(path, name):
+    """The [name] table of a sizes file such as design/do_cdta.toml."""
     try:
-        table = tomllib.loads(Path(path).read_text())
+        tables = tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise SizeError(f"cannot read {path}: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path} is garbled: {error}") from None
-    devices = table.get("device")
-    if not isinstance(devices, dict):
-        raise SizeError(f"{path} has no [device] table")
+    found = tables.get(name)
+    if not isinstance(found, dict):
+        raise SizeError(f"{path} has no [{name}] table")
+    return found
+
+
+def read_sizes(path=SIZES):
+    """The device table of design/do_cdta.toml, sizes in nm."""
+    devices = read_table(path, "device")
     out = {}
     for role, dev in devices.items():
         try:
