@@ -8,7 +8,7 @@ from laygo2.object.database import Design
 
 from ingle.cells.do_cdta import SIZES, SizeError, read_table
 from ingle.primitives.mimcc import Units
-from ingle.tech.grids import routing_m4
+from ingle.tech.grids import CoordinateGrid
 from ingle.tech.templates import GeometryError, via3_template
 
 NAME  = "qosc_caps"
@@ -141,22 +141,14 @@ class Caps(Units):
         return out
 
     def grid(self):
-        xs = sorted(set(self.x.values()) | {x for span in self.spans.values() for x in span})
+        xs = set(self.x.values()) | {x for span in self.spans.values() for x in span}
         half_row = (self.pitch[1] - self.l) // 2
         ends = [self.corner(0, r + 1)[1] + end for r in range(self.rows)
                 for end in (self.wire // 2 - half_row, self.l + half_row - self.wire // 2)]
         gaps = [self.corner(0, r + 1)[1] + self.l + half_row for r in range(self.rows - 1)]
-        ys = sorted(set(self.row_y + ends + gaps + list(self.bottom.values())
-                        + [self.jump_y, self.c1_y, self.shield_y, self.c2_y]))
-        self.mn = ({x: i for i, x in enumerate(xs)}, {y: j for j, y in enumerate(ys)})
-        return routing_m4(self.tech, xs, ys)
-
-    def _route(self, dsn, rg, net, a, b):
-        """A met4 wire from a to b, both (x, y) in nm on the grid."""
-        cols, tracks = self.mn
-        rect = dsn.route(grid=rg, mn=[[cols[a[0]], tracks[a[1]]], [cols[b[0]], tracks[b[1]]]])
-        rect.netname = net
-        return rect
+        ys = (self.row_y + ends + gaps + list(self.bottom.values())
+              + [self.jump_y, self.c1_y, self.shield_y, self.c2_y])
+        return CoordinateGrid(self.tech, xs, ys)
 
     def _via(self, dsn, name, xy):
         via = via3_template(self.tech).generate(name=name)
@@ -183,15 +175,15 @@ class Caps(Units):
         for r, y in enumerate(self.row_y):
             for c in range(self.columns):
                 if self.units[r + 1][c + 1] == "c1":
-                    self._route(dsn, rg, c1, (self.x[("edge1", c)], y), (self.x[("c1", c)], y))
+                    rg.route(dsn, c1, (self.x[("edge1", c)], y), (self.x[("c1", c)], y))
                 else:
-                    self._route(dsn, rg, c2, (self.x[("edge2", c)], y), (self.x[("c2", c)], y))
+                    rg.route(dsn, c2, (self.x[("edge2", c)], y), (self.x[("c2", c)], y))
 
         # trunks and the C1 exit
         for c in range(self.columns):
             x1, x2 = self.x[("c1", c)], self.x[("c2", c)]
-            self._route(dsn, rg, c1, (x1, self.bottom["c1"]), (x1, self.c2_y if c == 0 else self.c1_y))
-            self._route(dsn, rg, c2, (x2, self.bottom["c2"]), (x2, self.jump_y))
+            rg.route(dsn, c1, (x1, self.bottom["c1"]), (x1, self.c2_y if c == 0 else self.c1_y))
+            rg.route(dsn, c2, (x2, self.bottom["c2"]), (x2, self.jump_y))
 
         # C2 jumpers
         for c in range(self.columns):
@@ -207,21 +199,21 @@ class Caps(Units):
             for c in range(self.columns):
                 side = "guard1" if self.units[r + 1][c + 1] == "c2" else "guard2"
                 x = self.x[(side, c)]
-                self._route(dsn, rg, "vss", (x, low + self.wire // 2), (x, high - self.wire // 2))
+                rg.route(dsn, "vss", (x, low + self.wire // 2), (x, high - self.wire // 2))
                 self._via(dsn, f"v_{side}_{c}_{r}", (x, y))
 
         # row shields
         for r in range(self.rows - 1):
             y = self.corner(0, r + 1)[1] + self.l + half_row
             for c in range(self.columns):
-                self._route(dsn, rg, "vss", (self.x[("guard1", c)], y), (self.x[("guard2", c)], y))
+                rg.route(dsn, "vss", (self.x[("guard1", c)], y), (self.x[("guard2", c)], y))
                 self._via(dsn, f"v_row{c}_{r}", ((self.x[("edge1", c)] + self.x[("edge2", c)]) // 2, y))
 
         # trunk shields
         low = min(self.bottom.values())
         for k in range(1, self.columns):
             x = self.x[("shield", k)]
-            self._route(dsn, rg, "vss", (x, low), (x, self.jump_y))
+            rg.route(dsn, "vss", (x, low), (x, self.jump_y))
             for r, y in enumerate(self.row_y):
                 self._via(dsn, f"v_shield{k}_{r}", (x, y))
 
@@ -233,7 +225,7 @@ class Caps(Units):
         # buses
         for net, y in (("c1", self.c1_y), ("shield", self.shield_y), ("c2", self.c2_y)):
             x0, x1 = self.spans[net]
-            self._route(dsn, rg, self.nets.get(net, "vss"), (x0, y), (x1, y))
+            rg.route(dsn, self.nets.get(net, "vss"), (x0, y), (x1, y))
 
         # pins
         half = self.wire // 2

@@ -13,7 +13,7 @@ from laygo2.object.database import Design
 from ingle.cells import capacitors, do_cdta
 from ingle.tech import load
 from ingle.tech.gds import write
-from ingle.tech.grids import routing_m4
+from ingle.tech.grids import CoordinateGrid
 from ingle.tech.templates import GeometryError, via3_template
 
 NAME  = "qosc"
@@ -153,15 +153,7 @@ class Qosc:
         xs = {self.x(port) for port in CDTA} | {x for x, _ in self.caps.ports().values()}
         xs |= {self.left + half, self.right - half}
         ys = set(self.track_y.values()) | {self.caps.c2_y}
-        xs, ys = sorted(xs), sorted(ys)
-        self.mn = ({x: i for i, x in enumerate(xs)}, {y: j for j, y in enumerate(ys)})
-        return routing_m4(self.tech, xs, ys)
-
-    def _route(self, dsn, rg, net, a, b):
-        cols, tracks = self.mn
-        rect = dsn.route(grid=rg, mn=[[cols[a[0]], tracks[a[1]]], [cols[b[0]], tracks[b[1]]]])
-        rect.netname = net
-        return rect
+        return CoordinateGrid(self.tech, xs, ys)
 
     # -----------------------------------------------------------------------
     def layout(self):
@@ -181,13 +173,13 @@ class Qosc:
                 xs.append(exits[net][0])
             if net in EDGES:
                 xs.append(self.edge_x(net) + (half if EDGES[net] == "left" else -half))
-            self._route(dsn, rg, net, (min(xs), y), (max(xs), y))
+            rg.route(dsn, net, (min(xs), y), (max(xs), y))
             if net in exits:
                 x, low = exits[net]
                 below = TRACKS[:TRACKS.index(net)]
                 if below:
                     raise GeometryError(f"{NAME}: the {net} link would cross the tracks of {', '.join(below)}")
-                self._route(dsn, rg, net, (x, low), (x, y))
+                rg.route(dsn, net, (x, low), (x, y))
 
         # DO-CDTA drops
         for port, net in sorted(CDTA.items()):

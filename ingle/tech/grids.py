@@ -7,7 +7,7 @@ from laygo2.object.grid import CircularMapping as CM
 from laygo2.object.grid import CircularMappingArray as CMA
 from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 
-from .templates import via1_template
+from .templates import GeometryError, via1_template
 
 
 def placement_grid(tech, poly_pitch, name="placement"):
@@ -90,3 +90,27 @@ def routing_m4(tech, columns, tracks, name="m4"):
         primary_grid="horizontal",
         xcolor=CM([None] * nv, dtype=object), ycolor=CM([None] * nh, dtype=object),
         vextension0=CM([ext] * nv), hextension0=CM([ext] * nh))
+
+
+class CoordinateGrid:
+    """met4 routing grid on a set of x and y values in nm, which routes
+    between (x, y) points on it."""
+
+    def __init__(self, tech, xs, ys, name="m4"):
+        self.xs, self.ys = sorted(set(xs)), sorted(set(ys))
+        self.columns = {x: i for i, x in enumerate(self.xs)}
+        self.tracks  = {y: j for j, y in enumerate(self.ys)}
+        self.grid    = routing_m4(tech, self.xs, self.ys, name)
+
+    def mn(self, point):
+        """Column and track index of an (x, y) point in nm."""
+        x, y = point
+        if x not in self.columns or y not in self.tracks:
+            raise GeometryError(f"({x}, {y}) nm is not a point of the {self.grid.name} grid")
+        return [self.columns[x], self.tracks[y]]
+
+    def route(self, dsn, net, a, b):
+        """A met4 wire of the net from a to b, both (x, y) in nm."""
+        rect = dsn.route(grid=self.grid, mn=[self.mn(a), self.mn(b)])
+        rect.netname = net
+        return rect
