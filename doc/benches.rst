@@ -562,66 +562,108 @@ corner and the faulty copy starts at none.
 ============
 
 ``make bench-time`` times one start-up run at ss_cold (nominal sample) on one
-core, signoff's own set-up included. At commit f2596b4 it printed 10.5 s
-(``make bench-time``), under the 12 s budget of Ingle architecture,
-section 5.5. The start-up rows and the fault each run 120 samples, so the
-start-up runs take about 42 minutes of one core.
-
-CI was timed once on two cores: ``bash .ci/run`` on a clean clone of commit
-28e6618, held to two cores with taskset, with an empty HOME. It ended with
-exit status 0 after 30.1 minutes, and used 54.6 minutes of processor time.
-The times of its parts are listed in the following table, beside the budget of
-Ingle architecture, section 5.5. The layout rows are estimates, because the
-oscillator is not drawn yet.
+core, signoff's own set-up included. Since the oscillator is laid out it runs
+on the extracted netlist. The figures are listed in the following table, each
+the first of two runs on an otherwise loaded machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+
+   * - Netlist and noise step
+     - Commit
+     - One start-up run
+   * - schematic, 50 ns
+     - f1f1d35
+     - 8.6 s
+   * - extracted, 50 ns
+     - c45bbb1
+     - 13.1 s
+   * - extracted, 100 ns
+     - 9bff652
+     - 9.5 s
+
+The extracted netlist holds 49 shorted dummy transistors, 24 dummy MiM units
+and 431 wiring capacitors beside the 241 transistors of the schematic. The
+number of time points does not change (6590 in the 75 us run with the 50 ns
+step), because every noise sample is a breakpoint and each takes about four
+points. The start-up runs on the extracted netlist therefore took 1.5 times
+as long as on the schematic. Halving the number of noise samples (a step of
+1/(10 f0) in place of 1/(20 f0)) halves the time points, and the run takes
+0.7 times as long.
+
+The noise step was changed against the run before it. ``signoff run
+signoff/qosc.toml --only spec`` with the 100 ns step (commit 6192e43, two
+cores) gave every row within 0.2 % of the frequency and 0.03 degrees of the
+phase of the CI run at c45bbb1 with the 50 ns step. The same sample (7 at
+ss_cold) does not start, the started shares are equal, and the mean phase of
+the start-up samples moves by -0.07 to -0.09 degrees. No row, corner or
+sample count changed, and the length of the start-up bench stays at
+60 cycles.
+
+CI was timed on two cores: ``bash .ci/run`` on a clean clone, held to two
+cores with taskset, with an empty HOME. The times of its parts, as pytest and
+signoff print them (the sum of a configuration's checks), are listed in the
+following table, beside the budget of Ingle architecture, section 5.5. Both
+runs shared the machine with other runs on the other cores, the first with
+more of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 18 18
 
    * - Item
      - Runs
      - Budget
-     - Two cores, 28e6618
-   * - Python set-up and make
+     - c45bbb1, 50 ns
+     - 9bff652, 100 ns
+   * - Python set-up, make and the ring check
      - 1
      - 4 min
-     - about 1 min
-   * - pytest (439 cases)
+     - not timed apart
+     - not timed apart
+   * - pytest (934 cases)
      - 1
      - 3 min
-     - 3.5 min
-   * - primitives sign-off (18 cells, pair, mirror and MiM samples, one
+     - 6.5 min
+     - 3.6 min
+   * - primitives sign-off (27 cells, pair, mirror and MiM samples, one
        fault)
-     - DRC, LVS, PEX, 240 operating points and .ac
+     - DRC, LVS, PEX, operating points and .ac
      - 10 min
-     - 1.6 min
-   * - qosc spec (start-up 120 runs, tran 9, tune 1)
+     - 2.0 min
+     - 1.9 min
+   * - qosc DRC, LVS and PEX
+     - 2 cells
+     - (below)
+     - 0.2 min
+     - 0.2 min
+   * - qosc spec after extraction (start-up 120 runs, tran 9, tune 1)
      - 130
      - 24 min with the fault
-     - 14.4 min
-   * - qosc start-up fault (120 runs)
-     - 120
+     - 16.1 min
+     - 10.0 min
+   * - qosc faults (start-up fault 120 runs, c2_open, metal_spacing,
+       ring_deleted, each with its build)
+     - 120 and three builds
      - (above)
-     - 10.5 min
-   * - qosc DRC, LVS, PEX and rows after extraction, vamodel
-     - about 12 runs and the extracted start-up runs
-     - 7 min
-     - not built; the start-up runs on the extracted netlist are expected
-       to take 1.2 to 1.5 times as long, about 6 to 12 min more
-   * - allpass sign-off
+     - 23.1 min
+     - 13.8 min
+   * - vamodel and the allpass sign-off
      -
-     - 5 min
+     - 12 min
+     - not built
      - not built
    * - Total
      -
      - 60 min
-     - 30.1 min now, about 47 to 53 min with the estimates
+     - 48.2 min
+     - 29.7 min
 
-The sample count stays as the specification sets it (40 samples at three
-corners), and the noise step stays near the 1/(20 f0) of Ingle architecture,
-section 3.4 (50 ns). The margin left for the layout stage is small, and the
-start-up bench length (60 cycles of 0.8 MHz) is the one figure to shorten if
-the extracted runs are slower than expected.
+Both runs ended with exit status 0. The run with the 50 ns step took
+48.2 minutes, near the 50 minutes that leave room for the Verilog-A bench
+and the all-pass sign-off, so the noise step was coarsened. With it CI takes
+29.7 minutes on two cores. The sample count stays as the specification sets
+it (40 samples at three corners).
 
 9. Trial of a larger C1
 =======================
