@@ -335,8 +335,8 @@ The oscillator's top cell is drawn (DO-CDTA and oscillator layout, section
 the row's corners and with the 40 samples. The MiM unit is shrunk from
 10.75 um to 10.2 um by the wiring share of the extraction (design review R16).
 The figures of ``signoff run signoff/qosc.toml`` in ``bash .ci/run`` on a
-clean clone of commit c45bbb1 are listed below, beside the schematic figures
-of section 4. Every binding row but model_freq and model_phase, whose bench
+clean clone of commit 5b262c7, with the noise step of section 8, are listed
+below, beside the schematic figures of section 4. Every binding row but model_freq and model_phase, whose bench
 comes with the hand-over views, is met after extraction.
 
 The binding rows after extraction are listed in the following table.
@@ -359,7 +359,7 @@ The binding rows after extraction are listed in the following table.
      - 0.975, 0.925, 1.000
    * - freq_typ (1.8 V), MHz
      - 0.85 to 1.15
-     - 0.940
+     - 0.939
      -
      -
      - 0.980
@@ -377,15 +377,15 @@ The binding rows after extraction are listed in the following table.
      - 2.197
    * - phase_error (1.62 V), deg
      - -3 to +3
-     - +1.72
-     - +1.26
-     - +2.03
+     - +1.71
+     - +1.28
+     - +2.04
      - +0.74, +0.44, +0.92
    * - amp_ratio, dB
      - -1 to +1
      - -0.30
      - -0.01
-     - -0.46
+     - -0.47
      - -0.20, +0.09, -0.38
    * - supply_current (1.8 V), uA
      - at most 100
@@ -401,7 +401,7 @@ The binding rows after extraction are listed in the following table.
      - not drawn
 
 At ss_cold one sample of 40 (sample 7) does not start. Both tuning ends
-start. freq_typ falls by 4.1 % and tune_high by 2.5 % from the schematic,
+start. freq_typ falls by 4.2 % and tune_high by 2.5 % from the schematic,
 because the wiring and junctions of the mirror nodes add to the loop lag
 besides the wiring of node 1 and node 2, which the unit shrink takes back
 (DO-CDTA and oscillator layout, section 5.2).
@@ -412,8 +412,8 @@ section 2, with node1 named by its label in the top cell.
 The stretch rows and the other figures of the tran bench at each corner's
 own supply after extraction are listed in the following table.
 phase_error_mc is not measured, because sample 7 at ss_cold prints no phase.
-Over the samples that started, its mean plus three sigma is +4.93 (tt,
-40 samples), +4.92 (ss_cold, 39 samples) and +4.88 degrees (ff_hot,
+Over the samples that started, its mean plus three sigma is +4.85 (tt,
+40 samples), +4.80 (ss_cold, 39 samples) and +4.77 degrees (ff_hot,
 40 samples), against +3.80, +3.96 and +3.54 degrees on the schematic.
 
 .. list-table::
@@ -425,27 +425,27 @@ Over the samples that started, its mean plus three sigma is +4.93 (tt,
      - ss_cold, 1.62 V
      - ff_hot, 1.98 V
    * - frequency (MHz)
-     - 0.940
-     - 0.925
-     - 0.922
+     - 0.939
+     - 0.924
+     - 0.921
    * - phase error, fitted (deg)
-     - +2.06
-     - +1.26
-     - +2.70
+     - +2.08
+     - +1.28
+     - +2.73
    * - THD of io1 and io2 (%), limit 2 (stretch)
      - 18.4, 13.1
      - 14.1, 9.9
      - 21.5, 15.1
    * - node 1 and node 2 peaks (V)
-     - 0.140, 0.237
-     - 0.113, 0.186
-     - 0.168, 0.285
+     - 0.140, 0.235
+     - 0.112, 0.183
+     - 0.168, 0.286
    * - supply current (uA)
      - 91.4
      - 87.5
      - 94.6
    * - freq_hand_err_pct (%), limit -10 to +10 (stretch)
-     - -31.8
+     - -31.9
      -
      -
    * - tune phase at the low and high ends (deg), limit -3 to +3 (stretch)
@@ -456,7 +456,7 @@ Over the samples that started, its mean plus three sigma is +4.93 (tt,
 The hand frequency of freq_hand_err_pct takes C1, C2 and the wiring of
 node1 and node2 from the extracted netlist of the run (section 2): 3101.5 fF
 on node 1 and 2907.4 fF on node 2 with the device terminal capacitances, of
-which 296.3 fF and 299.7 fF are wiring. The tran frequency lies 31.8 % below
+which 296.3 fF and 299.7 fF are wiring. The tran frequency lies 31.9 % below
 that figure, against 29.0 % on the schematic, because the mirror nodes'
 wiring and junctions lower the linear pole pair, which eq. (20) leaves out.
 The tune bench draws 28.2 uA at the lowest bias and 338.3 uA at the highest.
@@ -551,7 +551,7 @@ layouts, so that the halved pair is drawn and extracted. signoff judges a
 fault only where its row passes without it. startup_yield passes after
 extraction (section 5), and signoff catches the fault by startup_yield, which
 is 0 in every one of the 120 samples at the three corners (``signoff run
-signoff/qosc.toml`` in ``bash .ci/run`` at commit c45bbb1). The start-up bench
+signoff/qosc.toml`` in ``bash .ci/run`` at commits c45bbb1 and 5b262c7). The start-up bench
 prints tail_rms_ua beside started, so that equal counts of a run where
 mismatch did not act can be told apart. tests/test_fault.py also applies the
 patch to a copy, renders the netlists and the start-up bench, and runs one

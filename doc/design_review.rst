@@ -405,7 +405,7 @@ table.
        node 1 and 11.2 % on node 2, more than the 6.4 % of mimcc_m because
        of the shields), which sets it to 10.2 um a side (DO-CDTA and
        oscillator layout, section 6.6). After extraction tune_high is
-       2.141 MHz and freq_typ 0.940 MHz, against 2.197 MHz and 0.980 MHz on
+       2.141 MHz and freq_typ 0.939 MHz, against 2.197 MHz and 0.980 MHz on
        the schematic with the 10.75 um unit (Bench report, section 5).
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
