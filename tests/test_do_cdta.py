@@ -166,6 +166,13 @@ def test_sizes_key_that_is_not_a_table_fails(tmp_path):
         do_cdta.read_table(path, "capacitor")
 
 
+def test_sizes_that_are_not_utf8_fail(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_bytes("[capacitor]\n# 10 \u00b5m\n".encode("latin-1"))
+    with pytest.raises(do_cdta.SizeError, match="is not UTF-8"):
+        do_cdta.read_table(path, "capacitor")
+
+
 def test_empty_sizes_table_is_read(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text("[capacitor]\n[device.a]\nmodel = 'n'\n")

@@ -146,6 +146,25 @@ def test_a_netlist_without_the_cell_or_its_transistors_fails(tmp_path):
         nodes.topology(path)
 
 
+@pytest.mark.parametrize("bad", [
+    "Xmk_1 a a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 mult=1",
+    "Xmk_1 a a vss vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=2.0",
+    "xmk_1 a a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=2.0",
+], ids=["mult", "lvt", "lower_case"])
+def test_a_device_line_that_the_pattern_misses_fails(tmp_path, bad):
+    path = netlist(tmp_path / "cell.spice", ["a"])
+    path.write_text(path.read_text().replace(".ends", bad + "\n.ends"))
+    with pytest.raises(nodes.NodeError, match=r"cell.spice:3: unparsed line"):
+        nodes.topology(path)
+
+
+def test_dummies_and_capacitors_are_read_past(tmp_path):
+    path = netlist(tmp_path / "cell.spice", ["a"])
+    extra = ["Xdummy0 b b b vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0 pd=0 as=0 ps=0", "Cw1 a b 1e-15"]
+    path.write_text(path.read_text().replace(".ends", "\n".join(extra) + "\n.ends"))
+    assert list(nodes.topology(path)["groups"]) == ["mk"]
+
+
 def test_the_cascoded_n_diode_of_the_committed_netlist(top):
     found = nodes.diode_nodes(top)
     assert found["n"] == ("mdn", ("cn",))

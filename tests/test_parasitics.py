@@ -48,6 +48,8 @@ def test_missing_netlist_fails(tmp_path):
     ("X0 d1 g1 s vss nfet ad=1 pd=4 as=1 ps=4\nC0 d1 d2\n", "unparsed capacitor"),
     ("X0 d1 g1 s vss nfet ad=1 pd=4 as=1 ps=4\n", "no device drain or source on d2"),
     ("C0 d1 d2 1e-15\n", "no device"),
+    ("X0 d1 g1 s vss nfet ad=1 pd=4 as=1 ps=4\nX1 d2 g2 s vss nfet ad=1 pd=4 as=1 ps=4\nC0 d1 d1 2e-15\n",
+     "pair.spice:4: capacitor C0 joins d1 to itself"),
 ])
 def test_garbled_netlist_fails(tmp_path, body, message):
     with pytest.raises(ParasiticError, match=message):

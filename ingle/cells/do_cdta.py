@@ -79,9 +79,11 @@ class SizeError(ValueError):
 def read_table(path, name):
     """The [name] table of a sizes file such as design/do_cdta.toml."""
     try:
-        tables = tomllib.loads(Path(path).read_text())
+        tables = tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except OSError as error:
         raise SizeError(f"cannot read {path}: {error}") from None
+    except UnicodeDecodeError as error:
+        raise SizeError(f"{path} is not UTF-8: {error.reason} at byte {error.start}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path} is garbled: {error}") from None
     found = tables.get(name)

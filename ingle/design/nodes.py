@@ -15,9 +15,13 @@ RAILS     = {"vdd": "vdd", "vss": "0"}
 SWEEP     = (1e4, 1e10, 40)
 FIT_BAND  = (2e5, 1e7)
 
-# Junction areas and perimeters may follow the length.
-DEVICE = re.compile(r"^X(\S+)_(\d+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) w=(\S+) l=(\S+)"
-                    r"(?: [ap][ds]=\S+)*\s*$", re.M)
+# Junction areas and perimeters may follow the length. Dummies of an
+# extracted layout and its wiring capacitors are read past, and every other
+# line of the subcircuit fails.
+DEVICE    = re.compile(r"^X(\S+)_(\d+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8) w=(\S+) l=(\S+)"
+                       r"(?: [ap][ds]=\S+)*\s*$")
+DUMMY     = re.compile(r"^Xdummy\d+ (\S+) \1 \1 \S+ sky130_fd_pr__[np]fet_01v8 w=\S+ l=\S+(?: [ap][ds]=\S+)*\s*$")
+CAPACITOR = re.compile(r"^C\S+ \S+ \S+ \S+\s*$")
 
 
 class NodeError(RuntimeError):
@@ -43,8 +47,22 @@ def topology(netlist):
     """Ports and device groups of a DO-CDTA netlist: {group: d, g, s, model,
     fingers, w, l, lines}, one line per finger."""
     text, header = line(netlist, r"^\.subckt do_cdta (.+)$", "do_cdta subcircuit")
-    groups = {}
-    for match in DEVICE.finditer(text):
+    groups, inside = {}, False
+    for number, row in enumerate(text.splitlines(), 1):
+        words = row.split()
+        if not words or row.startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = words[1:2] == ["do_cdta"]
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or DUMMY.match(row) or CAPACITOR.match(row):
+            continue
+        match = DEVICE.match(row)
+        if not match:
+            raise NodeError(f"{netlist}:{number}: unparsed line '{row.strip()}'")
         name, _, d, g, s, b, model, w, l = match.groups()
         name = name.lower()
         entry = groups.setdefault(name, {"d": d, "g": g, "s": s, "b": b, "model": model[14],
@@ -52,7 +70,7 @@ def topology(netlist):
         if (entry["d"], entry["g"], entry["s"]) != (d, g, s):
             raise NodeError(f"{netlist}: fingers of {name} do not share their nets")
         entry["fingers"] += 1
-        entry["lines"].append(match.group(0))
+        entry["lines"].append(row.rstrip())
     if not groups:
         raise NodeError(f"{netlist} holds no transistor")
     return {"ports": header[1].split(), "groups": groups}

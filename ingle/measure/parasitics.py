@@ -67,6 +67,8 @@ def parse(path):
             if not hit:
                 raise ParasiticError(f"{path}:{line_number}: unparsed capacitor line")
             name, first, second, value = hit.groups()
+            if first == second:
+                raise ParasiticError(f"{path}:{line_number}: capacitor {name} joins {first} to itself")
             capacitors.append((name, first, second, number(value, path, line_number)))
         else:
             raise ParasiticError(f"{path}:{line_number}: unparsed line")
