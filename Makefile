@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # Makefile: netlists, layouts, sign-off and tests
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
+# python3.11 where it is on PATH, because python3 may be another version
+PYTHON  ?= $(if $(shell command -v python3.11),python3.11,python3)
 VENV    := .venv
 PY      := $(VENV)/bin/python
 GDS     := build/gds
@@ -10,7 +11,7 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml design/do_cdta.toml
 
 .PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time pair-caps layout-caps \
-        qosc-caps study-mirror-pole clean
+        qosc-caps wiring-share study-mirror-pole study-injection-op clean
 
 all: netlists layouts
 
@@ -93,6 +94,12 @@ qosc-caps: layouts
 	signoff extract signoff/qosc.toml do_cdta qosc
 	$(PY) -m ingle.measure.nodecaps build/extracted/qosc.spice build/extracted/do_cdta.spice
 
+# wiring share of node1 and node2 in the oscillator's extraction that signoff
+# run leaves, against the sizing's WIRING_SHARE; .ci/run calls it after
+# make test
+wiring-share: $(VENV)/done
+	$(PY) -m ingle.design.wiring_share build/signoff/qosc/netlists/qosc.spice
+
 # one start-up run at ss_cold, nominal sample, on one core
 bench-time: netlists
 	@start=$$(date +%s.%N); \
@@ -108,6 +115,11 @@ study-mirror-pole:
 	cp "$(PDK_ROOT)/sky130A/libs.tech/combined/spinit" build/study/mirror_pole/.spiceinit
 	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n' "$(PDK_ROOT)" > build/study/mirror_pole/models.spice
 	cd build/study/mirror_pole && ngspice -b ../../../benches/study/mirror_pole.sp
+
+# every node of the oscillator's schematic against node 2 at the operating
+# point of each bench, for the injection guard's window
+study-injection-op: netlists
+	$(PY) -m ingle.design.injection_op
 
 clean:
 	rm -rf build

@@ -89,16 +89,18 @@ crossings has not started. A trace that ends before the bench's stop time, a
 missing file and an unparsed line are errors, and the post script then exits
 non-zero.
 
-Each post script first checks that the noise enters a real node. Every
-transient of a bench writes the injection node (node 1) as the first vector of
-its wrdata file, and the first sample, at t = 0, is the operating point of the
-transient. The post script exits non-zero and names the file when that sample
-lies outside 0.4 to 1.5 V. A noise source on a net that the netlist does not
-hold makes a new node in ngspice, which floats at 0 V at t = 0 because the
-source is dc 0, and a start-up share would then be measured on solver noise
-(finding R15 of the design review). A probed net that the netlist does not
-hold is an ngspice error (no such vector), so only the injection node needs
-the check.
+Each post script first checks that the noise enters node 1. Every
+transient of a bench writes the injection node (node 1) and node 2 as the
+first two vectors of its wrdata file, and the first sample, at t = 0, is the
+operating point of the transient. The post script exits non-zero and names
+the file when node 1 at that sample lies outside 0.4 to 1.5 V, or more than
+0.14 V from node 2. A noise source on a net that the netlist does not hold
+makes a new node in ngspice, which floats at 0 V at t = 0 because the source
+is dc 0, and a start-up share would then be measured on solver noise
+(finding R15 of the design review). A source moved to a biased mirror node
+of the DO-CDTA would measure the start-up of another loop. A probed net that
+the netlist does not hold is an ngspice error (no such vector), so only the
+injection node needs the check.
 
 Node 1 sits near Vref, the voltage of the Vref diode, which rises with IBIAS
 (within 40 mV of it in the runs below). The voltages of node 1 and node 2 at t = 0 on the
@@ -107,8 +109,9 @@ schematic, nominal sample, are listed in the following table. They come from
 tt,ss_cold,ff_hot --samples 0``, the same command for the noise bench alone
 with ``--schematic``, and ``signoff sim signoff/qosc.toml tune --corner
 tt,ss_cold,ff_hot --at vdd=1.62,1.98``, on the decks and netlists of commit
-f1f1d35. The noise bench writes node 1 alone, and its node 2 is taken from
-the operating point in the run log.
+f1f1d35. At that commit the noise bench wrote node 1 alone, and its node 2
+was taken from the operating point in the run log. It now writes node 2 as
+well.
 
 .. list-table::
    :header-rows: 1
@@ -151,12 +154,41 @@ Ten mismatch samples of the start-up bench at each corner and 1.62 V
 (``signoff sim signoff/qosc.toml startup --corner tt,ss_cold,ff_hot
 --samples 10 --at vdd=1.62``, same commit) put node 1 from 23 mV below to
 15 mV above its nominal value. The nominal values span 0.673 to 1.270 V, and
-the window leaves 0.27 V below the lowest and 0.23 V above the highest, about
-ten times the largest shift by mismatch, while a floating node misses it by
-0.4 V. tests/test_injection.py renders the start-up bench against a copy of
-the schematic whose qosc cell has no node1, runs it at tt with ngspice and
-expects the post script to fail with the guard's message. The same bench on
-the schematic passes.
+the window of 0.4 to 1.5 V leaves 0.27 V below the lowest and 0.23 V above
+the highest, while a floating node misses it by 0.4 V.
+
+Node 2 sits at the same Vref as node 1, so the second check compares the
+two. On the nominal sample of the schematic the widest gap is 58.9 mV, at
+ss_cold, 1.62 V and the high tuning end, and the gap at the corners' nominal
+bias is 8.6 mV at most (``make study-injection-op``, which prints every node
+of the start-up bench's operating point against node 2 at the three corners,
+1.62, 1.8 and 1.98 V and the low, nominal and high bias, on the netlists of
+commit 2bd63e9). Mismatch spreads the gap: over the 40 samples of the
+start-up bench at each corner and 1.62 V after extraction it has a sigma of
+17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from 52.9 mV below to
+31.9 mV above (``signoff run signoff/qosc.toml`` on the layout of commit
+2bd63e9). The window is 58.9 mV plus 4.5 times 18.2 mV, 0.14 V. At the
+nominal bias, where the start-up bench runs, it leaves more than 7 sigma.
+
+Every biased node of the DO-CDTA but Vref lies more than 0.14 V from node 2
+in the nominal sample of at least one run of each bench, so noise moved to
+it fails the check there. The nearest are the cascode gate nc (0.163 V from
+node 2 in the start-up bench at ff_hot, 1.62 V), n (0.168 V) and p
+(0.170 V). At tt, 1.8 V node n lies 160 mV below node 2, which the moved
+deck of tests/test_injection.py reads. Vref lies within 21 mV of node 2 at
+every corner, supply and tuning end (ss_cold, 1.62 V, high end), and the
+check cannot tell it from node 1. tests/test_injection.py therefore holds the node
+that each bench injects into: node 1 of the qosc cell in the start-up, tran
+and tune benches, and node1 in the noise bench, which wires the DO-CDTA
+itself, each written with node 2 as the first two vectors of its wrdata
+files.
+
+tests/test_injection.py renders the start-up bench against a copy of the
+schematic whose qosc cell has no node1, runs it at tt with ngspice and
+expects the post script to fail with the guard's message. It also runs the
+start-up deck with its noise source and first written vector moved from
+node 1 to node n, which must fail with the message that names the gap from
+node 2. The same bench on the schematic passes.
 
 3. Noise level
 ==============

@@ -21,15 +21,16 @@ def write(path, t, columns):
 
 
 def oscillating(folder, name, amplitude=3e-6, lag_deg=1.0, stop=STOP, idd=90e-6, extra=True, second=(0.0, 0.0),
-                rest=0.9):
+                rest=0.9, rest2=0.9):
     """Output pair with io2 lagging io1 by 90 degrees plus lag_deg, and node
     voltages with a second harmonic of the given amplitudes (V), node 1
-    about rest."""
+    about rest (rest + 0.1 V at t = 0) and node 2 about rest2 (rest2 at
+    t = 0)."""
     t = numpy.linspace(0, stop, int(stop * FREQ * 100) + 1)
     io1 = amplitude * numpy.cos(OMEGA * t)
     io2 = amplitude * numpy.cos(OMEGA * t - math.radians(90 + lag_deg))
     v1 = rest + 0.1 * numpy.cos(OMEGA * t) + second[0] * numpy.cos(2 * OMEGA * t)
-    v2 = 0.9 + 0.2 * numpy.sin(OMEGA * t) + second[1] * numpy.cos(2 * OMEGA * (t - 0.25 / FREQ))
+    v2 = rest2 + 0.2 * numpy.sin(OMEGA * t) + second[1] * numpy.cos(2 * OMEGA * (t - 0.25 / FREQ))
     columns = [v1, v2, io1, io2, numpy.full_like(t, 2e-6)]
     if extra:
         columns.append(numpy.full_like(t, idd))
@@ -149,50 +150,95 @@ def test_a_trace_that_stops_early_fails(tmp_path):
 # injection guard
 # ---------------------------------------------------------------------------
 LOW, HIGH = bench.REST_WINDOW
+OFFSET = bench.OFFSET_WINDOW
 
 
-# 0.8927 V is node 1 at t = 0 in the start-up bench at tt, 1.8 V
+# 0.8927 V is node 1 at t = 0 in the start-up bench at tt, 1.8 V. Node 2 is
+# placed where node 1 passes the offset check, so the edges of REST_WINDOW
+# alone are tried.
 @pytest.mark.parametrize("volts, passed", [(LOW - 1e-3, False), (LOW + 1e-3, True), (0.8927, True),
                                            (HIGH - 1e-3, True), (HIGH + 1e-3, False), (0.0, False)])
 def test_injection_node_just_inside_and_past_each_edge(volts, passed):
-    t, v = numpy.array([0.0, 1e-9]), numpy.array([volts, 0.9])
+    t, v, v2 = numpy.array([0.0, 1e-9]), numpy.array([volts, 0.9]), numpy.array([volts, 0.9])
     if passed:
-        bench.injection_at_rest("run.txt", t, v)
+        bench.injection_at_rest("run.txt", t, v, v2)
     else:
-        with pytest.raises(MeasureError, match="the injection node reads .* at t = 0"):
-            bench.injection_at_rest("run.txt", t, v)
+        with pytest.raises(MeasureError, match="the injection node reads .* at t = 0, outside"):
+            bench.injection_at_rest("run.txt", t, v, v2)
+
+
+# node 1 against node 2 at 0.8953 V, both ways; 0.735 V is node n at tt, 1.8 V
+@pytest.mark.parametrize("offset, passed", [(OFFSET - 1e-3, True), (OFFSET + 1e-3, False), (-OFFSET + 1e-3, True),
+                                            (-OFFSET - 1e-3, False), (-0.0026, True), (0.735 - 0.8953, False)])
+def test_injection_node_just_inside_and_past_the_offset_from_node_2(offset, passed):
+    t, v2 = numpy.array([0.0, 1e-9]), numpy.array([0.8953, 0.9])
+    v = numpy.array([0.8953 + offset, 0.9])
+    if passed:
+        bench.injection_at_rest("run.txt", t, v, v2)
+    else:
+        with pytest.raises(MeasureError, match=f"mV from node 2, beyond {OFFSET * 1e3:.0f} mV"):
+            bench.injection_at_rest("run.txt", t, v, v2)
+
+
+def test_the_offset_is_read_at_t_0_only():
+    t = numpy.array([0.0, 1e-9])
+    bench.injection_at_rest("run.txt", t, numpy.array([0.9, 0.5]), numpy.array([0.9, 1.2]))
+    with pytest.raises(MeasureError, match="from node 2"):
+        bench.injection_at_rest("run.txt", t, numpy.array([0.5, 0.9]), numpy.array([1.2, 0.9]))
 
 
 def test_a_trace_that_does_not_start_at_the_operating_point_fails():
     with pytest.raises(MeasureError, match="not at the operating point"):
-        bench.injection_at_rest("run.txt", numpy.array([1e-9, 2e-9]), numpy.array([0.9, 0.9]))
+        bench.injection_at_rest("run.txt", numpy.array([1e-9, 2e-9]), numpy.array([0.9, 0.9]), numpy.array([0.9, 0.9]))
 
 
-def noise_files(folder, rest):
+def noise_files(folder, rest, rest2=0.9):
+    """The noise bench's files, node 1 about rest and node 2 about rest2,
+    each at its rest at t = 0."""
     (folder / "noise.params").write_text("settle_s = 0\nrms_a = 1e-8\nstep_s = 5e-8\n")
     (folder / "noise_ac.txt").write_text("".join(f" {f:e} 1e-12 {f:e} 1e-6\n" for f in (4e5, 1e6, 1.6e6)))
     t = numpy.linspace(0, 1e-5, 201)
-    (folder / "noise_tran.txt").write_text("".join(f" {time:.12e} {rest + 1e-3 * math.sin(OMEGA * time): .12e}\n"
+    (folder / "noise_tran.txt").write_text("".join(f" {time:.12e} {rest + 1e-3 * math.sin(OMEGA * time): .12e}"
+                                                   f" {time:.12e} {rest2 - 1e-3 * math.sin(OMEGA * time): .12e}\n"
                                                    for time in t))
 
 
-# Node 1 about -0.1 V puts the first sample at 0 V, where a floating node sits.
-@pytest.mark.parametrize("name", ["startup", "tran", "tune_low", "tune_high", "noise"])
-def test_every_bench_fails_on_a_floating_injection_node(tmp_path, name):
-    floating = {key: -0.1 if key == name else 0.9 for key in ("startup", "tran", "tune_low", "tune_high")}
-    oscillating(tmp_path, "startup.txt", extra=False, rest=floating["startup"])
-    oscillating(tmp_path, "tran.txt", rest=floating["tran"])
-    oscillating(tmp_path, "tune_low.txt", rest=floating["tune_low"])
-    oscillating(tmp_path, "tune_high.txt", rest=floating["tune_high"])
+def every_bench(tmp_path, name, v1, v2):
+    """The four benches' files, the named one with node 1 at v1 and node 2 at
+    v2 at t = 0 and the others with both near 0.9 V, and a call that runs
+    the named bench."""
+    for key in ("startup", "tran", "tune_low", "tune_high"):
+        moved = key == name
+        oscillating(tmp_path, f"{key}.txt", extra=key != "startup", rest=v1 - 0.1 if moved else 0.8,
+                    rest2=v2 if moved else 0.9)
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
     params(tmp_path, "tran.params", stop_s=STOP, expected_a=4e-6)
     params(tmp_path, "tune.params", low_stop_s=STOP, low_expected_a=4e-6, high_stop_s=STOP, high_expected_a=4e-6)
-    noise_files(tmp_path, 0.0 if name == "noise" else 0.9)
+    noise_files(tmp_path, *((v1, v2) if name == "noise" else (0.9, 0.9)))
     run = {"startup": lambda: bench.startup(tmp_path), "tran": lambda: bench.tran(tmp_path, "ss_cold", 1.62, unused),
            "tune": lambda: bench.tune(tmp_path), "noise": lambda: bench.noise_match(tmp_path)}
+    return run[name.split("_")[0]]
+
+
+BENCH_FILES = ["startup", "tran", "tune_low", "tune_high", "noise"]
+
+
+# A floating node reads 0 V at t = 0.
+@pytest.mark.parametrize("name", BENCH_FILES)
+def test_every_bench_fails_on_a_floating_injection_node(tmp_path, name):
+    run = every_bench(tmp_path, name, 0.0, 0.9)
     file = "noise_tran" if name == "noise" else name
     with pytest.raises(MeasureError, match=f"{file}.txt: the injection node reads 0 V"):
-        run[name.split("_")[0]]()
+        run()
+
+
+# Node 1 at 0.735 V, where node n sits at tt and 1.8 V, with node 2 at 0.8953 V
+@pytest.mark.parametrize("name", BENCH_FILES)
+def test_every_bench_fails_on_an_injection_node_away_from_node_2(tmp_path, name):
+    run = every_bench(tmp_path, name, 0.735, 0.8953)
+    file = "noise_tran" if name == "noise" else name
+    with pytest.raises(MeasureError, match=f"{file}.txt: the injection node reads 0.735 V at t = 0, -160 mV from node 2"):
+        run()
 
 
 @pytest.mark.parametrize("line, message", [
@@ -224,7 +270,8 @@ def test_missing_parameter_record_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [("stop_s 1e-5\n", "unparsed"), ("stop_s = fast\n", "not a number"),
-                                           ("stop_s = nan\n", "not finite"), ("other = 1\n", "no stop_s")])
+                                           ("stop_s = nan\n", "not finite"), ("other = 1\n", "no stop_s"),
+                                           ("stop_s = 1e-5\nstop_s = 2e-5\n", "bad.params:2: stop_s is given twice")])
 def test_garbled_parameter_record_fails(tmp_path, text, message):
     (tmp_path / "bad.params").write_text(text)
     with pytest.raises(MeasureError, match=message):

@@ -1,5 +1,6 @@
 # ---------------------------------------------------------------------------
-# test_injection.py: the start-up bench against a netlist without node 1
+# test_injection.py: the start-up bench against a netlist without node 1 and
+# with its noise moved to node n, and the node that each bench injects into
 # ---------------------------------------------------------------------------
 import os
 import re
@@ -18,8 +19,10 @@ SHORT_STOP_S = 2e-6
 
 @pytest.fixture(scope="module")
 def runs(root, tmp_path_factory):
-    """The rendered start-up bench at tt on the schematic, and a short run of
-    it on a copy of the schematic whose qosc names node 1 otherwise."""
+    """The rendered start-up bench at tt on the schematic, a short run of it
+    on a copy of the schematic whose qosc names node 1 otherwise, and a short
+    run of a copy of the deck whose noise source and first written vector are
+    moved from node 1 to node n."""
     folder = tmp_path_factory.mktemp("injection")
     deck = render.render(cells.load(cells.SIZES), render.load_noise())["startup"]
     stop = re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1)
@@ -28,6 +31,9 @@ def runs(root, tmp_path_factory):
     renamed = folder / "qosc_without_node1.spice"
     renamed.write_text(re.sub(r"\bnode1\b", "node_c1", qosc))
     assert "node1" not in renamed.read_text()
+    moved = deck.replace("Inoise 0       xq.node1 ", "Inoise 0       xq.n ").replace(
+        "wrdata startup.txt v(xq.node1) ", "wrdata startup.txt v(xq.n) ")
+    assert "Inoise 0       xq.n " in moved and "v(xq.n) v(xq.node2)" in moved and "xq.node1" not in moved
     cdta = root / "netlist" / "do_cdta.spice"
     corner = spice.corners()["tt"]
     spice.run_all([
@@ -35,6 +41,8 @@ def runs(root, tmp_path_factory):
          {"title": "start-up with node 1"}),
         (spice.bench_body(deck.replace(stop, f"{SHORT_STOP_S:g}"), [cdta, renamed]), folder / "missing", corner,
          {"title": "start-up without node 1"}),
+        (spice.bench_body(moved.replace(stop, f"{SHORT_STOP_S:g}"), [cdta, root / "netlist" / "qosc.spice"]),
+         folder / "moved", corner, {"title": "start-up with its noise at node n"}),
     ])
     return folder
 
@@ -53,22 +61,37 @@ def test_noise_at_a_missing_node_fails_the_post_script(root, runs):
     assert "startup.txt: the injection node reads 0 V at t = 0" in done.stderr
 
 
+# node n sits at 0.735 V and node 2 at 0.895 V at tt, 1.8 V
+def test_noise_moved_to_a_biased_mirror_node_fails_the_post_script(root, runs):
+    done = post_script(root, runs / "moved")
+    assert done.returncode != 0
+    assert re.search(r"startup.txt: the injection node reads 0.73\d+ V at t = 0, -16\d mV from node 2", done.stderr), \
+        done.stderr
+
+
 def test_noise_at_node_1_passes_the_post_script(root, runs):
     done = post_script(root, runs / "named")
     assert done.returncode == 0, done.stderr
     assert "started = 1\n" in done.stdout
 
 
-# wrdata files whose first vector the guard reads
+# wrdata files whose first two vectors the guard reads
 GUARDED = {"startup": ("startup.txt",), "tran": ("tran.txt",), "tune": ("tune_low.txt", "tune_high.txt"),
            "noise": ("noise_tran.txt",)}
 
+# The guard cannot tell Vref from node 1 (within 21 mV of each other at every
+# corner and tuning end), so the node that each bench injects into is held
+# here: node 1 of the qosc cell, or node1 of the noise bench, which wires the
+# DO-CDTA itself.
+INJECTED = {"startup": "xq.node1", "tran": "xq.node1", "tune": "xq.node1", "noise": "node1"}
+
 
 @pytest.mark.parametrize("name", sorted(GUARDED))
-def test_each_bench_writes_the_injection_node_first(root, name):
+def test_each_bench_injects_at_node_1_and_writes_node_1_and_node_2_first(root, name):
     deck = (root / "benches" / f"{name}.sp").read_text()
     sources = re.findall(r"^Inoise\s+0\s+(\S+)\s", deck, re.M)
-    assert len(sources) == 1, "the bench has not one noise source"
-    written = dict(re.findall(r"^wrdata\s+(\S+)\s+(\S+)", deck, re.M))
+    assert sources == [INJECTED[name]], "the bench has not one noise source at node 1"
+    node2 = INJECTED[name].replace("node1", "node2")
+    written = {file: vectors.split()[:2] for file, vectors in re.findall(r"^wrdata\s+(\S+)\s+(.+)$", deck, re.M)}
     for file in GUARDED[name]:
-        assert written.get(file) == f"v({sources[0]})", file
+        assert written.get(file) == [f"v({INJECTED[name]})", f"v({node2})"], file

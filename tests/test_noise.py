@@ -221,13 +221,15 @@ def test_density_is_read_between_sweep_points():
 # injected level of the noise bench
 # ---------------------------------------------------------------------------
 def noise_folder(folder, rms, step):
-    """A noise bench run folder, node 1 about its operating point of 0.9 V."""
+    """A noise bench run folder, node 1 about its operating point of 0.9 V
+    and node 2 held at 0.9 V."""
     ac, t, v1 = shaped()
     v1 = v1 + 0.9
     frequency, output, _ = ac
     (folder / "noise_ac.txt").write_text("".join(f" {f:.9e} {1e-12:.9e} {f:.9e} {o:.9e}\n"
                                                  for f, o in zip(frequency, output)))
-    (folder / "noise_tran.txt").write_text("".join(f" {time:.12e} {value: .12e}\n" for time, value in zip(t, v1)))
+    (folder / "noise_tran.txt").write_text("".join(f" {time:.12e} {value: .12e} {time:.12e} {0.9: .12e}\n"
+                                                   for time, value in zip(t, v1)))
     (folder / "noise.params").write_text(f"settle_s = 0\nrms_a = {rms:g}\nstep_s = {step:g}\n")
     return folder
 

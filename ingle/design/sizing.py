@@ -90,6 +90,10 @@ MIM_DW      = 0.15
 # geometric mean of 10.2 % on node 1 and 11.2 % on node 2 (316.1 fF on
 # 3089.1 fF and 318.3 fF on 2851.4 fF) of the qosc layout of commit b78d7c7
 # with 10.75 um units (signoff extract, then python -m ingle.measure.nodecaps).
+# The layout of commit 2bd63e9, with 10.2 um units, gives 10.6 % and 11.7 %
+# (geometric mean 11.1 %, 4.1 % above the constant), and make wiring-share,
+# run by CI after the sign-off, fails when the mean of the extraction that
+# the sign-off has just made is more than 10 % from it.
 WIRING_SHARE = 0.107
 
 GRID        = 0.05

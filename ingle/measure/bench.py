@@ -13,18 +13,29 @@ PARAM      = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 COLUMNS    = {"startup": ("v1", "v2", "io1", "io2", "ibias"),
               "tran":    ("v1", "v2", "io1", "io2", "ibias", "idd")}
 
-# The injection node at t = 0 must lie in this window, which holds node 1 near
-# Vref at every corner, supply and tuning end (0.67 to 1.27 V on the schematic,
-# mismatch adding 23 mV), because a floating node reads 0 V there.
-REST_WINDOW = (0.4, 1.5)
+# The injection node at t = 0 must lie in REST_WINDOW, because a floating
+# node reads 0 V there, and within OFFSET_WINDOW of node 2, which sits at the
+# same Vref. On the schematic's nominal sample node 1 lies within 59 mV of
+# node 2 at the three corners, both tuning ends and 1.62 to 1.98 V, the
+# widest gap at the high tuning end at 1.62 V, and mismatch after extraction
+# spreads the gap with a sigma of 18 mV at most (Bench report, section 2).
+# The window is 59 mV plus 4.5 sigma. Every biased node of the DO-CDTA but
+# Vref lies more than 0.16 V from node 2 in the nominal sample of some run of
+# each bench, and so fails the check there. Vref lies within 21 mV of node 2
+# everywhere, so tests/test_injection.py holds the node that each bench
+# injects into.
+REST_WINDOW   = (0.4, 1.5)
+OFFSET_WINDOW = 0.14
 
 
 def read_params(path, names):
     """{name: number} of a bench's parameter record; every name must be there."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
     except OSError as error:
         raise waves.MeasureError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise waves.MeasureError(f"{path}: not UTF-8 at byte {error.start}") from None
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -38,6 +49,8 @@ def read_params(path, names):
             raise waves.MeasureError(f"{path}:{number}: '{hit.group(2)}' is not a number") from None
         if not math.isfinite(value):
             raise waves.MeasureError(f"{path}:{number}: value is not finite")
+        if hit.group(1) in found:
+            raise waves.MeasureError(f"{path}:{number}: {hit.group(1)} is given twice")
         found[hit.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
@@ -45,8 +58,9 @@ def read_params(path, names):
     return found
 
 
-def injection_at_rest(path, t, v):
-    """The injection node must sit at its operating point at t = 0."""
+def injection_at_rest(path, t, v, v2):
+    """The injection node v must sit at its operating point at t = 0: inside
+    REST_WINDOW and within OFFSET_WINDOW of node 2 (v2)."""
     low, high = REST_WINDOW
     if t[0] != 0:
         raise waves.MeasureError(f"{path}: the trace starts at {t[0]:g} s, not at the operating point")
@@ -54,6 +68,10 @@ def injection_at_rest(path, t, v):
         raise waves.MeasureError(f"{path}: the injection node reads {v[0]:.4g} V at t = 0, outside "
                                  f"{low:g} to {high:g} V of its operating point, so the noise may be "
                                  f"injected at a floating node")
+    if not abs(v[0] - v2[0]) <= OFFSET_WINDOW:
+        raise waves.MeasureError(f"{path}: the injection node reads {v[0]:.4g} V at t = 0, "
+                                 f"{(v[0] - v2[0]) * 1e3:+.0f} mV from node 2, beyond {OFFSET_WINDOW * 1e3:.0f} mV, "
+                                 f"so the noise may be injected at a node other than node 1")
 
 
 def quadrature_figures(t, data, suffix=""):
@@ -68,7 +86,7 @@ def startup(folder):
     """Figures of the start-up bench: started, the tail rms and the phase."""
     params = read_params(folder / "startup.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "startup.txt", COLUMNS["startup"])
-    injection_at_rest(folder / "startup.txt", t, data["v1"])
+    injection_at_rest(folder / "startup.txt", t, data["v1"], data["v2"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
     lines = [("started", int(start.started)), ("tail_rms_ua", tail_rms(t, data["io1"]) * 1e6)]
     if start.started:
@@ -91,7 +109,7 @@ def tran(folder, corner, vdd, hand):
     that the typical corner is compared with, and figures printed beside it."""
     params = read_params(folder / "tran.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "tran.txt", COLUMNS["tran"])
-    injection_at_rest(folder / "tran.txt", t, data["v1"])
+    injection_at_rest(folder / "tran.txt", t, data["v1"], data["v2"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
     if not start.started:
         return [("started", 0)]
@@ -118,7 +136,7 @@ def tune(folder):
     lines = []
     for end in ("low", "high"):
         t, data = waves.read_wrdata(folder / f"tune_{end}.txt", COLUMNS["tran"])
-        injection_at_rest(folder / f"tune_{end}.txt", t, data["v1"])
+        injection_at_rest(folder / f"tune_{end}.txt", t, data["v1"], data["v2"])
         start = envelope.started(t, data["io1"], data["io2"], params[f"{end}_expected_a"], params[f"{end}_stop_s"])
         lines.append((f"started_{end}", int(start.started)))
         if start.started:
@@ -139,8 +157,8 @@ def noise_match(folder):
 
     params = read_params(folder / "noise.params", ("settle_s", "rms_a", "step_s"))
     ac = noise.read_noise(folder / "noise_ac.txt")
-    t, data = waves.read_wrdata(folder / "noise_tran.txt", ("v1",))
-    injection_at_rest(folder / "noise_tran.txt", t, data["v1"])
+    t, data = waves.read_wrdata(folder / "noise_tran.txt", ("v1", "v2"))
+    injection_at_rest(folder / "noise_tran.txt", t, data["v1"], data["v2"])
     ratio, centre = noise.match(ac, (t, data["v1"]), params["settle_s"], params["step_s"])
     level = params["rms_a"] * math.sqrt(2 * params["step_s"])
     return [("noise_match_db", ratio), ("noise_peak_mhz", centre / 1e6),

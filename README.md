@@ -53,10 +53,13 @@ The second runs the tests and then the sign-off.
 `make` alone builds without the sign-off, which is what the start-up fault of
 signoff/qosc.toml rebuilds. `make test` also runs `make check-rings`, the
 guard ring enclosure check on the built ring cells and on the two ringed
-pairs of the DO-CDTA (pair 1 and the quad of transconductor 2).
+pairs of the DO-CDTA (pair 1 and the quad of transconductor 2). After
+`make test`, CI (.ci/run) runs `make wiring-share` on the extraction that the
+sign-off has just made.
 
-Two further targets remake the generated design files and are run by hand,
-not by CI. Their output is committed.
+The targets below remake the generated design files or give figures of the
+layouts. They are run by hand, not by CI, except `make wiring-share`. The
+design files that they remake are committed.
 
 | Command | Result |
 |---|---|
@@ -64,10 +67,12 @@ not by CI. Their output is committed.
 | `make loop` | the loop model table of mirror poles at every corner and tuning end, with its comparisons against the schematic (build/loop) |
 | `make sizing` | design/do_cdta.toml, the DO-CDTA and oscillator netlists, the loop model and ngspice checks in build/sizing and doc/sizing.rst |
 | `make noise` | design/noise.toml, the injected noise level of node 1 from .noise on the damped static case at every corner, then the benches |
+| `make study-injection-op` | every node of the start-up bench's operating point on the schematic against node 2, at the three corners, 1.62 to 1.98 V and both tuning ends, for the window of the injection guard (build/study/injection_op) |
 | `make bench-time` | one start-up run at ss_cold on one core, timed and printed |
 | `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
 | `make layout-caps` | the wiring and junctions of node 1, node 2 and every diode node of the extracted DO-CDTA, and the loop model and its second simulations with them (build/wiring) |
 | `make qosc-caps` | the MiM and wiring capacitance of node1 and node2 of the extracted oscillator against a hand figure of the drawn shapes |
+| `make wiring-share` | the wiring share of node1 and node2 in the oscillator's extraction that `signoff run` leaves (build/signoff/qosc/netlists/qosc.spice), against the WIRING_SHARE of the sizing; it fails when their geometric mean is more than 10 % from it |
 
 ## 3. Tools
 
@@ -80,7 +85,7 @@ one that is missing.
 | ngspice 45 | benches, run by signoff; the sizing checks and the schematic tests |
 | Magic 8.3, netgen | extraction and LVS, run by signoff |
 | KLayout 0.30 | DRC deck run by signoff, and klayout.db for writing GDS |
-| Python 3.11 | generators and tests, in a venv made by make |
+| Python 3.11 | generators and tests, in a venv made by make. make takes `python3.11` where it is on PATH and `python3` otherwise, and stops with "Python 3.11 is needed" when that is another version; `make PYTHON=...` names another interpreter |
 | make, patch | build, and the fault patches of signoff |
 | taskset | holds the run of make bench-time to one core |
 
@@ -118,7 +123,7 @@ following table.
 | ingle/primitives | one primitive generator per file, and the build script |
 | ingle/checks | own layout checks: the guard ring enclosure check |
 | ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise density and its match, the figures of each bench from its run folder, and the junctions and wiring of extracted netlists |
-| ingle/design | kit fits, DO-CDTA sizing, loop model, the loop model with the extracted wiring, ngspice checks of the sizing, the injected noise level, report generator |
+| ingle/design | kit fits, DO-CDTA sizing, loop model, the loop model with the extracted wiring, ngspice checks of the sizing, the injected noise level, the wiring share check of the extracted oscillator, the operating-point study of the injection guard, report generator |
 | design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the injected noise level (noise.toml) |
 | netlist | primitive schematics typed out from the cells' descriptions by netlist/primitives.py, netlist/mimcc.py and netlist/rings.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
 | benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), their post scripts (benches/post.py), sizing decks in benches/sizing, studies in benches/study |
