@@ -15,9 +15,11 @@ now part of the architecture, in the section that the fix column names. At
 present the project contains the technology, the six primitives with the
 ring enclosure check (Layout primitives), the DO-CDTA sizing with its report
 (Sizing report), the DO-CDTA and oscillator schematics with the loop model of
-their mirror poles, and the start-up, tran and tune benches on the schematic
-(Bench report). The schematic tests of R1 and the hand against
-operating-point tests of R2, R3 and R9 are built, in tests/test_schematic.py.
+their mirror poles, the DO-CDTA and oscillator layout with its extraction
+(DO-CDTA and oscillator layout), and the start-up, tran and tune benches on
+the schematic and after extraction (Bench report). The schematic tests of R1
+and the hand against operating-point tests of R2, R3 and R9 are built, in
+tests/test_schematic.py.
 Where a test or run is not built yet, the table names the step of the build
 order (Ingle architecture, section 8) that brings it.
 
@@ -178,7 +180,7 @@ table. Section numbers in the fix column refer to Ingle architecture.
 
 A second review of the architecture, made before the second round of its
 design review, raised three cases. Each held for the architecture as it then
-stood. Case 1 was simulated on a lone mirror (section 5). Cases 2 and 3
+stood. Case 1 was simulated on a lone mirror (section 6). Cases 2 and 3
 concern benches, and each is answered by a rule that the bench follows
 (sections 2.2 and 2.3). The all-pass benches of case 2 are not built yet. The
 tune bench of case 3 is built.
@@ -197,7 +199,7 @@ The cases and their status are listed in the following table.
        delay out of the phase and start-up budgets. With 1 % copies the delay
        of the io2 output alone can exceed the phase_error limit, and the lag
        in the loop copies adds negative damping on top of the budgeted eps.
-     - Holds. The simulation of section 5 gives a lag of 13.4 degrees on a
+     - Holds. The simulation of section 6 gives a lag of 13.4 degrees on a
        direct copy and 16.8 degrees on an inverted copy at 1 MHz for 1 %
        copies, which is more than the case estimates. The architecture was
        changed for it (Ingle architecture, section 3.5), and the findings of
@@ -234,7 +236,7 @@ atan(G2 / (w C2))) at all corners and at both tuning ends. Copy area,
 overdrive and branch current are chosen together against the phase_error,
 amp_ratio, startup_yield and supply_current limits of the specification
 before layout starts. The mirror poles of the sized branches are compared
-once with an ngspice .ac, as section 5 does for a lone mirror.
+once with an ngspice .ac, as section 6 does for a lone mirror.
 
 2.2 Rule for the all-pass ac and scale benches
 ----------------------------------------------
@@ -386,10 +388,13 @@ table.
        (DO-CDTA and oscillator layout, section 6.3), and signoff maps the
        benches' xq.node1 and xq.node2 on to the extracted oscillator by those
        labels. Each post script fails when node 1 is not within 0.4 V to
-       1.5 V at t = 0 (Bench report, section 2), and tests/test_injection.py
-       renders the start-up bench against a netlist without node1 and
-       expects the post script to fail. Every start-up, tran and tune run
-       after extraction passed the guard (Bench report, section 5).
+       1.5 V at t = 0 or is more than 0.14 V from node 2 (Bench report,
+       section 2). tests/test_injection.py renders the start-up bench
+       against a netlist without node1 and expects the post script to fail.
+       It also holds that every bench injects at node 1, and it runs the
+       start-up deck with its noise moved to node n, which must fail. Every
+       start-up, tran and tune run after extraction at commit 5b262c7 had
+       node 1 within 0.4 V to 1.5 V (Bench report, section 5).
    * - R16
      - tune_high is 2.197 MHz on the schematic against at least 2.0. The MiM
        array adds about 6.4 % of wiring to each capacitor (mimcc_m
@@ -526,10 +531,189 @@ table.
        corner and the copy gain from an operating point come with the
        all-pass filter (step 8).
 
-5. Mirror delay study
+5. Findings of the fourth round
+===============================
+
+The fourth round of the design review took the oscillator as drawn,
+extracted and judged at commit 2bd63e9, and brought the findings R22 to R29
+(Design review of the architecture, fourth round). For it the benches of the
+project were run through signoff on further corners, crossings and mismatch
+samples, beside a DC sweep of the fold currents and an all-pass .ac deck on
+the extracted DO-CDTA with C1 of 13 to 256 units. The 300-sample start-up
+run at ss_cold and 1.62 V on the extracted oscillator is ``signoff sim
+signoff/qosc.toml startup --corner ss_cold --samples 300 --at vdd=1.62`` at
+commit 2bd63e9. R24 corrects R21. The architecture was changed for the
+findings, and no limit of the specification was changed. R22, R23 and R29
+are covered in part. Each other row is open and names the work that brings
+what covers it.
+
+The findings, their fixes and what covers them are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The phase_error row judges the nominal sample only. Of 300 start-up
+       samples at ss_cold and 1.62 V after extraction, 292 start. Their
+       phase error has a mean of +1.53 degrees and a sigma of 1.26 degrees,
+       and 36 lie beyond 3 degrees (worst +5.18). The tran bench over 40
+       samples at 1.62 V puts 5 beyond 3 degrees at tt, 7 at ff_hot and 15
+       at the crossing of ff, -40 C and cap low.
+     - High
+     - The mean plus 3 sigma of the phase error is held within 3 degrees
+       over 40 samples at every corner and crossing. The z2 and z3 copies
+       and the x1b and x1c copies are matched better, and the lag of the io2
+       path is brought under 0.5 degrees.
+     - Covered in part. The stretch row phase_error_mc holds the mean plus
+       3 sigma of startup.phase_dev_deg within 3 degrees over 40 samples at
+       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. After
+       extraction it is not measured, because sample 7 at ss_cold prints no
+       phase. Over the samples that start, the mean plus 3 sigma is +4.85,
+       +4.80 and +4.77 degrees, and the miss is listed (Bench report,
+       section 5). The sign-off configuration holds no crossing, and
+       ``make mc`` is not written. The matched copies of the start-up and
+       phase closure over the population bring ``make mc`` with the phase
+       over the started samples, and the crossing run (``make crossings``)
+       with the tran bench over 40 samples.
+   * - R23
+     - At the node 2 peaks after extraction (0.18 to 0.29 V) the fa2 and fa3
+       fold diodes fall from 2.1 uA to 0.04 to 0.5 uA (DC sweep). THD is 10
+       to 21 %, and the nominal phase error at ff_hot is +2.04 degrees at
+       1.62 V and +2.73 degrees at 1.98 V, against the 1.5 degree cap that
+       R20 set at 1.98 V. A higher eps_eq for start-up raises the amplitude
+       and the starvation with it.
+     - High
+     - The fold bias covers the peak current at every corner. The phase at
+       ff_hot and 1.98 V is reported, and it is listed while it exceeds
+       1.5 degrees. Amplitude control is planned as the lasting fix in the
+       later phase.
+     - Covered in part. The tran bench runs at ff_hot and 1.98 V in CI, and
+       after extraction it gives a phase error of +2.73 degrees, THD of
+       21.5 % on io1 and 15.1 % on io2 and a node 2 peak of 0.286 V (Bench
+       report, section 5). THD is listed against its stretch rows. The phase
+       at ff_hot and 1.98 V is not listed yet. The fold bias and the DC
+       sweep of the fold currents against the node 2 voltage at the three
+       corners in the Sizing report are not built. They come with the fold
+       bias of the start-up and phase closure over the population.
+   * - R24
+     - With the extracted DO-CDTA at tt the phase at the pole is 82.1, 86.2,
+       87.6, 88.4 and 88.85 degrees for C1 of 13, 32, 64, 128 and 256 units.
+       It does not level off near 86 degrees as R21 held. At 32 units the
+       copy gain costs about 1 degree and the lag 2.6 degrees. Over 40
+       samples at tt the phase has a mean of 86.3 degrees and a sigma of
+       1.2 degrees, and 7 samples lie below 85 degrees.
+     - High
+     - C1 of the all-pass filter is sized for at least 87.5 degrees at every
+       corner and crossing, which needs about 64 units. The copy match of
+       R21 is kept.
+     - Open. The all-pass filter is not built, and the [allpass] table of
+       design/do_cdta.toml holds C1 of 32 units. The all-pass column of the
+       loop model gives the phase at the pole on the schematic (Sizing
+       report, section 5), but not the lag and the copy gain apart. The ac
+       bench after extraction at every corner and a stretch row of the phase
+       at the pole over 40 samples come with the all-pass filter, built
+       from the same DO-CDTA through layout and extraction with C1 sized for
+       this finding.
+   * - R25
+     - signoff renumbers the devices of an extracted netlist, so @m...[gm]
+       needs the schematic. The hand gm1 is 8.8 % high at tt and 15.6 % high
+       at ss_cold, which reads about 78 degrees there. The MiM unit is
+       243.3 fF at cap high and 187.2 fF at cap low against 214.2 fF
+       nominal, and the nominal figure reads 79.0 degrees at ss_cold and
+       94.4 degrees at ff_hot. Over mismatch an operating-point gm1 scatters
+       the reading with a sigma of 2.8 to 3.0 degrees, against 1.0 to
+       1.2 degrees at the true pole.
+     - High
+     - The ac and scale benches drive a unit AC current into node1 and take
+       the pole where arg(V1 / I) is -45 degrees.
+     - Open. No all-pass bench is built. The rule of section 2.2 and a row
+       of the pending list still ask for the pole from gm1 and C1t, which is
+       the reading that this finding replaces. The ac and scale benches
+       with the -45 degree reading, run after extraction, and a test of the
+       reading on an RC node of known pole come with the all-pass filter.
+   * - R26
+     - A scale figure from the operating-point gm1 is a ratio of DC gm and
+       cannot show a broken filter. At 4 uA, ss at 125 C and 1.62 V, the
+       cascode-gate feed mpc is 34 mV out of saturation, and the gain ripple
+       reaches 1.25 dB at ss_cold. The scaling itself is +1.3 to +7.2 %
+       against the square root of two.
+     - Medium
+     - The scale bench reads the pole as in R25 at both currents, and the
+       Sizing report gives the headroom at the second current at every
+       corner and crossing.
+     - Open. The scale bench is not built. The Sizing report, section 9,
+       gives the smallest saturation margins of the oscillator at ss_cold
+       and at the tuning ends, not at twice the bias of the all-pass filter.
+       The scale bench after extraction and the headroom table at the second
+       current come with the all-pass filter.
+   * - R27
+     - 10 % of the transistor's 92.08 degrees is 9.2 degrees, so an ideal
+       90 degree model passes at -2.3 %. A linear gm-C model runs 47 % fast,
+       21 % fast with the mirror lags and 5 to 14 % fast with tanh
+       compression. A model fitted to the tt transient and checked there
+       shows nothing.
+     - High
+     - phase_err_pct is defined on the phase in degrees, and a goal of the
+       sign-off configuration holds the plain difference within 0.5 degrees.
+       The model holds the mirror poles, the pair compression and the fold
+       limit, with parameters from operating points and .ac.
+     - Open. The Verilog-A model and the vamodel bench are not written, and
+       model_freq and model_phase are listed as pending. The vamodel bench
+       with its goal on the plain phase difference, and the model's
+       frequency at both tuning ends against the oscillator's, come with the
+       hand-over views, whose model holds the mirror poles, the pair
+       compression and the fold limit.
+   * - R28
+     - The tune bench over 40 samples at tt and 1.8 V does not start at the
+       high end in 3 samples and at the low end in 1, and f_low reaches
+       0.479 MHz against at most 0.5 MHz. The supply current at ff_hot and
+       1.8 V over 100 samples is 92.9 uA nominal with a sigma of 3.4 uA, and
+       2 samples exceed 100 uA (worst 102.8 uA).
+     - Medium
+     - Every sample oscillates at both tuning ends, and the mean plus
+       3 sigma of the supply current is held within 100 uA at every corner.
+       ``make mc`` gives the tune and supply figures over 40 samples.
+     - Open. The tune bench and supply_current are judged on the nominal
+       sample only (Bench report, section 5), and ``make mc`` is not written,
+       which the pending list records. ``make mc`` with the tune and supply
+       figures over samples, and stretch rows over samples in the sign-off
+       configuration, come with the start-up and phase closure over the
+       population.
+   * - R29
+     - Magic's sky130A plane order puts cap1 above metal5, so the met4 over
+       each top plate is counted against the met3 bottom plate at
+       84.03 aF/um2. That is 8.74 fF per 10.2 um unit, 113.6 fF on node1 and
+       104.9 fF on node2. Silicon is expected about 3.8 % faster
+       (0.974 MHz, tuning from 0.395 to 2.22 MHz), and about 40 % of the
+       wiring share of R16 is this count.
+     - Low
+     - The unit shrink is kept, because signoff judges the rows on this
+       extraction. The offset is stated with the floorplan of the
+       architecture and in the datasheet.
+     - Covered in part. The hand figure of ``make qosc-caps`` counts the
+       met4 over each top plate against the bottom plate at 84.03 aF/um2,
+       as the extraction does (9.7 fF a unit at 10.75 um), and
+       tests/test_qosc.py holds the wiring that the oscillator adds within a
+       factor of 1.3 of it either way (DO-CDTA and oscillator layout,
+       section 6.5). The hand figure does not give this part apart.
+       ``make wiring-share``, which CI runs after the sign-off, fails when
+       the geometric mean of the node 1 and node 2 wiring shares of the
+       extraction lies more than 10 % from the share by which the sizing
+       shrinks the unit (tests/test_wiring_share.py). The part apart and the
+       expected offset of silicon come with the datasheet of the hand-over
+       views.
+
+6. Mirror delay study
 =====================
 
-5.1 Testbench
+6.1 Testbench
 -------------
 
 The testbench contains one pfet_01v8 diode with two equal copies, fed by
@@ -544,7 +728,7 @@ divided by 2 pi times the PMOS pole. The input current source is ideal and
 no pair drain loads the node, so the capacitance is a lower bound for a load
 of transconductor 2.
 
-5.2 Copy geometry
+6.2 Copy geometry
 -----------------
 
 W/L is chosen for an overdrive (Vsg minus the model threshold) near 0.2 V at
@@ -561,7 +745,7 @@ other sizes halve and double the area at the same W/L. The half-area size
 (24.7 um2) is the 1 % copy of the case when the mismatch of the copy alone
 is counted.
 
-5.3 Results
+6.3 Results
 -----------
 
 The results are listed in the following table.
@@ -631,7 +815,7 @@ The figures were made with ngspice-45 by ``make study-mirror-pole`` at commit
 6d090b2, which writes the model include and runs the deck in
 build/study/mirror_pole.
 
-5.4 Result for case 1
+6.4 Result for case 1
 ---------------------
 
 The pole and phase lag part of case 1 holds. The gate capacitance is
