@@ -162,12 +162,12 @@ two. On the nominal sample of the schematic the widest gap is 58.9 mV, at
 ss_cold, 1.62 V and the high tuning end, and the gap at the corners' nominal
 bias is 8.6 mV at most (``make study-injection-op``, which prints every node
 of the start-up bench's operating point against node 2 at the three corners,
-1.62, 1.8 and 1.98 V and the low, nominal and high bias, on the netlists of
-commit 2bd63e9). Mismatch spreads the gap: over the 40 samples of the
+1.62, 1.8 and 1.98 V and the low, nominal and high bias, at commit
+1209cd5). Mismatch spreads the gap: over the 40 samples of the
 start-up bench at each corner and 1.62 V after extraction it has a sigma of
 17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from 52.9 mV below to
-31.9 mV above (``signoff run signoff/qosc.toml`` on the layout of commit
-2bd63e9). The window is 58.9 mV plus 4.5 times 18.2 mV, 0.14 V. At the
+31.9 mV above (``signoff run signoff/qosc.toml`` in the CI run at commit
+1209cd5). The window is 58.9 mV plus 4.5 times 18.2 mV, 0.14 V. At the
 nominal bias, where the start-up bench runs, it leaves more than 7 sigma.
 
 Every biased node of the DO-CDTA but Vref lies more than 0.14 V from node 2
@@ -439,7 +439,9 @@ besides the wiring of node 1 and node 2, which the unit shrink takes back
 (DO-CDTA and oscillator layout, section 5.2).
 The phase error rises by about 1 degree at every corner. Every start-up, tran
 and tune run of the extracted oscillator passed the injection guard of
-section 2, with node1 named by its label in the top cell.
+section 2, with node1 named by its label in the top cell. In the CI run at
+commit 1209cd5 every such run also passed the check against node 2, with
+node 1 from 52.9 mV below to 31.9 mV above node 2 at t = 0.
 
 The stretch rows and the other figures of the tran bench at each corner's
 own supply after extraction are listed in the following table.
@@ -696,6 +698,13 @@ Both runs ended with exit status 0. The run with the 50 ns step took
 and the all-pass sign-off, so the noise step was coarsened. With it CI takes
 29.7 minutes on two cores. The sample count stays as the specification sets
 it (40 samples at three corners).
+
+The CI run at commit 1209cd5, which adds the check of node 1 against node 2
+and the wiring share check after the sign-off, took 33.0 minutes on two
+cores with an empty HOME, beside a second CI run on two other cores whose
+python3 was 3.13. pytest took 4.2 minutes (1019 cases), the qosc spec
+11.2 minutes and its faults 15.1 minutes. Both runs ended with exit status
+0.
 
 9. Trial of a larger C1
 =======================

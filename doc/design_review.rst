@@ -394,7 +394,8 @@ table.
        It also holds that every bench injects at node 1, and it runs the
        start-up deck with its noise moved to node n, which must fail. Every
        start-up, tran and tune run after extraction at commit 5b262c7 had
-       node 1 within 0.4 V to 1.5 V (Bench report, section 5).
+       node 1 within 0.4 V to 1.5 V, and every such run of the CI at commit
+       1209cd5 passed both checks (Bench report, section 5).
    * - R16
      - tune_high is 2.197 MHz on the schematic against at least 2.0. The MiM
        array adds about 6.4 % of wiring to each capacitor (mimcc_m

@@ -223,21 +223,17 @@ def every_bench(tmp_path, name, v1, v2):
 BENCH_FILES = ["startup", "tran", "tune_low", "tune_high", "noise"]
 
 
-# A floating node reads 0 V at t = 0.
+# A floating node reads 0 V at t = 0. Node 1 at 0.735 V, where node n sits
+# at tt and 1.8 V, lies 160 mV from node 2 at 0.8953 V.
+@pytest.mark.parametrize("v1, v2, message", [
+    (0.0, 0.9, "the injection node reads 0 V"),
+    (0.735, 0.8953, "the injection node reads 0.735 V at t = 0, -160 mV from node 2"),
+], ids=["floating", "away_from_node_2"])
 @pytest.mark.parametrize("name", BENCH_FILES)
-def test_every_bench_fails_on_a_floating_injection_node(tmp_path, name):
-    run = every_bench(tmp_path, name, 0.0, 0.9)
+def test_every_bench_fails_on_an_injection_node_that_is_not_node_1(tmp_path, name, v1, v2, message):
+    run = every_bench(tmp_path, name, v1, v2)
     file = "noise_tran" if name == "noise" else name
-    with pytest.raises(MeasureError, match=f"{file}.txt: the injection node reads 0 V"):
-        run()
-
-
-# Node 1 at 0.735 V, where node n sits at tt and 1.8 V, with node 2 at 0.8953 V
-@pytest.mark.parametrize("name", BENCH_FILES)
-def test_every_bench_fails_on_an_injection_node_away_from_node_2(tmp_path, name):
-    run = every_bench(tmp_path, name, 0.735, 0.8953)
-    file = "noise_tran" if name == "noise" else name
-    with pytest.raises(MeasureError, match=f"{file}.txt: the injection node reads 0.735 V at t = 0, -160 mV from node 2"):
+    with pytest.raises(MeasureError, match=f"{file}.txt: {message}"):
         run()
 
 
