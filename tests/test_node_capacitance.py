@@ -56,11 +56,11 @@ def test_own_case_against_hand_figures_in_both_orders(case, tmp_path, order):
     text = case if order == "written" else swapped(case)
     found = node_capacitance.read(write(tmp_path, text), kit_unit)
     first, second = ("node1", "node2") if order == "written" else ("node2", "node1")
-    assert found[first]["mim_f"] == pytest.approx(C1_MIM, rel=1e-12)
-    assert found[first]["wiring_f"] == pytest.approx(WIRING1, rel=1e-12)
-    assert found[second]["mim_f"] == pytest.approx(C2_MIM, rel=1e-12)
-    assert found[second]["wiring_f"] == pytest.approx(WIRING2, rel=1e-12)
-    assert found["coupling_f"] == pytest.approx(3e-15, rel=1e-12)
+    assert found[first]["mim_f"] == pytest.approx(C1_MIM, rel=1e-12, abs=0)
+    assert found[first]["wiring_f"] == pytest.approx(WIRING1, rel=1e-12, abs=0)
+    assert found[second]["mim_f"] == pytest.approx(C2_MIM, rel=1e-12, abs=0)
+    assert found[second]["wiring_f"] == pytest.approx(WIRING2, rel=1e-12, abs=0)
+    assert found["coupling_f"] == pytest.approx(3e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("order", ["written", "swapped"])
@@ -206,15 +206,15 @@ def test_joined_nets_leave_out_their_inner_capacitors_in_both_orders(case, tmp_p
         nodes = {"b": ("io1", "node2"), "a": ("node1",)}
     found = node_capacitance.read_joined(write(tmp_path, case), "qosc", nodes)
     # io1 to node2 lies inside b and is not counted
-    assert found["a"]["wiring_f"] == pytest.approx(WIRING1, rel=1e-12)
-    assert found["b"]["wiring_f"] == pytest.approx(15e-15, rel=1e-12)
-    assert found["coupling_f"] == pytest.approx(3e-15, rel=1e-12)
+    assert found["a"]["wiring_f"] == pytest.approx(WIRING1, rel=1e-12, abs=0)
+    assert found["b"]["wiring_f"] == pytest.approx(15e-15, rel=1e-12, abs=0)
+    assert found["coupling_f"] == pytest.approx(3e-15, rel=1e-12, abs=0)
 
 
 def test_a_net_reached_by_one_capacitor_is_read(case, tmp_path):
     text = case.replace("C4 fa3 t2 1e-15", "C4 fa3 vss 1e-15")
     found = node_capacitance.read_joined(write(tmp_path, text), "qosc", {"a": ("fa3",), "b": ("node2",)})
-    assert found["a"]["wiring_f"] == pytest.approx(1e-15, rel=1e-12)
+    assert found["a"]["wiring_f"] == pytest.approx(1e-15, rel=1e-12, abs=0)
 
 
 def test_a_net_without_a_capacitor_fails(case, tmp_path):

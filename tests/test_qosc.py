@@ -316,9 +316,11 @@ def test_mim_devices_match_the_drawn_units(extracted, cell, design):
     figures = nodecaps.hand(nodecaps.drawn(cell, design), nodecaps.kit_mim())
     assert extracted["node1"]["units"] == 13 and extracted["node2"]["units"] == 12
     for net in nodecaps.NETS:
-        # 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 237.6 fF a unit
-        assert figures[net]["mim_f"] == pytest.approx(extracted[net]["units"] * 237.62e-15, rel=1e-3)
-        assert extracted[net]["mim_f"] == pytest.approx(figures[net]["mim_f"], rel=5e-3)
+        # 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 214.2 fF a unit of 10.2 um.
+        # pytest.approx compares farads only with abs=0, because its default
+        # floor of 1e-12 would pass any capacitance here.
+        assert figures[net]["mim_f"] == pytest.approx(extracted[net]["units"] * 214.245e-15, rel=1e-3, abs=0)
+        assert extracted[net]["mim_f"] == pytest.approx(figures[net]["mim_f"], rel=5e-3, abs=0)
 
 
 def test_node_wiring_matches_the_drawn_shapes(extracted, cell, design):
@@ -366,12 +368,12 @@ def write(tmp_path, qosc_text=QOSC, cdta_text=CDTA):
 
 def test_node_reading_counts_each_capacitor_once(tmp_path):
     found = nodecaps.extracted(*write(tmp_path), (2e-15, 0.15))
-    assert found["node1"]["wiring_f"] == pytest.approx(11e-15)
-    assert found["node1"]["added_f"] == pytest.approx(11e-15 - 2.5e-15)
+    assert found["node1"]["wiring_f"] == pytest.approx(11e-15, abs=0)
+    assert found["node1"]["added_f"] == pytest.approx(11e-15 - 2.5e-15, abs=0)
     # z2 to x1b lies inside node2 and is not counted
-    assert found["node2"]["added_f"] == pytest.approx(21e-15 - 4.5e-15)
-    assert found["node2"]["mim_f"] == pytest.approx(2 * 2e-15 * 10.15 ** 2)
-    assert found["coupling_f"] == pytest.approx(1e-15) and found["cdta_coupling_f"] == pytest.approx(0.5e-15)
+    assert found["node2"]["added_f"] == pytest.approx(21e-15 - 4.5e-15, abs=0)
+    assert found["node2"]["mim_f"] == pytest.approx(2 * 2e-15 * 10.15 ** 2, abs=0)
+    assert found["coupling_f"] == pytest.approx(1e-15, abs=0) and found["cdta_coupling_f"] == pytest.approx(0.5e-15, abs=0)
 
 
 @pytest.mark.parametrize("line, message", [
