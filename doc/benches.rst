@@ -159,16 +159,17 @@ the highest, while a floating node misses it by 0.4 V.
 
 Node 2 sits at the same Vref as node 1, so the second check compares the
 two. On the nominal sample of the schematic the widest gap is 58.9 mV, at
-ss_cold, 1.62 V and the high tuning end, and the gap at the corners' nominal
-bias is 8.6 mV at most (``make study-injection-op``, which prints every node
-of the start-up bench's operating point against node 2 at the three corners,
-1.62, 1.8 and 1.98 V and the low, nominal and high bias, at commit
-1209cd5). Mismatch spreads the gap: over the 40 samples of the
+ss_cold, 1.62 V and the high tuning end (``make study-injection-op``, which
+prints every node of the start-up bench's operating point against node 2 at
+the three corners, 1.62, 1.8 and 1.98 V and the low, nominal and high bias,
+at commit 1209cd5). Mismatch spreads the gap: over the 40 samples of the
 start-up bench at each corner and 1.62 V after extraction it has a sigma of
 17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from 52.9 mV below to
-31.9 mV above (``signoff run signoff/qosc.toml`` in the CI run at commit
-1209cd5). The window is 58.9 mV plus 4.5 times 18.2 mV, 0.14 V. At the
-nominal bias, where the start-up bench runs, it leaves more than 7 sigma.
+31.9 mV above, and on the nominal sample of the tran bench it is 8.6 mV at
+most (ss_cold, 1.62 V), both from ``signoff run signoff/qosc.toml`` in the
+CI run at commit 1209cd5. The window of 0.14 V is 58.9 mV plus 4.5 times
+18.2 mV, rounded down. At the nominal bias, where the start-up bench runs,
+it leaves more than 7 sigma.
 
 Every biased node of the DO-CDTA but Vref lies more than 0.14 V from node 2
 in the nominal sample of at least one run of each bench, so noise moved to
@@ -177,11 +178,11 @@ node 2 in the start-up bench at ff_hot, 1.62 V), n (0.168 V) and p
 (0.170 V). At tt, 1.8 V node n lies 160 mV below node 2, which the moved
 deck of tests/test_injection.py reads. Vref lies within 21 mV of node 2 at
 every corner, supply and tuning end (ss_cold, 1.62 V, high end), and the
-check cannot tell it from node 1. tests/test_injection.py therefore holds the node
-that each bench injects into: node 1 of the qosc cell in the start-up, tran
-and tune benches, and node1 in the noise bench, which wires the DO-CDTA
-itself, each written with node 2 as the first two vectors of its wrdata
-files.
+check cannot tell it from node 1. tests/test_injection.py therefore holds
+the node that each bench injects into: node 1 of the qosc cell in the
+start-up, tran and tune benches, and node1 in the noise bench, which wires
+the DO-CDTA itself, each written with node 2 as the first two vectors of its
+wrdata files.
 
 tests/test_injection.py renders the start-up bench against a copy of the
 schematic whose qosc cell has no node1, runs it at tt with ngspice and
