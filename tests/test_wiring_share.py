@@ -60,6 +60,12 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+def test_a_command_without_a_netlist_fails():
+    with pytest.raises(SystemExit) as stopped:
+        wiring_share.main([])
+    assert stopped.value.code != 0
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt qosc vdd vss\nX0 node1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nC0 node1 vss 1e-14\n.ends qosc\n",
      "no MiM device on node2"),

@@ -9,10 +9,8 @@ from pathlib import Path
 
 from ingle.measure import node_capacitance
 
-from . import loop, sizing
+from . import sizing
 
-# the oscillator's extraction that signoff run leaves
-EXTRACTED = loop.ROOT / "build" / "signoff" / "qosc" / "netlists" / "qosc.spice"
 NODES     = ("node1", "node2")
 
 # The sizing shrinks the unit by WIRING_SHARE, so a share that drifts from it
@@ -52,8 +50,7 @@ def within(share, constant=sizing.WIRING_SHARE, tolerance=TOLERANCE):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ingle.design.wiring_share",
                                      description="wiring share of the extracted oscillator against the sizing's")
-    parser.add_argument("netlist", type=Path, nargs="?", default=EXTRACTED,
-                        help="flat extracted netlist of qosc (default: the one signoff run leaves)")
+    parser.add_argument("netlist", type=Path, help="flat extracted netlist of qosc, as signoff run leaves it")
     args = parser.parse_args(argv)
     try:
         found = shares(args.netlist)
