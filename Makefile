@@ -64,11 +64,13 @@ fit: $(VENV)/done
 loop: $(VENV)/done
 	$(PY) -m ingle.design.model
 
+# DO-CDTA sizing, its ngspice check and the report, numpy held to one
+# thread beside the ngspice workers
 sizing: $(VENV)/done
 	$(PY) -m ingle.design.sizing
 	$(PY) -m netlist.cells
 	$(PY) -m benches.render
-	$(PY) -m ingle.design.check
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PY) -m ingle.design.check
 	$(PY) -m ingle.design.report
 
 # injected noise level of node 1 from .noise at every corner, then the benches

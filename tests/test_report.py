@@ -37,6 +37,26 @@ def transient(corner, ibias):
             "ip_margin": 1.65, "in_rest_ua": 5.4, "in_peak_ua": 2.5, "in_margin": 2.16, "idd_ua": 77.0}
 
 
+def fold_case(corner, vdd, least):
+    folds = {"mk1a": {"rest_ua": 3.0, "least_ua": 3.0, "full_ua": 3.0},
+             "mk2a": {"rest_ua": 2.0, "least_ua": least, "full_ua": least * 0.8}}
+    starved = [name for name, entry in folds.items() if entry["least_ua"] < 0.5 * entry["rest_ua"]]
+    return {"corner": corner, "vdd": vdd, "v_rest": 0.9, "folds": folds, "starved": starved, "weakest": "mk2a"}
+
+
+def phase_run(corner, sigma):
+    pairs = {label: {"devices": list(devices), "gate": gate, "gm_id": 12.0, "copy_sigma": 0.03, "gain_share": 0.6,
+                     "gain_sigma": 0.018, "weight": weight}
+             for (label, devices, gate, weight) in (("z_pmos", ("mz2_p", "mz3_p"), "pp", 1.0),
+                                                    ("z_nmos", ("mz2_n", "mz3_n"), "n", 0.5),
+                                                    ("x_nmos", ("mx1b_n", "mx1c_n"), "fb1", 0.25),
+                                                    ("x_pmos", ("mx1b_p", "mx1c_p"), "pi1a", 0.25))}
+    return {"corner": corner, "vdd": 1.62, "freq_hz": 0.93e6, "nominal_deg": -0.05, "nominal_db": -2.8,
+            "mean_deg": -0.06, "sigma_deg": sigma, "samples": [0.1, -0.1] * 20, "pairs": pairs,
+            "estimate_deg": 1.2, "estimate_plain_deg": 2.0, "ratio": 1.2 / sigma,
+            "agrees": 0.6 <= 1.2 / sigma <= 1.6}
+
+
 def row(key, target, values, passed, hand=None):
     return {"key": key, "target": target, "values": values, "passed": passed, "hand": hand, "note": ""}
 
@@ -75,6 +95,11 @@ def results():
             "rows": rows, "sigma_terms": {"z1_nmos": 0.0275, "x1a": 0.039, "tails": 0.011},
             "agreement": agreement, "nodes": nodes, "eigen": {}, "allpass": {}, "damped": {},
             "mirror": {"condition": "ss_cold_nominal", "node": "pp", "copy": "mz2_p"},
+            "folds": {"swing_v": 0.29, "swing_run": "the extracted oscillator in the CI run at commit 2bd63e9",
+                      "sweep_v": 0.35, "share": 0.5,
+                      "cases": {"tt_nominal": fold_case("tt", 1.8, 1.2),
+                                "ss_cold_nominal": fold_case("ss_cold", 1.62, 0.03)}},
+            "phase": {"tt_1v62": phase_run("tt", 1.3), "ss_cold_1v62": phase_run("ss_cold", 0.5)},
             "provenance": {"command": "make sizing", "steps": ["python -m ingle.design.check"],
                            "commit": "0123abc", "changed": []}}
 
@@ -109,8 +134,35 @@ def test_render_holds_verdicts(tmp_path):
     assert cells(text, "Sigma of one loop copy") == ["1.5 to 3 %", "3.90 %", "4.60 %", "x1a_nmos", "miss"]
     assert "*Sigma of one loop copy* misses at 4.60 % (x1a_nmos)." in text
     assert "tail 1 device keeps 31.0 mV above vdsat" in text
-    assert "11. Sizes" in text
+    assert "13. Sizes" in text
     assert cells(text, "tt_nominal")[:3] == ["1.18 MHz", "+0.150", "+0.160"]
+
+
+def test_fold_section_marks_the_starved_folds(tmp_path):
+    status, out = run(tmp_path, json.dumps(results()))
+    assert status == 0
+    text = out.read_text()
+    assert "10. Fold currents" in text and "13. Sizes" in text
+    rows = text.split("Fold currents against the node 2 voltage")[1].split("\n\n")[1]
+    assert "     - 0.0300\n     - 0.0240\n     - starved" in rows
+    assert "     - 1.20\n     - 0.960\n     - held" in rows
+    prose = " ".join(text.split())
+    assert "No fold is starved at tt (1.8 V). mk2a is starved at ss_cold (1.62 V)." in prose
+    assert "The least current within the swing is 30.0 nA, that of mk2a at ss_cold and 1.62 V" in prose
+    assert "mk1a stays within 1 % of its rest current" in prose
+
+
+def test_phase_section_holds_the_estimate_and_its_verdict(tmp_path):
+    status, out = run(tmp_path, json.dumps(results()))
+    assert status == 0
+    text = out.read_text()
+    table = text.split("Phase split at 1.62 V")[1]
+    assert cells(table, "tt")[:8] == ["1.62 V", "930 kHz", "-0.0500", "-2.80", "-0.0600", "1.30", "1.20", "0.923"]
+    assert cells(table.split("Copy pairs of io1")[1], "tt") == ["z2 and z3, PMOS (mz2_p, mz3_p)", "pp", "12.0",
+                                                                 "3.00 %", "0.600", "1.80 %", "1"]
+    prose = " ".join(text.split())
+    assert "sqrt(s_zp^2 + 0.25 s_zn^2 + 0.25 s_x^2)" in prose
+    assert "The estimate lies outside 0.6 to 1.6 times the .ac sigma at ss_cold (1.62 V)." in prose
 
 
 def test_an_undecided_pole_pair_is_shown_and_not_dropped(tmp_path):
@@ -138,7 +190,9 @@ def test_garbled_file(tmp_path, capsys):
 
 @pytest.mark.parametrize("remove, key", [(lambda data: data.pop("pz"), "pz"),
                                          (lambda data: data["loops"]["tt_low"].pop("model"), "model"),
-                                         (lambda data: data.pop("agreement"), "agreement")])
+                                         (lambda data: data.pop("agreement"), "agreement"),
+                                         (lambda data: data.pop("folds"), "folds"),
+                                         (lambda data: data["phase"]["tt_1v62"].pop("pairs"), "pairs")])
 def test_missing_key(tmp_path, capsys, remove, key):
     data = results()
     remove(data)

@@ -50,6 +50,37 @@ STEP_CURRENT   = 1e-6
 STEP_TIME      = 0.4e-6
 
 
+# fold sweep of node 2 about its rest, at these loop conditions; a fold
+# under FOLD_SHARE of its rest current within the swing is starved
+FOLD_CASES   = ("tt_nominal", "ss_cold_nominal", "ff_hot_nominal", "ff_hot_1v62_nominal")
+FOLD_DIODES  = re.compile(r"^mk\w+_0$")
+FOLD_SWEEP   = 0.35
+FOLD_STEP    = 5e-3
+FOLD_SHARE   = 0.5
+FOLD_FIGURES = ("rest_ua", "least_ua", "full_ua")
+
+# Node 2 peaked 0.18 to 0.29 V from its rest on the extracted oscillator in
+# the CI run at commit 2bd63e9, and the largest peak is taken at every
+# corner.
+NODE2_SWING     = 0.29
+NODE2_SWING_RUN = "the extracted oscillator in the CI run at commit 2bd63e9"
+
+# phase split at 1.62 V: (transient, loop condition), current into node 1,
+# mismatch seeds and the bounds of the estimate over the .ac sigma
+PHASE_CASES     = (("tt_1v62", "tt_1v62_nominal"), ("ss_cold_1v62", "ss_cold_nominal"),
+                   ("ff_hot_1v62", "ff_hot_1v62_nominal"))
+PHASE_CURRENT   = 1e-9
+PHASE_SEEDS     = tuple(range(1, 41))
+PHASE_AGREEMENT = (0.6, 1.6)
+
+# Copy pairs that io1 repeats from node 2, with the weight of each pair's
+# gain sigma on the phase sigma. Ip is in phase with V2 and weighs 1. In and
+# the x1b current carry gm1 V1, which lies 45 degrees from V2, and weigh
+# 1/2, and each half of an x output carries half of gm1 V1.
+COPY_PAIRS = {"z_pmos": ("mz2_p", "mz3_p", 1.0), "z_nmos": ("mz2_n", "mz3_n", 0.5),
+              "x_nmos": ("mx1b_n", "mx1c_n", 0.25), "x_pmos": ("mx1b_p", "mx1c_p", 0.25)}
+
+
 # run and source paths named in the report
 COMMAND = "make sizing"
 STEPS   = ("python -m ingle.design.sizing", "python -m netlist.cells", "python -m benches.render",
@@ -219,6 +250,148 @@ def unit_capacitance(figures):
 
 
 # ---------------------------------------------------------------------------
+# fold currents against the node 2 voltage
+# ---------------------------------------------------------------------------
+def fold_figures(printed, folds):
+    """{fold: {rest_ua, least_ua, full_ua}} of the fold bench's figures."""
+    found = {}
+    for fold in folds:
+        missing = [key for key in FOLD_FIGURES if f"{fold}_{key}" not in printed]
+        if missing:
+            raise CheckError(f"the fold bench printed no {', '.join(f'{fold}_{key}' for key in missing)}")
+        found[fold.removesuffix("_0")] = {key: printed[f"{fold}_{key}"] for key in FOLD_FIGURES}
+    return found
+
+
+def starved(folds, share=FOLD_SHARE):
+    """Folds whose least current within the swing falls under a share of
+    their rest current."""
+    return [name for name, entry in folds.items() if entry["least_ua"] < share * entry["rest_ua"]]
+
+
+def weakest(folds):
+    """The fold with the least current within the swing."""
+    if not folds:
+        raise CheckError("the fold bench holds no fold")
+    return min(folds, key=lambda name: folds[name]["least_ua"])
+
+
+def run_folds(loops, corners, workdir, nets):
+    """Fold currents of the DO-CDTA alone, node 2 swept about its rest."""
+    top = nodes.topology(nets["DO_CDTA"])
+    pins = nodes.instance_map(nets["QOSC"], top["ports"])
+    if (pins["z1"], pins["z2"]) != ("node1", "node2"):
+        raise CheckError(f"the oscillator puts z1 and z2 on {pins['z1']} and {pins['z2']}, not node1 and node2")
+    folds = [name for name in loop.groups(nets["DO_CDTA"])["n"] if FOLD_DIODES.match(name)]
+    jobs, meta = [], []
+    for name in FOLD_CASES:
+        entry = loops[name]
+        corner = corners[entry["corner"]].at(entry["vdd"])
+        rest = entry["v_vref"]
+        body = spice.deck("fold", {"DO_CDTA": nets["DO_CDTA"], "IBIAS": f"{entry['ibias']:.6g}",
+                                   "PINS": " ".join(pins[port] for port in top["ports"]),
+                                   "V1": f"{entry['v_node1']:.6g}", "V2": f"{rest:.6g}",
+                                   "FOLDS": " ".join(folds), "SWEEP_LOW": f"{rest - FOLD_SWEEP:.6g}",
+                                   "SWEEP_HIGH": f"{rest + FOLD_SWEEP:.6g}", "SWEEP_STEP": f"{FOLD_STEP:g}",
+                                   "SWING_LOW": f"{rest - NODE2_SWING:.6g}",
+                                   "SWING_HIGH": f"{rest + NODE2_SWING:.6g}"})
+        figures = [f"{fold}_{key}" for fold in folds for key in FOLD_FIGURES]
+        jobs.append((body, Path(workdir) / "fold" / name, corner, {"title": "fold currents", "figures": figures}))
+        meta.append((name, corner, rest))
+    cases = {}
+    for (name, corner, rest), printed in zip(meta, spice.run_all(jobs)):
+        found = fold_figures(printed, folds)
+        cases[name] = {"corner": corner.name, "vdd": corner.vdd, "v_rest": rest, "folds": found,
+                       "starved": starved(found), "weakest": weakest(found)}
+    return {"swing_v": NODE2_SWING, "swing_run": NODE2_SWING_RUN, "sweep_v": FOLD_SWEEP, "share": FOLD_SHARE,
+            "cases": cases}
+
+
+# ---------------------------------------------------------------------------
+# phase split and copy-pair sigma
+# ---------------------------------------------------------------------------
+def phase_spread(nominal, samples):
+    """Nominal phase and the mean and sigma of the samples, in degrees."""
+    for run in [nominal, *samples]:
+        missing = [key for key in ("phase_dev_deg", "amp_ratio_db") if key not in run]
+        if missing:
+            raise CheckError(f"the phase bench printed no {', '.join(missing)}")
+    values = [sample["phase_dev_deg"] for sample in samples]
+    if len(values) < 2:
+        raise CheckError(f"{len(values)} phase samples give no sigma")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return {"nominal_deg": nominal["phase_dev_deg"], "nominal_db": nominal["amp_ratio_db"],
+            "mean_deg": mean, "sigma_deg": sigma, "samples": values}
+
+
+def phase_estimate(gains):
+    """Phase sigma in degrees from the gain sigma of each copy pair,
+    sqrt(s_zp^2 + 0.25 s_zn^2 + 0.25 s_x^2) with s_x the x pairs' mean."""
+    missing = [label for label in COPY_PAIRS if label not in gains]
+    if missing:
+        raise CheckError(f"no gain sigma of {', '.join(missing)}")
+    return math.degrees(math.sqrt(sum((weight * gains[label]) ** 2 for label, (_, _, weight) in COPY_PAIRS.items())))
+
+
+def phase_agreement(estimate, sigma, bounds=PHASE_AGREEMENT):
+    """(estimate over the .ac sigma, whether it lies within the bounds)."""
+    ratio = estimate / sigma
+    return ratio, bounds[0] <= ratio <= bounds[1]
+
+
+def copy_pairs(fits, figures, top, corner):
+    """{pair: copy sigma, gain share, gain sigma} of each copy pair at one
+    operating point; both halves of a pair have one gate, model and size."""
+    found = {}
+    for label, (first, second, weight) in COPY_PAIRS.items():
+        one, two = top["groups"][first], top["groups"][second]
+        keys = ("g", "model", "w", "l", "fingers")
+        if [one[key] for key in keys] != [two[key] for key in keys]:
+            raise CheckError(f"{first} and {second} are no copy pair")
+        part = loop.device(figures, f"{first}_0")
+        gm_id = part["gm"] / abs(part["id"])
+        density = abs(part["id"]) / (one["w"] / one["l"]) * 1e6
+        sigma = sizing.copy_sigma(fits, one["model"], one["w"], one["l"], gm_id) / math.sqrt(one["fingers"])
+        share = sizing.gain_share(fits, one["model"], model.fit_corner(corner), density)
+        found[label] = {"devices": [first, second], "gate": one["g"], "gm_id": gm_id, "copy_sigma": sigma,
+                        "gain_share": share, "gain_sigma": sigma * share, "weight": weight}
+    return found
+
+
+def run_phase(fits, loops, trans, corners, workdir, nets):
+    """io1 against io2 of the oscillator .ac, nominal and over mismatch,
+    beside the hand estimate from the copy pairs."""
+    top = nodes.topology(nets["DO_CDTA"])
+    jobs, meta = [], []
+    for name, condition in PHASE_CASES:
+        entry = loops[condition]
+        corner = corners[entry["corner"]].at(entry["vdd"])
+        frequency = trans[name]["freq_hz"]
+        body = spice.deck("phase", {**nets, "IBIAS": f"{entry['ibias']:.6g}", "IAC": f"{PHASE_CURRENT:g}",
+                                    "FREQ": f"{frequency:.6g}"})
+        folder = Path(workdir) / "phase" / name
+        for seed in (None,) + PHASE_SEEDS:
+            place = folder / ("nominal" if seed is None else f"seed_{seed}")
+            jobs.append((body, place, corner, {"title": "phase split", "seed": seed,
+                                               "figures": ("phase_dev_deg", "amp_ratio_db")}))
+        meta.append((name, condition, corner, frequency))
+    printed = spice.run_all(jobs)
+    found, size = {}, 1 + len(PHASE_SEEDS)
+    for index, (name, condition, corner, frequency) in enumerate(meta):
+        runs = printed[index * size:(index + 1) * size]
+        spread = phase_spread(runs[0], runs[1:])
+        pairs = copy_pairs(fits, loops[condition], top, corner)
+        estimate = phase_estimate({label: pair["gain_sigma"] for label, pair in pairs.items()})
+        plain = phase_estimate({label: pair["copy_sigma"] for label, pair in pairs.items()})
+        ratio, agrees = phase_agreement(estimate, spread["sigma_deg"])
+        found[name] = {"corner": corner.name, "vdd": corner.vdd, "freq_hz": frequency, **spread,
+                       "pairs": pairs, "estimate_deg": estimate, "estimate_plain_deg": plain,
+                       "ratio": ratio, "agrees": agrees}
+    return found
+
+
+# ---------------------------------------------------------------------------
 # targets
 # ---------------------------------------------------------------------------
 def evaluate(sigma_eps, terms, sigmas, sizes, loops, trans, step, agreement):
@@ -311,6 +484,8 @@ def check(workdir=WORKDIR, sizes_path=sizing.SIZES, fits_path=fit.OUT):
     trans = run_transients(fits, sizes, corners, workdir, nets)
     step = run_step(sizes, corners, workdir, nets)
     pz = run_pz(sizes, corners, workdir, nets)
+    folds = run_folds(loops, corners, workdir, nets)
+    phase = run_phase(fits, loops, trans, corners, workdir, nets)
     fets = loop.groups(nets["DO_CDTA"])
     terms, sigma_eps = sizing.loop_sigmas(fits, sizes)
     sigmas = copy_sigmas(fits, sizes, loops["tt_nominal"])
@@ -332,7 +507,8 @@ def check(workdir=WORKDIR, sizes_path=sizing.SIZES, fits_path=fit.OUT):
         except fit.FitError:
             continue
     return {"provenance": origin, "sizes": sizes, "loops": loops, "transients": trans, "step": step, "pz": pz,
-            "hand": hand, "rows": rows, "sigma_terms": terms, "agreement": agreement,
+            "folds": folds, "phase": phase, "hand": hand, "rows": rows, "sigma_terms": terms,
+            "agreement": agreement,
             "shapes": study["shapes"], "nodes": study["nodes"], "eigen": study["eigen"],
             "allpass": study["allpass"], "mirror": study["mirror"], "damped": study["damped"]}
 
@@ -352,6 +528,10 @@ def main(argv=None):
     arguments.out.write_text(json.dumps(model.plain(results), indent=1))
     for entry in results["rows"]:
         print(f"{'met ' if entry['passed'] else 'MISS'} {entry['key']:<15} {entry['target']}")
+    for name, case in results["folds"]["cases"].items():
+        print(f"fold  {name:<20} starved: {', '.join(case['starved']) or 'none'}")
+    for name, entry in results["phase"].items():
+        print(f"phase {name:<20} sigma {entry['sigma_deg']:.3f} deg, estimate {entry['estimate_deg']:.3f} deg")
     return 0
 
 

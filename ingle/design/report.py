@@ -20,7 +20,7 @@ OUT       = ROOT / "doc" / "sizing.rst"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 KEYS      = ("sizes", "loops", "transients", "step", "pz", "hand", "rows", "sigma_terms", "provenance",
-             "agreement", "nodes", "eigen", "allpass", "mirror", "damped")
+             "agreement", "nodes", "eigen", "allpass", "mirror", "damped", "folds", "phase")
 CORNERS   = ("tt", "ss_cold", "ff_hot")
 LEVELS    = {"nominal": "nominal bias", "low": "low tuning end", "high": "high tuning end"}
 EXTRA     = ("tt_1v62_nominal", "ff_hot_1v62_nominal", "ss_cold_1v8", "ff_hot_1v8",
@@ -444,6 +444,90 @@ def headroom(results):
     return blocks
 
 
+def listing(words):
+    """Words joined as a list in a sentence."""
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def condition(entry):
+    return f"{entry['corner']} ({supply(entry['vdd'])})"
+
+
+# share of its rest current that a fold holding steady keeps over the sweep
+STEADY = 0.99
+
+
+def fold_currents(results):
+    """Table and sentences of the fold sweep."""
+    data = results["folds"]
+    cases = data["cases"]
+    rows, groups = [], {}
+    for case in cases.values():
+        for fold, entry in case["folds"].items():
+            rows.append([case["corner"], supply(case["vdd"]), fold, significant(entry["rest_ua"]),
+                         significant(entry["least_ua"]), significant(entry["full_ua"]),
+                         "starved" if fold in case["starved"] else "held"])
+        groups.setdefault(tuple(case["starved"]), []).append(condition(case))
+    findings = []
+    for folds, where in groups.items():
+        place = "every condition of the table" if len(groups) == 1 else listing(where)
+        if folds:
+            verb = "is" if len(folds) == 1 else "are"
+            findings.append(f"{listing(folds)} {verb} starved at {place}.")
+        else:
+            findings.append(f"No fold is starved at {place}.")
+    case = min(cases.values(), key=lambda entry: entry["folds"][entry["weakest"]]["least_ua"])
+    least = case["folds"][case["weakest"]]
+    findings.append(f"The least current within the swing is {microamps(least['least_ua'])}, that of "
+                    f"{case['weakest']} at {case['corner']} and {supply(case['vdd'])}, against "
+                    f"{microamps(least['rest_ua'])} at rest.")
+    steady = [fold for fold in next(iter(cases.values()))["folds"]
+              if all(case["folds"][fold]["full_ua"] >= STEADY * case["folds"][fold]["rest_ua"]
+                     for case in cases.values())]
+    if steady:
+        verb, their = ("stays", "its") if len(steady) == 1 else ("stay", "their")
+        findings.append(f"{listing(steady)} {verb} within {round((1 - STEADY) * 100):g} % of {their} rest current "
+                        f"over the whole sweep, because node 1, which {their} pair senses, is held.")
+    return {"rows": rows, "findings": " ".join(findings), "swing": engineering(data["swing_v"], "V"),
+            "sweep": engineering(data["sweep_v"], "V"), "share": f"{data['share']:g}", "run": data["swing_run"]}
+
+
+# copy pairs of the phase split
+PAIRS = {"z_pmos": "z2 and z3, PMOS", "z_nmos": "z2 and z3, NMOS", "x_nmos": "x1b and x1c, NMOS",
+         "x_pmos": "x1b and x1c, PMOS"}
+
+
+def phase_split(results):
+    """Tables and figures of the phase split and its hand estimate."""
+    runs = results["phase"]
+    rows, pairs = [], []
+    for entry in runs.values():
+        rows.append([entry["corner"], supply(entry["vdd"]), engineering(entry["freq_hz"], "Hz"),
+                     significant(entry["nominal_deg"], sign=True), significant(entry["nominal_db"], sign=True),
+                     significant(entry["mean_deg"], sign=True), significant(entry["sigma_deg"]),
+                     significant(entry["estimate_deg"]), significant(entry["ratio"])])
+        for label, pair in entry["pairs"].items():
+            pairs.append([entry["corner"], f"{PAIRS.get(label, label)} ({', '.join(pair['devices'])})", pair["gate"],
+                          significant(pair["gm_id"]), percent(pair["copy_sigma"]), significant(pair["gain_share"]),
+                          percent(pair["gain_sigma"]), f"{pair['weight']:g}"])
+    shares = [pair["gain_share"] for entry in runs.values() for pair in entry["pairs"].values()]
+    plain = [entry["estimate_plain_deg"] / entry["sigma_deg"] for entry in runs.values()]
+    ratios = [entry["ratio"] for entry in runs.values()]
+    apart = [condition(entry) for entry in runs.values() if not entry["agrees"]]
+    bounds = check.PHASE_AGREEMENT
+    if apart:
+        verdict = (f"The estimate lies outside {bounds[0]:g} to {bounds[1]:g} times the .ac sigma at "
+                   f"{listing(apart)}.")
+    else:
+        verdict = (f"The estimate lies within {bounds[0]:g} to {bounds[1]:g} times the .ac sigma at every corner "
+                   f"({significant(min(ratios))} to {significant(max(ratios))}).")
+    return {"rows": rows, "pairs": pairs, "samples": len(next(iter(runs.values()))["samples"]),
+            "current": engineering(check.PHASE_CURRENT, "A"), "share_low": significant(min(shares)),
+            "share_high": significant(max(shares)), "plain_low": significant(min(plain)),
+            "plain_high": significant(max(plain)), "verdict": verdict}
+
+
 def schematic(results):
     step, pz = results["step"], results["pz"]
     hand = step_hand(results["hand"]["tt_nominal"])
@@ -544,7 +628,8 @@ def render(results, fits, figures, origin, name):
     context = {"name": name, "design_text": design(results, fits), "provenance": origin,
                "paper": reference(figures), "fits": device_fits(fits, results), "targets": table, "misses": misses,
                "operating": operating_points(results), "transients": transients(results),
-               "mismatch": mismatch(results), "headroom": headroom(results), "schematic": schematic(results),
+               "mismatch": mismatch(results), "headroom": headroom(results), "folds": fold_currents(results),
+               "phase": phase_split(results), "schematic": schematic(results),
                "sizes": size_table(results), "model": loop_model(results)}
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)

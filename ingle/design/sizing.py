@@ -160,6 +160,18 @@ def copy_sigma(fits, model, w, l, gm_id):
     return gm_id * avt(fits, model, w) * 1e-3 * math.sqrt(2.0 / (w * l))
 
 
+def gain_share(fits, model, corner, density):
+    """d ln gm / d ln Id at a density (uA per square), over one octave of
+    the fit: the share of a copy's current error that reaches its
+    small-signal gain, 1 in weak inversion and 1/2 in strong inversion."""
+    below = max(density / math.sqrt(2.0), fits["density"][0])
+    above = min(density * math.sqrt(2.0), fits["density"][-1])
+    if not below < above:
+        raise SizingError(f"density {density:g} uA per square is outside the fitted range")
+    ratio = fit.figure(fits, model, corner, "gm_id", above) / fit.figure(fits, model, corner, "gm_id", below)
+    return 1.0 + math.log(ratio) / math.log(above / below)
+
+
 class Device:
     """Hand figures of one device from the square-law fits at its density."""
 
