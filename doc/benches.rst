@@ -43,7 +43,10 @@ The benches are listed in the following table.
      - 60 cycles of 0.8 MHz (75 us) from noise, time step 100 ns
      - started, tail_rms_ua (the rms of io1 over the last quarter, an analog
        figure that shows mismatch at work also where nothing starts),
-       phase_dev_deg (only where started)
+       oscillating (1 where the started test finds twenty cycles),
+       growth_ratio and amp_share (only where oscillating, the io1 amplitude
+       of the last ten cycles over the ten before and over the expected
+       amplitude), phase_dev_deg (only where started)
    * - tran
      - 60 cycles of 0.8 MHz from noise, time step at most 6.25 ns, the last
        20 whole cycles measured

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from benches import post
-from ingle.measure import bench, noise
+from ingle.measure import bench, envelope, noise
 from ingle.measure.waves import MeasureError
 
 FREQ  = 1e6
@@ -57,8 +57,32 @@ def test_startup_that_did_not_start_prints_no_phase(tmp_path):
     oscillating(tmp_path, "startup.txt", amplitude=1e-8, extra=False)
     params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
     found = bench.startup(tmp_path)
-    assert [name for name, _ in found] == ["started", "tail_rms_ua"] and found[0] == ("started", 0)
+    assert [name for name, _ in found] == ["started", "tail_rms_ua", "oscillating", "growth_ratio", "amp_share"]
+    assert found[0] == ("started", 0) and found[2] == ("oscillating", 1)
     assert found[1][1] == pytest.approx(1e-2 / 2 ** 0.5, rel=1e-3)
+    assert dict(found)["amp_share"] == pytest.approx(1e-8 / 4e-6, rel=1e-3)
+
+
+def test_startup_growth_is_the_started_test_result(tmp_path):
+    t = numpy.linspace(0, STOP, int(STOP * FREQ * 100) + 1)
+    io1 = 2e-6 * numpy.exp((t - STOP) * FREQ / 20) * numpy.cos(OMEGA * t)
+    io2 = 2e-6 * numpy.cos(OMEGA * t - math.pi / 2)
+    write(tmp_path / "startup.txt", t, [0.9 + 0.1 * numpy.cos(OMEGA * t), 0.9 + 0.2 * numpy.sin(OMEGA * t),
+                                         io1, io2, numpy.full_like(t, 2e-6)])
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    start = envelope.started(t, io1, io2, 4e-6, STOP)
+    found = dict(bench.startup(tmp_path))
+    assert found["growth_ratio"] == pytest.approx(start.last[0] / start.previous[0], rel=1e-9)
+    assert found["amp_share"] == pytest.approx(start.last[0] / 4e-6, rel=1e-9)
+    assert found["growth_ratio"] == pytest.approx(math.exp(0.5), rel=0.02)
+
+
+def test_startup_without_an_oscillation_prints_no_growth(tmp_path):
+    oscillating(tmp_path, "startup.txt", amplitude=0.0, extra=False)
+    params(tmp_path, "startup.params", stop_s=STOP, expected_a=4e-6)
+    found = bench.startup(tmp_path)
+    assert [name for name, _ in found] == ["started", "tail_rms_ua", "oscillating"]
+    assert found[0] == ("started", 0) and found[2] == ("oscillating", 0)
 
 
 def test_tran_prints_the_hand_error_at_tt_only(tmp_path):

@@ -83,15 +83,30 @@ def quadrature_figures(t, data, suffix=""):
 
 
 def startup(folder):
-    """Figures of the start-up bench: started, the tail rms and the phase."""
+    """Figures of the start-up bench: started, the tail rms, whether the
+    envelope test found an oscillation, the growth and share of io1 where it
+    did, and the phase."""
     params = read_params(folder / "startup.params", ("stop_s", "expected_a"))
     t, data = waves.read_wrdata(folder / "startup.txt", COLUMNS["startup"])
     injection_at_rest(folder / "startup.txt", t, data["v1"], data["v2"])
     start = envelope.started(t, data["io1"], data["io2"], params["expected_a"], params["stop_s"])
-    lines = [("started", int(start.started)), ("tail_rms_ua", tail_rms(t, data["io1"]) * 1e6)]
+    oscillating = math.isfinite(start.freq)
+    lines = [("started", int(start.started)), ("tail_rms_ua", tail_rms(t, data["io1"]) * 1e6),
+             ("oscillating", int(oscillating))]
+    if oscillating:
+        lines += growth(start, params["expected_a"])
     if start.started:
         lines += quadrature_figures(t, data)[1][1:]
     return lines
+
+
+def growth(start, expected):
+    """growth_ratio, the io1 amplitude of the last cycles of the started test
+    over the cycles before, and amp_share, that amplitude over expected."""
+    last, previous = start.last[0], start.previous[0]
+    if not previous > 0:
+        raise waves.MeasureError(f"the io1 amplitude before the last {envelope.CYCLES} cycles is {previous:g}")
+    return [("growth_ratio", last / previous), ("amp_share", last / expected)]
 
 
 def tail_rms(t, x, share=TAIL_SHARE):
