@@ -11,7 +11,7 @@ CONFIGS := signoff/primitives.toml signoff/qosc.toml
 SOURCES := $(wildcard ingle/*.py ingle/*/*.py) ingle/tech/rules.toml design/do_cdta.toml
 
 .PHONY: all venv netlists layouts check-rings signoff test fit sizing loop noise bench-time pair-caps layout-caps \
-        qosc-caps wiring-share study-mirror-pole study-injection-op clean
+        qosc-caps wiring-share mc crossings study-mirror-pole study-injection-op clean
 
 all: netlists layouts
 
@@ -108,6 +108,35 @@ bench-time: netlists
 	end=$$(date +%s.%N); \
 	grep -q 'started=1' build/bench-time.log || { cat build/bench-time.log; echo "bench-time: the run did not start" >&2; exit 1; }; \
 	awk -v s=$$start -v e=$$end 'BEGIN { printf "bench-time: one start-up run at ss_cold on one core took %.1f s\n", e - s }'
+
+# mismatch populations on the extracted netlist, outside CI: each signoff sim
+# call writes into its own folder of build/mc, with its log beside it, and
+# every run of the call must have given its figures before the next starts
+MC_STARTUP ?= 500
+MC_SAMPLES ?= 40
+MC_CORES   ?= 6
+MC_CORNERS := tt ss_cold ff_hot
+MC         := build/mc
+MC_CALL    := $(PY) -m ingle.measure.runs
+MC_CHECK   := $(PY) -m ingle.measure.population check
+
+mc: all
+	rm -rf $(MC)
+	@set -e; for corner in $(MC_CORNERS); do \
+	    $(MC_CALL) $(MC)/startup_$${corner}_1.62.log -- signoff sim signoff/qosc.toml startup --corner $$corner \
+	        --samples $(MC_STARTUP) --at vdd=1.62 -j $(MC_CORES) --out $(MC)/startup_$${corner}_1.62; \
+	    $(MC_CHECK) $(MC)/startup_$${corner}_1.62 startup $$corner 1.62 $(MC_STARTUP); \
+	    for vdd in 1.62 1.8; do \
+	        $(MC_CALL) $(MC)/tran_$${corner}_$$vdd.log -- signoff sim signoff/qosc.toml tran --corner $$corner \
+	            --samples $(MC_SAMPLES) --at vdd=$$vdd -j $(MC_CORES) --out $(MC)/tran_$${corner}_$$vdd; \
+	        $(MC_CHECK) $(MC)/tran_$${corner}_$$vdd tran $$corner $$vdd $(MC_SAMPLES); \
+	    done; \
+	    $(MC_CALL) $(MC)/tune_$${corner}_1.8.log -- signoff sim signoff/qosc.toml tune --corner $$corner \
+	        --samples $(MC_SAMPLES) --at vdd=1.8 -j $(MC_CORES) --out $(MC)/tune_$${corner}_1.8; \
+	    $(MC_CHECK) $(MC)/tune_$${corner}_1.8 tune $$corner 1.8 $(MC_SAMPLES); \
+	done
+	$(PY) -m ingle.measure.population summary $(MC) --corners $(MC_CORNERS) --startup $(MC_STARTUP) \
+	    --samples $(MC_SAMPLES)
 
 # studies outside CI
 study-mirror-pole:
