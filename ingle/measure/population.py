@@ -115,13 +115,21 @@ def beyond(found, figure, low, high):
 # ---------------------------------------------------------------------------
 # report
 # ---------------------------------------------------------------------------
+def counted(numbers):
+    """A count of samples with their numbers, as '2 (samples 3, 7)'."""
+    numbers = list(numbers)
+    if not numbers:
+        return "0"
+    return f"{len(numbers)} (sample{'s' * (len(numbers) > 1)} {runs.numbers(numbers)})"
+
+
 def phase_line(found, where, bounds):
     low, high = bounds
     values = spread((figures["phase_dev_deg"] for figures in found.values()), f"{where}: phase_dev_deg")
     outside = beyond(found, "phase_dev_deg", low, high)
     return (f"phase_dev_deg over {values.count} started: mean {values.mean:+.3f}, sigma {values.sigma:.3f}, "
             f"mean+3sigma {values.high:+.3f}, mean-3sigma {values.low:+.3f} deg; "
-            f"{len(outside)} beyond {low:g} to {high:+g} deg: {runs.numbers(outside)}")
+            f"beyond {low:g} to {high:+g} deg {counted(outside)}")
 
 
 def startup_lines(found, where, bounds, yield_min):
@@ -131,7 +139,7 @@ def startup_lines(found, where, bounds, yield_min):
              f"startup_yield at least {yield_min:g})"]
     for kind in CLASSES:
         failed = [number for number, found_kind in classes.items() if found_kind == kind]
-        lines.append(f"         {CLASS_WORDS[kind]}: {len(failed)}: {runs.numbers(failed)}")
+        lines.append(f"         {CLASS_WORDS[kind]}: {counted(failed)}")
     lines.append("         " + phase_line(started, where, bounds))
     return lines
 
@@ -140,7 +148,7 @@ def tran_lines(found, where, bounds, supply_max, vdd):
     started = {number: figures for number, figures in found.items()
                if tran_started(figures, f"{where}, sample {number}")}
     missing = sorted(set(found) - set(started))
-    lines = [f"tran     started {len(started)} of {len(found)}; not started: {runs.numbers(missing)}",
+    lines = [f"tran     started {len(started)} of {len(found)}, not started {counted(missing)}",
              "         " + phase_line(started, where, bounds)]
     if vdd == NOMINAL_VDD:
         supply = spread((figures["idd_ua"] for figures in started.values()), f"{where}: idd_ua")
@@ -156,7 +164,7 @@ def tune_lines(found, where, low_max, high_min):
     high_value, high_sample = extreme(found, "f_high_mhz", min, where)
     low_count = sum(low for low, _ in ends.values())
     high_count = sum(high for _, high in ends.values())
-    return [f"tune     started at both ends {len(found) - len(failing)} of {len(found)}; failing: {runs.numbers(failing)}",
+    return [f"tune     started at both ends {len(found) - len(failing)} of {len(found)}, failing {counted(failing)}",
             f"         f_low_mhz max {low_value:.4f} (sample {low_sample}, of {low_count} started low; "
             f"tune_low at most {low_max:g}), f_high_mhz min {high_value:.4f} (sample {high_sample}, "
             f"of {high_count} started high; tune_high at least {high_min:g})"]
