@@ -109,34 +109,48 @@ bench-time: netlists
 	grep -q 'started=1' build/bench-time.log || { cat build/bench-time.log; echo "bench-time: the run did not start" >&2; exit 1; }; \
 	awk -v s=$$start -v e=$$end 'BEGIN { printf "bench-time: one start-up run at ss_cold on one core took %.1f s\n", e - s }'
 
-# mismatch populations on the extracted netlist, outside CI: each signoff sim
-# call writes into its own folder of build/mc, with its log beside it, and
-# every run of the call must have given its figures before the next starts
+# signoff sim calls outside CI, each recorded in a log with its command and
+# commit, on at most SIM_CORES cores at once
+SIM_CORES  ?= 6
+SIM_CALL   := $(PY) -m ingle.measure.runs
+
+# mismatch populations on the extracted netlist: each call writes into its
+# own folder of build/mc, with its log beside it, and every run of the call
+# must have given its figures before the next call starts
 MC_STARTUP ?= 500
 MC_SAMPLES ?= 40
-MC_CORES   ?= 6
 MC_CORNERS := tt ss_cold ff_hot
 MC         := build/mc
-MC_CALL    := $(PY) -m ingle.measure.runs
 MC_CHECK   := $(PY) -m ingle.measure.population check
 
 mc: all
 	rm -rf $(MC)
 	@set -e; for corner in $(MC_CORNERS); do \
-	    $(MC_CALL) $(MC)/startup_$${corner}_1.62.log -- signoff sim signoff/qosc.toml startup --corner $$corner \
-	        --samples $(MC_STARTUP) --at vdd=1.62 -j $(MC_CORES) --out $(MC)/startup_$${corner}_1.62; \
+	    $(SIM_CALL) $(MC)/startup_$${corner}_1.62.log -- signoff sim signoff/qosc.toml startup --corner $$corner \
+	        --samples $(MC_STARTUP) --at vdd=1.62 -j $(SIM_CORES) --out $(MC)/startup_$${corner}_1.62; \
 	    $(MC_CHECK) $(MC)/startup_$${corner}_1.62 startup $$corner 1.62 $(MC_STARTUP); \
 	    for vdd in 1.62 1.8; do \
-	        $(MC_CALL) $(MC)/tran_$${corner}_$$vdd.log -- signoff sim signoff/qosc.toml tran --corner $$corner \
-	            --samples $(MC_SAMPLES) --at vdd=$$vdd -j $(MC_CORES) --out $(MC)/tran_$${corner}_$$vdd; \
+	        $(SIM_CALL) $(MC)/tran_$${corner}_$$vdd.log -- signoff sim signoff/qosc.toml tran --corner $$corner \
+	            --samples $(MC_SAMPLES) --at vdd=$$vdd -j $(SIM_CORES) --out $(MC)/tran_$${corner}_$$vdd; \
 	        $(MC_CHECK) $(MC)/tran_$${corner}_$$vdd tran $$corner $$vdd $(MC_SAMPLES); \
 	    done; \
-	    $(MC_CALL) $(MC)/tune_$${corner}_1.8.log -- signoff sim signoff/qosc.toml tune --corner $$corner \
-	        --samples $(MC_SAMPLES) --at vdd=1.8 -j $(MC_CORES) --out $(MC)/tune_$${corner}_1.8; \
+	    $(SIM_CALL) $(MC)/tune_$${corner}_1.8.log -- signoff sim signoff/qosc.toml tune --corner $$corner \
+	        --samples $(MC_SAMPLES) --at vdd=1.8 -j $(SIM_CORES) --out $(MC)/tune_$${corner}_1.8; \
 	    $(MC_CHECK) $(MC)/tune_$${corner}_1.8 tune $$corner 1.8 $(MC_SAMPLES); \
 	done
 	$(PY) -m ingle.measure.population summary $(MC) --corners $(MC_CORNERS) --startup $(MC_STARTUP) \
 	    --samples $(MC_SAMPLES)
+
+# the crossings of signoff/crossings.toml on the extracted netlist, nominal
+# sample; a missed limit is reported in the summary, a failed run fails
+CROSSINGS        := build/crossings
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low
+
+crossings: all
+	rm -rf $(CROSSINGS)
+	$(SIM_CALL) $(CROSSINGS)/run.log -- signoff sim signoff/crossings.toml startup tran --corner $(CROSSING_CORNERS) \
+	    --samples 0 --at vdd=1.62 -j $(SIM_CORES) --out $(CROSSINGS)/run
+	$(PY) -m ingle.measure.crossings $(CROSSINGS)/run $(CROSSINGS)/run.log --out $(CROSSINGS)/summary.txt
 
 # studies outside CI
 study-mirror-pole:
