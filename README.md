@@ -58,8 +58,8 @@ pairs of the DO-CDTA (pair 1 and the quad of transconductor 2). After
 sign-off has just made.
 
 The targets below remake the generated design files or give figures of the
-layouts. They are run by hand, not by CI, except `make wiring-share`. The
-design files that they remake are committed.
+layouts and the populations. They are run by hand, not by CI, except
+`make wiring-share`. The design files that they remake are committed.
 
 | Command | Result |
 |---|---|
@@ -72,6 +72,8 @@ design files that they remake are committed.
 | `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
 | `make layout-caps` | the wiring and junctions of node 1, node 2 and every diode node of the extracted DO-CDTA, and the loop model and its second simulations with them (build/wiring) |
 | `make qosc-caps` | the MiM and wiring capacitance of node1 and node2 of the extracted oscillator against a hand figure of the drawn shapes |
+| `make mc` | the start-up bench over 500 mismatch samples (MC_STARTUP) at tt, ss_cold and ff_hot at 1.62 V, the tran bench over 40 samples (MC_SAMPLES) at 1.62 and 1.8 V and the tune bench over 40 samples at 1.8 V at each corner, on the extracted netlist and on at most 6 cores (SIM_CORES). Each `signoff sim` call leaves its runs in build/mc/BENCH_CORNER_VDD and its log beside them. build/mc/summary.txt gives the start-up share with the samples that did not start, the spreads of phase error, supply current and tuning ends, the commit and the commands. The target fails when a call fails or a run gives no figures |
+| `make crossings` | the start-up and tran benches at the nominal sample on the extracted netlist, at the crossings of signoff/crossings.toml (ss at 125 C, ff at -40 C and at 125 C, ff with high and ss with low passives at 27 C, all at 1.62 V). build/crossings/summary.txt judges each crossing against the specification's limits. A failed run fails the target, and a missed limit is only reported |
 | `make wiring-share` | the wiring share of node1 and node2 in the oscillator's extraction that `signoff run` leaves (build/signoff/qosc/netlists/qosc.spice), against the WIRING_SHARE of the sizing; it fails when their geometric mean is more than 10 % from it |
 
 ## 3. Tools
@@ -122,12 +124,12 @@ following table.
 | ingle/tech | SKY130 layer map, rule file, laygo2 templates and grids, GDS writer |
 | ingle/primitives | one primitive generator per file, and the build script |
 | ingle/checks | own layout checks: the guard ring enclosure check |
-| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise density and its match, the figures of each bench from its run folder, and the junctions and wiring of extracted netlists |
+| ingle/measure | waveform measurements (frequency, quadrature phase, distortion), the started test, the noise density and its match, the figures of each bench from its run folder, the summaries of the mismatch and crossing runs, and the junctions and wiring of extracted netlists |
 | ingle/design | kit fits, DO-CDTA sizing, loop model, the loop model with the extracted wiring, ngspice checks of the sizing, the injected noise level, the wiring share check of the extracted oscillator, the operating-point study of the injection guard, report generator |
 | design | generated sizes (do_cdta.toml), kit fits (kit_fit.toml) and the injected noise level (noise.toml) |
 | netlist | primitive schematics typed out from the cells' descriptions by netlist/primitives.py, netlist/mimcc.py and netlist/rings.py, DO-CDTA and oscillator schematics rendered by netlist/cells.py from netlist/templates |
 | benches | ngspice decks of the specification's rows (the oscillator's rendered by benches/render.py from benches/templates), their post scripts (benches/post.py), sizing decks in benches/sizing, studies in benches/study |
-| signoff | configurations, locked limits, pending list |
+| signoff | configurations, locked limits, pending list, and the crossing corners that make crossings runs (crossings.toml) |
 | doc | design review table, sizing report, bench report, primitive figures and tool record |
 | tests | pytest cases, own inputs in tests/cases, files taken from elsewhere in tests/fixtures, fault patches in tests/faults |
 
