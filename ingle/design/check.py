@@ -59,11 +59,12 @@ FOLD_STEP    = 5e-3
 FOLD_SHARE   = 0.5
 FOLD_FIGURES = ("rest_ua", "least_ua", "full_ua")
 
-# Node 2 peaked 0.18 to 0.29 V from its rest on the extracted oscillator in
-# the CI run at commit 2bd63e9, and the largest peak is taken at every
-# corner.
-NODE2_SWING     = 0.29
-NODE2_SWING_RUN = "the extracted oscillator in the CI run at commit 2bd63e9"
+# Node 2 peaked 0.199 to 0.307 V from its rest on the extracted oscillator
+# (tran bench, nominal sample, 1.62 V to 1.98 V) in signoff run
+# signoff/qosc.toml on the sizes of population attempt 13, and the largest
+# peak is taken at every corner.
+NODE2_SWING     = 0.31
+NODE2_SWING_RUN = "the extracted oscillator of signoff run signoff/qosc.toml on the sizes of population attempt 13"
 
 # phase split at 1.62 V: (transient, loop condition), current into node 1,
 # mismatch seeds and the bounds of the estimate over the .ac sigma

@@ -596,7 +596,24 @@ def attempts():
                      microamps(entry["supply_ua_1v8_worst"]), entry["outcome"]])
     if not rows:
         raise ReportError(f"{ATTEMPTS} records no attempt")
-    return {"rows": rows, "run": table["run"]}
+    return {"rows": rows, "run": table["run"], "population": population(table)}
+
+
+def population(table):
+    """Rows of the recorded population attempts after extraction."""
+    rows = []
+    for entry in table.get("population", []):
+        supply = microamps(entry["supply_ua"]) if "supply_ua" in entry else "not run"
+        if "supply_mean_ua" in entry:
+            supply += f" (mean {microamps(entry['supply_mean_ua'])}, sigma {microamps(entry['supply_sigma_ua'])})"
+        rows.append([str(entry["number"]), entry["choice"],
+                     " / ".join(significant(entry[f"phase_{corner}_deg"], sign=True)
+                                for corner in ("tt", "ss_cold", "ff_hot")),
+                     entry["started"], significant(entry["phase_mean_deg"], sign=True),
+                     significant(entry["phase_sigma_deg"]), supply, entry["outcome"]])
+    if not rows:
+        raise ReportError(f"{ATTEMPTS} records no population attempt")
+    return {"rows": rows, "run": table["population_run"]}
 
 
 # ---------------------------------------------------------------------------

@@ -41,27 +41,38 @@ PMOS_UNIT   = ("p", 1.0, 2.0, 1 / 4)
 # half.
 PAIR_FINGER   = (0.42, 2.0)
 PAIR_FINGERS  = 4
-TAIL1_UNITS   = 16
+TAIL1_UNITS   = 17
 TAIL2_UNITS   = 32
 
 # Fold diode currents at rest, in I0: transconductor 1, the loop half of
 # transconductor 2 (faster nodes for x2a) and its output half (io2 only).
-FOLD_REST   = (1.5, 1.0, 1.0)
+# The folds of transconductor 2 swing by the pair's peak, near 0.85 I0, and
+# rest at 1.25 I0, so that they keep near a third of their rest at the peak
+# (sizing report, fold currents). Each fold source is rounded up to whole
+# PMOS units over its pair's side current.
+FOLD_REST   = (1.4, 1.25, 1.25)
 
-# Ib0 covers 1.5 times the expected peak input current, which the transient
-# puts near 85 % of the loop half's share of the gm2 tail.
+# Ib0 covers 1.45 times the expected peak input current, which the transient
+# puts near 85 % of the loop half's share of the gm2 tail. It is 10 PMOS
+# units, one fewer than a margin of 1.5 would give, because each unit of Ib0
+# is repeated in every input and output copy of the supply.
 PEAK_SHARE  = 0.85
-IB0_MARGIN  = 1.5
+IB0_MARGIN  = 1.45
 
-# mirror targets at tt: (model, copy sigma, gm/Id)
+# mirror targets at tt: (model, copy sigma, gm/Id). The copies of node 1's
+# path (fold 1, inversion 1, the p input diode and its inversion) are drawn
+# at twice the area of the loop half's, for the phase over mismatch, and the
+# io2 output copies at half the area, for a faster io2 path (sizing report,
+# phase split).
 MIRRORS = {
-    "fold":   ("n", 0.030, 11.0),
-    "inv":    ("p", 0.030, 10.0),
+    "fold":   ("n", 0.0212, 11.0),
+    "fold2":  ("n", 0.030, 11.0),
+    "inv":    ("p", 0.0212, 10.0),
     "inv2":   ("p", 0.030, 10.0),
-    "output": ("n", 0.045, 11.0),
-    "outinv": ("p", 0.045, 10.0),
-    "input":  ("n", 0.025, 11.0),
-    "pinv":   ("p", 0.025, 10.0),
+    "output": ("n", 0.0636, 11.0),
+    "outinv": ("p", 0.0636, 10.0),
+    "input":  ("n", 0.0177, 11.0),
+    "pinv":   ("p", 0.0177, 10.0),
 }
 CASCODE     = ("n", 17.0, 0.5)
 
@@ -208,14 +219,14 @@ def currents():
     """Branch currents of every device group at the nominal bias, in I0."""
     tail1 = TAIL1_UNITS * NMOS_UNIT[3]
     tail2 = TAIL2_UNITS * NMOS_UNIT[3]
-    side = tail1 / 2
+    side, side2 = tail1 / 2, tail2 / 4
     unit = PMOS_UNIT[3]
-    source = lambda rest: math.ceil((side + rest) / unit) * unit
+    source = lambda side, rest: math.ceil((side + rest) / unit) * unit
     ib0 = math.ceil(IB0_MARGIN * PEAK_SHARE * tail2 / 2 / unit) * unit
-    return {"tail1": tail1, "tail2": tail2, "pair": side,
-            "fold1_source": source(FOLD_REST[0]), "fold2_source": source(FOLD_REST[1]),
-            "fold3_source": source(FOLD_REST[2]), "fold1": source(FOLD_REST[0]) - side,
-            "fold2": source(FOLD_REST[1]) - side, "fold3": source(FOLD_REST[2]) - side, "ib0": ib0}
+    fold1, fold2, fold3 = source(side, FOLD_REST[0]), source(side2, FOLD_REST[1]), source(side2, FOLD_REST[2])
+    return {"tail1": tail1, "tail2": tail2, "pair": side, "pair2": side2,
+            "fold1_source": fold1, "fold2_source": fold2, "fold3_source": fold3,
+            "fold1": fold1 - side, "fold2": fold2 - side2, "fold3": fold3 - side2, "ib0": ib0}
 
 
 def mirror_geometry(fits, key, current):
@@ -277,7 +288,7 @@ def size(fits):
         put(role, "n", PAIR_FINGER[0], PAIR_FINGER[1], PAIR_FINGERS)
 
     # signal mirrors from their sigma and gm/Id or length targets
-    for role, key, current in (("fold1_diode", "fold", flow["fold1"]), ("fold2_diode", "fold", flow["fold2"]),
+    for role, key, current in (("fold1_diode", "fold", flow["fold1"]), ("fold2_diode", "fold2", flow["fold2"]),
                                ("fold3_diode", "output", flow["fold3"]),
                                ("inv1_diode", "inv", flow["fold1"]), ("inv2_diode", "inv2", flow["fold2"]),
                                ("inv3_diode", "outinv", flow["fold3"]),
@@ -326,9 +337,9 @@ def large_frequency(fits, sizes, corner, ibias):
     capacitances are those of the nominal bias."""
     flow = currents()
     gm = []
-    for role in ("pair1", "pair2"):
+    for role, side in (("pair1", flow["pair"]), ("pair2", flow["pair2"])):
         entry = sizes["device"][role]
-        gm.append(Device(fits, "n", corner, entry["w"] * entry["fingers"], entry["l"], flow["pair"] * ibias).gm)
+        gm.append(Device(fits, "n", corner, entry["w"] * entry["fingers"], entry["l"], side * ibias).gm)
     nominal = corner_figures(fits, sizes, corner, 1.8, I0)
     c1, c2 = wired(sizes)
     return paper.f_osc_parasitic(gm[0], gm[1], c1, c2, nominal["cz1"], nominal["cz2"], nominal["cx1"]) * CENTRING
@@ -366,8 +377,8 @@ def corner_figures(fits, sizes, corner, vdd, ibias):
         return Device(fits, entry["model"], corner, entry["w"] * entry["fingers"], entry["l"], current * I0 * scale)
 
     pair1 = dev("pair1", flow["pair"])
-    pair2 = dev("pair2", flow["pair"])
-    pair2_out = dev("pair2_out", flow["pair"])
+    pair2 = dev("pair2", flow["pair2"])
+    pair2_out = dev("pair2_out", flow["pair2"])
     fold1 = dev("fold1_copy", flow["fold1"])
     inv1 = dev("inv1_copy", flow["fold1"])
     input_copy = dev("input_copy", flow["ib0"])
