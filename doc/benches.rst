@@ -369,13 +369,19 @@ fitted phase is judged. Node 2 swings 0.166 V at ss_cold.
 The oscillator's top cell is drawn (DO-CDTA and oscillator layout, section
 6), and signoff judges every row on the netlist that it extracts from it, at
 the row's corners and with the 40 samples. The MiM unit is shrunk from
-10.75 um to 10.2 um by the wiring share of the extraction (design review R16).
-The figures of ``signoff run signoff/qosc.toml`` in ``bash .ci/run`` on a
-clean clone of commit 5b262c7, with the noise step of section 8, are listed
-below, beside the schematic figures of section 4. Every binding row but model_freq and model_phase, whose bench
-comes with the hand-over views, is met after extraction.
+10.75 um by the wiring share of the extraction (design review R16), to
+10.2 um in the earlier design. The design was resized at commit 494f379
+(folds 2 and 3 at rest at 1.25 I0, Ib0 of 10 units, the copies of node 1's
+path at twice the area, the io2 output copies at half the area and the tail
+of pair 1 at 17 units), and the sizing code gives it a unit of 10.3 um. The
+figures of ``signoff run signoff/qosc.toml`` on commit 494f379 (outside CI),
+with the noise step of section 8, are listed below. Every binding row but
+model_freq and model_phase, whose bench comes with the hand-over views, is
+met after extraction.
 
-The binding rows after extraction are listed in the following table.
+The binding rows after extraction are listed in the following table. Its
+last column repeats the schematic figures of section 4, which belong to the
+earlier design and were not rerun on the resized one.
 
 .. list-table::
    :header-rows: 1
@@ -386,73 +392,78 @@ The binding rows after extraction are listed in the following table.
      - tt
      - ss_cold
      - ff_hot
-     - Schematic (section 4)
+     - Schematic, earlier design (section 4)
    * - startup_yield (1.62 V)
      - at least 0.95
      - 1.000
-     - 0.975
+     - 1.000
      - 1.000
      - 0.975, 0.925, 1.000
    * - freq_typ (1.8 V), MHz
      - 0.85 to 1.15
-     - 0.939
+     - 0.926
      -
      -
      - 0.980
    * - tune_low (1.8 V), MHz
      - at most 0.5
-     - 0.381
+     - 0.382
      -
      -
      - 0.395
    * - tune_high (1.8 V), MHz
      - at least 2.0
-     - 2.141
+     - 2.122
      -
      -
      - 2.197
    * - phase_error (1.62 V), deg
      - -3 to +3
-     - +1.71
-     - +1.28
-     - +2.04
+     - +1.37
+     - +1.01
+     - +1.66
      - +0.74, +0.44, +0.92
    * - amp_ratio, dB
      - -1 to +1
-     - -0.30
-     - -0.01
-     - -0.47
+     - -0.68
+     - -0.45
+     - -0.78
      - -0.20, +0.09, -0.38
    * - supply_current (1.8 V), uA
      - at most 100
-     - 91.4
-     - 89.8
-     - 93.1
+     - 91.8
+     - 90.3
+     - 93.4
      - 91.4, 89.8, 93.1
    * - area, um2
      - at most 40000
-     - 21880
+     - 22490
      -
      -
      - not drawn
 
-At ss_cold one sample of 40 (sample 7) does not start. Both tuning ends
-start. freq_typ falls by 4.2 % and tune_high by 2.5 % from the schematic,
-because the wiring and junctions of the mirror nodes add to the loop lag
-besides the wiring of node 1 and node 2, which the unit shrink takes back
-(DO-CDTA and oscillator layout, section 5.2).
-The phase error rises by about 1 degree at every corner. Every start-up, tran
-and tune run of the extracted oscillator passed the injection guard of
-section 2, with node1 named by its label in the top cell. In the CI run at
-commit 1209cd5 every such run also passed the check against node 2, with
-node 1 from 52.9 mV below to 31.9 mV above node 2 at t = 0.
+Every sample starts at all three corners (40 of 40 each), and both tuning ends
+start. The figures after extraction differ from the schematic column by the
+resizing as well as by the extraction. Every start-up, tran and tune run of
+the extracted oscillator passed the injection guard of section 2, with node1
+named by its label in the top cell, and the check against node 2. Over the 131
+transients (120 of the start-up bench, 9 of the tran bench and the two ends of
+the tune bench) the first sample of the wrdata files puts node 1 from 34.6 mV
+below to 26.2 mV above node 2 at t = 0.
+
+phase_error_mc is measured, because every sample prints a phase. Over the
+40 samples of the start-up bench at 1.62 V, phase_dev_deg has a mean of
++1.36 (tt), +1.02 (ss_cold) and +1.60 degrees (ff_hot) and a sample sigma of
+0.68, 0.76 and 0.60 degrees. The mean plus three sigma is +3.39, +3.31 and
++3.40 degrees, and the mean minus three sigma is -0.67, -1.26 and
+-0.20 degrees. The stretch row phase_error_mc is therefore missed at every
+corner, and most at ff_hot (+3.40 degrees). In the CI run of the earlier
+design at commit 5b262c7 sample 7 at ss_cold did not start (start-up share
+0.975), and the mean plus three sigma over the samples that started was
++4.85 (tt), +4.80 (ss_cold, 39 samples) and +4.77 degrees (ff_hot).
 
 The stretch rows and the other figures of the tran bench at each corner's
 own supply after extraction are listed in the following table.
-phase_error_mc is not measured, because sample 7 at ss_cold prints no phase.
-Over the samples that started, its mean plus three sigma is +4.85 (tt,
-40 samples), +4.80 (ss_cold, 39 samples) and +4.77 degrees (ff_hot,
-40 samples), against +3.80, +3.96 and +3.54 degrees on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -463,41 +474,47 @@ Over the samples that started, its mean plus three sigma is +4.85 (tt,
      - ss_cold, 1.62 V
      - ff_hot, 1.98 V
    * - frequency (MHz)
-     - 0.939
-     - 0.924
-     - 0.921
+     - 0.926
+     - 0.912
+     - 0.907
    * - phase error, fitted (deg)
-     - +2.08
-     - +1.28
-     - +2.73
+     - +1.68
+     - +1.01
+     - +2.20
    * - THD of io1 and io2 (%), limit 2 (stretch)
-     - 18.4, 13.1
-     - 14.1, 9.9
-     - 21.5, 15.1
+     - 20.1, 14.3
+     - 16.2, 11.2
+     - 23.0, 16.2
    * - node 1 and node 2 peaks (V)
-     - 0.140, 0.235
-     - 0.112, 0.183
-     - 0.168, 0.286
+     - 0.141, 0.250
+     - 0.117, 0.199
+     - 0.169, 0.307
    * - supply current (uA)
-     - 91.4
-     - 87.5
-     - 94.6
+     - 91.8
+     - 88.0
+     - 94.9
    * - freq_hand_err_pct (%), limit -10 to +10 (stretch)
-     - -31.9
+     - -32.8
      -
      -
    * - tune phase at the low and high ends (deg), limit -3 to +3 (stretch)
-     - +1.78, -2.11
+     - +1.29, -4.14
      -
      -
 
+The stretch row tune_phase_high is missed at -4.14 degrees, against
+-2.11 degrees for the earlier design, and tune_phase_low is met at
++1.29 degrees.
+
 The hand frequency of freq_hand_err_pct takes C1, C2 and the wiring of
-node1 and node2 from the extracted netlist of the run (section 2): 3101.5 fF
-on node 1 and 2907.4 fF on node 2 with the device terminal capacitances, of
-which 296.3 fF and 299.7 fF are wiring. The tran frequency lies 31.9 % below
-that figure, against 29.0 % on the schematic, because the mirror nodes'
-wiring and junctions lower the linear pole pair, which eq. (20) leaves out.
-The tune bench draws 28.2 uA at the lowest bias and 338.3 uA at the highest.
+node1 and node2 from the extracted netlist of the run (section 6). With the
+device terminal capacitances node 1 holds 3162.8 fF and node 2 2964.7 fF, of
+which 300.9 fF and 302.7 fF are wiring. The tran frequency lies 32.8 % below
+the hand figure, against 29.0 % on the schematic of the earlier design
+(section 6). Eq. (20) leaves out the wiring and junctions of the mirror
+nodes, which lowered the frequency of the earlier design by 2.0 % to 2.8 %
+and by about 0.3 % (DO-CDTA and oscillator layout, section 5.2). The tune
+bench draws 28.1 uA at the lowest bias and 342.4 uA at the highest.
 
 6. Second computations
 ======================
