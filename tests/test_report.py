@@ -213,3 +213,27 @@ def test_engineering(value, unit, text):
 def test_signed_degrees():
     assert report.degrees(2.597) == "+2.60 degrees"
     assert report.degrees(-0.5) == "-0.500 degrees"
+
+
+# population attempts of design/attempts.toml
+POPULATION = {"population_run": "signoff sim on each attempt's sizes",
+              "population": [{"number": 6, "choice": "as landed", "phase_tt_deg": 1.71, "phase_ss_cold_deg": 1.28,
+                              "phase_ff_hot_deg": 2.04, "started": "39 of 40", "phase_mean_deg": 1.44,
+                              "phase_sigma_deg": 1.12, "supply_ua": 92.96, "outcome": "starved"},
+                             {"number": 14, "choice": "gm/Id 7", "phase_tt_deg": 0.93, "phase_ss_cold_deg": 0.62,
+                              "phase_ff_hot_deg": 1.13, "outcome": "high end dead"}]}
+
+
+def test_population_rows_say_what_was_not_run():
+    found = report.population(POPULATION)
+    assert found["run"] == "signoff sim on each attempt's sizes"
+    first, second = found["rows"]
+    assert first[2] == "+1.71 / +1.28 / +2.04" and first[3:6] == ["39 of 40", "+1.44", "1.12"]
+    assert second[3:7] == ["not run", "not run", "not run", "not run"]
+
+
+@pytest.mark.parametrize("drop", ["population_run", "population"])
+def test_population_without_its_run_or_rows_fails(drop):
+    table = {key: value for key, value in POPULATION.items() if key != drop}
+    with pytest.raises((report.ReportError, KeyError)):
+        report.population(table)

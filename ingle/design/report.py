@@ -609,8 +609,10 @@ def population(table):
         rows.append([str(entry["number"]), entry["choice"],
                      " / ".join(significant(entry[f"phase_{corner}_deg"], sign=True)
                                 for corner in ("tt", "ss_cold", "ff_hot")),
-                     entry["started"], significant(entry["phase_mean_deg"], sign=True),
-                     significant(entry["phase_sigma_deg"]), supply, entry["outcome"]])
+                     entry.get("started", "not run"),
+                     significant(entry["phase_mean_deg"], sign=True) if "phase_mean_deg" in entry else "not run",
+                     significant(entry["phase_sigma_deg"]) if "phase_sigma_deg" in entry else "not run",
+                     supply, entry["outcome"]])
     if not rows:
         raise ReportError(f"{ATTEMPTS} records no population attempt")
     return {"rows": rows, "run": table["population_run"]}

@@ -2,6 +2,7 @@
 # population.py: summary of the mismatch runs of make mc
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import statistics
 import sys
 from dataclasses import dataclass
@@ -110,6 +111,26 @@ def extreme(found, figure, pick, what):
 def beyond(found, figure, low, high):
     """Samples whose figure lies outside low to high."""
     return [number for number, figures in found.items() if figure in figures and not low <= figures[figure] <= high]
+
+
+def sigma_from_tail(total, failed, eps_eq, eps_need):
+    """sigma(eps) of a normal eps about eps_eq that leaves failed of total
+    samples under eps_need, the eps a sample needs to start within the
+    bench. Both counts must be whole, with 0 < failed < total, and eps_eq
+    must lie above eps_need; half or more failing is an error."""
+    for value, what in ((total, "total"), (failed, "failed")):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise RunError(f"the {what} count {value!r} is not a whole number")
+    if not 0 < failed < total:
+        raise RunError(f"{failed} failed of {total}: a tail figure needs at least one failed and one started")
+    if 2 * failed >= total:
+        raise RunError(f"{failed} failed of {total}: half or more failing is no tail above eps_need")
+    for value, what in ((eps_eq, "eps_eq"), (eps_need, "eps_need")):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise RunError(f"{what} {value!r} is not a number")
+    if eps_eq <= eps_need:
+        raise RunError(f"eps_eq {eps_eq:g} is not above the eps {eps_need:g} that a start needs")
+    return (eps_eq - eps_need) / statistics.NormalDist().inv_cdf(1 - failed / total)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# test_tail.py: sigma(eps) from the share of start-up samples that fail
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from ingle.measure import population
+from ingle.measure.runs import RunError
+
+
+def test_three_of_three_hundred_by_hand():
+    # Phi^-1(0.99) = 2.3263 from a normal table: (0.15 - 0.04) / 2.3263
+    assert population.sigma_from_tail(300, 3, 0.15, 0.04) == pytest.approx(0.04729, abs=2e-5)
+
+
+def test_more_failures_give_a_wider_spread():
+    few = population.sigma_from_tail(300, 2, 0.15, 0.04)
+    many = population.sigma_from_tail(300, 12, 0.15, 0.04)
+    assert few < many
+    # Phi^-1(1 - 12/300) = Phi^-1(0.96) = 1.7507
+    assert many == pytest.approx(0.11 / 1.7507, rel=1e-4)
+
+
+@pytest.mark.parametrize("failed", [150, 151])
+def test_half_or_more_failing_fails(failed):
+    with pytest.raises(RunError):
+        population.sigma_from_tail(300, failed, 0.15, 0.04)
+
+
+def test_just_under_half_failing_gives_a_figure():
+    assert population.sigma_from_tail(300, 149, 0.15, 0.04) > 1
+
+
+@pytest.mark.parametrize("total, failed", [(300, 0), (300, 300), (300, 301), (0, 0), (300, -1)])
+def test_counts_without_a_tail_fail(total, failed):
+    with pytest.raises(RunError):
+        population.sigma_from_tail(total, failed, 0.15, 0.04)
+
+
+@pytest.mark.parametrize("total, failed", [(300.0, 3), (300, 3.0), ("300", 3), (300, True)])
+def test_garbled_counts_fail(total, failed):
+    with pytest.raises(RunError):
+        population.sigma_from_tail(total, failed, 0.15, 0.04)
+
+
+@pytest.mark.parametrize("eps_eq, eps_need", [(0.04, 0.04), (0.0399, 0.04), (math.nan, 0.04), (0.15, None),
+                                              ("0.15", 0.04)])
+def test_eps_at_or_under_the_need_or_garbled_fails(eps_eq, eps_need):
+    with pytest.raises(RunError):
+        population.sigma_from_tail(300, 3, eps_eq, eps_need)
+
+
+def test_eps_just_over_the_need_gives_a_small_sigma():
+    assert 0 < population.sigma_from_tail(300, 3, 0.0401, 0.04) < 1e-4
