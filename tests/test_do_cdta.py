@@ -58,7 +58,7 @@ def extracted(root):
 def test_built_layout_holds_the_schematic_fingers(root, extracted):
     layout    = fingers(extracted, drop_shorted=True)
     schematic = fingers(root / "netlist" / "do_cdta.spice", drop_shorted=False)
-    assert sum(schematic.values()) == 241
+    assert sum(schematic.values()) == 244
     assert layout == schematic
 
 
@@ -183,8 +183,10 @@ def test_empty_sizes_table_is_read(tmp_path):
 def test_group_of_two_sizes_fails(tech, root, tmp_path):
     text = (root / "design" / "do_cdta.toml").read_text()
     path = tmp_path / "sizes.toml"
-    path.write_text(text.replace("[device.fold1_copy]\nmodel   = \"n\"\nw       = 1.9",
-                                 "[device.fold1_copy]\nmodel   = \"n\"\nw       = 2.0"))
+    wider, count = re.subn(r'(\[device\.fold1_copy\]\nmodel   = "n"\nw       = )(\S+)',
+                           lambda hit: f"{hit.group(1)}{float(hit.group(2)) + 0.1:g}", text)
+    assert count == 1
+    path.write_text(wider)
     with pytest.raises(do_cdta.SizeError, match="differ in size"):
         do_cdta.build(tech, do_cdta.read_sizes(path))
 

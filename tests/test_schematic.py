@@ -103,12 +103,14 @@ def test_every_run_prints_the_groups_it_is_asked_for(design):
 # ---------------------------------------------------------------------------
 def test_the_pole_pair_against_the_growth_of_a_small_transient(design):
     """eps_eq and the pole frequency against the envelope of a kicked
-    transient while its amplitude stays far below pair compression."""
+    transient while its amplitude stays far below pair compression. The
+    kick of 0.5 nA keeps the last peak near 7 mV at the eps_eq of the sizes
+    of commit 494f379 (0.22 at tt); 1 nA reached 13.8 mV there."""
     sizes, corner = design["sizes"], design["corners"]["tt"]
     nominal = design["loops"]["tt_nominal"]
     period = 1 / nominal["pole_f_hz"]
     body = spice.deck("tran", {**design["nets"], "IBIAS": f"{sizes['bias']['ibias_ua'] * 1e-6:.6g}",
-                              "KICK": "1e-09", "TSTEP": f"{period / 400:.4g}", "TSTOP": f"{9 * period:.4g}",
+                              "KICK": "5e-10", "TSTEP": f"{period / 400:.4g}", "TSTOP": f"{9 * period:.4g}",
                               "TMAX": f"{period / 400:.4g}"})
     folder = design["folder"] / "growth"
     spice.run(body, folder, corner, title="small transient", figures=("tran_done",))
