@@ -205,11 +205,13 @@ cell, so that the same bench runs on the extracted netlist later. The input
 noise density of node 1 is read from .noise at the peak of the output density,
 which lies near f0.
 
-The densities of ``make noise`` with the MiM unit shrunk to 10.2 um
-(ingle/design/noise_level.py, 1.62 V, the run whose output commit c45bbb1
-holds) are listed in the following table. The benches inject the lowest,
-5.318 pA/rtHz, which is a Gaussian amplitude of 11.9 nA held for 100 ns. With
-the 10.75 um unit the lowest had been 5.443 pA/rtHz (commit d4e8308).
+The densities of ``make noise`` on the resized DO-CDTA with its MiM unit of
+10.3 um (ingle/design/noise_level.py, 1.62 V, the run whose output commit
+cf5ed80 holds) are listed in the following table. The benches inject the
+lowest, 4.864 pA/rtHz, which is a Gaussian amplitude of 10.9 nA held for
+100 ns. Before that commit they injected 5.318 pA/rtHz, the lowest of the
+earlier design with the 10.2 um unit (commit c45bbb1). With the 10.75 um unit
+the lowest had been 5.443 pA/rtHz (commit d4e8308).
 
 .. list-table::
    :header-rows: 1
@@ -218,14 +220,14 @@ the 10.75 um unit the lowest had been 5.443 pA/rtHz (commit d4e8308).
      - Damped peak (MHz)
      - Input density (pA/rtHz)
    * - tt
-     - 1.045
-     - 5.394
+     - 1.060
+     - 5.004
    * - ss_cold
-     - 0.970
-     - 5.318
+     - 0.985
+     - 4.864
    * - ff_hot
-     - 1.090
-     - 5.598
+     - 1.105
+     - 5.251
 
 The match is the density of V1 from the noise transient over the .noise
 output density, averaged over 0.7 to 1.3 times the damped peak. The density
@@ -234,10 +236,13 @@ periods of the peak, half overlapped. The transient drops its first 20 us
 and must not grow. With the trrandom source the match was +0.05 dB at tt,
 -0.12 dB at ss_cold and -0.11 dB at ff_hot with the 10.75 um unit (commit
 d4e8308), and -0.12, +0.00 and -0.37 dB with the 10.2 um unit and the
-100 ns step (the second ``make noise`` run, whose output commit 6192e43 holds), against the
-2 dB of Ingle architecture, section 3.4. The own Welch estimate
-that scipy replaced gave the same three figures at commit 3f07cb4. With
-trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
+100 ns step (the second ``make noise`` run, whose output commit 6192e43
+holds), against the 2 dB of Ingle architecture, section 3.4. The own Welch
+estimate that scipy replaced gave the same three figures at commit 3f07cb4.
+With trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
+The match of the resized design at commit cf5ed80 is not recorded in the
+repository. tests/test_benches.py runs the noise bench at every corner and
+requires each match to lie within the 2 dB.
 
 4. Figures on the schematic
 ===========================
