@@ -379,10 +379,13 @@ the row's corners and with the 40 samples. The MiM unit is shrunk from
 (folds 2 and 3 at rest at 1.25 I0, Ib0 of 10 units, the copies of node 1's
 path at twice the area, the io2 output copies at half the area and the tail
 of pair 1 at 17 units), and the sizing code gives it a unit of 10.3 um. The
-figures of ``signoff run signoff/qosc.toml`` on commit 494f379 (outside CI),
-with the noise step of section 8, are listed below. Every binding row but
-model_freq and model_phase, whose bench comes with the hand-over views, is
-met after extraction.
+figures of ``signoff run signoff/qosc.toml`` on commit cf5ed80 (outside CI),
+with the noise step of section 8, are listed below. That run has the sizes of
+commit 494f379 and the noise level of commit cf5ed80 (4.864 pA/rtHz,
+section 3). Against ``signoff run signoff/qosc.toml`` on commit 494f379,
+with the noise level before, no figure of this section moved by more than
+0.01. Every binding row but model_freq and model_phase, whose bench comes
+with the hand-over views, is met after extraction.
 
 The binding rows after extraction are listed in the following table. Its
 last column repeats the schematic figures of section 4, which belong to the
@@ -425,7 +428,7 @@ earlier design and were not rerun on the resized one.
    * - phase_error (1.62 V), deg
      - -3 to +3
      - +1.37
-     - +1.01
+     - +1.02
      - +1.66
      - +0.74, +0.44, +0.92
    * - amp_ratio, dB
@@ -459,10 +462,10 @@ below to 26.2 mV above node 2 at t = 0.
 phase_error_mc is measured, because every sample prints a phase. Over the
 40 samples of the start-up bench at 1.62 V, phase_dev_deg has a mean of
 +1.36 (tt), +1.02 (ss_cold) and +1.60 degrees (ff_hot) and a sample sigma of
-0.68, 0.76 and 0.60 degrees. The mean plus three sigma is +3.39, +3.31 and
-+3.40 degrees, and the mean minus three sigma is -0.67, -1.26 and
+0.68, 0.76 and 0.60 degrees. The mean plus three sigma is +3.38, +3.31 and
++3.41 degrees, and the mean minus three sigma is -0.67, -1.26 and
 -0.20 degrees. The stretch row phase_error_mc is therefore missed at every
-corner, and most at ff_hot (+3.40 degrees). In the CI run of the earlier
+corner, and most at ff_hot (+3.41 degrees). In the CI run of the earlier
 design at commit 5b262c7 sample 7 at ss_cold did not start (start-up share
 0.975), and the mean plus three sigma over the samples that started was
 +4.85 (tt), +4.80 (ss_cold, 39 samples) and +4.77 degrees (ff_hot).
@@ -484,8 +487,8 @@ own supply after extraction are listed in the following table.
      - 0.907
    * - phase error, fitted (deg)
      - +1.68
-     - +1.01
-     - +2.20
+     - +1.02
+     - +2.21
    * - THD of io1 and io2 (%), limit 2 (stretch)
      - 20.1, 14.3
      - 16.2, 11.2
@@ -508,8 +511,8 @@ own supply after extraction are listed in the following table.
      -
 
 The stretch row tune_phase_high is missed at -4.14 degrees, against
--2.11 degrees for the earlier design, and tune_phase_low is met at
-+1.29 degrees.
+-2.11 degrees for the earlier design after extraction (CI run at commit
+5b262c7), and tune_phase_low is met at +1.29 degrees.
 
 The hand frequency of freq_hand_err_pct takes C1, C2 and the wiring of
 node1 and node2 from the extracted netlist of the run (section 6). With the
