@@ -615,7 +615,7 @@ fault only where its row passes without it. startup_yield passes after
 extraction (section 5), and signoff catches the fault by startup_yield, which
 is 0 in every one of the 120 samples at the three corners (``signoff run
 signoff/qosc.toml`` in ``bash .ci/run`` at commits c45bbb1 and 5b262c7, and
-``signoff run signoff/qosc.toml`` on commit 494f379 (outside CI)). The
+``signoff run signoff/qosc.toml`` on commit cf5ed80 (outside CI)). The
 start-up bench prints tail_rms_ua beside started, so that equal counts of a
 run where mismatch did not act can be told apart. tests/test_fault.py also
 applies the patch to a copy, renders the netlists and the start-up bench, and
