@@ -647,7 +647,7 @@ the first of two runs on an otherwise loaded machine.
      - 9.5 s
 
 The extracted netlist holds 49 shorted dummy transistors, 24 dummy MiM units
-and 431 wiring capacitors beside the 241 transistors of the schematic. The
+and 431 wiring capacitors beside the 241 transistors of the schematic at those commits (244 since commit 494f379). The
 number of time points does not change (6590 in the 75 us run with the 50 ns
 step), because every noise sample is a breakpoint and each takes about four
 points. The start-up runs on the extracted netlist therefore took 1.5 times

@@ -595,14 +595,21 @@ table.
        ff_hot and 1.98 V is reported, and it is listed while it exceeds
        1.5 degrees. Amplitude control is planned as the lasting fix in the
        later phase.
-     - Covered in part. The tran bench runs at ff_hot and 1.98 V in CI, and
-       after extraction it gives a phase error of +2.73 degrees, THD of
-       21.5 % on io1 and 15.1 % on io2 and a node 2 peak of 0.286 V (Bench
-       report, section 5). THD is listed against its stretch rows. The phase
-       at ff_hot and 1.98 V is not listed yet. The fold bias and the DC
-       sweep of the fold currents against the node 2 voltage at the three
-       corners in the Sizing report are not built. They come with the fold
-       bias of the start-up and phase closure over the population.
+     - Covered in part. The folds of transconductor 2 rest at 1.25 I0 (9
+       PMOS units of the fold source) since commit 494f379, after the
+       population attempts of the Sizing report, section 5. The Sizing
+       report, section 10, gives the DC sweep of each fold current against
+       the node 2 voltage at tt, ss_cold and ff_hot, beside the largest
+       extracted node 2 peak of 0.31 V (make sizing at commit 494f379).
+       At that peak folds 2 and 3 keep 0.21 to 0.28 of their rest current
+       (0.02 to 0.14 before), under the half that the report asks, and the
+       miss is listed. The tran bench runs at ff_hot and 1.98 V in CI, and
+       after extraction (signoff run at commit cf5ed80, Bench report,
+       section 5) it gives a phase error of +2.21 degrees, THD of 23.0 % on
+       io1 and 16.2 % on io2 and a node 2 peak of 0.307 V. THD is listed
+       against its stretch rows, and the phase at ff_hot and 1.98 V is
+       listed against the 1.5 degree cap. The amplitude control that would
+       end the starvation is not built.
    * - R24
      - With the extracted DO-CDTA at tt the phase at the pole is 82.1, 86.2,
        87.6, 88.4 and 88.85 degrees for C1 of 13, 32, 64, 128 and 256 units.
