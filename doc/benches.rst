@@ -770,3 +770,187 @@ ss_cold that is damped stays damped.
      - 0.975
      - 0.920
      - 23.2
+
+10. Crossings
+=============
+
+``make crossings`` runs the start-up and tran benches once, at the nominal
+sample, on the extracted oscillator at the crossings of signoff/crossings.toml,
+all at 1.62 V: ss at 125 C with high passives, ff at -40 C with low passives,
+ff at 125 C with low passives, and at 27 C ff with high passives and ss with
+low passives. The run below is ``signoff sim signoff/crossings.toml startup
+tran --corner ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low --samples 0
+--at vdd=1.62 -j 2`` at commit 7c46d2c (sizes of commit 494f379, noise level
+of commit cf5ed80), judged by python -m ingle.measure.crossings against the
+limits of the specification. It misses no binding limit. signoff sim exits 1
+because it also judges freq_typ at the crossings, where the frequency is not
+specified (freq_typ is specified at tt only): the nominal frequency is
+0.683 MHz at ss, 125 C and 1.224 MHz at ff, -40 C. The figures are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Figure
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 125 C
+     - ff, 27 C, passives high
+     - ss, 27 C, passives low
+   * - start-up (started), nominal sample
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - start-up phase error (deg)
+     - +0.75
+     - +1.43
+     - +1.49
+     - +1.21
+     - +1.20
+   * - tran phase error (deg), limit -3 to +3
+     - +0.84
+     - +1.67
+     - +1.66
+     - +1.35
+     - +1.37
+   * - amplitude ratio (dB), limit -1 to +1
+     - -0.48
+     - -0.67
+     - -0.66
+     - -0.61
+     - -0.55
+   * - THD of io1 and io2 (%), limit 2 (stretch)
+     - 16.6, 11.8
+     - 21.5, 14.4
+     - 21.6, 14.8
+     - 18.5, 13.0
+     - 19.5, 13.5
+   * - frequency (MHz)
+     - 0.683
+     - 1.224
+     - 0.913
+     - 0.889
+     - 0.968
+   * - supply current at 1.62 V (uA)
+     - 91.0
+     - 88.9
+     - 91.8
+     - 90.3
+     - 89.5
+
+The crossings are run at the nominal sample only. The phase error over
+40 mismatch samples at the crossings, which finding R22 of the design review
+asks for, is not run.
+
+
+11. Populations
+===============
+
+``make mc`` runs the start-up bench over 500 mismatch samples at 1.62 V, and
+the tran bench over 40 samples at 1.62 V and 1.8 V and the tune bench over
+40 samples at 1.8 V, at tt, ss_cold and ff_hot on the extracted oscillator,
+outside CI. It ran at commit cf5ed80 (sizes of commit 494f379) and took
+about 90 minutes on six cores beside other runs. signoff seeds a sample by its number, so
+samples 1 to 300 at ss_cold are those of ``signoff sim signoff/qosc.toml
+startup --corner ss_cold --samples 300 --at vdd=1.62``.
+
+Every one of the 1500 start-up samples starts, 300 of 300 at ss_cold among
+them (292 of 300 at commit 2bd63e9, before the resizing). Over the first 300
+samples at ss_cold the phase error has a mean of +0.93 degrees and a sigma of
+0.89 degrees, and 3 lie beyond 3 degrees (+1.53, 1.26 and 36 of 292 at
+2bd63e9). The stretch row phase_error_mc, the mean plus 3 sigma within
+3 degrees, is missed at every corner: +3.62 (tt), +3.55 (ss_cold) and
++3.59 degrees (ff_hot) over 500 samples. The same few samples lie beyond
+3 degrees at all three corners (144, 161, 162, 396 and 403), so the tail is
+set by mismatch more than by the corner. Both tuning ends start in 119 of
+the 120 tune samples; sample 15 at ss_cold does not start at the low end.
+The supply current at 1.8 V has a mean plus 3 sigma of 100.35 uA (tt),
+99.92 uA (ss_cold) and 100.86 uA (ff_hot), with a sigma of 2.5 to 3.2 uA,
+against the 100 uA that the design review's R28 holds over samples
+(supply_current itself judges the mean at the nominal sample, 93.4 uA at
+ff_hot).
+
+The start-up tail gives a check on the loop model's sigma(eps). With no
+failure in 300 samples, the failing share at ss_cold is at most 0.99 % at
+95 % confidence, which allows a sigma(eps) of at most 0.050 about the model
+eps_eq of 0.157 with 0.04 needed to start (Sizing report, section 4). The
+model's sigma(eps) at ss_cold is 0.057, 1.14 times that bound
+(tests/test_mc_figures.py holds it within 1.5 times; a model twice as wide
+would fail). The phase sigma of the 500 samples lies at 1.03 to 1.07 times
+the sizing's estimate through each copy's gain share (0.750, 0.855 and
+0.647 degrees, Sizing report, section 11), and at 0.61 to 0.68 of the plain
+estimate of d radians for a copy error d (1.229, 1.441 and 1.027 degrees),
+which is listed as a miss at tt and ss_cold.
+
+The summary that python -m ingle.measure.population wrote for the run
+(build/mc/summary.txt) follows.
+
+.. code-block:: text
+
+   qosc mismatch population on the extracted netlist (make mc, outside CI)
+   commit cf5ed80, tracked files clean when the calls were made
+
+   commands (exit status)
+     signoff sim signoff/qosc.toml startup --corner tt --samples 500 --at vdd=1.62 -j 6 --out build/mc/startup_tt_1.62  (0)
+     signoff sim signoff/qosc.toml tran --corner tt --samples 40 --at vdd=1.62 -j 6 --out build/mc/tran_tt_1.62  (0)
+     signoff sim signoff/qosc.toml tran --corner tt --samples 40 --at vdd=1.8 -j 6 --out build/mc/tran_tt_1.8  (0)
+     signoff sim signoff/qosc.toml tune --corner tt --samples 40 --at vdd=1.8 -j 6 --out build/mc/tune_tt_1.8  (0)
+     signoff sim signoff/qosc.toml startup --corner ss_cold --samples 500 --at vdd=1.62 -j 6 --out build/mc/startup_ss_cold_1.62  (0)
+     signoff sim signoff/qosc.toml tran --corner ss_cold --samples 40 --at vdd=1.62 -j 6 --out build/mc/tran_ss_cold_1.62  (0)
+     signoff sim signoff/qosc.toml tran --corner ss_cold --samples 40 --at vdd=1.8 -j 6 --out build/mc/tran_ss_cold_1.8  (0)
+     signoff sim signoff/qosc.toml tune --corner ss_cold --samples 40 --at vdd=1.8 -j 6 --out build/mc/tune_ss_cold_1.8  (0)
+     signoff sim signoff/qosc.toml startup --corner ff_hot --samples 500 --at vdd=1.62 -j 6 --out build/mc/startup_ff_hot_1.62  (0)
+     signoff sim signoff/qosc.toml tran --corner ff_hot --samples 40 --at vdd=1.62 -j 6 --out build/mc/tran_ff_hot_1.62  (0)
+     signoff sim signoff/qosc.toml tran --corner ff_hot --samples 40 --at vdd=1.8 -j 6 --out build/mc/tran_ff_hot_1.8  (0)
+     signoff sim signoff/qosc.toml tune --corner ff_hot --samples 40 --at vdd=1.8 -j 6 --out build/mc/tune_ff_hot_1.8  (0)
+
+   tt, 1.62 V
+     startup  started 500 of 500 (1.0000; startup_yield at least 0.95)
+              damped (io1 shrinking, or no oscillation found): 0
+              too slow (io1 growing, under 0.25 of the expected amplitude): 0
+              io2 short (io1 grown past both bounds, io2 not): 0
+              phase_dev_deg over 500 started: mean +1.257, sigma 0.789, mean+3sigma +3.623, mean-3sigma -1.109 deg; beyond -3 to +3 deg 7 (samples 144, 161, 162, 248, 396, 403, 404)
+     tran     started 40 of 40, not started 0
+              phase_dev_deg over 40 started: mean +1.511, sigma 0.677, mean+3sigma +3.543, mean-3sigma -0.521 deg; beyond -3 to +3 deg 0
+
+   tt, 1.8 V
+     tran     started 40 of 40, not started 0
+              phase_dev_deg over 40 started: mean +1.832, sigma 0.690, mean+3sigma +3.903, mean-3sigma -0.239 deg; beyond -3 to +3 deg 3 (samples 3, 18, 21)
+              idd_ua over 40 started: mean 91.718, sigma 2.878, mean+3sigma 100.351 uA (supply_current at most 100)
+     tune     started at both ends 40 of 40, failing 0
+              f_low_mhz max 0.4312 (sample 34, of 40 started low; tune_low at most 0.5), f_high_mhz min 2.0821 (sample 8, of 40 started high; tune_high at least 2)
+
+   ss_cold, 1.62 V
+     startup  started 500 of 500 (1.0000; startup_yield at least 0.95)
+              damped (io1 shrinking, or no oscillation found): 0
+              too slow (io1 growing, under 0.25 of the expected amplitude): 0
+              io2 short (io1 grown past both bounds, io2 not): 0
+              phase_dev_deg over 500 started: mean +0.906, sigma 0.883, mean+3sigma +3.554, mean-3sigma -1.741 deg; beyond -3 to +3 deg 5 (samples 144, 161, 162, 396, 403)
+     tran     started 40 of 40, not started 0
+              phase_dev_deg over 40 started: mean +1.155, sigma 0.767, mean+3sigma +3.455, mean-3sigma -1.145 deg; beyond -3 to +3 deg 0
+
+   ss_cold, 1.8 V
+     tran     started 40 of 40, not started 0
+              phase_dev_deg over 40 started: mean +1.478, sigma 0.769, mean+3sigma +3.784, mean-3sigma -0.828 deg; beyond -3 to +3 deg 0
+              idd_ua over 40 started: mean 90.242, sigma 3.226, mean+3sigma 99.920 uA (supply_current at most 100)
+     tune     started at both ends 39 of 40, failing 1 (sample 15)
+              f_low_mhz max 0.4390 (sample 34, of 39 started low; tune_low at most 0.5), f_high_mhz min 2.0101 (sample 8, of 40 started high; tune_high at least 2)
+
+   ff_hot, 1.62 V
+     startup  started 500 of 500 (1.0000; startup_yield at least 0.95)
+              damped (io1 shrinking, or no oscillation found): 0
+              too slow (io1 growing, under 0.25 of the expected amplitude): 0
+              io2 short (io1 grown past both bounds, io2 not): 0
+              phase_dev_deg over 500 started: mean +1.512, sigma 0.693, mean+3sigma +3.592, mean-3sigma -0.568 deg; beyond -3 to +3 deg 7 (samples 144, 161, 162, 248, 396, 403, 404)
+     tran     started 40 of 40, not started 0
+              phase_dev_deg over 40 started: mean +1.770, sigma 0.604, mean+3sigma +3.583, mean-3sigma -0.043 deg; beyond -3 to +3 deg 0
+
+   ff_hot, 1.8 V
+     tran     started 40 of 40, not started 0
+              phase_dev_deg over 40 started: mean +2.127, sigma 0.616, mean+3sigma +3.974, mean-3sigma +0.280 deg; beyond -3 to +3 deg 4 (samples 3, 18, 21, 32)
+              idd_ua over 40 started: mean 93.375, sigma 2.495, mean+3sigma 100.859 uA (supply_current at most 100)
+     tune     started at both ends 40 of 40, failing 0
+              f_low_mhz max 0.3982 (sample 34, of 40 started low; tune_low at most 0.5), f_high_mhz min 2.1320 (sample 20, of 40 started high; tune_high at least 2)

@@ -409,10 +409,12 @@ table.
      - Covered. The sizing code shrinks the unit by the wiring share of
        the oscillator's extraction (10.7 %, the geometric mean of 10.2 % on
        node 1 and 11.2 % on node 2, more than the 6.4 % of mimcc_m because
-       of the shields), which sets it to 10.2 um a side (DO-CDTA and
-       oscillator layout, section 6.6). After extraction tune_high is
-       2.141 MHz and freq_typ 0.939 MHz, against 2.197 MHz and 0.980 MHz on
-       the schematic with the 10.75 um unit (Bench report, section 5).
+       of the shields), which set it to 10.2 um a side (DO-CDTA and
+       oscillator layout, section 6.6) and sets it to 10.3 um with the sizes
+       of commit 494f379. After extraction tune_high is 2.122 MHz and
+       freq_typ 0.926 MHz (signoff run at commit cf5ed80; 2.141 and
+       0.939 MHz at commit 5b262c7), against 2.197 MHz and 0.980 MHz on the
+       schematic with the 10.75 um unit (Bench report, section 5).
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
        -3.2e-4 per fF on node 2, +2.7e-4 per fF on node 1 and -3.6e-4 per fF
@@ -544,7 +546,7 @@ the extracted DO-CDTA with C1 of 13 to 256 units. The 300-sample start-up
 run at ss_cold and 1.62 V on the extracted oscillator is ``signoff sim
 signoff/qosc.toml startup --corner ss_cold --samples 300 --at vdd=1.62`` at
 commit 2bd63e9. R24 corrects R21. The architecture was changed for the
-findings, and no limit of the specification was changed. R22, R23 and R29
+findings, and no limit of the specification was changed. R22, R23, R28 and R29
 are covered in part. Each other row is open and names the work that brings
 what covers it.
 
@@ -574,15 +576,19 @@ table.
        path is brought under 0.5 degrees.
      - Covered in part. The stretch row phase_error_mc holds the mean plus
        3 sigma of startup.phase_dev_deg within 3 degrees over 40 samples at
-       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. After
-       extraction it is not measured, because sample 7 at ss_cold prints no
-       phase. Over the samples that start, the mean plus 3 sigma is +4.85,
-       +4.80 and +4.77 degrees, and the miss is listed (Bench report,
-       section 5). The sign-off configuration holds no crossing, and
-       ``make mc`` is not written. The matched copies of the start-up and
-       phase closure over the population bring ``make mc`` with the phase
-       over the started samples, and the crossing run (``make crossings``)
-       with the tran bench over 40 samples.
+       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. Since
+       commit 494f379 the copies of node 1's path are drawn at twice the
+       area and the io2 output copies at half (Sizing report, section 5,
+       population attempts). After extraction every sample starts, and the
+       mean plus 3 sigma is +3.38, +3.31 and +3.41 degrees over 40 samples
+       (signoff run at commit cf5ed80, Bench report, section 5) and +3.62,
+       +3.55 and +3.59 degrees over 500 samples, with 7, 5 and 7
+       of 500 beyond 3 degrees (``make mc`` at commit cf5ed80, Bench report,
+       section 11). The miss is listed. The lag of the io2 path is not
+       measured apart. ``make crossings`` runs the crossings at the nominal
+       sample (Bench report, section 10), where the phase error is +0.84 to
+       +1.67 degrees; the phase over 40 samples at the crossings is not
+       run.
    * - R23
      - At the node 2 peaks after extraction (0.18 to 0.29 V) the fa2 and fa3
        fold diodes fall from 2.1 uA to 0.04 to 0.5 uA (DC sweep). THD is 10
@@ -688,12 +694,16 @@ table.
      - Every sample oscillates at both tuning ends, and the mean plus
        3 sigma of the supply current is held within 100 uA at every corner.
        ``make mc`` gives the tune and supply figures over 40 samples.
-     - Open. The tune bench and supply_current are judged on the nominal
-       sample only (Bench report, section 5), and ``make mc`` is not written,
-       which the pending list records. ``make mc`` with the tune and supply
-       figures over samples, and stretch rows over samples in the sign-off
-       configuration, come with the start-up and phase closure over the
-       population.
+     - Covered in part. ``make mc`` at commit cf5ed80 runs the tune bench
+       and the tran bench at 1.8 V over 40 samples at tt, ss_cold and ff_hot
+       on the extracted oscillator (Bench report, section 11). Both tuning
+       ends start in 40 of 40 samples at tt, 39 of 40 at ss_cold (sample 15
+       does not start at the low end) and 40 of 40 at ff_hot; f_low reaches
+       0.431 MHz and f_high falls to 2.082 MHz at tt. The mean plus 3 sigma
+       of the supply current is 100.4 uA at tt, 99.9 uA at ss_cold and
+       100.9 uA at ff_hot, and the miss is listed. The sign-off
+       configuration judges the tune bench and supply_current on the nominal
+       sample only.
    * - R29
      - Magic's sky130A plane order puts cap1 above metal5, so the met4 over
        each top plate is counted against the met3 bottom plate at

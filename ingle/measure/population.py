@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy import stats
+
 from . import envelope, runs
 from .runs import RunError
 
@@ -111,6 +113,35 @@ def extreme(found, figure, pick, what):
 def beyond(found, figure, low, high):
     """Samples whose figure lies outside low to high."""
     return [number for number, figures in found.items() if figure in figures and not low <= figures[figure] <= high]
+
+
+def failing_bound(total, failed, confidence=0.95):
+    """One-sided upper bound, at the confidence, of the share that fails
+    when failed of total samples failed (Clopper-Pearson); with no failure
+    it is 1 - (1 - confidence) ** (1 / total)."""
+    for value, what in ((total, "total"), (failed, "failed")):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise RunError(f"the {what} count {value!r} is not a whole number")
+    if not 0 <= failed < total:
+        raise RunError(f"{failed} failed of {total}: a bound needs 0 or more failed and one started")
+    if not 0 < confidence < 1:
+        raise RunError(f"confidence {confidence!r} is not between 0 and 1")
+    return float(stats.beta.ppf(confidence, failed + 1, total - failed))
+
+
+def sigma_bound_from_tail(total, failed, eps_eq, eps_need, confidence=0.95):
+    """Greatest sigma(eps), at the confidence, of a normal eps about eps_eq
+    whose share under eps_need stays within what failed of total allow. It
+    serves where no sample failed, which gives no sigma_from_tail."""
+    share = failing_bound(total, failed, confidence)
+    for value, what in ((eps_eq, "eps_eq"), (eps_need, "eps_need")):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise RunError(f"{what} {value!r} is not a number")
+    if eps_eq <= eps_need:
+        raise RunError(f"eps_eq {eps_eq:g} is not above the eps {eps_need:g} that a start needs")
+    if share >= 0.5:
+        raise RunError(f"{failed} failed of {total}: the bound of the failing share {share:.3g} is no tail")
+    return (eps_eq - eps_need) / statistics.NormalDist().inv_cdf(1 - share)
 
 
 def sigma_from_tail(total, failed, eps_eq, eps_need):
