@@ -647,9 +647,10 @@ table.
      - High
      - The ac and scale benches drive a unit AC current into node1 and take
        the pole where arg(V1 / I) is -45 degrees.
-     - Open. No all-pass bench is built. The rule of section 2.2 and a row
-       of the pending list still ask for the pole from gm1 and C1t, which is
-       the reading that this finding replaces. The ac and scale benches
+     - Open. No all-pass bench is built. The rule of section 2.2 still
+       asks for the pole from gm1 and C1t, which is the reading that this
+       finding replaces; the pending row that asked for it is removed, and
+       the all-pass rows stay under allpass:*. The ac and scale benches
        with the -45 degree reading, run after extraction, and a test of the
        reading on an RC node of known pole come with the all-pass filter.
    * - R26

@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -320,10 +321,8 @@ def phase_spread(nominal, samples):
     values = [sample["phase_dev_deg"] for sample in samples]
     if len(values) < 2:
         raise CheckError(f"{len(values)} phase samples give no sigma")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return {"nominal_deg": nominal["phase_dev_deg"], "nominal_db": nominal["amp_ratio_db"],
-            "mean_deg": mean, "sigma_deg": sigma, "samples": values}
+            "mean_deg": statistics.fmean(values), "sigma_deg": statistics.stdev(values), "samples": values}
 
 
 def phase_estimate(gains):

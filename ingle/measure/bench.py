@@ -28,30 +28,42 @@ REST_WINDOW   = (0.4, 1.5)
 OFFSET_WINDOW = 0.14
 
 
-def read_params(path, names):
-    """{name: number} of a bench's parameter record; every name must be there."""
+def read_figures(path, pattern=PARAM, blank_lines=True):
+    """{name: number} of a record of 'name = number' lines, the one reader of
+    bench parameter records and of post logs. A line that the pattern
+    misses (a blank line too, unless blank_lines), a value that is not a
+    finite number or a name given twice is an error."""
     try:
         text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise waves.MeasureError(f"{path}: no such file, cannot read it") from None
     except OSError as error:
         raise waves.MeasureError(f"{path}: cannot read: {error.strerror}") from None
     except UnicodeDecodeError as error:
         raise waves.MeasureError(f"{path}: not UTF-8 at byte {error.start}") from None
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if blank_lines and not line.strip():
             continue
-        hit = PARAM.match(line)
+        hit = pattern.match(line)
         if not hit:
             raise waves.MeasureError(f"{path}:{number}: unparsed line '{line.strip()}'")
+        name, word = hit.groups()
         try:
-            value = float(hit.group(2))
+            value = float(word)
         except ValueError:
-            raise waves.MeasureError(f"{path}:{number}: '{hit.group(2)}' is not a number") from None
+            raise waves.MeasureError(f"{path}:{number}: '{word}' is not a number") from None
         if not math.isfinite(value):
-            raise waves.MeasureError(f"{path}:{number}: value is not finite")
-        if hit.group(1) in found:
-            raise waves.MeasureError(f"{path}:{number}: {hit.group(1)} is given twice")
-        found[hit.group(1)] = value
+            raise waves.MeasureError(f"{path}:{number}: {name} is {word}, not finite")
+        if name in found:
+            raise waves.MeasureError(f"{path}:{number}: {name} is given twice")
+        found[name] = value
+    return found
+
+
+def read_params(path, names):
+    """{name: number} of a bench's parameter record; every name must be there."""
+    found = read_figures(path)
     missing = [name for name in names if name not in found]
     if missing:
         raise waves.MeasureError(f"{path}: no {', '.join(missing)}")

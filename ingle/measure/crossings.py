@@ -12,11 +12,11 @@ from .runs import RunError
 
 CONFIG = runs.ROOT / "signoff" / "crossings.toml"
 
-# figure, row of the specification, unit; stretch rows are reported apart
+# figure, row of the specification, unit; a row that the specification
+# marks stretch is reported apart
 STARTUP_ROWS = (("phase_dev_deg", "phase_error", "deg"),)
 TRAN_ROWS    = (("phase_dev_deg", "phase_error", "deg"), ("amp_ratio_db", "amp_ratio", "dB"),
                 ("thd_io1_pct", "thd_io1", "%"), ("thd_io2_pct", "thd_io2", "%"))
-STRETCH      = ("thd_io1", "thd_io2")
 
 
 @dataclass(frozen=True)
@@ -64,9 +64,11 @@ def bound_words(bounds):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def figure_line(bench, figure, value, unit, row, bounds):
+def figure_line(bench, figure, value, unit, row, limit):
+    """(verdict, line) of one figure; limit is the row's (bounds, stretch)."""
+    bounds, stretch = limit
     verdict = judge(value, bounds)
-    kind = "stretch " if row in STRETCH else ""
+    kind = "stretch " if stretch else ""
     return verdict, f"  {bench:8} {figure:14} {value:+9.3f} {unit:4} {verdict} ({kind}{row} {bound_words(bounds)})"
 
 
@@ -92,7 +94,7 @@ def crossing_lines(crossing, startup, tran, limits):
     for figure, row, unit in TRAN_ROWS:
         verdict, line = figure_line("tran", figure, tran[figure], unit, row, limits[row])
         lines.append(line)
-        if verdict == "missed" and row not in STRETCH:
+        if verdict == "missed" and not limits[row][1]:
             missed.append(f"{crossing.name}: tran {figure} {tran[figure]:+.3f} {unit}")
     extra = [f"{name} {tran[name]:.4g}" for name in ("freq_mhz", "idd_ua") if name in tran]
     if extra:
@@ -103,7 +105,8 @@ def crossing_lines(crossing, startup, tran, limits):
 def summary(folder, log, config=CONFIG, limits_path=runs.LIMITS):
     """The report text of the crossing runs in folder, made by the call in log."""
     record = runs.read_record(log)
-    limits = {row: runs.limits(row, limits_path) for _, row, _ in STARTUP_ROWS + TRAN_ROWS}
+    limits = {row: (runs.limits(row, limits_path), bool(runs.spec_row(row, limits_path).get("stretch")))
+              for _, row, _ in STARTUP_ROWS + TRAN_ROWS}
     startup, tran = runs.run_folders(folder, "startup"), runs.run_folders(folder, "tran")
     found = []
     for crossing in crossings(config):

@@ -115,15 +115,33 @@ def beyond(found, figure, low, high):
     return [number for number, figures in found.items() if figure in figures and not low <= figures[figure] <= high]
 
 
-def failing_bound(total, failed, confidence=0.95):
-    """One-sided upper bound, at the confidence, of the share that fails
-    when failed of total samples failed (Clopper-Pearson); with no failure
-    it is 1 - (1 - confidence) ** (1 / total)."""
+def whole_counts(total, failed):
+    """total and failed must be whole numbers with 0 <= failed < total."""
     for value, what in ((total, "total"), (failed, "failed")):
         if isinstance(value, bool) or not isinstance(value, int):
             raise RunError(f"the {what} count {value!r} is not a whole number")
     if not 0 <= failed < total:
-        raise RunError(f"{failed} failed of {total}: a bound needs 0 or more failed and one started")
+        raise RunError(f"{failed} failed of {total}: a tail needs 0 or more failed and one started")
+
+
+def sigma_at(share, eps_eq, eps_need):
+    """sigma(eps) of a normal eps about eps_eq that leaves the share under
+    eps_need; a share of a half or more is no tail."""
+    for value, what in ((eps_eq, "eps_eq"), (eps_need, "eps_need")):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise RunError(f"{what} {value!r} is not a number")
+    if eps_eq <= eps_need:
+        raise RunError(f"eps_eq {eps_eq:g} is not above the eps {eps_need:g} that a start needs")
+    if share >= 0.5:
+        raise RunError(f"a failing share of {share:.3g} is no tail above eps_need")
+    return (eps_eq - eps_need) / statistics.NormalDist().inv_cdf(1 - share)
+
+
+def failing_bound(total, failed, confidence=0.95):
+    """One-sided upper bound, at the confidence, of the share that fails
+    when failed of total samples failed (Clopper-Pearson); with no failure
+    it is 1 - (1 - confidence) ** (1 / total)."""
+    whole_counts(total, failed)
     if not 0 < confidence < 1:
         raise RunError(f"confidence {confidence!r} is not between 0 and 1")
     return float(stats.beta.ppf(confidence, failed + 1, total - failed))
@@ -133,35 +151,17 @@ def sigma_bound_from_tail(total, failed, eps_eq, eps_need, confidence=0.95):
     """Greatest sigma(eps), at the confidence, of a normal eps about eps_eq
     whose share under eps_need stays within what failed of total allow. It
     serves where no sample failed, which gives no sigma_from_tail."""
-    share = failing_bound(total, failed, confidence)
-    for value, what in ((eps_eq, "eps_eq"), (eps_need, "eps_need")):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise RunError(f"{what} {value!r} is not a number")
-    if eps_eq <= eps_need:
-        raise RunError(f"eps_eq {eps_eq:g} is not above the eps {eps_need:g} that a start needs")
-    if share >= 0.5:
-        raise RunError(f"{failed} failed of {total}: the bound of the failing share {share:.3g} is no tail")
-    return (eps_eq - eps_need) / statistics.NormalDist().inv_cdf(1 - share)
+    return sigma_at(failing_bound(total, failed, confidence), eps_eq, eps_need)
 
 
 def sigma_from_tail(total, failed, eps_eq, eps_need):
     """sigma(eps) of a normal eps about eps_eq that leaves failed of total
     samples under eps_need, the eps a sample needs to start within the
-    bench. Both counts must be whole, with 0 < failed < total, and eps_eq
-    must lie above eps_need; half or more failing is an error."""
-    for value, what in ((total, "total"), (failed, "failed")):
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise RunError(f"the {what} count {value!r} is not a whole number")
-    if not 0 < failed < total:
-        raise RunError(f"{failed} failed of {total}: a tail figure needs at least one failed and one started")
-    if 2 * failed >= total:
-        raise RunError(f"{failed} failed of {total}: half or more failing is no tail above eps_need")
-    for value, what in ((eps_eq, "eps_eq"), (eps_need, "eps_need")):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise RunError(f"{what} {value!r} is not a number")
-    if eps_eq <= eps_need:
-        raise RunError(f"eps_eq {eps_eq:g} is not above the eps {eps_need:g} that a start needs")
-    return (eps_eq - eps_need) / statistics.NormalDist().inv_cdf(1 - failed / total)
+    bench. At least one sample must fail, and fewer than half."""
+    whole_counts(total, failed)
+    if not failed:
+        raise RunError(f"0 failed of {total}: a tail figure needs at least one failed (sigma_bound_from_tail)")
+    return sigma_at(failed / total, eps_eq, eps_need)
 
 
 # ---------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # runs.py: records and figures of signoff sim run folders
 # ---------------------------------------------------------------------------
 import argparse
-import math
 import re
 import shlex
 import subprocess
@@ -10,6 +9,9 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import bench
+from .waves import MeasureError
 
 ROOT   = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "qosc.limits.toml"
@@ -37,33 +39,13 @@ class Record:
 # figures
 # ---------------------------------------------------------------------------
 def read_post(path):
-    """{name: number} of the 'name = number' lines that a post script printed.
-    Any other line, a value that is not a finite number, a name given twice
-    or a log without figures is an error."""
-    path = Path(path)
+    """{name: number} of the 'name = number' lines that a post script printed,
+    read by bench.read_figures without blank lines. A log without figures is
+    an error."""
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise RunError(f"{path}: no such file, so the run gave no figures") from None
-    except OSError as error:
-        raise RunError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise RunError(f"{path}: not UTF-8 at byte {error.start}") from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        hit = FIGURE.match(line)
-        if not hit:
-            raise RunError(f"{path}:{number}: unparsed line '{line}'")
-        name, word = hit.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise RunError(f"{path}:{number}: {name} is '{word}', not a number") from None
-        if not math.isfinite(value):
-            raise RunError(f"{path}:{number}: {name} is {word}")
-        if name in found:
-            raise RunError(f"{path}:{number}: {name} is given twice")
-        found[name] = value
+        found = bench.read_figures(path, FIGURE, blank_lines=False)
+    except MeasureError as error:
+        raise RunError(str(error)) from None
     if not found:
         raise RunError(f"{path}: no figures")
     return found
@@ -131,16 +113,22 @@ def numbers(values, shown=None):
 # ---------------------------------------------------------------------------
 # limits
 # ---------------------------------------------------------------------------
-def limits(name, path=LIMITS):
-    """(min, max) of a row of the specification, None where it has no bound."""
+def spec_row(name, path=LIMITS):
+    """The [[spec]] entry of a row of the specification."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RunError(f"cannot read {path}: {error}") from None
     for row in table.get("spec", []):
         if row.get("name") == name:
-            return row.get("min"), row.get("max")
+            return row
     raise RunError(f"{path} has no row {name}")
+
+
+def limits(name, path=LIMITS):
+    """(min, max) of a row of the specification, None where it has no bound."""
+    row = spec_row(name, path)
+    return row.get("min"), row.get("max")
 
 
 # ---------------------------------------------------------------------------
