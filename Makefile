@@ -143,8 +143,9 @@ mc: all
 	$(PY) -m ingle.measure.population summary $(MC) --corners $(MC_CORNERS) --startup $(MC_STARTUP) \
 	    --samples $(MC_SAMPLES)
 
-# the crossings of signoff/crossings.toml on the extracted netlist, nominal
-# sample; a missed limit is reported in the summary, a failed run fails
+# the crossings of signoff/crossings.toml on the extracted netlist at 1.62 V,
+# and the tune bench at ss_hot at 1.62 V and 1.8 V, nominal sample; a missed
+# limit is reported in the summary, a failed run fails
 CROSSINGS        := build/crossings
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low
 
@@ -152,7 +153,10 @@ crossings: all
 	rm -rf $(CROSSINGS)
 	$(SIM_CALL) $(CROSSINGS)/run.log -- signoff sim signoff/crossings.toml startup tran --corner $(CROSSING_CORNERS) \
 	    --samples 0 --at vdd=1.62 -j $(SIM_CORES) --out $(CROSSINGS)/run
-	$(PY) -m ingle.measure.crossings $(CROSSINGS)/run $(CROSSINGS)/run.log --out $(CROSSINGS)/summary.txt
+	$(SIM_CALL) $(CROSSINGS)/tune.log -- signoff sim signoff/crossings.toml tune --corner ss_hot \
+	    --samples 0 --at vdd=1.62,1.8 -j $(SIM_CORES) --out $(CROSSINGS)/tune
+	$(PY) -m ingle.measure.crossings $(CROSSINGS)/run $(CROSSINGS)/run.log \
+	    --tune $(CROSSINGS)/tune $(CROSSINGS)/tune.log --out $(CROSSINGS)/summary.txt
 
 # studies outside CI
 study-mirror-pole:
