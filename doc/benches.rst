@@ -778,15 +778,19 @@ ss_cold that is damped stays damped.
 sample, on the extracted oscillator at the crossings of signoff/crossings.toml,
 all at 1.62 V: ss at 125 C with high passives, ff at -40 C with low passives,
 ff at 125 C with low passives, and at 27 C ff with high passives and ss with
-low passives. The run below is ``signoff sim signoff/crossings.toml startup
-tran --corner ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low --samples 0
---at vdd=1.62 -j 2`` at commit 7c46d2c (sizes of commit 494f379, noise level
-of commit cf5ed80), judged by python -m ingle.measure.crossings against the
-limits of the specification. It misses no binding limit. signoff sim exits 1
-because it also judges freq_typ at the crossings, where the frequency is not
-specified (freq_typ is specified at tt only): the nominal frequency is
-0.683 MHz at ss, 125 C and 1.224 MHz at ff, -40 C. The figures are listed in
-the following table.
+low passives. It also runs the tune bench at ss, 125 C with high passives
+at 1.62 V and 1.8 V, and the summary judges started_low and started_high
+against the specification's tune_start_low and tune_start_high at both
+supplies, because the use case asks for a start at every supply. No tune run
+has been made yet. The run below is ``signoff sim signoff/crossings.toml
+startup tran --corner ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low
+--samples 0 --at vdd=1.62 -j 2`` at commit 7c46d2c (sizes of commit 494f379,
+noise level of commit cf5ed80), judged by python -m ingle.measure.crossings
+against the limits of the specification. It misses no binding limit.
+signoff sim exits 1 because it also judges freq_typ at the crossings, where
+the frequency is not specified (freq_typ is specified at tt only): the
+nominal frequency is 0.683 MHz at ss, 125 C and 1.224 MHz at ff, -40 C. The
+figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
