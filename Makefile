@@ -139,6 +139,9 @@ mc: all
 	    $(SIM_CALL) $(MC)/tune_$${corner}_1.8.log -- signoff sim signoff/qosc.toml tune --corner $$corner \
 	        --samples $(MC_SAMPLES) --at vdd=1.8 -j $(SIM_CORES) --out $(MC)/tune_$${corner}_1.8; \
 	    $(MC_CHECK) $(MC)/tune_$${corner}_1.8 tune $$corner 1.8 $(MC_SAMPLES); \
+	    $(SIM_CALL) $(MC)/tune_$${corner}_1.62.log -- signoff sim signoff/qosc.toml tune --corner $$corner \
+	        --samples $(MC_SAMPLES) --at vdd=1.62 -j $(SIM_CORES) --out $(MC)/tune_$${corner}_1.62; \
+	    $(MC_CHECK) $(MC)/tune_$${corner}_1.62 tune $$corner 1.62 $(MC_SAMPLES); \
 	done
 	$(PY) -m ingle.measure.population summary $(MC) --corners $(MC_CORNERS) --startup $(MC_STARTUP) \
 	    --samples $(MC_SAMPLES)
