@@ -8,12 +8,14 @@ import pytest
 from ingle.measure import envelope, population, runs
 from ingle.measure.runs import RunError
 
-SHARE   = envelope.STARTED_SHARE
-COMMIT  = "abc1234 clean"
-STARTED = {"started": 1, "tail_rms_ua": 2.5, "oscillating": 1, "growth_ratio": 1.01, "amp_share": 0.6,
-           "phase_dev_deg": 0.5}
-TRAN    = {"freq_mhz": 0.93, "phase_dev_deg": 0.8, "amp_ratio_db": 0.1, "idd_ua": 88.0}
-TUNE    = {"started_low": 1, "f_low_mhz": 0.4, "started_high": 1, "f_high_mhz": 2.3}
+SHARE    = envelope.STARTED_SHARE
+COMMIT   = "abc1234 clean"
+STARTED  = {"started": 1, "tail_rms_ua": 2.5, "oscillating": 1, "growth_ratio": 1.01, "amp_share": 0.6,
+            "phase_dev_deg": 0.5}
+TRAN     = {"freq_mhz": 0.93, "phase_dev_deg": 0.8, "amp_ratio_db": 0.1, "idd_ua": 88.0}
+TUNE     = {"started_low": 1, "f_low_mhz": 0.4, "started_high": 1, "f_high_mhz": 2.3}
+LOW      = TUNE | {"phase_dev_low_deg": 0.6, "phase_dev_high_deg": -4.0}
+HIGH_OFF = {"started_low": 1, "f_low_mhz": 0.42, "phase_dev_low_deg": 0.7, "started_high": 0}
 
 
 def post(folder, text):
@@ -44,13 +46,14 @@ def not_started(oscillating=1, growth_ratio=1.0, amp_share=0.1):
     return figures
 
 
-def whole_tree(root, corners=("tt",), startup=None, tran=None, tune=None, commits=None):
+def whole_tree(root, corners=("tt",), startup=None, tran=None, tune=None, low_tune=None, commits=None):
     for corner in corners:
         call_folder(root, "startup", corner, 1.62, startup or [STARTED, STARTED | {"phase_dev_deg": -0.5}],
                     commit=(commits or {}).get(corner, COMMIT))
         for vdd in (1.62, 1.8):
             call_folder(root, "tran", corner, vdd, tran or [TRAN, TRAN | {"phase_dev_deg": 1.2, "idd_ua": 90.0}])
         call_folder(root, "tune", corner, 1.8, tune or [TUNE, TUNE])
+        call_folder(root, "tune", corner, 1.62, (low_tune or {}).get(corner, [LOW, LOW | {"f_high_mhz": 2.1}]))
 
 
 # ---------------------------------------------------------------------------
@@ -210,7 +213,9 @@ def test_summary_names_the_samples_that_did_not_start(tmp_path):
     tran = [TRAN, {"started": 0}, TRAN | {"phase_dev_deg": 1.2, "idd_ua": 90.0}]
     high_failed = {"started_low": 1, "f_low_mhz": 0.3, "started_high": 0}
     tune = [TUNE, high_failed, TUNE | {"f_low_mhz": 0.49, "f_high_mhz": 2.1}]
-    whole_tree(tmp_path, corners=("tt", "ss_cold"), startup=startup, tran=tran, tune=tune)
+    low_tune = [LOW, HIGH_OFF, LOW | {"f_high_mhz": 2.1, "phase_dev_high_deg": -5.0}]
+    whole_tree(tmp_path, corners=("tt", "ss_cold"), startup=startup, tran=tran, tune=tune,
+               low_tune={"tt": low_tune, "ss_cold": low_tune})
     text = population.summary(tmp_path, ["tt", "ss_cold"], 5, 3)
     assert "commit abc1234, tracked files clean" in text
     assert "signoff sim signoff/qosc.toml tune --corner ss_cold  (0)" in text
@@ -225,6 +230,12 @@ def test_summary_names_the_samples_that_did_not_start(tmp_path):
     assert "f_low_mhz max 0.4900 (sample 3, of 3 started low" in text
     assert "f_high_mhz min 2.1000 (sample 3, of 2 started high" in text
     assert text.count("idd_ua over") == 2 and text.index("tt, 1.62 V") < text.index("ss_cold, 1.62 V")
+    assert "tune     started_high 2 of 3 (0.6667; at least 0.95, missed), not started 1 (sample 2)" in text
+    assert "started_low  3 of 3 (1.0000; at least 0.95, met), not started 0" in text
+    assert "tune_start_low and tune_start_high hold the nominal sample at 1.62 V" in text
+    assert "over 2 started high: f_high_mhz mean 2.2000, sigma 0.1414" in text
+    assert "phase_dev_high_deg mean -4.500, sigma 0.707, mean-3sigma -6.621, mean+3sigma -2.379 deg" in text
+    assert text.index("tune     started_high") < text.index("tt, 1.8 V") < text.index("started at both ends")
 
 
 def test_summary_fails_on_a_missing_call(tmp_path):
@@ -249,6 +260,91 @@ def test_summary_fails_where_calls_differ_in_commit(tmp_path):
     whole_tree(tmp_path, corners=("tt", "ff_hot"), commits={"ff_hot": "def5678 dirty"})
     with pytest.raises(RunError, match="different commits: abc1234 clean, def5678 dirty"):
         population.summary(tmp_path, ["tt", "ff_hot"], 2, 2)
+
+
+def test_summary_fails_on_a_missing_low_supply_tune_call(tmp_path):
+    whole_tree(tmp_path)
+    for place in sorted((tmp_path / "tune_tt_1.62").rglob("*"), reverse=True):
+        place.unlink() if place.is_file() else place.rmdir()
+    (tmp_path / "tune_tt_1.62").rmdir()
+    with pytest.raises(RunError, match="tune_tt_1.62/spec/tune: no such folder"):
+        population.summary(tmp_path, ["tt"], 2, 2)
+    (tmp_path / "tune_tt_1.62.log").unlink()
+    with pytest.raises(RunError, match="tune_tt_1.62.log: no such file"):
+        population.summary(tmp_path, ["tt"], 2, 2)
+
+
+@pytest.mark.parametrize("flag", ["started_high", "started_low"])
+def test_a_low_supply_tune_sample_without_its_flag_fails(tmp_path, flag):
+    whole_tree(tmp_path, low_tune={"tt": [LOW, {k: v for k, v in LOW.items() if k != flag}]})
+    with pytest.raises(RunError, match=f"tune_tt_1.62, sample 2: no {flag}"):
+        population.summary(tmp_path, ["tt"], 2, 2)
+    assert population.main(["check", str(tmp_path / "tune_tt_1.62"), "tune", "tt", "1.62", "2"]) == 1
+
+
+def test_a_started_high_end_without_its_phase_fails(tmp_path):
+    whole_tree(tmp_path, low_tune={"tt": [LOW, {k: v for k, v in LOW.items() if k != "phase_dev_high_deg"}]})
+    with pytest.raises(RunError, match="tune_tt_1.62, sample 2: no phase_dev_high_deg"):
+        population.summary(tmp_path, ["tt"], 2, 2)
+
+
+@pytest.mark.parametrize("low_tune, started, missing", [([HIGH_OFF, HIGH_OFF], 0, "2 (samples 1, 2)"),
+                                                        ([HIGH_OFF, LOW], 1, "1 (sample 1)")])
+def test_a_high_end_that_did_not_start_is_counted(tmp_path, low_tune, started, missing):
+    whole_tree(tmp_path, low_tune={"tt": low_tune})
+    text = population.summary(tmp_path, ["tt"], 2, 2)
+    assert f"started_high {started} of 2 ({started / 2:.4f}; at least 0.95, missed), not started {missing}" in text
+    assert f"f_high_mhz and phase_dev_high_deg: {started} started high, too few for a spread" in text
+    assert f"started_high least share {started / 2:.4f} ({started} of 2 at tt; at least 0.95, missed)" in text
+    assert "started_low  least share 1.0000 (2 of 2 at tt; at least 0.95, met)" in text
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_least_tune_share_is_picked_at_either_corner_order(tmp_path, corners):
+    low_tune = {"tt": [LOW] * 20, "ss_cold": [LOW] * 18 + [HIGH_OFF, HIGH_OFF]}
+    tran = [TRAN, TRAN | {"phase_dev_deg": 1.2}] * 10
+    whole_tree(tmp_path, corners=corners, tran=tran, tune=[TUNE] * 20, low_tune=low_tune)
+    text = population.summary(tmp_path, list(corners), 2, 20)
+    assert "tune     started_high 20 of 20 (1.0000; at least 0.95, met)" in text
+    assert "tune     started_high 18 of 20 (0.9000; at least 0.95, missed), not started 2 (samples 19, 20)" in text
+    assert f"tune at 1.62 V over {', '.join(corners)}" in text
+    assert "started_high least share 0.9000 (18 of 20 at ss_cold; at least 0.95, missed)" in text
+    assert "started_low  least share 1.0000 (20 of 20 at " in text
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_least_share_is_picked_in_either_order(order):
+    values = {"tt": (39, 40), "ss_cold": (37, 40)}
+    assert population.least_share({corner: values[corner] for corner in order}, "t") == ("ss_cold", 37, 40)
+    with pytest.raises(RunError, match="no corner"):
+        population.least_share({}, "t")
+
+
+@pytest.mark.parametrize("count, total, verdict", [(1901, 2000, "met"), (1899, 2000, "missed"), (38, 40, "met"),
+                                                   (37, 40, "missed"), (40, 40, "met"), (0, 40, "missed")])
+def test_a_share_just_above_or_below_the_bar(count, total, verdict):
+    assert population.share_verdict(count, total, 0.95) == verdict
+
+
+@pytest.mark.parametrize("count, total, bar, message", [(41, 40, 0.95, "not a share of samples"),
+                                                        (-1, 40, 0.95, "not a share of samples"),
+                                                        (0, 0, 0.95, "not a share of samples"),
+                                                        (38.0, 40, 0.95, "not a whole number"),
+                                                        (True, 40, 0.95, "not a whole number"),
+                                                        (38, 40, None, "not a share"),
+                                                        (38, 40, 95, "not a share")])
+def test_a_garbled_share_fails(count, total, bar, message):
+    with pytest.raises(RunError, match=message):
+        population.share_verdict(count, total, bar)
+
+
+def test_a_yield_row_without_its_bound_fails(tmp_path):
+    whole_tree(tmp_path)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(runs.LIMITS.read_text().replace("min       = 0.95\n", "", 1))
+    assert runs.limits("startup_yield", limits) == (None, None)
+    with pytest.raises(RunError, match="startup_yield has no min"):
+        population.summary(tmp_path, ["tt"], 2, 2, limits=limits)
 
 
 def test_summary_fails_where_no_sample_started(tmp_path):

@@ -17,7 +17,9 @@ LOW_VDD     = 1.62
 NOMINAL_VDD = 1.8
 
 # bench and supply of each call at a corner; startup takes its own count
-CALLS       = (("startup", LOW_VDD), ("tran", LOW_VDD), ("tran", NOMINAL_VDD), ("tune", NOMINAL_VDD))
+CALLS       = (("startup", LOW_VDD), ("tran", LOW_VDD), ("tran", NOMINAL_VDD), ("tune", NOMINAL_VDD),
+               ("tune", LOW_VDD))
+TUNE_ENDS   = ("started_high", "started_low")
 CLASSES     = ("damped", "too slow", "io2 short")
 CLASS_WORDS = {"damped":    "damped (io1 shrinking, or no oscillation found)",
                "too slow":  f"too slow (io1 growing, under {envelope.STARTED_SHARE:g} of the expected amplitude)",
@@ -108,6 +110,28 @@ def extreme(found, figure, pick, what):
     if not held:
         raise RunError(f"{what}: no sample gives {figure}")
     return pick(held, key=lambda pair: pair[0])
+
+
+def least_share(counts, what):
+    """(corner, count, total) of the least share count / total over
+    {corner: (count, total)}; the first corner wins a tie, and none is an error."""
+    if not counts:
+        raise RunError(f"{what}: no corner to pick a least share from")
+    return min(((corner, count, total) for corner, (count, total) in counts.items()),
+               key=lambda entry: entry[1] / entry[2])
+
+
+def share_verdict(count, total, bar):
+    """'met' where count of total samples is a share of at least bar, else
+    'missed'."""
+    for value in (count, total):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise RunError(f"the count {value!r} is not a whole number")
+    if not 0 <= count <= total or total < 1:
+        raise RunError(f"{count} of {total} is not a share of samples")
+    if isinstance(bar, bool) or not isinstance(bar, (int, float)) or not 0 < bar <= 1:
+        raise RunError(f"the bar {bar!r} is not a share")
+    return "met" if count / total >= bar else "missed"
 
 
 def beyond(found, figure, low, high):
@@ -222,6 +246,61 @@ def tune_lines(found, where, low_max, high_min):
             f"of {high_count} started high; tune_high at least {high_min:g})"]
 
 
+def spread_line(values, figure, unit, form, where):
+    found = spread(values, f"{where}: {figure}")
+    return (f"{figure} mean {found.mean:{form}}, sigma {found.sigma:{form.lstrip('+')}}, "
+            f"mean-3sigma {found.low:{form}}, mean+3sigma {found.high:{form}} {unit}")
+
+
+def low_tune_counts(found, where):
+    """{flag: samples where it is 1} of the 1.62 V tune samples; a sample
+    without both flags is an error, one that did not start is counted."""
+    ends = {number: tune_started(figures, f"{where}, sample {number}") for number, figures in found.items()}
+    return {"started_low":  [number for number, (low, _) in ends.items() if low],
+            "started_high": [number for number, (_, high) in ends.items() if high]}
+
+
+def low_tune_lines(found, where, yield_min):
+    started = low_tune_counts(found, where)
+    lines = []
+    for flag in TUNE_ENDS:
+        count, missing = len(started[flag]), sorted(set(found) - set(started[flag]))
+        verdict = share_verdict(count, len(found), yield_min)
+        lines.append(f"{flag:12} {count} of {len(found)} ({count / len(found):.4f}; at least {yield_min:g}, "
+                     f"{verdict}), not started {counted(missing)}")
+    lines.append(f"each share is held to the {yield_min:g} of startup_yield, the bar asked of this population; "
+                 f"the rows tune_start_low and tune_start_high hold the nominal sample at {LOW_VDD:g} V")
+
+    # the high end of the samples that started there
+    high = {number: found[number] for number in started["started_high"]}
+    for number, figures in high.items():
+        runs.need(figures, ("f_high_mhz", "phase_dev_high_deg"), f"{where}, sample {number}")
+    if len(high) < 2:
+        lines.append(f"f_high_mhz and phase_dev_high_deg: {len(high)} started high, too few for a spread")
+    else:
+        lines += [f"over {len(high)} started high: "
+                  + spread_line((figures["f_high_mhz"] for figures in high.values()), "f_high_mhz", "MHz", ".4f", where)
+                  + "; " + spread_line((figures["phase_dev_high_deg"] for figures in high.values()),
+                                       "phase_dev_high_deg", "deg", "+.3f", where),
+                  f"(shown only: tune_high and tune_phase_high are judged at tt, {NOMINAL_VDD:g} V)"]
+    return ["tune     " + lines[0]] + ["         " + line for line in lines[1:]]
+
+
+def least_lines(groups, corners, yield_min):
+    """The least share of each start flag of the 1.62 V tune runs over the
+    corners."""
+    lines = ["", f"tune at {LOW_VDD:g} V over {', '.join(corners)}"]
+    for flag in TUNE_ENDS:
+        counts = {}
+        for corner in corners:
+            label = name("tune", corner, LOW_VDD)
+            counts[corner] = (len(low_tune_counts(groups[label], label)[flag]), len(groups[label]))
+        corner, count, total = least_share(counts, f"tune {flag}")
+        lines.append(f"  {flag:12} least share {count / total:.4f} ({count} of {total} at {corner}; "
+                     f"at least {yield_min:g}, {share_verdict(count, total, yield_min)})")
+    return lines
+
+
 def summary(root, corners, startup_count, count, limits=runs.LIMITS):
     """The report text of the runs under root."""
     root = Path(root)
@@ -229,6 +308,8 @@ def summary(root, corners, startup_count, count, limits=runs.LIMITS):
         raise RunError("no corners named")
     startup_bounds, tran_bounds = runs.limits("phase_error_mc", limits), runs.limits("phase_error", limits)
     yield_min = runs.limits("startup_yield", limits)[0]
+    if yield_min is None:
+        raise RunError("the row startup_yield has no min")
     supply_max = runs.limits("supply_current", limits)[1]
     low_max, high_min = runs.limits("tune_low", limits)[1], runs.limits("tune_high", limits)[0]
 
@@ -259,8 +340,11 @@ def summary(root, corners, startup_count, count, limits=runs.LIMITS):
                     lines += ["  " + line for line in startup_lines(found, label, startup_bounds, yield_min)]
                 elif bench == "tran":
                     lines += ["  " + line for line in tran_lines(found, label, tran_bounds, supply_max, vdd)]
+                elif vdd == LOW_VDD:
+                    lines += ["  " + line for line in low_tune_lines(found, label, yield_min)]
                 else:
                     lines += ["  " + line for line in tune_lines(found, label, low_max, high_min)]
+    lines += least_lines(groups, corners, yield_min)
     return "\n".join(lines) + "\n"
 
 
