@@ -854,12 +854,23 @@ asks for, is not run.
 ===============
 
 ``make mc`` runs the start-up bench over 500 mismatch samples at 1.62 V, and
-the tran bench over 40 samples at 1.62 V and 1.8 V and the tune bench over
-40 samples at 1.8 V, at tt, ss_cold and ff_hot on the extracted oscillator,
-outside CI. It ran at commit cf5ed80 (sizes of commit 494f379) and took
-about 90 minutes on six cores beside other runs. signoff seeds a sample by its number, so
+the tran bench and the tune bench over 40 samples each at 1.62 V and 1.8 V,
+at tt, ss_cold and ff_hot on the extracted oscillator, outside CI. The run
+below was made at commit cf5ed80 (sizes of commit 494f379), before
+``make mc`` held the tune runs at 1.62 V, and took about 90 minutes on six
+cores beside other runs. signoff seeds a sample by its number, so
 samples 1 to 300 at ss_cold are those of ``signoff sim signoff/qosc.toml
 startup --corner ss_cold --samples 300 --at vdd=1.62``.
+
+For the tune runs at 1.62 V the summary gives, at each corner, the share of
+samples in which the high end starts (started_high) and the share in which
+the low end starts (started_low), and then the least of each share over the
+corners. Each share is held to the bound of startup_yield, which is the bar
+asked of the population. The rows tune_start_low and tune_start_high judge
+the nominal sample only. The spread of f_high_mhz and phase_dev_high_deg over
+the samples that start at the high end is shown only, because tune_high and
+tune_phase_high are judged at tt and 1.8 V. A sample in which an end does not
+start is counted, and a sample without a start flag fails the summary.
 
 Every one of the 1500 start-up samples starts, 300 of 300 at ss_cold among
 them (292 of 300 at commit 2bd63e9, before the resizing). Over the first 300
@@ -870,7 +881,8 @@ samples at ss_cold the phase error has a mean of +0.93 degrees and a sigma of
 +3.59 degrees (ff_hot) over 500 samples. The same few samples lie beyond
 3 degrees at all three corners (144, 161, 162, 396 and 403), so the tail is
 set by mismatch more than by the corner. Both tuning ends start in 119 of
-the 120 tune samples; sample 15 at ss_cold does not start at the low end.
+the 120 tune samples at 1.8 V; sample 15 at ss_cold does not start at the low
+end.
 The supply current at 1.8 V has a mean plus 3 sigma of 100.35 uA (tt),
 99.92 uA (ss_cold) and 100.86 uA (ff_hot), with a sigma of 2.5 to 3.2 uA,
 against the 100 uA that the design review's R28 holds over samples

@@ -72,7 +72,7 @@ layouts and the populations. They are run by hand, not by CI, except
 | `make pair-caps` | the d1 and d2 junction and wiring capacitance of the extracted pairs (signoff extract) |
 | `make layout-caps` | the wiring and junctions of node 1, node 2 and every diode node of the extracted DO-CDTA, and the loop model and its second simulations with them (build/wiring) |
 | `make qosc-caps` | the MiM and wiring capacitance of node1 and node2 of the extracted oscillator against a hand figure of the drawn shapes |
-| `make mc` | the start-up bench over 500 mismatch samples (MC_STARTUP) at tt, ss_cold and ff_hot at 1.62 V, the tran bench over 40 samples (MC_SAMPLES) at 1.62 and 1.8 V and the tune bench over 40 samples at 1.8 V at each corner, on the extracted netlist and on at most 6 cores (SIM_CORES). Each `signoff sim` call leaves its runs in build/mc/BENCH_CORNER_VDD and its log beside them. build/mc/summary.txt gives the start-up share with the samples that did not start, the spreads of phase error, supply current and tuning ends, the commit and the commands. The target fails when a call fails or a run gives no figures |
+| `make mc` | the start-up bench over 500 mismatch samples (MC_STARTUP) at tt, ss_cold and ff_hot at 1.62 V, the tran bench over 40 samples (MC_SAMPLES) at 1.62 and 1.8 V and the tune bench over 40 samples at 1.62 and 1.8 V at each corner, on the extracted netlist and on at most 6 cores (SIM_CORES). Each `signoff sim` call leaves its runs in build/mc/BENCH_CORNER_VDD and its log beside them. build/mc/summary.txt gives the start-up share with the samples that did not start, the spreads of phase error, supply current and tuning ends, the share of samples that start at each tuning end at 1.62 V against the bound of startup_yield with the least share over the corners, the commit and the commands. The target fails when a call fails or a run gives no figures |
 | `make crossings` | the start-up and tran benches at the nominal sample on the extracted netlist, at the crossings of signoff/crossings.toml (ss at 125 C, ff at -40 C and at 125 C, ff with high and ss with low passives at 27 C, all at 1.62 V), and the tune bench at ss at 125 C at 1.62 V and 1.8 V. build/crossings/summary.txt judges each crossing against the specification's limits, and the tune bench's start at each end against tune_start_low and tune_start_high at both supplies. A failed run fails the target, and a missed limit is only reported |
 | `make wiring-share` | the wiring share of node1 and node2 in the oscillator's extraction that `signoff run` leaves (build/signoff/qosc/netlists/qosc.spice), against the WIRING_SHARE of the sizing; it fails when their geometric mean is more than 10 % from it |
 
