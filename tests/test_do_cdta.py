@@ -58,7 +58,7 @@ def extracted(root):
 def test_built_layout_holds_the_schematic_fingers(root, extracted):
     layout    = fingers(extracted, drop_shorted=True)
     schematic = fingers(root / "netlist" / "do_cdta.spice", drop_shorted=False)
-    assert sum(schematic.values()) == 244
+    assert sum(schematic.values()) == 249
     assert layout == schematic
 
 
@@ -210,8 +210,8 @@ def test_missing_device_fails(tech, root, tmp_path):
 def test_halved_loop_pair_still_builds(tech, root, tmp_path):
     text = (root / "design" / "do_cdta.toml").read_text()
     path = tmp_path / "sizes.toml"
-    path.write_text(text.replace("[device.pair2]\nmodel   = \"n\"\nw       = 0.42\nl       = 2.0\nfingers = 4",
-                                 "[device.pair2]\nmodel   = \"n\"\nw       = 0.42\nl       = 2.0\nfingers = 2"))
+    path.write_text(text.replace("[device.pair2]\nmodel   = \"n\"\nw       = 0.84\nl       = 2.0\nfingers = 4",
+                                 "[device.pair2]\nmodel   = \"n\"\nw       = 0.84\nl       = 2.0\nfingers = 2"))
     _, found = do_cdta.build(tech, do_cdta.read_sizes(path))
     drains = collections.Counter(d.d for d in found["quad"][0].devices())
     assert drains == {"fa2": 2, "fb2": 2, "fa3": 4, "fb3": 4}

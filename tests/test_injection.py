@@ -61,12 +61,12 @@ def test_noise_at_a_missing_node_fails_the_post_script(root, runs):
     assert "startup.txt: the injection node reads 0 V at t = 0" in done.stderr
 
 
-# node n sits at 0.723 V and node 2 at 0.895 V at tt, 1.8 V with the sizes of
-# commit 494f379 (0.735 V before), past the 140 mV window
+# node n sits at 0.672 V and node 2 at 0.893 V at tt, 1.8 V with the present
+# sizes, past the 140 mV window
 def test_noise_moved_to_a_biased_mirror_node_fails_the_post_script(root, runs):
     done = post_script(root, runs / "moved")
     assert done.returncode != 0
-    assert re.search(r"startup.txt: the injection node reads 0\.72\d+ V at t = 0, -17\d mV from node 2, beyond 140 mV", done.stderr), \
+    assert re.search(r"startup.txt: the injection node reads 0\.67\d+ V at t = 0, -22\d mV from node 2, beyond 140 mV", done.stderr), \
         done.stderr
 
 

@@ -316,10 +316,10 @@ def test_mim_devices_match_the_drawn_units(extracted, cell, design):
     figures = nodecaps.hand(nodecaps.drawn(cell, design), nodecaps.kit_mim())
     assert extracted["node1"]["units"] == 13 and extracted["node2"]["units"] == 12
     for net in nodecaps.NETS:
-        # 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 218.4 fF a unit of 10.3 um.
+        # 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 266.8 fF a unit of 11.4 um.
         # pytest.approx compares farads only with abs=0, because its default
         # floor of 1e-12 would pass any capacitance here.
-        assert figures[net]["mim_f"] == pytest.approx(extracted[net]["units"] * 218.405e-15, rel=1e-3, abs=0)
+        assert figures[net]["mim_f"] == pytest.approx(extracted[net]["units"] * 266.805e-15, rel=1e-3, abs=0)
         assert extracted[net]["mim_f"] == pytest.approx(figures[net]["mim_f"], rel=5e-3, abs=0)
 
 

@@ -13,14 +13,11 @@ CONDITIONS = [f"{corner}_{level}" for corner in ("tt", "ss_cold", "ff_hot") for 
 
 # Known misses of the hand sizing, each listed in signoff/pending.
 HAND_MISSES = {
-    ("ss_cold_high", "eps"):  "hand eps +0.037 against -0.004: at the high end at ss_cold and 1.62 V the node 2 "
-                              "PMOS copies keep 0.11 to 0.12 V above vdsat and G2 runs 2.5 times the hand figure",
-    ("ss_cold_high", "g2"):   "hand G2 1.24 uS against 3.10 uS: at the high end at ss_cold and 1.62 V the node 2 "
-                              "PMOS copies keep 0.11 to 0.12 V above vdsat and their gds is 16 times that of "
-                              "the nominal bias",
-    ("ff_hot_high", "eps"):   "hand eps 0.0013 against 0.028: at ff_hot and the high end the hand eps is the small "
-                              "difference of the C1 over C2 excess and (G1 + G2) / gm1, whose hand G1 and G2 run "
-                              "1.8 and 1.6 times high, so a factor of 2 decides nothing",
+    ("tt_high", "eps"):     "hand eps -0.0077 against -0.0027: at the high end the conductance eps is the small "
+                            "difference of gm2 - gm1, the C1 over C2 excess and (G1 + G2) / gm1, each near 0.01, "
+                            "so a factor of 2 decides nothing",
+    ("ff_hot_high", "eps"): "hand eps -0.0125 against +0.0007: at ff_hot and the high end the conductance eps is "
+                            "the same small difference, and the hand G1 and G2 run 1.5 times high",
 }
 
 

@@ -35,7 +35,10 @@ def test_render_check_fails_on_an_edited_netlist(root, tmp_path):
     for cell in cells.CELLS:
         (tmp_path / f"{cell}.spice").write_text((root / "netlist" / f"{cell}.spice").read_text())
     edited = tmp_path / "do_cdta.spice"
-    edited.write_text(edited.read_text().replace("w=0.42 l=2.0", "w=0.84 l=2.0", 1))
+    text = edited.read_text()
+    changed = text.replace("w=0.84 l=2.0", "w=1.68 l=2.0", 1)
+    assert changed != text
+    edited.write_text(changed)
     with pytest.raises(SystemExit, match="do_cdta.spice"):
         cells.main(["--check", "--outdir", str(tmp_path)])
 
@@ -379,11 +382,12 @@ def test_a_tuning_target_without_a_bias_fails(monkeypatch, law, target):
 # mirror width search
 # ---------------------------------------------------------------------------
 def mirror_fits(a, b):
-    """A kit fit with gm/Id 11 at 1 uA per square and sigma(Vt) sqrt(W L)
-    = a + b / W mV um at every size."""
+    """A kit fit with the fold mirror's gm/Id target at 1 uA per square and
+    sigma(Vt) sqrt(W L) = a + b / W mV um at every size."""
     sides = (0.5, 1.0, 2.0, 4.0)
+    target = sizing.MIRRORS["fold"][2]
     return {"corners": ["tt"], "density": [0.5, 1.0, 2.0],
-            "n": {"tt": {"gm_id": [12.0, 11.0, 10.0],
+            "n": {"tt": {"gm_id": [target + 1, target, target - 1],
                          "pelgrom": {"w_um": list(sides), "l_um": list(sides),
                                      "sigma_vt_mv": [(a + b / side) / side for side in sides]}}}}
 
@@ -396,7 +400,7 @@ def hand_width(a, b, ratio):
 
 
 # the search starts from the square device, 2 um wide at W / L = 4
-@pytest.mark.parametrize("a, b, above", [(3.0, 2.0, True), (1.0, 0.5, False)])
+@pytest.mark.parametrize("a, b, above", [(3.0, 2.0, True), (0.5, 0.25, False)])
 def test_the_mirror_width_search_finds_a_root_above_or_below_its_start(a, b, above):
     hand = hand_width(a, b, 4.0)
     assert (hand > 2.0) is above

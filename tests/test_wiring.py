@@ -100,13 +100,13 @@ def test_the_junctions_of_x1b_by_hand(parsed):
     extracted area of its kind, and its width back on the perimeter. c1b,
     the cascode's source, is shared with the drain of mx1b_n. The areas and
     perimeters are those of the extraction fixture; the widths given back
-    are the schematic's (cascode 2.45 um, mx1b_p 7.0 um since commit
-    494f379), so pd is the fixture's 18.72 um plus 2.45 um."""
+    are the schematic's (cascode 2.45 um, mx1b_p 13.4 um), so pd is the
+    fixture's 18.72 um plus 2.45 um."""
     words = wiring.junction_words(nodes.topology(SCHEMATIC), parsed)
     source = ((0.798 + 3.864 + 0.567 + 0.399 + 1.134) / 2, (4.64 + 21.76 + 3.12 + 2.32 + 6.24) / 2 + 2.45)
     assert words["Xmx1b_c_0"] == f"ad=3.402 pd=21.17 as={source[0]:.6g} ps={source[1]:.6g}"
     assert source == pytest.approx((3.381, 21.49), rel=1e-12)
-    assert words["Xmx1b_p_0"] == f"ad=6.363 pd={32.82 + 7.0:.4g}"
+    assert words["Xmx1b_p_0"] == f"ad=6.363 pd={32.82 + 13.4:.4g}"
 
 
 def test_the_junctions_share_each_net_among_its_fingers(parsed):

@@ -39,7 +39,8 @@ NMIRRORS = [
     ("fb1",  [("fb1", "fold1_diode"), ("pi1b", "fold1_copy"), ("c1b", "fold1_copy"), ("c1c", "fold1_copy")]),
     ("fa2",  [("fa2", "fold2_diode"), ("x2a", "fold2_copy")]),
     ("fb2",  [("fb2", "fold2_diode"), ("pi2b", "fold2_copy")]),
-    ("fa3",  [("fa3", "fold3_diode"), ("c2b", "fold3_copy")]),
+    ("fa3",  [("fa3", "fold3_diode")]),
+    ("fa3",  [("c2b", "fold3_out")]),
     ("fb3",  [("fb3", "fold3_diode"), ("pi3b", "fold3_copy")]),
     ("p",    [("p", "input_diode"), ("pp", "input_copy")]),
     ("n",    [("cn", "input_diode"), ("cz1", "input_copy"), ("cz2", "input_copy"), ("cz3", "input_copy")]),
@@ -50,7 +51,8 @@ PMIRRORS = [
     ("pi1a", [("pi1a", "inv1_diode"), ("x1b", "inv1_copy"), ("x1c", "inv1_copy")]),
     ("pi1b", [("pi1b", "inv1_diode"), ("x1a", "inv1_copy")]),
     ("pi2b", [("pi2b", "inv2_diode"), ("x2a", "inv2_copy")]),
-    ("pi3b", [("pi3b", "inv3_diode"), ("x2b", "inv3_copy")]),
+    ("pi3b", [("pi3b", "inv3_diode")]),
+    ("pi3b", [("x2b", "inv3_copy")]),
     ("pp",   [("pp", "pinv_diode"), ("z1", "pinv_copy"), ("z2", "pinv_copy"), ("z3", "pinv_copy")]),
 ]
 

@@ -137,15 +137,21 @@ def op_figures(figures, sizes, unit_capacitance):
     pair = lambda first, second, role: table[role]["fingers"] * (dev(first)["gm"] + dev(second)["gm"]) / 2
     gm1 = pair("m1a_0", "m1b_0", "pair1")
     gm2 = pair("m2a_0", "m2b_0", "pair2")
-    g1 = abs(dev("mz1_p_0")["gds"]) + loop.stack_conductance(dev("mz1_n_0"), dev("mz1_c_0"))
-    g2 = (abs(dev("mz2_p_0")["gds"]) + loop.stack_conductance(dev("mz2_n_0"), dev("mz2_c_0"))
-          + abs(dev("mx1b_p_0")["gds"]) + loop.stack_conductance(dev("mx1b_n_0"), dev("mx1b_c_0")))
+    # a PMOS copy of several fingers counts each finger; the NMOS copies are
+    # one finger under their cascode
+    fingers = lambda role: table[role]["fingers"]
+    g1 = fingers("pinv_copy") * abs(dev("mz1_p_0")["gds"]) + loop.stack_conductance(dev("mz1_n_0"), dev("mz1_c_0"))
+    g2 = (fingers("pinv_copy") * abs(dev("mz2_p_0")["gds"]) + loop.stack_conductance(dev("mz2_n_0"), dev("mz2_c_0"))
+          + fingers("inv1_copy") * abs(dev("mx1b_p_0")["gds"])
+          + loop.stack_conductance(dev("mx1b_n_0"), dev("mx1b_c_0")))
     c1 = unit_capacitance * sizes["capacitor"]["c1_units"]
     c2 = unit_capacitance * sizes["capacitor"]["c2_units"]
-    cz1 = dev("mz1_p_0")["cdd"] + dev("mz1_c_0")["cdd"] + table["pair1"]["fingers"] * dev("m1a_0")["cgg"] / 2
-    cz2 = (dev("mz2_p_0")["cdd"] + dev("mz2_c_0")["cdd"] + table["pair2"]["fingers"] * dev("m2a_0")["cgg"] / 2
+    cz1 = (fingers("pinv_copy") * dev("mz1_p_0")["cdd"] + dev("mz1_c_0")["cdd"]
+           + table["pair1"]["fingers"] * dev("m1a_0")["cgg"] / 2)
+    cz2 = (fingers("pinv_copy") * dev("mz2_p_0")["cdd"] + dev("mz2_c_0")["cdd"]
+           + table["pair2"]["fingers"] * dev("m2a_0")["cgg"] / 2
            + table["pair2_out"]["fingers"] * dev("m3a_0")["cgg"] / 2)
-    cx1 = dev("mx1b_p_0")["cdd"] + dev("mx1b_c_0")["cdd"]
+    cx1 = fingers("inv1_copy") * dev("mx1b_p_0")["cdd"] + dev("mx1b_c_0")["cdd"]
     c1t, c2t = c1 + cz1, c2 + cz2 + cx1
     eps = (gm2 - gm1 - g1 - g2 - gm1 * (c2t - c1t) / c1t) / gm1
     out = {"gm1": gm1, "gm2": gm2, "g1": g1, "g2": g2, "c": c1, "c1": c1, "c2": c2, "cz1": cz1, "cz2": cz2,
@@ -176,7 +182,8 @@ def copy_sigmas(fits, sizes, figures):
                               ("x2a_pmos", "mx2a_p_0", "inv2_copy")):
         part = loop.device(figures, name)
         entry = table[role]
-        out[label] = sizing.copy_sigma(fits, entry["model"], entry["w"], entry["l"], part["gm"] / abs(part["id"]))
+        out[label] = (sizing.copy_sigma(fits, entry["model"], entry["w"], entry["l"], part["gm"] / abs(part["id"]))
+                      / math.sqrt(entry["fingers"]))
     return out
 
 

@@ -22,13 +22,13 @@ SIZES = ROOT / "design" / "do_cdta.toml"
 I0          = 2.0e-6
 F_TARGET    = 1.0e6
 F_LOW       = 0.42e6
-F_HIGH      = 2.05e6
+F_HIGH      = 2.1e6
 
-# The transient of the schematic at tt and 1.8 V runs near 0.72 of the hand
-# eq. (20) figure (sizing report, section 6), because pair compression sets
-# the amplitude and the hand gm runs high. C1 and C2 are centred on that
-# large-signal frequency.
-CENTRING    = 0.7245
+# The transient at tt and 1.8 V runs near two thirds of the hand eq. (20)
+# figure (sizing report, section 6), because pair compression sets the
+# amplitude and the hand gm runs high. C1 and C2 are centred on that
+# large-signal frequency, with the ratio taken from the extracted transient.
+CENTRING    = 0.695
 
 # unit fingers of the bias mirrors: (model, w, l, current in I0)
 NMOS_UNIT   = ("n", 1.0, 4.0, 1 / 8)
@@ -38,10 +38,15 @@ PMOS_UNIT   = ("p", 1.0, 2.0, 1 / 4)
 # transconductor 2, which share one tail of twice the current. The gm
 # excess comes from C1 over C2, which holds over corners and inversion
 # levels, and halving the loop half also moves tail current to the output
-# half.
-PAIR_FINGER   = (0.42, 2.0)
+# half. Four fingers of 0.84 um a side keep the pairs near moderate
+# inversion, so that the high tuning end needs about 6.4 uA of bias; every
+# Vgs and Vdsat of the mirrors at the high end at 1.62 V follows that current.
+# Pair 1's tail of 18 units against the gm2 tail's 32 (9 and 8 units a side)
+# trims the excess that the mirror lags add, so eps_eq at tt and 1.8 V stays
+# near 0.23 and the pair compression that sets the phase error stays small.
+PAIR_FINGER   = (0.84, 2.0)
 PAIR_FINGERS  = 4
-TAIL1_UNITS   = 17
+TAIL1_UNITS   = 18
 TAIL2_UNITS   = 32
 
 # Fold diode currents at rest, in I0: transconductor 1, the loop half of
@@ -49,8 +54,9 @@ TAIL2_UNITS   = 32
 # The folds of transconductor 2 swing by the pair's peak, near 0.85 I0, and
 # rest at 1.25 I0, so that they keep near a third of their rest at the peak
 # (sizing report, fold currents). Each fold source is rounded up to whole
-# PMOS units over its pair's side current.
-FOLD_REST   = (1.4, 1.25, 1.25)
+# PMOS units over its pair's side current; fold 1's 1.3 I0 keeps its
+# source at 10 units over pair 1's side current of 1.125 I0.
+FOLD_REST   = (1.3, 1.25, 1.25)
 
 # Ib0 covers 1.45 times the expected peak input current, which the transient
 # puts near 85 % of the loop half's share of the gm2 tail. It is 10 PMOS
@@ -63,25 +69,39 @@ IB0_MARGIN  = 1.45
 # path (fold 1, inversion 1, the p input diode and its inversion) are drawn
 # at twice the area of the loop half's, for the phase over mismatch, and the
 # io2 output copies at half the area, for a faster io2 path (sizing report,
-# phase split).
+# phase split). The gm/Id targets, 14 for the NMOS folds and input diodes
+# and 13 for the PMOS inversion diodes, leave each PMOS inversion diode's
+# NMOS feed in saturation at the high tuning end at 1.62 V (sizing report,
+# headroom).
 MIRRORS = {
-    "fold":   ("n", 0.0212, 11.0),
-    "fold2":  ("n", 0.030, 11.0),
-    "inv":    ("p", 0.0212, 10.0),
-    "inv2":   ("p", 0.030, 10.0),
-    "output": ("n", 0.0636, 11.0),
-    "outinv": ("p", 0.0636, 10.0),
-    "input":  ("n", 0.0177, 11.0),
-    "pinv":   ("p", 0.0177, 10.0),
+    "fold":   ("n", 0.0212, 14.0),
+    "fold2":  ("n", 0.030, 14.0),
+    "inv":    ("p", 0.0212, 13.0),
+    "inv2":   ("p", 0.030, 13.0),
+    "output": ("n", 0.0636, 14.0),
+    "outinv": ("p", 0.0636, 13.0),
+    "input":  ("n", 0.0177, 14.0),
+    "pinv":   ("p", 0.0177, 13.0),
 }
 CASCODE     = ("n", 17.0, 0.5)
 
+# io2 is the output half's current through fold 3 and inversion 3, and io1
+# is node 2's charging current. Pair compression at node 2's swing leaves
+# io2 near 0.9 dB under io1 with 1:1 copies, so both x2b copies (the NMOS
+# copy of fold 3 and the PMOS copy of inversion 3) are drawn at 9/8 of their
+# diodes' width, which lifts io2 by 1.0 dB and keeps the two halves' rest
+# currents equal. The diode width is a multiple of 8 grid steps, so that the
+# copy's is exact.
+OUTPUT_GAIN = (9, 8)
+
 # The Vref and cascode-gate diodes are narrow and long, in strong inversion,
-# and were set by the headroom of the op at ss_cold and 1.62 V. Vref holds
-# the gates of both pairs' reference sides, whose tails couple into it, so
-# it carries an nfet_01v8 gate capacitor.
+# and set by the headroom of the op at 1.62 V: Vref by the tails at the low
+# tuning end, the cascode gate by the cascoded copies at the low end and by
+# its PMOS feed mpc at the high end. Vref holds the gates of both pairs'
+# reference sides, whose tails couple into it, so it carries an nfet_01v8
+# gate capacitor.
 VREF_DIODE    = ("n", 0.5, 3.0)
-CASCODE_DIODE = ("n", 0.42, 5.0)
+CASCODE_DIODE = ("n", 0.42, 3.5)
 VREF_DECAP    = ("n", 5.0, 5.0, 24)
 
 # capacitor units of C1 and C2, and the MiM density of the kit's typical card
@@ -109,6 +129,10 @@ WIRING_SHARE = 0.107
 
 GRID        = 0.05
 MIN_W       = 0.42
+
+# A mirror device wider than this is split into equal fingers, so that no
+# diffusion edge lies over 15 um from its strip's tap row (LU.2, LU.3).
+FINGER_MAX  = 14.0
 
 # The hand drain capacitance per um of width (junction and overlap) is an
 # estimate; the operating-point report gives the simulated one.
@@ -294,8 +318,11 @@ def size(fits):
                                ("inv3_diode", "outinv", flow["fold3"]),
                                ("input_diode", "input", flow["ib0"]), ("pinv_diode", "pinv", flow["ib0"])):
         w, l = mirror_geometry(fits, key, current * i0)
-        put(role, MIRRORS[key][0], w, l, 1)
-        put(role.replace("_diode", "_copy"), MIRRORS[key][0], w, l, 1)
+        fingers = math.ceil(w / FINGER_MAX)
+        w = max(snap(w / fingers), MIN_W)
+        put(role, MIRRORS[key][0], w, l, fingers)
+        put(role.replace("_diode", "_copy"), MIRRORS[key][0], w, l, fingers)
+    output_copies(device)
     density = density_for(fits, CASCODE[0], "tt", CASCODE[1])
     put("cascode", CASCODE[0], snap(flow["ib0"] * i0 / (density * 1e-6) * CASCODE[2]), CASCODE[2], 1)
 
@@ -313,6 +340,20 @@ def size(fits):
     sizes["bias"]["ibias_low_ua"] = round(tuning_bias(fits, sizes, F_LOW) * 1e6, 3)
     sizes["bias"]["ibias_high_ua"] = round(tuning_bias(fits, sizes, F_HIGH) * 1e6, 3)
     return sizes
+
+
+def output_copies(device):
+    """The x2b copies at OUTPUT_GAIN of their diodes: fold3_out, the NMOS copy
+    of fold 3, and inv3_copy; fold3_copy, the feed of inversion 3, stays 1:1."""
+    num, den = OUTPUT_GAIN
+    step = den * GRID
+    for diode, copy, feed in (("fold3_diode", "fold3_out", "fold3_copy"), ("inv3_diode", "inv3_copy", None)):
+        entry = device[diode]
+        w = round(max(round(entry["w"] / step), math.ceil(MIN_W / step)) * step, 3)
+        entry["w"] = w
+        if feed:
+            device[feed]["w"] = w
+        device[copy] = {**entry, "w": round(w * num / den, 3)}
 
 
 def mim_capacitance(w, l):
@@ -440,8 +481,8 @@ def loop_sigmas(fits, sizes):
 
     def sigma(role, current):
         entry = table[role]
-        part = Device(fits, entry["model"], "tt", entry["w"], entry["l"], current * I0)
-        return copy_sigma(fits, entry["model"], entry["w"], entry["l"], part.gm_id)
+        part = Device(fits, entry["model"], "tt", entry["w"] * entry["fingers"], entry["l"], current * I0)
+        return copy_sigma(fits, entry["model"], entry["w"], entry["l"], part.gm_id) / math.sqrt(entry["fingers"])
 
     # An x output averages its NMOS half (one fold copy) and its PMOS half
     # (a fold copy, then an inversion copy).
