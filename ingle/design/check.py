@@ -501,7 +501,9 @@ def check(workdir=WORKDIR, sizes_path=sizing.SIZES, fits_path=fit.OUT):
     for key, condition, where in (("headroom", "ss_cold_nominal", "ss_cold, 1.62 V"),
                                   ("headroom_low", "ss_cold_low", "ss_cold, 1.62 V, low end"),
                                   ("headroom_high", "tt_high", "tt, 1.8 V, high end"),
-                                  ("headroom_high_ss", "ss_cold_high", "ss_cold, 1.62 V, high end")):
+                                  ("headroom_high_ss", "ss_cold_high", "ss_cold, 1.62 V, high end"),
+                                  ("headroom_high_tt", "tt_1v62_high", "tt, 1.62 V, high end"),
+                                  ("headroom_high_ff", "ff_hot_1v62_high", "ff_hot, 1.62 V, high end")):
         worst, fine = headroom(loops, fets, condition)
         rows.append({"key": key, "target": f">= {SATURATION_MARGIN} V above vdsat at {where}",
                      "values": dict(worst[:6]), "passed": fine, "hand": None, "note": ""})

@@ -2,6 +2,7 @@
 # report.py: sizing report from the ngspice check results
 # ---------------------------------------------------------------------------
 import argparse
+import fractions
 import json
 import math
 import re
@@ -56,11 +57,13 @@ DESIGN_TEXT = [
     "2 uA per square (gm/Id of {gmid_ss_1} and {gmid_ss_2}). Such a load would leave {drain_low} to "
     "{drain_high} at the pair drains at 1.62 V, against a pair gate near {vref_ss}. The fold holds the pair "
     "drains one nfet_01v8 Vgs above ground instead.",
-    "The three pairs are equal, so gm2 equals gm1 over every corner and inversion level, and the start-up "
-    "excess comes from C1 over C2 ({c1_units} and {c2_units} MiM units of {unit_w} um by {unit_l} um, "
-    "{capacitance_1} and {capacitance_2} at tt). Halving the fingers of the loop half (the start-up fault) "
-    "both halves its W and moves tail current to the output half. The mirrors are sized from a copy sigma "
-    "and a gm/Id target each, with the Pelgrom width fit of section 3.",
+    "The three pairs are equal in size, so gm2 tracks gm1 over every corner and inversion level. The "
+    "start-up excess comes from C1 over C2 ({c1_units} and {c2_units} MiM units of {unit_w} um by {unit_l} um, "
+    "{capacitance_1} and {capacitance_2} at tt) and from the mirror lags, and pair 1's tail of {tail1} units "
+    "against the gm2 tail's {tail2} (a side current of {side1} against {side2} units) trims it. Halving the "
+    "fingers of the loop half (the start-up fault) both halves its W and moves tail current to the output "
+    "half. The mirrors are sized from a copy sigma and a gm/Id target each, with the Pelgrom width fit of "
+    "section 3, and the two x2b copies of the io2 output are drawn at {output_gain} of their diodes' width.",
     "At the nominal ibias of {ibias} the oscillator draws {supply} at tt and {vdd} and runs at {f_tt} in the "
     "transient. The tuning ends of {ibias_low} and {ibias_high} give {f_tt_low} and {f_tt_high} at tt and "
     "1.8 V in the transient.",
@@ -75,35 +78,34 @@ DESIGN_TEXT = [
 # reasons of missed rows, filled from facts()
 MISS_REASONS = {
     "eps_eq_floor": "The floor is 0.04 plus 1.65 times the sigma(eps) of the same condition. At the nominal "
-                    "bias eps_eq runs from {eps_ss} (ss_cold) to {eps_ff} (ff_hot), because the NMOS copies "
-                    "that feed PMOS inversion diodes sit near the edge of saturation at ss_cold and 1.62 V "
-                    "and lose gain, which costs eps_eq there. At the low tuning end the copies enter weak "
-                    "inversion and sigma(eps) rises to {sigma_low}. At the high end at 1.62 V the PMOS "
-                    "inversion diodes need more Vsg than their feeds leave and the loop does not oscillate.",
-    "eps_eq_ceiling": "eps_eq exceeds 0.2 at ff_hot and 1.98 V ({eps_ff} at the nominal bias). At the high "
-                      "tuning end at ff_hot the model and the schematic part ({eps_ff_high} against "
-                      "{eps_ff_high_ac}), because devices leave saturation there.",
+                    "bias eps_eq runs from {eps_ss} (ss_cold) to {eps_ff} (ff_hot) and holds its floor. At the "
+                    "low tuning end the copies enter weak inversion and sigma(eps) rises to {sigma_low}, so the "
+                    "floor is missed there.",
+    "eps_eq_ceiling": "eps_eq exceeds 0.2 at tt and ff_hot at the nominal bias and the high end ({eps_eq_tt} at "
+                      "tt and 1.8 V, {eps_ff} at ff_hot and 1.98 V). At the high tuning end at ff_hot the model "
+                      "gives {eps_ff_high} against {eps_ff_high_ac} from the loop admittance of the schematic.",
     "eps_eq_halved": "At the nominal bias and the low end eps_eq with the loop half halved lies between "
-                     "{half_low} and {half_high}. It misses only at tuning ends where the whole design "
-                     "fails or the model parts from the schematic.",
-    "phase_nominal": "The model phase error stays within 1.1 degrees at the nominal bias and the low end, "
-                     "and leaves the bound at the high end, where the loop does not oscillate at 1.62 V.",
+                     "{half_low} and {half_high}.",
+    "phase_nominal": "The model phase error stays within 1.1 degrees at the nominal bias and the low end.",
+    "phase_transient": "The 1.5 degree target of the sizing is tighter than the specification's 3 degrees, which "
+                       "the transient meets at every corner.",
     "allpass_phase": "The phase at the pole gm1 / C1t saturates near {allpass_best} as C1 grows, because it "
                      "is set by the gains of x1a, x1c and the p path (0.93 to 0.99 of unity) and not by "
                      "their lags. A copy gain g moves the phase by about the difference of atan(g) from 45 "
                      "degrees.",
-    "copy_sigma": "The PMOS inversion copies of transconductor 1 and the loop half of transconductor 2 land "
-                  "at 3.0 % because their gm/Id at the operating point exceeds the target.",
+    "copy_sigma": "The copy lands over 3 % because its gm/Id at the operating point exceeds the sizing's target "
+                  "at tt.",
     "copy_length": "The PMOS copies at nodes 1, 2 and io1 are neither 2 um long nor cascoded, because a longer "
                    "PMOS diode raises the Vsg that its NMOS feed must leave at ss_cold and 1.62 V. G1 and G2 "
                    "reach {g1_ff} and {g2_ff} at ff_hot and 1.62 V, under the 0.5 uS that the rule protects.",
-    "headroom_low": "At the low tuning end the Vgs of the Vref diode falls faster than that of pair 1, and the "
-                    "tail 1 device keeps {tail_low} above vdsat.",
+    "headroom_low": "At the low tuning end the Vgs of the cascode-gate diode falls with the bias, and the "
+                    "cascoded NMOS copies of the n input keep {cascode_low} above vdsat; the Vref diode leaves "
+                    "the tail 1 device {tail_low}.",
     "headroom_high": "The cascode-gate diode is narrow, so its Vgs rises with the square root of the bias and "
                      "leaves its PMOS feed (mpc) {mpc_high} from vdsat at the high end. The loop still "
                      "oscillates there (model eps_eq {eps_tt_high}).",
-    "headroom_high_ss": "At the high end at 1.62 V the PMOS inversion diodes need more Vsg than their NMOS "
-                        "feeds leave. The tuning range is specified at tt and 1.8 V only.",
+    "headroom_high_ss": "At the high end at 1.62 V the PMOS inversion diodes need the most Vsg, and their NMOS "
+                        "feeds and the cascode-gate feed mpc the most headroom.",
 }
 
 PREFIXES = {9: "G", 6: "M", 3: "k", 0: "", -3: "m", -6: "u", -9: "n", -12: "p", -15: "f"}
@@ -199,6 +201,9 @@ TARGETS = {
     "headroom_low":   ("Saturation margin, ss_cold, low end", "low", lambda value: engineering(value, "V")),
     "headroom_high":  ("Saturation margin, tt, high end", "low", lambda value: engineering(value, "V")),
     "headroom_high_ss": ("Saturation margin, ss_cold, high end", "low", lambda value: engineering(value, "V")),
+    "headroom_high_tt": ("Saturation margin, tt, 1.62 V, high end", "low", lambda value: engineering(value, "V")),
+    "headroom_high_ff": ("Saturation margin, ff_hot, 1.62 V, high end", "low",
+                         lambda value: engineering(value, "V")),
 }
 
 # hand figures by row
@@ -278,7 +283,12 @@ def facts(results, fits=None):
            "g1_ff": siemens(loops["ff_hot_1v62_nominal"]["g1"]), "g2_ff": siemens(loops["ff_hot_1v62_nominal"]["g2"]),
            "tail_low": engineering(rows["headroom_low"]["values"].get("mt1_0", float("nan")), "V"),
            "mpc_high": engineering(rows["headroom_high"]["values"].get("mpc_0", float("nan")), "V"),
-           "eps_tt_high": significant(model_figure("tt_high", "eps_eq"))}
+           "eps_tt_high": significant(model_figure("tt_high", "eps_eq")),
+           "cascode_low": engineering(rows["headroom_low"]["values"].get("mz1_n_0", float("nan")), "V"),
+           "tail1": sizes["device"]["tail1"]["fingers"], "tail2": sizes["device"]["tail2"]["fingers"],
+           "side1": f"{sizes['device']['tail1']['fingers'] / 2:g}",
+           "side2": f"{sizes['device']['tail2']['fingers'] / 4:g}",
+           "output_gain": output_gain(sizes)}
     if fits is not None:
         vsg = {density: fit.figure(fits, "p", "ss_cold", "vgs", density) for density in (1, 2)}
         for density, value in vsg.items():
@@ -287,6 +297,13 @@ def facts(results, fits=None):
         out["drain_low"] = volts(1.62 - vsg[2])
         out["drain_high"] = volts(1.62 - vsg[1])
     return out
+
+
+def output_gain(sizes):
+    """The x2b copies' width over their diodes', as a fraction."""
+    device = sizes["device"]
+    ratio = fractions.Fraction(device["fold3_out"]["w"] / device["fold3_diode"]["w"]).limit_denominator(16)
+    return f"{ratio.numerator}/{ratio.denominator}"
 
 
 def design(results, fits):
