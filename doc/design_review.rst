@@ -539,7 +539,8 @@ table.
 
 The fourth round of the design review took the oscillator as drawn,
 extracted and judged at commit 2bd63e9, and brought the findings R22 to R29
-(Design review of the architecture, fourth round). For it the benches of the
+(Design review of the architecture, fourth round); R30 came from a later
+fault report. For it the benches of the
 project were run through signoff on further corners, crossings and mismatch
 samples, beside a DC sweep of the fold currents and an all-pass .ac deck on
 the extracted DO-CDTA with C1 of 13 to 256 units. The 300-sample start-up
@@ -728,6 +729,12 @@ table.
        shrinks the unit (tests/test_wiring_share.py). The part apart and the
        expected offset of silicon come with the datasheet of the hand-over
        views.
+   * - R30
+     - At 1.62 V the oscillator did not start at the top of its bias
+       range: PMOS inversion diodes starved their feeds.
+     - High
+     - Wider pairs and mirrors lower the top bias and each Vsg.
+     - tune_start_high; make mc; make crossings.
 
 6. Mirror delay study
 =====================

@@ -77,8 +77,14 @@ def results():
             row("sigma_eps", "informative", {"tt_nominal": 0.07}, True),
             row("headroom", ">= 0.05 V above vdsat at ss_cold, 1.62 V", {"mt1_0": 0.053}, True),
             row("headroom_low", ">= 0.05 V above vdsat at ss_cold, 1.62 V, low end", {"mt1_0": 0.031}, False),
-            row("headroom_high", ">= 0.05 V above vdsat at tt, 1.8 V, high end", {"mpc_0": 0.004}, False)]
+            row("headroom_high", ">= 0.05 V above vdsat at tt, 1.8 V, high end", {"mpc_0": 0.004}, False),
+            row("headroom_high_ff", ">= 0.05 V above vdsat at ff_hot, 1.62 V, high end", {"mpc_0": -0.006},
+                False)]
     device = {"pair1": {"model": "n", "w": 0.42, "l": 2.0, "fingers": 4},
+              "tail1": {"model": "n", "w": 1.0, "l": 4.0, "fingers": 18},
+              "tail2": {"model": "n", "w": 1.0, "l": 4.0, "fingers": 32},
+              "fold3_diode": {"model": "n", "w": 1.6, "l": 1.2, "fingers": 1},
+              "fold3_out": {"model": "n", "w": 1.8, "l": 1.2, "fingers": 1},
               "vref_decap": {"model": "n", "w": 5.0, "l": 5.0, "fingers": 24}}
     agreement = [{"kind": "pole pair eps_eq", "condition": "tt_nominal", "model": 0.152, "schematic": 0.160,
                   "bound": "0.03", "share": 0.27, "agrees": True}]
@@ -133,7 +139,7 @@ def test_render_holds_verdicts(tmp_path):
     assert cells(text, "Supply current")[-1] == "met"
     assert cells(text, "Sigma of one loop copy") == ["1.5 to 3 %", "3.90 %", "4.60 %", "x1a_nmos", "miss"]
     assert "*Sigma of one loop copy* misses at 4.60 % (x1a_nmos)." in text
-    assert "tail 1 device keeps 31.0 mV above vdsat" in text
+    assert "leaves the tail 1 device 31.0 mV" in text
     assert "13. Sizes" in text
     assert cells(text, "tt_nominal")[:3] == ["1.18 MHz", "+0.150", "+0.160"]
 

@@ -106,6 +106,9 @@ MISS_REASONS = {
                      "oscillates there (model eps_eq {eps_tt_high}).",
     "headroom_high_ss": "At the high end at 1.62 V the PMOS inversion diodes need the most Vsg, and their NMOS "
                         "feeds and the cascode-gate feed mpc the most headroom.",
+    "headroom_high_ff": "The cascode-gate diode's Vgs rises with the square root of the bias, and at ff_hot it "
+                        "leaves its PMOS feed mpc {mpc_ff} from vdsat at the high end; the cascodes keep their "
+                        "margins and the loop oscillates there (model eps_eq {eps_ff_1v62_high}).",
 }
 
 PREFIXES = {9: "G", 6: "M", 3: "k", 0: "", -3: "m", -6: "u", -9: "n", -12: "p", -15: "f"}
@@ -284,6 +287,8 @@ def facts(results, fits=None):
            "tail_low": engineering(rows["headroom_low"]["values"].get("mt1_0", float("nan")), "V"),
            "mpc_high": engineering(rows["headroom_high"]["values"].get("mpc_0", float("nan")), "V"),
            "eps_tt_high": significant(model_figure("tt_high", "eps_eq")),
+           "mpc_ff": engineering(rows["headroom_high_ff"]["values"].get("mpc_0", float("nan")), "V"),
+           "eps_ff_1v62_high": significant(model_figure("ff_hot_1v62_high", "eps_eq")),
            "cascode_low": engineering(rows["headroom_low"]["values"].get("mz1_n_0", float("nan")), "V"),
            "tail1": sizes["device"]["tail1"]["fingers"], "tail2": sizes["device"]["tail2"]["fingers"],
            "side1": f"{sizes['device']['tail1']['fingers'] / 2:g}",
