@@ -11,7 +11,7 @@ primitive library. The generator reads the finger sizes and counts of
 design/do_cdta.toml and holds its own table of drains, gates and sources,
 written apart from the schematic template, so that LVS compares two
 descriptions. ``make layouts`` writes build/gds/do_cdta.gds. The figures of
-sections 1 to 4 were made at commit 805fdcd, and each names its command.
+sections 1 to 4 were made at commit e223703, and each names its command.
 
 1. Floorplan
 ============
@@ -31,23 +31,24 @@ come first.
      - Ring
    * - PMOS inversion mirrors (pi1a, pi1b, pi2b, pi3b, pp)
      - 1
-     - 13 one-finger devices
+     - 17 fingers (the four devices of pp in two fingers each, the other
+       nine devices in one)
      - N-well ring, shared
    * - PMOS reference, fold and input sources (pb gate)
      - 4
-     - 86 fingers of 1 um by 2 um
+     - 88 fingers of 1 um by 2 um
      - N-well ring, shared
    * - NMOS cascodes (nc gate)
      - 1
-     - 7 fingers of 2.7 um by 0.5 um
+     - 7 fingers of 2.45 um by 0.5 um
      - none
    * - Pair 1 (m1a, m1b)
      - 1
-     - 8 fingers of 0.42 um by 2 um
+     - 8 fingers of 0.84 um by 2 um
      - P-substrate ring of its own
    * - Quad of transconductor 2 (m2a, m2b, m3a, m3b)
      - 1
-     - 16 fingers of 0.42 um by 2 um
+     - 16 fingers of 0.84 um by 2 um
      - P-substrate ring of its own
    * - NMOS fold, inversion and input mirrors, Vref and cascode diodes
      - 2
@@ -59,14 +60,15 @@ come first.
      - none
    * - NMOS bias and tails (ibias gate)
      - 4
-     - 64 fingers of 1 um by 4 um
+     - 66 fingers of 1 um by 4 um
      - none
 
 The blocks are placed 1 um apart, measured between their drawn shapes. The
 PMOS strips share one N-well ring, whose well covers all of them. The
-outline is 81.325 um by 128.815 um and its area is 10476 um2 (signoff
-figure do_cdta.area_um2 of the run in section 4). The cell holds the 241
-devices of the schematic and 49 dummies.
+outline is 90.165 um by 141.805 um (the bounding box of the do_cdta.gds
+that ``make layouts`` writes at commit e223703), and its area is 12786 um2
+(signoff figure do_cdta.area_um2 of the run in section 4). The cell holds
+the 249 devices of the schematic and 57 dummies.
 
 2. Routing
 ==========
@@ -116,14 +118,14 @@ the following table.
 
    * - Group
      - Primitive and pattern
-   * - NMOS bias and tails (ibias 8, pb 8, t1 16, t2 32 fingers)
-     - multi-output mirror array (mirror.centroid) on 4 strips of 8 units,
-       two fingers around each drain. The units are placed with point
-       symmetry, so every output shares the array's centroid.
+   * - NMOS bias and tails (ibias 8, pb 8, t1 18, t2 32 fingers)
+     - multi-output mirror array (mirror.centroid) on 4 strips of 9 unit
+       places, two fingers around each drain, three places left as dummy
+       units on the rail. The units are placed with point symmetry.
    * - PMOS reference, fold and input sources
-     - one common-centroid strip per matched set: n and p (11 fingers each),
-       fa1 and fb1 (10 each), fa2, pb, vref and fb2 (8, 4, 4, 8), fa3, nc and
-       fb3 (8, 4, 8). Each fold node therefore runs on one strip only.
+     - one common-centroid strip per matched set: n and p (10 fingers each),
+       fa1 and fb1 (10 each), fa2, pb, vref and fb2 (9, 4, 4, 9), fa3, nc and
+       fb3 (9, 4, 9). Each fold node therefore runs on one strip only.
    * - Pair 1
      - common-centroid pair (diffpair pattern of 4 fingers a side), end
        dummies shorted to the tail t1, five tracks above
@@ -132,8 +134,15 @@ the following table.
        diffusion over the tail t2, shared end dummies shorted to the tail,
        gate tracks z2 and vref below the diffusion (design review R18)
    * - NMOS and PMOS one-finger mirrors
-     - mirror.singles: two devices to a diffusion with a DUMMY on the rail
-       between their sources and each drain at an end of the diffusion
+     - mirror.singles: two fingers to a diffusion with a DUMMY on the rail
+       between their sources and each drain at an end of the diffusion.
+       The fingers of a gate net are paired in order, and a finger left over
+       has a diffusion of its own with the DUMMY at its source. The two
+       fingers of each device of pp therefore share one diffusion. The x2b
+       copy (4.5 um against 4.0 um of the pi3b diode) and the c2b copy
+       (1.8 um against 1.6 um of the fa3 diode) are 9/8 of their diodes,
+       and each is drawn as a group of its own on the diode's gate net,
+       because a group holds one device size.
    * - Cascodes
      - cascode.segments: one diffusion per cascode with a dummy shorted to
        its inner source node and the drain at the end of the diffusion
@@ -146,23 +155,27 @@ lines. A shorted dummy adds its gate capacitance to its net, so shorted
 dummies sit only on the tails t1 and t2 and on the inner nodes of the
 cascodes, and no dummy loads node 1, node 2, an output or a diode node. The
 cost is a drain at the end of a diffusion in the one-finger mirrors, the
-cascodes and at the single fingers of n and p. Three places fall short of
-an exact common centroid. The fold sources fa1 and fb1 have five units
+cascodes and at the single fingers of fa2, fb2, fa3 and fb3. Four places
+fall short of an exact common centroid. The tail t1 has nine units in the
+NMOS bias array, and its odd unit takes a middle place of the second strip
+opposite a dummy unit, so that its centroid lies an eighteenth of a row
+pitch below the array's (ibias, pb and t2 share the array's centroid). The
+input sources n and p and the fold sources fa1 and fb1 have five units
 each, so each has one unit at one of the two middle places of its strip,
-and their centroids lie a fifth of a unit pitch either side of the middle.
-The input sources n and p have 11 fingers each, so each has one finger at
-an end of its strip (n on the left, p on the right) in place of the end
-dummy. The one-finger mirrors cannot share a centroid, and each of their
-devices has the same neighbours (a diffusion end at its drain and a DUMMY
-at its source).
+and their centroids lie a tenth of a unit pitch either side of the middle.
+The fold sources fa2, fb2, fa3 and fb3 have 9 fingers each, so each has
+one finger at an end of its strip (fa2 and fa3 on the left, fb2 and fb3 on
+the right) in place of the end dummy. The one-finger mirrors cannot share a
+centroid, and each of their fingers has the same neighbours (a diffusion
+end at its drain and a DUMMY at its source).
 
 4. Sign-off and ring check
 ==========================
 
-``signoff run signoff/qosc.toml --only drc,lvs,pex`` at commit 805fdcd
-passed do_cdta in drc (KLayout deck and Magic), in lvs (241 devices and 13
-ports match) and in pex (1115 fF of wiring). The oscillator's top cell was
-not drawn at that commit, and section 6 describes it.
+``signoff run signoff/qosc.toml --only drc,lvs,pex -v`` at commit e223703
+passed do_cdta in drc (KLayout deck and Magic, no violation), in lvs (249
+devices and 13 ports match) and in pex (1286 fF of wiring). The same run
+judged the oscillator's top cell (section 6.4).
 
 ``make check-rings`` at the same commit judged the DO-CDTA's two ringed
 pairs, whose boxes the generator prints (``python -m ingle.cells.do_cdta
@@ -183,9 +196,12 @@ pairs, whose boxes the generator prints (``python -m ingle.cells.do_cdta
 
 The [[fault]] ring_deleted of signoff/qosc.toml (tests/faults/
 quad_ring_deleted.patch) removes the quad's ring and keeps pair 1's ring and
-the N-well ring. In ``bash .ci/run`` on a clean clone at commit 16d1468, which
-ran ``signoff run signoff/qosc.toml`` whole, ``make check-rings`` then
-printed "rings: FAIL" in the patched copy, which signoff counted as caught. tests/test_do_cdta.py builds the same patched
+the N-well ring. The patch was applied to a copy of commit e223703, rebuilt
+with ``make layouts`` and judged with ``make check-rings``, which passed
+pair 1 as above and printed "rings: FAIL" with no tap ring around the quad.
+signoff counts that line as the fault caught, as it did in ``bash .ci/run``
+at commit 16d1468, on an earlier layout, which ran ``signoff run
+signoff/qosc.toml`` whole. tests/test_do_cdta.py builds the same patched
 copy and expects the quad to have no tap ring while pair 1 still passes.
 
 5. Extracted node capacitances
