@@ -213,10 +213,9 @@ copy and expects the quad to have no tap ring while pair 1 still passes.
 The extraction of the DO-CDTA layout gives each net its wiring capacitors
 (to vss, to vdd and to the other nets) and each device its drain and source
 area and perimeter. All figures of this section were made by ``make
-layout-caps`` at commit 805fdcd, which runs ``signoff extract
+layout-caps`` at commit e223703, which runs ``signoff extract
 signoff/qosc.toml do_cdta`` and then ``python -m ingle.design.wiring
-build/extracted/do_cdta.spice``. The layout of that commit holds the library
-quad and decap primitives and the dummies described in section 3.
+build/extracted/do_cdta.spice``, on the layout of sections 1 to 3.
 
 Nets are named as in the oscillator. Node 1 is z1, node 2 joins z2 and x1b, n
 joins x1a and p joins x2a, because the oscillator ties those ports together.
@@ -258,219 +257,220 @@ table (capacitances in fF, areas in um2, perimeters in um).
      - Added
    * - node1
      - z1
-     - 3.35
-     - 2.83
-     - 18.81
-     - fa1 (5.34)
-     - 4.60
-     - 23.6
+     - 4.12
+     - 5.13
+     - 23.07
+     - fa1 (5.45)
+     - 10.14
+     - 50.8
      - 0.00
-     - 4.56
-     - 13.18
-     - 224 %
+     - 9.71
+     - 25.28
+     - 166 %
    * - node2
      - z2, x1b
-     - 7.04
-     - 4.86
-     - 31.64
-     - io1 (5.79)
-     - 7.85
-     - 40.8
+     - 7.82
+     - 8.78
+     - 32.93
+     - node1 (4.98)
+     - 16.80
+     - 84.2
      - 0.00
-     - 7.88
-     - 25.76
-     - 200 %
+     - 16.14
+     - 48.90
+     - 134 %
    * - fa1
      - fa1
-     - 4.60
-     - 1.96
-     - 20.55
-     - pb (7.82)
-     - 3.25
-     - 22.2
+     - 6.12
+     - 1.85
+     - 24.21
+     - pb (7.74)
+     - 4.44
+     - 27.9
      - 0.00
-     - 3.63
-     - 73.72
-     - 42 %
+     - 5.04
+     - 173.21
+     - 21 %
    * - fa2
      - fa2
-     - 3.99
-     - 1.80
-     - 29.87
-     - pb (9.15)
-     - 2.73
-     - 18.9
+     - 4.75
+     - 2.31
+     - 28.77
+     - pb (9.69)
+     - 3.96
+     - 25.6
      - 0.00
-     - 3.07
-     - 53.60
-     - 72 %
+     - 4.47
+     - 65.67
+     - 61 %
    * - fa3
      - fa3
-     - 3.89
-     - 1.66
-     - 24.68
-     - fb3 (7.07)
-     - 2.54
-     - 18.0
+     - 4.89
+     - 2.06
+     - 23.41
+     - n (4.52)
+     - 3.48
+     - 23.3
      - 0.00
-     - 2.85
-     - 29.71
-     - 111 %
+     - 3.89
+     - 23.43
+     - 146 %
    * - fb1
      - fb1
-     - 5.41
-     - 2.16
-     - 22.33
-     - pb (5.81)
-     - 3.25
-     - 22.2
+     - 7.45
+     - 2.18
+     - 24.97
+     - pb (5.96)
+     - 4.44
+     - 27.9
      - 0.00
-     - 3.63
-     - 98.65
-     - 34 %
+     - 5.04
+     - 234.68
+     - 17 %
    * - fb2
      - fb2
-     - 4.79
-     - 1.71
-     - 27.63
-     - vref (7.60)
-     - 2.73
-     - 18.9
+     - 5.33
+     - 2.34
+     - 27.75
+     - pb (12.50)
+     - 3.96
+     - 25.6
      - 0.00
-     - 3.07
-     - 53.77
-     - 69 %
+     - 4.47
+     - 65.79
+     - 61 %
    * - fb3
      - fb3
-     - 6.49
-     - 1.28
-     - 21.14
-     - fa3 (7.07)
-     - 2.54
-     - 18.0
+     - 6.65
+     - 1.77
+     - 24.16
+     - pb (6.91)
+     - 3.48
+     - 23.3
      - 0.00
-     - 2.85
-     - 29.57
-     - 107 %
+     - 3.89
+     - 21.88
+     - 167 %
    * - n
      - n, x1a
-     - 6.93
-     - 5.36
-     - 37.62
-     - pb (9.37)
-     - 6.57
-     - 38.9
+     - 8.64
+     - 4.68
+     - 48.81
+     - pb (8.28)
+     - 10.39
+     - 56.2
      - 0.00
-     - 6.91
-     - 122.21
-     - 46 %
+     - 10.42
+     - 312.53
+     - 23 %
    * - p
      - p, x2a
-     - 6.91
-     - 6.24
-     - 35.60
-     - pp (8.39)
-     - 6.13
-     - 36.8
+     - 10.56
+     - 8.30
+     - 24.62
+     - pb (7.04)
+     - 9.55
+     - 52.2
      - 0.00
-     - 6.50
-     - 60.96
-     - 91 %
+     - 9.99
+     - 149.41
+     - 36 %
    * - pi1a
      - pi1a
-     - 1.93
-     - 5.76
-     - 11.38
-     - io1 (4.68)
-     - 2.92
-     - 15.6
+     - 1.36
+     - 8.41
+     - 18.63
+     - n (7.85)
+     - 7.27
+     - 36.3
      - 0.00
-     - 2.91
-     - 142.76
-     - 15 %
+     - 7.00
+     - 462.19
+     - 8 %
    * - pi1b
      - pi1b
-     - 0.80
-     - 4.54
-     - 14.08
-     - fb1 (5.45)
-     - 2.92
-     - 15.6
+     - 0.98
+     - 6.74
+     - 16.09
+     - nc (4.52)
+     - 7.27
+     - 36.3
      - 0.00
-     - 2.91
-     - 95.67
-     - 23 %
+     - 7.00
+     - 309.94
+     - 10 %
    * - pi2b
      - pi2b
-     - 3.88
-     - 5.56
-     - 7.52
-     - p (2.36)
-     - 2.42
-     - 13.2
+     - 4.28
+     - 6.25
+     - 8.39
+     - p (2.51)
+     - 4.93
+     - 25.2
      - 0.00
-     - 2.43
-     - 94.16
-     - 21 %
+     - 4.80
+     - 154.52
+     - 15 %
    * - pi3b
      - pi3b
-     - 7.18
-     - 3.61
-     - 6.17
-     - p (2.55)
-     - 1.64
-     - 9.5
+     - 3.58
+     - 4.44
+     - 12.15
+     - p (3.79)
+     - 2.35
+     - 12.9
      - 0.00
-     - 1.69
-     - 42.01
-     - 44 %
+     - 2.38
+     - 35.50
+     - 64 %
    * - pp
      - pp
-     - 2.95
-     - 6.50
-     - 21.64
-     - p (8.39)
-     - 4.66
-     - 23.9
+     - 6.01
+     - 17.11
+     - 17.49
+     - node1 (4.96)
+     - 11.63
+     - 57.9
      - 0.00
-     - 4.56
-     - 276.52
-     - 13 %
+     - 11.18
+     - 876.92
+     - 6 %
    * - cn
      - cn
-     - 2.46
+     - 3.96
      - 0.00
-     - 7.24
-     - pi1a (2.74)
-     - 6.36
-     - 34.9
-     - 1.35
-     - 8.71
+     - 8.45
+     - pi1a (3.32)
+     - 8.64
+     - 45.8
+     - 1.23
+     - 12.11
      -
      -
 
-Node 1 and node 2 couple by 3.20 fF, all of it between z1 and z2 (x1b has
-no capacitor to z1). Each node has a larger neighbour than the other node,
-fa1 (5.34 fF) for node 1 and io1 (5.79 fF) for node 2. Their wiring of
-25.0 fF and 43.5 fF is 0.8 % of C1 and 1.5 % of C2 (3.09 pF and 2.85 pF at
-tt, Sizing report, section 1). The large added share of those two rows is
-taken over the small capacitance of the DO-CDTA and not over the node. The
-diode nodes carry 17 fF (pi2b and pi3b) to 50 fF (n) of wiring, within the
-10 to 50 fF that finding R16 of the design review assumed. With the
-junctions their capacitance grows by 13 % (pp) to 111 % (fa3), which lowers
-their poles by 11 % to 53 %. fa3 and fb3 more than double.
+Node 1 and node 2 couple by 4.98 fF, all of it between z1 and z2 (x1b has
+no capacitor to z1). That coupling is the largest neighbour of node 2, while
+node 1 has a larger one in fa1 (5.45 fF). Their wiring of 32.3 fF and
+49.5 fF is 0.9 % of C1 and 1.5 % of C2 (3468.5 fF and 3201.7 fF of MiM,
+section 6.5). The large added share of those two rows is taken over the
+small capacitance of the DO-CDTA and not over the node. The diode nodes
+carry 18.9 fF (pi2b) to 62.1 fF (n) of wiring. All but n lie within the 10
+to 50 fF that finding R16 of the design review assumed, and n exceeds it,
+with 48.8 fF to other nets (8.3 fF of it to pb). With the junctions their
+capacitance grows by 6 % (pp) to 167 % (fb3), which lowers their poles by
+6 % to 63 %. fa3 and fb3 more than double.
 
-The extracted netlist of the same run holds 290 devices, and 49 of them are
-dummies whose drain, gate and source sit on one net. Of the dummies, 38 lie
-wholly on a rail (25 on vss and 13 on vdd) and load no signal net. The other
+The extracted netlist of the same run holds 306 devices, and 57 of them are
+dummies whose drain, gate and source sit on one net. Of the dummies, 46 lie
+wholly on a rail (32 on vss and 14 on vdd) and load no signal net. The other
 11 are the shorted dummies of section 3, one on the inner source node of each
-of the seven cascodes (cn, c1b, c1c, c2b, cz1, cz2 and cz3, 1.35 um2 of gate
+of the seven cascodes (cn, c1b, c1c, c2b, cz1, cz2 and cz3, 1.23 um2 of gate
 each) and two on each tail (t1 and t2, 1.68 um2 of gate each). Node 1,
 node 2 and the diode nodes carry no dummy gate, and cn is the only net of
 the table with one. No column gives the dummies' capacitance, because the
 loop model has no operating point of the dummies. The dummies netlist of the
 next section adds the 11 shorted dummies. Against the junctions netlist it
-raises eps_eq by about 0.0001 (loop admittance and all poles) and lowers the
+raises eps_eq by about 0.0002 (loop admittance and all poles) and lowers the
 frequency by less than 0.01 % at every condition.
 
 5.2 Loop model with the extracted wiring
@@ -485,7 +485,7 @@ schematic
     section 5.
 
 wiring
-    The schematic with the 514 extracted wiring capacitors added inside the
+    The schematic with the 490 extracted wiring capacitors added inside the
     do_cdta subcircuit.
 
 junctions
@@ -516,9 +516,9 @@ The figures take the extraction as follows.
   frequency instead of the model frequency.
 - The mirror transfer shapes are those fitted on the schematic at tt, and they
   were not refitted with the wiring.
-- sigma(eps), the halved gm2 pair, the tuning ends and the all-pass phase were
-  not rerun. The MiM array and the wiring of the oscillator's top cell are not
-  drawn yet, and C1 and C2 carry no wiring here.
+- sigma(eps), the halved gm2 pair, the tuning ends and the all-pass phase are
+  not run. C1 and C2 are the bare MiM units (13 and 12 of 11.4 um) and carry
+  none of the wiring of the oscillator's top cell (section 6.5).
 
 The pole pair and the phase error (io1 - io2 phase minus 90 degrees) of each
 netlist are listed in the following table (frequencies in MHz, phases in
@@ -538,221 +538,223 @@ degrees).
      - Phase error, .ac
    * - tt_nominal
      - schematic
-     - 1.1848
-     - 1.1690
-     - +0.1522
-     - +0.1614
-     - +0.1604
-     - +0.693
-     - +0.471
+     - 1.3884
+     - 1.3712
+     - +0.2314
+     - +0.2425
+     - +0.2412
+     - +0.585
+     - +0.447
    * - tt_nominal
      - wiring
-     - 1.1621
-     - 1.1412
-     - +0.1735
-     - +0.1909
-     - +0.1896
-     - +1.463
-     - +1.292
+     - 1.3633
+     - 1.3412
+     - +0.2499
+     - +0.2621
+     - +0.2605
+     - +1.256
+     - +1.107
    * - tt_nominal
      - junctions
-     - 1.1588
-     - 1.1379
-     - +0.1756
-     - +0.1931
-     - +0.1918
-     - +1.531
-     - +1.388
+     - 1.3565
+     - 1.3345
+     - +0.2522
+     - +0.2646
+     - +0.2630
+     - +1.327
+     - +1.200
    * - tt_nominal
      - dummies
      -
-     - 1.1379
+     - 1.3345
      -
-     - +0.1932
-     - +0.1919
+     - +0.2648
+     - +0.2632
      -
-     - +1.368
+     - +1.189
    * - tt_1v62_nominal
      - schematic
-     - 1.1656
-     - 1.1497
-     - +0.1322
-     - +0.1416
-     - +0.1406
-     - +0.507
-     - +0.283
-   * - tt_1v62_nominal
-     - wiring
-     - 1.1436
-     - 1.1229
-     - +0.1534
-     - +0.1711
-     - +0.1699
-     - +1.272
-     - +1.096
-   * - tt_1v62_nominal
-     - junctions
-     - 1.1404
-     - 1.1197
-     - +0.1556
-     - +0.1733
-     - +0.1721
-     - +1.340
-     - +1.193
-   * - tt_1v62_nominal
-     - dummies
-     -
-     - 1.1197
-     -
-     - +0.1734
-     - +0.1722
-     -
-     - +1.171
-   * - ss_cold_nominal
-     - schematic
-     - 1.0865
-     - 1.0719
-     - +0.0994
-     - +0.1102
-     - +0.1102
+     - 1.3718
+     - 1.3547
+     - +0.2159
+     - +0.2274
+     - +0.2261
+     - +0.469
      - +0.325
-     - +0.159
-   * - ss_cold_nominal
+   * - tt_1v62_nominal
      - wiring
-     - 1.0694
-     - 1.0507
-     - +0.1169
-     - +0.1349
-     - +0.1351
-     - +0.961
-     - +0.825
-   * - ss_cold_nominal
+     - 1.3472
+     - 1.3254
+     - +0.2345
+     - +0.2472
+     - +0.2456
+     - +1.137
+     - +0.977
+   * - tt_1v62_nominal
      - junctions
-     - 1.0667
-     - 1.0480
-     - +0.1187
-     - +0.1369
-     - +0.1370
-     - +1.021
-     - +0.912
-   * - ss_cold_nominal
+     - 1.3404
+     - 1.3186
+     - +0.2368
+     - +0.2497
+     - +0.2482
+     - +1.208
+     - +1.070
+   * - tt_1v62_nominal
      - dummies
      -
-     - 1.0480
+     - 1.3185
      -
-     - +0.1370
-     - +0.1371
+     - +0.2499
+     - +0.2484
      -
-     - +0.898
-   * - ff_hot_nominal
+     - +1.058
+   * - ss_cold_nominal
      - schematic
-     - 1.2330
-     - 1.2161
-     - +0.1911
-     - +0.1986
-     - +0.1972
-     - +0.960
-     - +0.701
-   * - ff_hot_nominal
+     - 1.3508
+     - 1.3337
+     - +0.1724
+     - +0.1848
+     - +0.1839
+     - +0.369
+     - +0.239
+   * - ss_cold_nominal
      - wiring
-     - 1.2046
-     - 1.1819
-     - +0.2161
-     - +0.2327
-     - +0.2308
-     - +1.859
-     - +1.683
-   * - ff_hot_nominal
+     - 1.3303
+     - 1.3088
+     - +0.1887
+     - +0.2024
+     - +0.2013
+     - +0.944
+     - +0.782
+   * - ss_cold_nominal
      - junctions
-     - 1.2011
-     - 1.1784
-     - +0.2183
-     - +0.2350
-     - +0.2331
-     - +1.930
-     - +1.784
-   * - ff_hot_nominal
-     - dummies
-     -
-     - 1.1783
-     -
-     - +0.2351
-     - +0.2332
-     -
-     - +1.757
-   * - ff_hot_1v62_nominal
-     - schematic
-     - 1.2056
-     - 1.1887
-     - +0.1622
-     - +0.1701
-     - +0.1686
-     - +0.626
-     - +0.353
-   * - ff_hot_1v62_nominal
-     - wiring
-     - 1.1784
-     - 1.1561
-     - +0.1874
-     - +0.2045
-     - +0.2026
-     - +1.519
-     - +1.324
-   * - ff_hot_1v62_nominal
-     - junctions
-     - 1.1748
-     - 1.1525
-     - +0.1897
-     - +0.2069
+     - 1.3243
+     - 1.3028
+     - +0.1909
      - +0.2049
-     - +1.592
-     - +1.427
+     - +0.2038
+     - +1.007
+     - +0.868
+   * - ss_cold_nominal
+     - dummies
+     -
+     - 1.3028
+     -
+     - +0.2050
+     - +0.2040
+     -
+     - +0.861
+   * - ff_hot_nominal
+     - schematic
+     - 1.3843
+     - 1.3670
+     - +0.2791
+     - +0.2890
+     - +0.2878
+     - +0.762
+     - +0.632
+   * - ff_hot_nominal
+     - wiring
+     - 1.3545
+     - 1.3321
+     - +0.3002
+     - +0.3108
+     - +0.3092
+     - +1.536
+     - +1.425
+   * - ff_hot_nominal
+     - junctions
+     - 1.3474
+     - 1.3251
+     - +0.3025
+     - +0.3134
+     - +0.3118
+     - +1.611
+     - +1.521
+   * - ff_hot_nominal
+     - dummies
+     -
+     - 1.3250
+     -
+     - +0.3136
+     - +0.3120
+     -
+     - +1.506
+   * - ff_hot_1v62_nominal
+     - schematic
+     - 1.3604
+     - 1.3432
+     - +0.2563
+     - +0.2669
+     - +0.2657
+     - +0.547
+     - +0.396
+   * - ff_hot_1v62_nominal
+     - wiring
+     - 1.3315
+     - 1.3094
+     - +0.2777
+     - +0.2892
+     - +0.2876
+     - +1.317
+     - +1.174
+   * - ff_hot_1v62_nominal
+     - junctions
+     - 1.3243
+     - 1.3022
+     - +0.2801
+     - +0.2918
+     - +0.2902
+     - +1.392
+     - +1.271
    * - ff_hot_1v62_nominal
      - dummies
      -
-     - 1.1524
+     - 1.3022
      -
-     - +0.2070
-     - +0.2051
+     - +0.2920
+     - +0.2904
      -
-     - +1.395
+     - +1.254
 
-The wiring raises eps_eq by 0.017 to 0.025 in the model and by 0.025 to 0.034
-in all poles, lowers the frequency by 2.0 % to 2.8 % (all poles) and raises
-the phase error by 0.64 to 0.90 degrees in the model. The junctions add about
-0.002 to eps_eq and 0.06 to 0.07 degrees to the model's phase error, and
-lower the frequency by about 0.3 %. The dummies add about 0.0001 to eps_eq and
+The wiring raises eps_eq by 0.016 to 0.021 in the model and by 0.017 to 0.022
+in all poles, lowers the frequency by 1.9 % to 2.6 % (all poles) and raises
+the phase error by 0.58 to 0.77 degrees in the model. The junctions add about
+0.002 to eps_eq and 0.06 to 0.08 degrees to the model's phase error, and
+lower the frequency by about 0.5 %. The dummies add about 0.0002 to eps_eq and
 move the frequency by less than 0.01 % (all poles). The .ac phase error of
-the dummies rows lies 0.01 to 0.03 degrees under that of the junctions rows
-because it is read at the all-poles frequency, which is 1.8 % to 1.9 % below
+the dummies rows lies 0.01 to 0.02 degrees under that of the junctions rows
+because it is read at the all-poles frequency, which is 1.6 % to 1.7 % below
 the model frequency at which the junctions rows are read. With the wiring and
-the junctions the model lies within 0.018 of all poles in eps_eq and 1.9 % in
-frequency, against 0.011 and 1.4 % on the schematic. That is inside the
+the junctions the model lies within 0.013 of all poles in eps_eq and 1.7 % in
+frequency, against 0.012 and 1.3 % on the schematic. That is inside the
 bounds of its comparison with the schematic (0.03 and 5 %).
 
 The model with the wiring of one part of the nets alone gives the shares at
-tt. The diode nodes raise eps_eq by 0.031 and the phase error by 0.76
-degrees, while node 1 and node 2 with their coupling lower eps_eq by 0.009 and
-raise the phase error by 0.02 degrees. The tails lower eps_eq by 0.0002 and
-the phase error by 0.003 degrees. The loop lag of the slower mirror poles
-therefore sets most of the change, and the capacitance of node 1 and node 2
-moves eps_eq by less than a third as much and the phase far less. At ss_cold
-and 1.62 V the model gives +2.60e-4 of eps_eq per fF on node 1, -3.14e-4 per
-fF on node 2 and -3.65e-4 per fF of coupling, against +2.7e-4, -3.2e-4 and
--3.6e-4 from the loop admittance in finding R17 of the design review.
+tt. The diode nodes raise eps_eq by 0.029 and the phase error by 0.65
+degrees, while node 1 and node 2 with their coupling lower eps_eq by 0.010 and
+raise the phase error by 0.03 degrees. The tails move eps_eq by less than
+0.0001 and lower the phase error by 0.003 degrees. The loop lag of the slower
+mirror poles therefore sets most of the change, and the capacitance of node 1
+and node 2 moves eps_eq by about a third as much the other way, and the phase
+far less. At ss_cold and 1.62 V the model gives +2.11e-4 of eps_eq per fF on
+node 1, -2.88e-4 per fF on node 2 and -3.75e-4 per fF of coupling. Finding
+R17 of the design review gives +2.7e-4, -3.2e-4 and -3.6e-4 from the loop
+admittance of an earlier design.
 
-At the nominal bias the schematic met two sizing targets (Sizing report,
-section 4) that the wiring alone takes out of reach. eps_eq at ff_hot and
-1.98 V is 0.216 in the model and 0.231 in all poles, over the ceiling of 0.2
-(0.191 on the schematic). At ff_hot and 1.62 V the model stays under the
-ceiling (0.187), while all poles give 0.203. The model's nominal phase error
-with the wiring is 1.86 degrees at ff_hot and 1.98 V and 1.52 at ff_hot and
-1.62 V, over the 1.5 degree target (0.96 at most on the schematic), and
-1.46 at tt and 1.8 V, under it. With the junctions the model's phase error
-at tt and 1.8 V rises to 1.53 degrees and exceeds the target as well, and the
-.ac phase error reaches 1.78 degrees at ff_hot and 1.98 V. eps_eq rises at all
-five conditions, ss_cold included. Its floor was not rechecked, because
-sigma(eps) was not rerun.
+At the nominal bias the schematic already misses the eps_eq ceiling of 0.2
+of the sizing targets (Sizing report, section 4) at four of the five
+conditions (0.216 to 0.279 in the model), and the wiring raises eps_eq there
+to 0.235 to 0.300. At ss_cold and 1.62 V the model stays under the ceiling
+with the wiring (0.189) and with the junctions (0.191), while all poles give
+0.201 and 0.204. The model's nominal phase error with the wiring is 1.54
+degrees at ff_hot and 1.98 V, over the 1.5 degree target (0.76 at most on
+the schematic), and 1.32 degrees or less at the other four conditions. With
+the junctions the model gives 1.61 degrees and the .ac phase error 1.52
+degrees at ff_hot and 1.98 V, while the other four conditions stay under the
+target (1.39 degrees at most in the model). eps_eq rises at all five
+conditions, ss_cold included. Its floor was not rechecked, because sigma(eps)
+was not run.
 
 6. Oscillator top cell
 ======================
