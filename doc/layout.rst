@@ -18,9 +18,9 @@ sections 1 to 4 were made at commit e223703, and each names its command.
 
 The cell is a stack of transistor strips (Layout primitives, section 1),
 each a row of diffusions of one kind over its own tap strip. The blocks are
-listed from the bottom edge upwards in the following table. Node 1 (z1) and node 2 (z2) leave the cell at the bottom
-edge towards the MiM array of the oscillator, so the blocks that hold them
-come first.
+listed from the bottom edge upwards in the following table. Node 1 (z1) and
+node 2 (z2) leave the cell at the bottom edge towards the MiM array of the
+oscillator, so the blocks that hold them come first.
 
 .. list-table::
    :header-rows: 1
@@ -769,10 +769,9 @@ architecture, section 4.3). The generator holds a table of the
 DO-CDTA ports and array ports that form each oscillator net, written apart
 from the schematic netlist/qosc.spice, so that LVS compares two
 descriptions. ``make layouts`` writes build/gds/qosc.gds as one flat cell,
-the array's shapes included. The figures of sections 6.1 to 6.5 were made
-at commit b78d7c7 with the first MiM unit of 10.75 um, and each names its
-command. Section 6.6 gives the cell with the unit shrunk to 10.2 um, which is
-the one signed off.
+the array's shapes included. The figures of sections 6.1 to 6.6 were made
+at commit e223703, whose MiM unit is 11.4 um a side, and each names its
+command.
 
 The parts of the cell are listed from the bottom edge upwards in the
 following table (heights in um from the bottom edge).
@@ -784,29 +783,29 @@ following table (heights in um from the bottom edge).
      - Heights
      - Contents
    * - MiM array
-     - 0 to 87.72
+     - 0 to 92.27
      - 7 by 7 units on one met3 bottom plate (vss), C1 and C2 buses and the
        shield bus between them
    * - Channel
-     - 87.72 to 93.62
+     - 92.27 to 98.17
      - seven met4 tracks on a 0.8 um pitch, met3 drops from the DO-CDTA pins
    * - DO-CDTA
-     - 93.62 to 222.435
-     - the do_cdta cell, shifted 0.93 um to the right so that its z1 pin lies
+     - 98.17 to 239.975
+     - the do_cdta cell, shifted 1.58 um to the right so that its z1 pin lies
        above the array's C1 exit
 
-The outline is 103.400 um by 222.435 um, and its area is 23000 um2 (signoff
-figure qosc.area_um2 of ``signoff run signoff/qosc.toml --only
-drc,lvs,pex -v`` at commit b78d7c7), which is 58 % of the specification's
-area limit. The target outline of 120 um by 100 um cannot be met, because
-the DO-CDTA alone is 81.325 um by 128.815 um. The array sets the width
-(103.11 um), and the DO-CDTA's left edge lies 0.29 um left of the array's.
+The outline is 107.660 um by 239.975 um (``make layouts``), and its area is
+25836 um2 (signoff figure qosc.area_um2 of ``signoff run signoff/qosc.toml
+--only drc,lvs,pex -v`` at commit e223703), which is 65 % of the
+specification's area limit. The target outline of 120 um by 100 um cannot be
+met, because the DO-CDTA alone is 90.165 um by 141.805 um. The array sets
+the width, and the DO-CDTA lies within it, 0.36 um from its left edge.
 
 6.2 MiM array
 -------------
 
 The array holds the c1_units and c2_units of the [capacitor] table of
-design/do_cdta.toml (13 and 12) as units of its w and l (10.75 um). The
+design/do_cdta.toml (13 and 12) as units of its w and l (11.4 um). The
 generator takes the squarest checkerboard that holds both counts with C1 and
 C2 on one centroid, and refuses counts for which no checkerboard does (13
 and 13, 13 and 11). For 13 and 12 it is 5 by 5 with C1 on the corners, and
@@ -844,8 +843,8 @@ table, top row first.
 
 A ring of 24 dummy units surrounds the core, each with its top plate tied
 to the bottom plate as in the MiM primitive. The bottom plates all lie on
-one met3 sheet, which is vss. The unit columns are 15.25 um apart (a 4.5 um
-channel) and the rows 12.05 um apart (a 1.3 um gap).
+one met3 sheet, which is vss. The unit columns are 15.9 um apart (a 4.5 um
+channel) and the rows 12.7 um apart (a 1.3 um gap).
 
 Each unit column has its C1 trunk on the left and its C2 trunk on the right,
 and each top plate reaches its trunk on a met4 stub at the middle of its
@@ -888,15 +887,16 @@ C1 bus and the shield bus to the C2 bus above them. The jumpers start
 1.34 um above the top row's capm (capm.11 in Magic's rules). The shield bus
 is tied through met3 tongues of the bottom plate. The C1 trunk of the first
 column rises on past the shield bus and the C2 bus as the C1 exit. The C1
-and C2 buses are both 61.0 um long.
+and C2 buses are both 63.6 um long.
 
 The route of node1 and that of node2 are matched in length. The length of a
 net is the centre line of its met3 and met4 wires from the DO-CDTA's pins to
 the top plates, stubs included. The generator measures both on a first
 build and runs each trunk of the shorter net on below the lowest row by a
-fifth of the difference. At commit b78d7c7 the C1 trunks are 6.05 um longer,
-and both routes are 457.925 um long (``python -m ingle.cells.qosc`` and
-qosc.route_lengths, checked by tests/test_qosc.py).
+fifth of the difference. At commit e223703 node1 is 29.5 um shorter on the
+first build, the C1 trunks run on by 5.9 um, and both routes are 477.650 um
+long (``python -m ingle.cells.qosc`` and qosc.route_lengths, checked by
+tests/test_qosc.py).
 
 6.3 Channel and pins
 --------------------
@@ -913,35 +913,36 @@ array upwards in the following table.
      - Height (um)
      - Joins
    * - node2
-     - 88.27
+     - 92.82
      - x1b, z2 and the left end of the C2 bus
    * - vdd
-     - 89.07
+     - 93.62
      - vdd and its pin at the left edge
    * - n
-     - 89.87
+     - 94.42
      - x1a and n
    * - p
-     - 90.67
+     - 95.22
      - x2a and p
    * - ibias
-     - 91.47
+     - 96.02
      - ibias and its pin at the right edge
    * - io2
-     - 92.27
+     - 96.82
      - x2b and its pin at the right edge
    * - io1
-     - 93.07
+     - 97.62
      - x1c, z3 and its pin at the right edge
 
 node1 needs no track. Its drop falls from z1 straight to the C1 exit, where
 a via3 joins them. The vss drop falls from the DO-CDTA's vss pin on to the
 bottom plate at its upper left corner, and a met3 stub takes vss to the left
 edge. node2 has the lowest track, next to the C2 bus, with the quiet vdd
-track above it, and io1 has the highest. node1 crosses the node2 and io1
-tracks once each, and the z2 drop crosses the io1 track. These crossings
-cannot be avoided, because the pins of node2 (x1b, z2) and of io1 (x1c, z3)
-lie on both sides of z1 along the DO-CDTA's bottom edge.
+track above it, and io1 has the highest. node1 crosses the node2, n and io1
+tracks once each, and the z2 drop crosses the n and io1 tracks. These
+crossings cannot be avoided with one track per net, because along the
+DO-CDTA's bottom edge the pins of node2 (x1b, z2) lie on both sides of z1,
+and those of n (n, x1a) and io1 (x1c, z3) on both sides of z1 and z2.
 
 Each port has a pin rectangle on metal that touches the outline, with its
 label on the pin purpose of that metal. The pins are listed in the following
@@ -957,23 +958,23 @@ table.
    * - vss
      - met3
      - left
-     - -0.29 to 0.21, 88.07 to 88.47
+     - 0 to 0.50, 92.62 to 93.02
    * - vdd
      - met4
      - left
-     - -0.29 to 0.21, 88.82 to 89.32
+     - 0 to 0.50, 93.37 to 93.87
    * - ibias
      - met4
      - right
-     - 102.61 to 103.11, 91.22 to 91.72
+     - 107.16 to 107.66, 95.77 to 96.27
    * - io2
      - met4
      - right
-     - 102.61 to 103.11, 92.02 to 92.52
+     - 107.16 to 107.66, 96.57 to 97.07
    * - io1
      - met4
      - right
-     - 102.61 to 103.11, 92.82 to 93.32
+     - 107.16 to 107.66, 97.37 to 97.87
 
 node1 (on its met3 drop), node2, n and p (on their met4 tracks) are labelled
 in the top cell on the label purpose of their metal, which names a net in
@@ -984,9 +985,9 @@ on) names a net of the oscillator.
 6.4 Sign-off and faults
 -----------------------
 
-``signoff run signoff/qosc.toml --only drc,lvs,pex -v`` at commit b78d7c7
-passed qosc in drc (KLayout deck and Magic, no violation), in lvs (266
-devices and 5 ports match) and in pex (1704 fF of wiring), beside do_cdta
+``signoff run signoff/qosc.toml --only drc,lvs,pex -v`` at commit e223703
+passed qosc in drc (KLayout deck and Magic, no violation), in lvs (274
+devices and 5 ports match) and in pex (1926 fF of wiring), beside do_cdta
 as in section 4. ``make check-rings`` passed as in section 4.
 
 The two layout faults of Ingle architecture, section 5.3, are [[fault]]
@@ -1013,7 +1014,7 @@ The metal_spacing patch narrows m4.2 because the array draws its guards,
 trunks and shields and the channel its tracks at that spacing, and the
 rebuilt cell then puts met4 lines 0.25 um apart.
 
-Each patch was applied to a copy of commit b78d7c7, rebuilt with ``make
+Each patch was applied to a copy of commit e223703, rebuilt with ``make
 layouts`` and judged with ``signoff run signoff/qosc.toml --only
 drc,lvs,pex``. With c2_open, lvs failed on qosc with 33 nets in the layout
 against 32 in the schematic, the C2 plates forming a separate net, while
@@ -1041,7 +1042,7 @@ are listed with their sources in the following table.
      - Figure
      - Source
    * - MiM unit
-     - 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 237.6 fF at 10.75 um
+     - 2 fF/um2 of (w + 0.15 um)(l + 0.15 um), 266.8 fF at 11.4 um
      - sw_cap_mim_ca and sw_cap_mim_dw of the kit's parameters_cap_nom.spice
    * - met4 over the bottom plate, top plates included
      - 84.03 aF/um2
@@ -1062,9 +1063,9 @@ are listed with their sources in the following table.
      - the same (defaultareacap and defaultperimeter of met3)
 
 Magic counts the met4 over met3 area under each top plate as wiring besides
-the MiM device, which is 9.7 fF a unit. The hand figure counts it too, so
+the MiM device, which is 10.9 fF a unit. The hand figure counts it too, so
 that the two describe the same extraction. The figures of ``make
-qosc-caps`` at commit b78d7c7 are listed in the following table (fF).
+qosc-caps`` at commit e223703 are listed in the following table (fF).
 
 .. list-table::
    :header-rows: 1
@@ -1077,26 +1078,26 @@ qosc-caps`` at commit b78d7c7 are listed in the following table (fF).
      - Hand
      - Ratio
    * - node1
-     - 3089.1
-     - 3089.1
-     - 316.1
-     - 291.1
-     - 271.0
-     - 1.074
+     - 3468.5
+     - 3468.5
+     - 347.5
+     - 315.2
+     - 294.0
+     - 1.072
    * - node2
-     - 2851.4
-     - 2851.4
-     - 318.3
-     - 274.7
-     - 254.6
-     - 1.079
+     - 3201.7
+     - 3201.7
+     - 347.2
+     - 297.7
+     - 276.3
+     - 1.078
 
-The extraction holds 13 units of 10.75 um by 10.75 um on node1 and 12 on
+The extraction holds 13 units of 11.4 um by 11.4 um on node1 and 12 on
 node2, as drawn. The added wiring lies 7 % and 8 % above the hand figure,
 within the 1.3 factor that tests/test_qosc.py allows either way, where a
-factor of 2 fails. The coupling between node1 and node2 is 3.91 fF, of which
-3.20 fF lies in the DO-CDTA (z1 to z2). The array and the channel add
-0.71 fF. The oscillator adds 9.4 % of C1 to node1 and 9.6 % of C2 to node2
+factor of 2 fails. The coupling between node1 and node2 is 5.65 fF, of which
+4.98 fF lies in the DO-CDTA (z1 to z2). The array and the channel add
+0.67 fF. The oscillator adds 9.1 % of C1 to node1 and 9.3 % of C2 to node2
 as wiring, against the 6.4 % of the MiM primitive that finding R16 of the
 design review uses to shrink the unit.
 
@@ -1104,17 +1105,22 @@ design review uses to shrink the unit.
 ------------------------------------------------------
 
 Extraction adds the wiring of the array, the channel and the DO-CDTA to C1
-and C2. In the extraction of section 6.5 that wiring is 316.1 fF on node1
-(10.2 % of C1) and 318.3 fF on node2 (11.2 % of C2). The sizing code
-(ingle/design/sizing.py) shrinks the MiM unit by the geometric mean of the
-two shares (10.7 %), which sets the unit to 10.2 um by 10.2 um in
-design/do_cdta.toml, and counts that share as part of C1 and C2 in its hand
-figures (design review R16). The rebuilt cell is 100.100 um by 218.585 um,
-and its area is 21880 um2 (signoff figure qosc.area_um2 of the CI run at
-commit c45bbb1), 55 % of the specification's area limit.
+and C2. The sizing code (ingle/design/sizing.py) shrinks the MiM unit by a
+wiring share (WIRING_SHARE) and counts that share as part of C1 and C2 in
+its hand figures (design review R16). The share of 10.7 % is the geometric
+mean of 10.2 % on node1 and 11.2 % on node2 (316.1 fF on 3089.1 fF and
+318.3 fF on 2851.4 fF) that ``make qosc-caps`` gave at commit b78d7c7, on an
+earlier layout with units of 10.75 um. With the present sizes it sets the
+unit to 11.4 um by 11.4 um in design/do_cdta.toml.
 
-The extracted node capacitances of the rebuilt cell (``make qosc-caps`` at
-commit c45bbb1) are listed in the following table (fF).
+``make wiring-share`` at commit e223703, on the extraction that the signoff
+run of section 6.4 leaves, gives a share of 10.02 % on node1 and 10.85 % on
+node2. Their geometric mean of 10.42 % lies 2.6 % under WIRING_SHARE, within
+the 10 % beyond which the target fails and the sizing must be remade.
+
+The extracted node capacitances (``make qosc-caps`` at commit e223703) are
+compared with the hand figures of the sizing, the MiM units times
+1 + WIRING_SHARE (1.107), in the following table (fF).
 
 .. list-table::
    :header-rows: 1
@@ -1122,40 +1128,38 @@ commit c45bbb1) are listed in the following table (fF).
    * - Net
      - MiM extracted
      - Wiring in qosc
-     - Added by qosc
-     - Hand
      - Total
-     - Drawn 10.75 um units, no wiring
+     - Sizing's hand figure
+     - Difference
    * - node1
-     - 2785.2
-     - 296.3
-     - 271.3
-     - 252.0
-     - 3081.5
-     - 3089.1
+     - 3468.5
+     - 347.5
+     - 3816.0
+     - 3839.6
+     - -23.6
    * - node2
-     - 2570.9
-     - 299.7
-     - 256.1
-     - 236.8
-     - 2870.6
-     - 2851.4
+     - 3201.7
+     - 347.2
+     - 3548.9
+     - 3544.2
+     - +4.7
 
-The wiring does not shrink with the unit, because the trunks, buses and
-channel keep their length, so its share rises to 10.6 % on node1 and 11.7 %
-on node2. With it, C1 lies 7.6 fF below and C2 19.2 fF above the drawn
-10.75 um units, and their ratio falls from 1.0833 to 1.0735. The coupling
-between node1 and node2 stays at 3.91 fF, of which 3.20 fF lies in the
-DO-CDTA.
+The two nodes carry nearly equal wiring on unequal MiM, so the share lies
+under WIRING_SHARE on node1 and over it on node2. C1 lies 23.6 fF below and C2
+4.7 fF above the sizing's figures, and their ratio falls from 1.0833 to
+1.0753. The coupling between node1 and node2 is 5.65 fF, of which 4.98 fF
+lies in the DO-CDTA.
 
-Finding R17 of the design review gives the sensitivity of eps_eq at ss_cold
-and 1.62 V as +2.7e-4 per fF on node 1, -3.2e-4 per fF on node 2 and
--3.6e-4 per fF of coupling. Applied to the changes above, they move eps_eq by
-about -0.010 (-0.002 from node 1, -0.006 from node 2 and -0.001 from the
-coupling), against the -0.017 of the review's failing case. The equal routes
-keep the wiring of the two nodes within 3.4 fF of each other, and the shields
-keep the coupling that the array and channel add to 0.71 fF. eps_eq after
-extraction is not computed by the loop model, which holds only the DO-CDTA's
-extraction (section 5). The start-up share after extraction, which signoff
-measures on this netlist, is given in the Bench report, section 5.
-
+The loop model with the DO-CDTA's extraction gives the sensitivity of eps_eq
+at ss_cold and 1.62 V as +2.11e-4 per fF on node 1, -2.88e-4 per fF on node 2
+and -3.75e-4 per fF of coupling (section 5.2). Applied to the differences
+above and to the 0.67 fF of coupling that the array and channel add, they
+move eps_eq by about -0.007 (-0.005 from node 1, -0.001 from node 2 and
+-0.0003 from the coupling), against the -0.017 of the failing case of finding
+R17 of the design review. The sensitivities of R17, taken on an earlier
+design, give -0.008. The equal routes keep the wiring of the two nodes within
+0.3 fF of each other, and the shields keep the coupling that the array and
+channel add to 0.67 fF. eps_eq after extraction is not computed by the loop
+model, which holds only the DO-CDTA's extraction (section 5). signoff
+measures the start-up share on the extracted netlist, and the Bench report,
+section 5, gives it for the commits that it names.
