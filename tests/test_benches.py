@@ -85,9 +85,9 @@ def test_amplitude_ratio_against_gm2_over_w_c2(tran_run, tt_run):
     assert tran_run["figures"]["amp_ratio_db"] == pytest.approx(hand_db, abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, ingle:miss:phase_model): with the sizes of "
-                   "commit 494f379 the tran phase error at tt, 1.8 V (+1.12 deg) lies 0.74 deg above the linear "
-                   "loop model's (+0.38 deg), against a bound of 0.5 deg (+1.09 and +0.69 deg before)")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, ingle:miss:phase_model): the tran phase "
+                   "error at tt, 1.8 V on the schematic (+1.48 deg) lies 0.90 deg above the linear loop model's "
+                   "(+0.59 deg), against a bound of 0.5 deg")
 def test_phase_error_against_the_loop_model(tran_run, tt_run):
     assert tran_run["figures"]["phase_dev_deg"] == pytest.approx(tt_run["model"]["phase_dev_deg"], abs=0.5)
 
