@@ -373,102 +373,98 @@ fitted phase is judged. Node 2 swings 0.166 V at ss_cold.
 
 The oscillator's top cell is drawn (DO-CDTA and oscillator layout, section
 6), and signoff judges every row on the netlist that it extracts from it, at
-the row's corners and with the 40 samples. The MiM unit is shrunk from
-10.75 um by the wiring share of the extraction (design review R16), to
-10.2 um in the earlier design. The design was resized at commit 494f379
-(folds 2 and 3 at rest at 1.25 I0, Ib0 of 10 units, the copies of node 1's
-path at twice the area, the io2 output copies at half the area and the tail
-of pair 1 at 17 units), and the sizing code gives it a unit of 10.3 um. The
-figures of ``signoff run signoff/qosc.toml`` on commit cf5ed80 (outside CI),
-with the noise step of section 8, are listed below. That run has the sizes of
-commit 494f379 and the noise level of commit cf5ed80 (4.864 pA/rtHz,
-section 3). Against ``signoff run signoff/qosc.toml`` on commit 494f379,
-with the noise level before, no figure of this section moved by more than
-0.01. Every binding row but model_freq and model_phase, whose bench comes
-with the hand-over views, is met after extraction.
+the row's corners and, for startup_yield and phase_error_mc, with the 40
+samples. The design was resized at commit 78cfd7d for the top of the bias
+range at 1.62 V (pairs of twice the W/L, signal mirrors at gm/Id 14 and 13,
+the cascode-gate diode at 3.5 um, pair 1's tail at 18 units, the x2b copies
+at 9/8), and the sizing code gives it a MiM unit of 11.4 um and tuning ends
+of 0.669 and 6.482 uA. The figures of ``signoff run signoff/qosc.toml`` on
+commit e6a0ba4 (outside CI), with the noise level of section 3, are listed
+below. Every binding row but model_freq and model_phase, whose bench comes
+with the hand-over views, is met after extraction, and the four faults are
+caught.
 
-The binding rows after extraction are listed in the following table. Its
-last column repeats the schematic figures of section 4, which belong to the
-earlier design and were not rerun on the resized one.
+The binding rows after extraction are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 15 15 15 15
+   :widths: 30 20 16 16 16
 
    * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Schematic, earlier design (section 4)
    * - startup_yield (1.62 V)
      - at least 0.95
      - 1.000
      - 1.000
      - 1.000
-     - 0.975, 0.925, 1.000
    * - freq_typ (1.8 V), MHz
      - 0.85 to 1.15
-     - 0.926
+     - 1.000
      -
      -
-     - 0.980
    * - tune_low (1.8 V), MHz
      - at most 0.5
-     - 0.382
+     - 0.421
      -
      -
-     - 0.395
    * - tune_high (1.8 V), MHz
      - at least 2.0
-     - 2.122
+     - 2.116
      -
      -
-     - 2.197
+   * - tune_start_low (1.62 V)
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - tune_start_high (1.62 V)
+     - at least 1
+     - 1
+     - 1
+     - 1
    * - phase_error (1.62 V), deg
      - -3 to +3
-     - +1.37
-     - +1.02
-     - +1.66
-     - +0.74, +0.44, +0.92
+     - +1.70
+     - +1.36
+     - +2.02
    * - amp_ratio, dB
      - -1 to +1
-     - -0.68
-     - -0.45
-     - -0.78
-     - -0.20, +0.09, -0.38
+     - -0.00
+     - +0.24
+     - -0.16
    * - supply_current (1.8 V), uA
      - at most 100
-     - 91.8
-     - 90.3
+     - 91.6
+     - 90.0
      - 93.4
-     - 91.4, 89.8, 93.1
    * - area, um2
      - at most 40000
-     - 22490
+     - 25836
      -
      -
-     - not drawn
 
 Every sample starts at all three corners (40 of 40 each), and both tuning ends
-start. The figures after extraction differ from the schematic column by the
-resizing as well as by the extraction. Every start-up, tran and tune run of
-the extracted oscillator passed the injection guard of section 2, with node1
-named by its label in the top cell, and the check against node 2. Over the 131
-transients (120 of the start-up bench, 9 of the tran bench and the two ends of
-the tune bench) the first sample of the wrdata files puts node 1 from 34.6 mV
-below to 26.2 mV above node 2 at t = 0.
+start at 1.62 V at every corner and at tt, 1.8 V. At 1.62 V the tune bench
+gives, at the low and the high end, 0.422 and 2.246 MHz at tt, 0.438 and
+2.244 MHz at ss_cold and 0.391 and 2.175 MHz at ff_hot. The tuning range is
+specified at tt and 1.8 V; the start at both ends is specified at every corner
+at 1.62 V. Every start-up, tran and tune run of the extracted oscillator
+passed the injection guard of section 2, with node1 named by its label in the
+top cell, and the check against node 2. Over the 137 transients (120 of the
+start-up bench, 9 of the tran bench and the two ends of the four tune runs)
+the first sample of the wrdata files puts node 1 from 21.7 mV below to
+19.5 mV above node 2 at t = 0.
 
 phase_error_mc is measured, because every sample prints a phase. Over the
 40 samples of the start-up bench at 1.62 V, phase_dev_deg has a mean of
-+1.36 (tt), +1.02 (ss_cold) and +1.60 degrees (ff_hot) and a sample sigma of
-0.68, 0.76 and 0.60 degrees. The mean plus three sigma is +3.38, +3.31 and
-+3.41 degrees, and the mean minus three sigma is -0.67, -1.26 and
--0.20 degrees. The stretch row phase_error_mc is therefore missed at every
-corner, and most at ff_hot (+3.41 degrees). In the CI run of the earlier
-design at commit 5b262c7 sample 7 at ss_cold did not start (start-up share
-0.975), and the mean plus three sigma over the samples that started was
-+4.85 (tt), +4.80 (ss_cold, 39 samples) and +4.77 degrees (ff_hot).
++1.65 (tt), +1.31 (ss_cold) and +1.94 degrees (ff_hot) and a sample sigma of
+1.02, 1.16 and 0.87 degrees. The mean plus three sigma is +4.69, +4.79 and
++4.55 degrees, and the mean minus three sigma is -1.40, -2.18 and
+-0.66 degrees. The stretch row phase_error_mc is therefore missed at every
+corner, and most at ss_cold (+4.79 degrees).
 
 The stretch rows and the other figures of the tran bench at each corner's
 own supply after extraction are listed in the following table.
@@ -482,47 +478,49 @@ own supply after extraction are listed in the following table.
      - ss_cold, 1.62 V
      - ff_hot, 1.98 V
    * - frequency (MHz)
-     - 0.926
-     - 0.912
-     - 0.907
+     - 1.000
+     - 1.030
+     - 0.948
    * - phase error, fitted (deg)
-     - +1.68
-     - +1.02
-     - +2.21
+     - +1.93
+     - +1.36
+     - +2.44
    * - THD of io1 and io2 (%), limit 2 (stretch)
-     - 20.1, 14.3
-     - 16.2, 11.2
-     - 23.0, 16.2
+     - 20.0, 13.6
+     - 16.7, 11.2
+     - 22.6, 15.1
    * - node 1 and node 2 peaks (V)
-     - 0.141, 0.250
-     - 0.117, 0.199
-     - 0.169, 0.307
+     - 0.108, 0.194
+     - 0.086, 0.148
+     - 0.134, 0.246
    * - supply current (uA)
-     - 91.8
-     - 88.0
+     - 91.6
+     - 87.8
      - 94.9
    * - freq_hand_err_pct (%), limit -10 to +10 (stretch)
-     - -32.8
+     - -30.7
      -
      -
    * - tune phase at the low and high ends (deg), limit -3 to +3 (stretch)
-     - +1.29, -4.14
+     - +1.65, +1.36
      -
      -
 
-The stretch row tune_phase_high is missed at -4.14 degrees, against
--2.11 degrees for the earlier design after extraction (CI run at commit
-5b262c7), and tune_phase_low is met at +1.29 degrees.
+The stretch rows tune_phase_low and tune_phase_high are met at tt and 1.8 V.
+At 1.62 V the tune bench gives a phase error of +1.44 and -2.23 degrees at
+tt, +1.09 and -0.46 degrees at ss_cold and +1.73 and -3.70 degrees at ff_hot
+at the low and the high end; no row judges the phase at 1.62 V away from the
+nominal bias.
 
 The hand frequency of freq_hand_err_pct takes C1, C2 and the wiring of
 node1 and node2 from the extracted netlist of the run (section 6). With the
-device terminal capacitances node 1 holds 3162.8 fF and node 2 2964.7 fF, of
-which 300.9 fF and 302.7 fF are wiring. The tran frequency lies 32.8 % below
-the hand figure, against 29.0 % on the schematic of the earlier design
-(section 6). Eq. (20) leaves out the wiring and junctions of the mirror
-nodes, which lowered the frequency of the earlier design by 2.0 % to 2.8 %
-and by about 0.3 % (DO-CDTA and oscillator layout, section 5.2). The tune
-bench draws 28.1 uA at the lowest bias and 342.4 uA at the highest.
+device terminal capacitances node 1 holds 3857.7 fF and node 2 3623.8 fF, of
+which 347.5 fF and 347.2 fF are wiring. The tran frequency lies 30.7 % below
+the hand figure, because the large-signal frequency falls with pair
+compression and the mirror poles lower the linear pair below eq. (20)
+(Sizing report, section 6). The tune bench draws 31.7 uA at the lowest bias
+and 288.0 uA at the highest at tt and 1.8 V.
+
 
 6. Second computations
 ======================
