@@ -55,8 +55,8 @@ The benches are listed in the following table.
        v1_peak_v, v2_peak_v, and at tt freq_hand_err_pct with c1t_ff,
        c2t_ff, node1_wiring_ff and node2_wiring_ff (section 5)
    * - tune
-     - the lowest IBIAS (0.591 uA) for 60 cycles of 0.336 MHz, then the
-       highest (7.83 uA) for 60 cycles of 1.64 MHz, noise step 24 ns
+     - the lowest IBIAS (0.669 uA) for 60 cycles of 0.336 MHz, then the
+       highest (6.48 uA) for 60 cycles of 1.68 MHz, noise step 24 ns
      - started_low, started_high, f_low_mhz, phase_dev_low_deg, f_high_mhz,
        phase_dev_high_deg (each only where its end started), idd_low_ua,
        idd_high_ua
