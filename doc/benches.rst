@@ -112,9 +112,9 @@ schematic, nominal sample, are listed in the following table. They come from
 tt,ss_cold,ff_hot --samples 0``, the same command for the noise bench alone
 with ``--schematic``, and ``signoff sim signoff/qosc.toml tune --corner
 tt,ss_cold,ff_hot --at vdd=1.62,1.98``, on the decks and netlists of commit
-f1f1d35. At that commit the noise bench wrote node 1 alone, and its node 2
-was taken from the operating point in the run log. It now writes node 2 as
-well.
+f1f1d35, which hold an earlier design. At that commit the noise bench wrote
+node 1 alone, and its node 2 was taken from the operating point in the run
+log. It now writes node 2 as well.
 
 .. list-table::
    :header-rows: 1
@@ -156,36 +156,46 @@ well.
 Ten mismatch samples of the start-up bench at each corner and 1.62 V
 (``signoff sim signoff/qosc.toml startup --corner tt,ss_cold,ff_hot
 --samples 10 --at vdd=1.62``, same commit) put node 1 from 23 mV below to
-15 mV above its nominal value. The nominal values span 0.673 to 1.270 V, and
-the window of 0.4 to 1.5 V leaves 0.27 V below the lowest and 0.23 V above
-the highest, while a floating node misses it by 0.4 V.
+15 mV above its nominal value, and the nominal values of the table span 0.673
+to 1.270 V. On the present schematic node 1 lies from 0.685 to 1.198 V at the
+operating points of the study below (``make study-injection-op`` at commit
+3fe0660). The window of 0.4 to 1.5 V leaves 0.28 V below the lowest and
+0.30 V above the highest, while a floating node misses it by 0.4 V.
 
 Node 2 sits at the same Vref as node 1, so the second check compares the
-two. On the nominal sample of the schematic the widest gap is 58.9 mV, at
-ss_cold, 1.62 V and the high tuning end (``make study-injection-op``, which
-prints every node of the start-up bench's operating point against node 2 at
-the three corners, 1.62, 1.8 and 1.98 V and the low, nominal and high bias,
-at commit 1209cd5). Mismatch spreads the gap: over the 40 samples of the
-start-up bench at each corner and 1.62 V after extraction it has a sigma of
-17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from 52.9 mV below to
-31.9 mV above, and on the nominal sample of the tran bench it is 8.6 mV at
-most (ss_cold, 1.62 V), both from ``signoff run signoff/qosc.toml`` in the
-CI run at commit 1209cd5. The window of 0.14 V is 58.9 mV plus 4.5 times
-18.2 mV, rounded down. At the nominal bias, where the start-up bench runs,
-it leaves more than 7 sigma.
+two. On the nominal sample of the present schematic the widest gap is
+12.0 mV (node 1 below node 2), at ss_cold, 1.62 V and the high tuning end
+(``make study-injection-op``, which prints every node of the start-up
+bench's operating point against node 2 at the three corners, 1.62, 1.8 and
+1.98 V and the low, nominal and high bias, at commit 3fe0660). At the
+nominal bias, where the start-up bench runs, it is 5.9 mV (ss_cold,
+1.62 V). The window of 0.14 V was set on an earlier design as its widest
+gap, 58.9 mV at the same condition (the same study at commit 1209cd5), plus
+4.5 times the largest sigma of the gap over mismatch, rounded down. Over the
+40 samples of the start-up bench at each corner and 1.62 V after extraction
+that sigma was 17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from
+52.9 mV below to 31.9 mV above, and on the nominal sample of the tran bench
+the gap was 8.6 mV at most (ss_cold, 1.62 V), both from ``signoff run
+signoff/qosc.toml`` in the CI run at commit 1209cd5. At the sigma of
+18.2 mV of that design, the window leaves 7.4 sigma beyond the widest gap of
+the present schematic at the nominal bias.
 
-Every biased node of the DO-CDTA but Vref lies more than 0.14 V from node 2
-in the nominal sample of at least one run of each bench, so noise moved to
-it fails the check there. The nearest are the cascode gate nc (0.163 V from
-node 2 in the start-up bench at ff_hot, 1.62 V), n (0.168 V) and p
-(0.170 V). At tt, 1.8 V node n lies 160 mV below node 2, which the moved
-deck of tests/test_injection.py reads. Vref lies within 21 mV of node 2 at
-every corner, supply and tuning end (ss_cold, 1.62 V, high end), and the
-check cannot tell it from node 1. tests/test_injection.py therefore holds
-the node that each bench injects into: node 1 of the qosc cell in the
-start-up, tran and tune benches, and node1 in the noise bench, which wires
-the DO-CDTA itself, each written with node 2 as the first two vectors of its
-wrdata files.
+Noise moved to a biased node of the DO-CDTA fails the check in a run where
+that node lies more than 0.14 V from node 2. On the present schematic (the
+same study at commit 3fe0660) every biased node but Vref and the cascode
+gate nc lies that far from node 2 in the nominal sample of at least one run
+of each bench. The nearest are the fold diode nodes fb3 (0.215 V from node 2
+in the start-up bench at ff_hot, 1.62 V), fa3 (0.218 V) and fb2 (0.226 V).
+At tt, 1.8 V node n lies 221 mV below node 2, which the moved deck of
+tests/test_injection.py reads. Vref lies within 9.0 mV of node 2 at every
+corner, supply and tuning end (ss_cold, 1.62 V, high end). The cascode gate
+nc lies 23 to 136 mV above node 2 over the study, and 116 mV at most in the
+runs that the benches make (the high end of the tune bench at tt, 1.8 V and
+at ff_hot, 1.62 V). The check therefore cannot tell noise at Vref or at nc
+from noise at node 1. tests/test_injection.py holds the node that each bench
+injects into: node 1 of the qosc cell in the start-up, tran and tune
+benches, and node1 in the noise bench, which wires the DO-CDTA itself, each
+written with node 2 as the first two vectors of its wrdata files.
 
 tests/test_injection.py renders the start-up bench against a copy of the
 schematic whose qosc cell has no node1, runs it at tt with ngspice and
