@@ -215,13 +215,13 @@ cell, so that the same bench runs on the extracted netlist later. The input
 noise density of node 1 is read from .noise at the peak of the output density,
 which lies near f0.
 
-The densities of ``make noise`` on the resized DO-CDTA with its MiM unit of
-10.3 um (ingle/design/noise_level.py, 1.62 V, the run whose output commit
-cf5ed80 holds) are listed in the following table. The benches inject the
-lowest, 4.864 pA/rtHz, which is a Gaussian amplitude of 10.9 nA held for
-100 ns. Before that commit they injected 5.318 pA/rtHz, the lowest of the
-earlier design with the 10.2 um unit (commit c45bbb1). With the 10.75 um unit
-the lowest had been 5.443 pA/rtHz (commit d4e8308).
+The densities of ``make noise`` on the present DO-CDTA with its MiM unit of
+11.4 um (ingle/design/noise_level.py, 1.62 V, the run whose output commit
+78cfd7d holds) are listed in the following table. The benches inject the
+lowest, 5.150 pA/rtHz at ss_cold, which is a Gaussian amplitude of 11.5 nA
+held for 100 ns. The earlier designs injected 4.864 pA/rtHz (unit of
+10.3 um, commit cf5ed80), 5.318 pA/rtHz (10.2 um, commit c45bbb1) and
+5.443 pA/rtHz (10.75 um, commit d4e8308).
 
 .. list-table::
    :header-rows: 1
@@ -230,29 +230,28 @@ the lowest had been 5.443 pA/rtHz (commit d4e8308).
      - Damped peak (MHz)
      - Input density (pA/rtHz)
    * - tt
-     - 1.060
-     - 5.004
+     - 1.150
+     - 5.351
    * - ss_cold
-     - 0.985
-     - 4.864
+     - 1.120
+     - 5.150
    * - ff_hot
-     - 1.105
-     - 5.251
+     - 1.150
+     - 5.590
 
 The match is the density of V1 from the noise transient over the .noise
 output density, averaged over 0.7 to 1.3 times the damped peak. The density
 of V1 is Welch's estimate (scipy.signal.welch) with Hann windows of eight
 periods of the peak, half overlapped. The transient drops its first 20 us
-and must not grow. With the trrandom source the match was +0.05 dB at tt,
--0.12 dB at ss_cold and -0.11 dB at ff_hot with the 10.75 um unit (commit
-d4e8308), and -0.12, +0.00 and -0.37 dB with the 10.2 um unit and the
-100 ns step (the second ``make noise`` run, whose output commit 6192e43
-holds), against the 2 dB of Ingle architecture, section 3.4. The own Welch
-estimate that scipy replaced gave the same three figures at commit 3f07cb4.
-With trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
-The match of the resized design at commit cf5ed80 is not recorded in the
-repository. tests/test_benches.py runs the noise bench at every corner and
-requires each match to lie within the 2 dB.
+and must not grow. ``python -m ingle.design.noise_level`` at commit 3fe0660
+(the sizes of commit 78cfd7d) gave the densities of the table again and a
+match of -0.35 dB at tt, +0.04 dB at ss_cold and -0.51 dB at ff_hot, against
+the 2 dB of Ingle architecture, section 3.4. With the trrandom source the
+earlier designs matched within 0.37 dB (10.75 um unit at commit d4e8308,
+10.2 um unit and the 100 ns step at commit 6192e43), and with trnoise the
+match had scattered from -0.39 to +0.53 dB over three runs.
+tests/test_benches.py runs the noise bench at every corner and requires each
+match to lie within the 2 dB.
 
 4. Figures on the schematic
 ===========================
