@@ -257,11 +257,15 @@ match to lie within the 2 dB.
 ===========================
 
 The figures of ``signoff run signoff/qosc.toml`` at commit 3f07cb4 (run in
-``bash .ci/run`` on a clean clone) are listed below. They are those of the
-schematic with the first MiM unit of 10.75 um, before the oscillator was laid
-out and the unit shrunk (section 5). At that commit every row was held on
-the schematic (the item ROW/schematic). The noise
-repeats for each seed, so a run at the same commit gives the same figures.
+``bash .ci/run`` on a clean clone) are listed below. They are a record of the
+schematic of an earlier design, with the first MiM unit of 10.75 um, before
+the oscillator was laid out and the unit shrunk (section 5) and before the
+resizings of commits 494f379 and 78cfd7d, and they are not rerun. The
+transients of the schematic are listed in the Sizing report, section 7, from
+the make sizing run that the Sizing report names (commit 494f379, before
+the present sizes). At commit 3f07cb4 every row was held on the schematic
+(the item ROW/schematic). The noise repeats for each seed, so a run at the
+same commit gives the same figures.
 
 The binding rows are listed in the following table. The start-up share is
 the mean of started over 40 mismatch samples at each corner.
