@@ -542,8 +542,9 @@ bench draws 28.1 uA at the lowest bias and 342.4 uA at the highest.
 
 Each kind of figure that signoff does not re-simulate is compared once with a
 second computation in tests/test_benches.py, on the tran bench at tt and
-1.8 V. The figures of those computations at commit 3f07cb4 are listed in the
-following table.
+1.8 V. The figures of those computations on the present schematic, made by
+the functions of tests/test_benches.py at commit 3fe0660 (the sizes of
+commit 78cfd7d), are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -554,35 +555,42 @@ following table.
      - Second computation
      - Bound
    * - frequency, fit against an FFT of 40 cycles
-     - 0.98046 MHz
-     - 0.98059 MHz
+     - 1.11080 MHz
+     - 1.11175 MHz
      - 0.2 %
    * - phase error, fit against FFT bins of the same 20 cycles
-     - +1.0919 deg
-     - +1.0919 deg
+     - +1.4800 deg
+     - +1.4796 deg
      - 0.05 deg
    * - THD of io1 and io2, fit against ngspice fourier
-     - 15.79 and 11.52 %
-     - 15.85 and 11.55 %
+     - 19.19 and 13.24 %
+     - 18.96 and 13.09 %
      - 15 %
    * - amplitude ratio against (j w C2t + G2) / gm2, with gm2 from the
-       io2 and V2 fundamentals and C2t = 2.872 pF and G2 = 0.167 uS from
+       io2 and V2 fundamentals and C2t = 3.241 pF and G2 = 0.116 uS from
        the operating point
-     - -0.199 dB
-     - -0.170 dB
+     - +0.038 dB
+     - +0.085 dB
      - 0.5 dB
    * - phase error against the loop model at tt, nominal bias
-     - +1.092 deg
-     - +0.693 deg
+     - +1.480 deg
+     - +0.585 deg
      - 0.5 deg
    * - eq. (20) hand frequency against all poles of the linearised schematic
-     - 1.381 MHz
-     - 1.169 MHz, 0.846 of the hand figure
+     - 1.591 MHz
+     - 1.371 MHz, 0.862 of the hand figure
      - 0.82 +/- 0.05
    * - injected noise level against .noise at every corner
      - see section 3
      -
      - 2 dB
+
+The phase error against the loop model is missed: the tran phase error lies
+0.90 degrees above the model's, against the bound of 0.5 degrees, and
+tests/test_benches.py holds that case as an expected failure (the listed
+miss phase_model). Every other computation lies within its bound. The poles of the
+linearised schematic lie at 0.862 of the hand figure, 0.008 inside the upper
+end of the bound.
 
 The noise bench prints the injected level noise_level_pa, the rms of the
 source times the square root of twice its step. tests/test_noise.py compares
@@ -607,13 +615,13 @@ the flat qosc cell holds the MiM devices and the wiring. A card on node1 or
 node2 that is not a transistor, a MiM device, a C element or a subcircuit
 without capacitors is an error, and so are a garbled card and a missing qosc
 cell. The bench prints the totals c1t_ff and c2t_ff and the wiring
-node1_wiring_ff and node2_wiring_ff beside freq_hand_err_pct. On the
-schematic, ``signoff sim signoff/qosc.toml tran --corner tt --samples 0`` at
-commit f806393 printed c1t_ff = 3109.05, c2t_ff = 2888.21, no wiring on either
-node and freq_hand_err_pct = -29.02, which the sizing code alone gave at
-commit f1f1d35. tests/test_node_capacitance.py checks the reading against hand
-figures of a flat cell written by hand in extraction form, with unequal nodes
-in both orders, and compares the hand figure of the schematic flattened into
+node1_wiring_ff and node2_wiring_ff beside freq_hand_err_pct. On the present
+schematic the tran bench of tests/test_benches.py at commit 3fe0660 printed
+c1t_ff = 3510.19, c2t_ff = 3276.60, no wiring on either node and
+freq_hand_err_pct = -30.17, which the eq. (20) figure of the sizing code
+alone (1.591 MHz) also gives. tests/test_node_capacitance.py checks the
+reading against hand figures of a flat cell written by hand in extraction
+form, with unequal nodes in both orders, and compares the hand figure of the schematic flattened into
 one cell with the sizing code's figure (bound 0.1 %).
 
 7. Start-up fault
