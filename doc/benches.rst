@@ -629,19 +629,22 @@ one cell with the sizing code's figure (bound 0.1 %).
 
 The fault gm2_half_width of signoff/qosc.toml applies
 tests/faults/gm2_half_width.patch, which halves the fingers of the loop pair
-of transconductor 2 (4 to 2, finger W kept at 0.42 um) in design/do_cdta.toml.
-Its build ``make`` re-renders the netlists and benches and rebuilds the
-layouts, so that the halved pair is drawn and extracted. signoff judges a
-fault only where its row passes without it. startup_yield passes after
-extraction (section 5), and signoff catches the fault by startup_yield, which
-is 0 in every one of the 120 samples at the three corners (``signoff run
-signoff/qosc.toml`` in ``bash .ci/run`` at commits c45bbb1 and 5b262c7, and
-``signoff run signoff/qosc.toml`` on commit cf5ed80 (outside CI)). The
-start-up bench prints tail_rms_ua beside started, so that equal counts of a
-run where mismatch did not act can be told apart. tests/test_fault.py also
-applies the patch to a copy, renders the netlists and the start-up bench, and
-runs one sample per corner at 1.62 V on the schematic. The design starts at
-every corner and the faulty copy starts at none.
+of transconductor 2 (four fingers of 0.84 um to two, finger W kept) in
+design/do_cdta.toml. Its build ``make`` re-renders the netlists and benches
+and rebuilds the layouts, so that the halved pair is drawn and extracted.
+signoff judges a fault only where its row passes without it. startup_yield
+passes after extraction (section 5), and signoff caught the fault by
+startup_yield, which was 0 in every one of the 120 samples at the three
+corners, on the earlier designs whose pair had four fingers of 0.42 um
+(``signoff run signoff/qosc.toml`` in ``bash .ci/run`` at commits c45bbb1
+and 5b262c7, and ``signoff run signoff/qosc.toml`` on commit cf5ed80
+(outside CI)). The start-up bench prints tail_rms_ua beside started, so that
+equal counts of a run where mismatch did not act can be told apart.
+tests/test_fault.py also applies the patch to a copy, renders the netlists
+and the start-up bench, and runs one sample per corner at 1.62 V on the
+schematic. The design must start at every corner and the faulty copy at
+none. On the present design it passed (``python -m pytest -q
+tests/test_fault.py`` at commit 3fe0660, 3 passed).
 
 8. CI budget
 ============
