@@ -670,11 +670,12 @@ the first of two runs on an otherwise loaded machine.
      - 9bff652
      - 9.5 s
 
-The extracted netlist holds 49 shorted dummy transistors, 24 dummy MiM units
-and 431 wiring capacitors beside the 241 transistors of the schematic at those commits (244 since commit 494f379). The
-number of time points does not change (6590 in the 75 us run with the 50 ns
-step), because every noise sample is a breakpoint and each takes about four
-points. The start-up runs on the extracted netlist therefore took 1.5 times
+At those commits the extracted netlist held 49 shorted dummy transistors,
+24 dummy MiM units and 431 wiring capacitors beside the 241 transistors of
+the schematic. The present schematic holds 249 transistors (commit 78cfd7d),
+against 244 at commit 494f379. The number of time points does not change
+(6590 in the 75 us run with the 50 ns step), because every noise sample is a
+breakpoint and each takes about four points. The start-up runs on the extracted netlist therefore took 1.5 times
 as long as on the schematic. Halving the number of noise samples (a step of
 1/(10 f0) in place of 1/(20 f0)) halves the time points, and the run takes
 0.7 times as long.
