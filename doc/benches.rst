@@ -764,13 +764,15 @@ python3 was 3.13. pytest took 4.2 minutes (1019 cases), the qosc spec
 9. Trial of a larger C1
 =======================
 
-Because the start-up share at ss_cold misses 0.95, C1 of 14 units was tried
-on a copy of the working tree, first with the unit kept (10.75 um) and then
-with the unit that the sizing code gives for 14 units (10.55 um). The
-figures of ``signoff sim`` on those copies are listed in the following table.
-The trial was not kept, because the tt frequency moves 6 to 9 % toward the
-lower limit of freq_typ before extraction, THD rises, and the sample at
-ss_cold that is damped stays damped.
+This trial is a record of the earlier design of section 4, whose MiM unit
+was 10.75 um. Because the start-up share at ss_cold missed 0.95 on that
+design, C1 of 14 units was tried on a copy of the working tree, first with
+the unit kept (10.75 um) and then with the unit that the sizing code gave
+for 14 units (10.55 um). The figures of ``signoff sim`` on those copies are
+listed in the following table. The trial was not kept, because the tt
+frequency moved 6 to 9 % toward the lower limit of freq_typ before
+extraction, THD rose, and the sample at ss_cold that was damped stayed
+damped.
 
 .. list-table::
    :header-rows: 1
