@@ -585,7 +585,7 @@ commit 78cfd7d), are listed in the following table.
      -
      - 2 dB
 
-The phase error against the loop model is missed: the tran phase error lies
+The phase error against the loop model is missed. The tran phase error lies
 0.90 degrees above the model's, against the bound of 0.5 degrees, and
 tests/test_benches.py holds that case as an expected failure (the listed
 miss phase_model). Every other computation lies within its bound. The poles of the
