@@ -587,8 +587,8 @@ commit 78cfd7d), are listed in the following table.
 
 The phase error against the loop model is missed. The tran phase error lies
 0.90 degrees above the model's, against the bound of 0.5 degrees, and
-tests/test_benches.py holds that case as an expected failure (the listed
-miss phase_model). Every other computation lies within its bound. The poles of the
+tests/test_benches.py holds that case as an expected failure (the listed miss
+phase_model). Every other computation lies within its bound. The poles of the
 linearised schematic lie at 0.862 of the hand figure, 0.008 inside the upper
 end of the bound.
 
@@ -618,11 +618,11 @@ cell. The bench prints the totals c1t_ff and c2t_ff and the wiring
 node1_wiring_ff and node2_wiring_ff beside freq_hand_err_pct. On the present
 schematic the tran bench of tests/test_benches.py at commit 3fe0660 printed
 c1t_ff = 3510.19, c2t_ff = 3276.60, no wiring on either node and
-freq_hand_err_pct = -30.17, which the eq. (20) figure of the sizing code
-alone (1.591 MHz) also gives. tests/test_node_capacitance.py checks the
-reading against hand figures of a flat cell written by hand in extraction
-form, with unequal nodes in both orders, and compares the hand figure of the schematic flattened into
-one cell with the sizing code's figure (bound 0.1 %).
+freq_hand_err_pct = -30.17, which the eq. (20) figure of the sizing code alone
+(1.591 MHz) also gives. tests/test_node_capacitance.py checks the reading
+against hand figures of a flat cell written by hand in extraction form, with
+unequal nodes in both orders, and compares the hand figure of the schematic
+flattened into one cell with the sizing code's figure (bound 0.1 %).
 
 7. Start-up fault
 =================
@@ -670,15 +670,15 @@ the first of two runs on an otherwise loaded machine.
      - 9bff652
      - 9.5 s
 
-At those commits the extracted netlist held 49 shorted dummy transistors,
-24 dummy MiM units and 431 wiring capacitors beside the 241 transistors of
-the schematic. The present schematic holds 249 transistors (commit 78cfd7d),
-against 244 at commit 494f379. The number of time points does not change
-(6590 in the 75 us run with the 50 ns step), because every noise sample is a
-breakpoint and each takes about four points. The start-up runs on the extracted netlist therefore took 1.5 times
-as long as on the schematic. Halving the number of noise samples (a step of
-1/(10 f0) in place of 1/(20 f0)) halves the time points, and the run takes
-0.7 times as long.
+At those commits the extracted netlist held 49 shorted dummy transistors, 24
+dummy MiM units and 431 wiring capacitors beside the 241 transistors of the
+schematic. The present schematic holds 249 transistors (commit 78cfd7d),
+against 244 at commit 494f379. The number of time points does not change (6590
+in the 75 us run with the 50 ns step), because every noise sample is a
+breakpoint and each takes about four points. The start-up runs on the
+extracted netlist therefore took 1.5 times as long as on the schematic.
+Halving the number of noise samples (a step of 1/(10 f0) in place of
+1/(20 f0)) halves the time points, and the run takes 0.7 times as long.
 
 The noise step was changed against the run before it. ``signoff run
 signoff/qosc.toml --only spec`` with the 100 ns step (commit 6192e43, two
