@@ -55,8 +55,8 @@ The benches are listed in the following table.
        v1_peak_v, v2_peak_v, and at tt freq_hand_err_pct with c1t_ff,
        c2t_ff, node1_wiring_ff and node2_wiring_ff (section 5)
    * - tune
-     - the lowest IBIAS (0.591 uA) for 60 cycles of 0.336 MHz, then the
-       highest (7.83 uA) for 60 cycles of 1.64 MHz, noise step 24 ns
+     - the lowest IBIAS (0.669 uA) for 60 cycles of 0.336 MHz, then the
+       highest (6.48 uA) for 60 cycles of 1.68 MHz, noise step 24 ns
      - started_low, started_high, f_low_mhz, phase_dev_low_deg, f_high_mhz,
        phase_dev_high_deg (each only where its end started), idd_low_ua,
        idd_high_ua
@@ -112,9 +112,9 @@ schematic, nominal sample, are listed in the following table. They come from
 tt,ss_cold,ff_hot --samples 0``, the same command for the noise bench alone
 with ``--schematic``, and ``signoff sim signoff/qosc.toml tune --corner
 tt,ss_cold,ff_hot --at vdd=1.62,1.98``, on the decks and netlists of commit
-f1f1d35. At that commit the noise bench wrote node 1 alone, and its node 2
-was taken from the operating point in the run log. It now writes node 2 as
-well.
+f1f1d35, which hold an earlier design. At that commit the noise bench wrote
+node 1 alone, and its node 2 was taken from the operating point in the run
+log. It now writes node 2 as well.
 
 .. list-table::
    :header-rows: 1
@@ -156,36 +156,46 @@ well.
 Ten mismatch samples of the start-up bench at each corner and 1.62 V
 (``signoff sim signoff/qosc.toml startup --corner tt,ss_cold,ff_hot
 --samples 10 --at vdd=1.62``, same commit) put node 1 from 23 mV below to
-15 mV above its nominal value. The nominal values span 0.673 to 1.270 V, and
-the window of 0.4 to 1.5 V leaves 0.27 V below the lowest and 0.23 V above
-the highest, while a floating node misses it by 0.4 V.
+15 mV above its nominal value, and the nominal values of the table span 0.673
+to 1.270 V. On the present schematic node 1 lies from 0.685 to 1.198 V at the
+operating points of the study below (``make study-injection-op`` at commit
+3fe0660). The window of 0.4 to 1.5 V leaves 0.28 V below the lowest and
+0.30 V above the highest, while a floating node misses it by 0.4 V.
 
 Node 2 sits at the same Vref as node 1, so the second check compares the
-two. On the nominal sample of the schematic the widest gap is 58.9 mV, at
-ss_cold, 1.62 V and the high tuning end (``make study-injection-op``, which
-prints every node of the start-up bench's operating point against node 2 at
-the three corners, 1.62, 1.8 and 1.98 V and the low, nominal and high bias,
-at commit 1209cd5). Mismatch spreads the gap: over the 40 samples of the
-start-up bench at each corner and 1.62 V after extraction it has a sigma of
-17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from 52.9 mV below to
-31.9 mV above, and on the nominal sample of the tran bench it is 8.6 mV at
-most (ss_cold, 1.62 V), both from ``signoff run signoff/qosc.toml`` in the
-CI run at commit 1209cd5. The window of 0.14 V is 58.9 mV plus 4.5 times
-18.2 mV, rounded down. At the nominal bias, where the start-up bench runs,
-it leaves more than 7 sigma.
+two. On the nominal sample of the present schematic the widest gap is
+12.0 mV (node 1 below node 2), at ss_cold, 1.62 V and the high tuning end
+(``make study-injection-op``, which prints every node of the start-up
+bench's operating point against node 2 at the three corners, 1.62, 1.8 and
+1.98 V and the low, nominal and high bias, at commit 3fe0660). At the
+nominal bias, where the start-up bench runs, it is 5.9 mV (ss_cold,
+1.62 V). The window of 0.14 V was set on an earlier design as its widest
+gap, 58.9 mV at the same condition (the same study at commit 1209cd5), plus
+4.5 times the largest sigma of the gap over mismatch, rounded down. Over the
+40 samples of the start-up bench at each corner and 1.62 V after extraction
+that sigma was 17.0 mV (tt), 18.2 mV (ss_cold) and 16.3 mV (ff_hot), from
+52.9 mV below to 31.9 mV above, and on the nominal sample of the tran bench
+the gap was 8.6 mV at most (ss_cold, 1.62 V), both from ``signoff run
+signoff/qosc.toml`` in the CI run at commit 1209cd5. At the sigma of
+18.2 mV of that design, the window leaves 7.4 sigma beyond the widest gap of
+the present schematic at the nominal bias.
 
-Every biased node of the DO-CDTA but Vref lies more than 0.14 V from node 2
-in the nominal sample of at least one run of each bench, so noise moved to
-it fails the check there. The nearest are the cascode gate nc (0.163 V from
-node 2 in the start-up bench at ff_hot, 1.62 V), n (0.168 V) and p
-(0.170 V). At tt, 1.8 V node n lies 160 mV below node 2, which the moved
-deck of tests/test_injection.py reads. Vref lies within 21 mV of node 2 at
-every corner, supply and tuning end (ss_cold, 1.62 V, high end), and the
-check cannot tell it from node 1. tests/test_injection.py therefore holds
-the node that each bench injects into: node 1 of the qosc cell in the
-start-up, tran and tune benches, and node1 in the noise bench, which wires
-the DO-CDTA itself, each written with node 2 as the first two vectors of its
-wrdata files.
+Noise moved to a biased node of the DO-CDTA fails the check in a run where
+that node lies more than 0.14 V from node 2. On the present schematic (the
+same study at commit 3fe0660) every biased node but Vref and the cascode
+gate nc lies that far from node 2 in the nominal sample of at least one run
+of each bench. The nearest are the fold diode nodes fb3 (0.215 V from node 2
+in the start-up bench at ff_hot, 1.62 V), fa3 (0.218 V) and fb2 (0.226 V).
+At tt, 1.8 V node n lies 221 mV below node 2, which the moved deck of
+tests/test_injection.py reads. Vref lies within 9.0 mV of node 2 at every
+corner, supply and tuning end (ss_cold, 1.62 V, high end). The cascode gate
+nc lies 23 to 136 mV above node 2 over the study, and 116 mV at most in the
+runs that the benches make (the high end of the tune bench at tt, 1.8 V and
+at ff_hot, 1.62 V). The check therefore cannot tell noise at Vref or at nc
+from noise at node 1. tests/test_injection.py holds the node that each bench
+injects into: node 1 of the qosc cell in the start-up, tran and tune
+benches, and node1 in the noise bench, which wires the DO-CDTA itself, each
+written with node 2 as the first two vectors of its wrdata files.
 
 tests/test_injection.py renders the start-up bench against a copy of the
 schematic whose qosc cell has no node1, runs it at tt with ngspice and
@@ -205,13 +215,13 @@ cell, so that the same bench runs on the extracted netlist later. The input
 noise density of node 1 is read from .noise at the peak of the output density,
 which lies near f0.
 
-The densities of ``make noise`` on the resized DO-CDTA with its MiM unit of
-10.3 um (ingle/design/noise_level.py, 1.62 V, the run whose output commit
-cf5ed80 holds) are listed in the following table. The benches inject the
-lowest, 4.864 pA/rtHz, which is a Gaussian amplitude of 10.9 nA held for
-100 ns. Before that commit they injected 5.318 pA/rtHz, the lowest of the
-earlier design with the 10.2 um unit (commit c45bbb1). With the 10.75 um unit
-the lowest had been 5.443 pA/rtHz (commit d4e8308).
+The densities of ``make noise`` on the present DO-CDTA with its MiM unit of
+11.4 um (ingle/design/noise_level.py, 1.62 V, the run whose output commit
+78cfd7d holds) are listed in the following table. The benches inject the
+lowest, 5.150 pA/rtHz at ss_cold, which is a Gaussian amplitude of 11.5 nA
+held for 100 ns. The earlier designs injected 4.864 pA/rtHz (unit of
+10.3 um, commit cf5ed80), 5.318 pA/rtHz (10.2 um, commit c45bbb1) and
+5.443 pA/rtHz (10.75 um, commit d4e8308).
 
 .. list-table::
    :header-rows: 1
@@ -220,39 +230,42 @@ the lowest had been 5.443 pA/rtHz (commit d4e8308).
      - Damped peak (MHz)
      - Input density (pA/rtHz)
    * - tt
-     - 1.060
-     - 5.004
+     - 1.150
+     - 5.351
    * - ss_cold
-     - 0.985
-     - 4.864
+     - 1.120
+     - 5.150
    * - ff_hot
-     - 1.105
-     - 5.251
+     - 1.150
+     - 5.590
 
 The match is the density of V1 from the noise transient over the .noise
 output density, averaged over 0.7 to 1.3 times the damped peak. The density
 of V1 is Welch's estimate (scipy.signal.welch) with Hann windows of eight
 periods of the peak, half overlapped. The transient drops its first 20 us
-and must not grow. With the trrandom source the match was +0.05 dB at tt,
--0.12 dB at ss_cold and -0.11 dB at ff_hot with the 10.75 um unit (commit
-d4e8308), and -0.12, +0.00 and -0.37 dB with the 10.2 um unit and the
-100 ns step (the second ``make noise`` run, whose output commit 6192e43
-holds), against the 2 dB of Ingle architecture, section 3.4. The own Welch
-estimate that scipy replaced gave the same three figures at commit 3f07cb4.
-With trnoise the match had scattered from -0.39 to +0.53 dB over three runs.
-The match of the resized design at commit cf5ed80 is not recorded in the
-repository. tests/test_benches.py runs the noise bench at every corner and
-requires each match to lie within the 2 dB.
+and must not grow. ``python -m ingle.design.noise_level`` at commit 3fe0660
+(the sizes of commit 78cfd7d) gave the densities of the table again and a
+match of -0.35 dB at tt, +0.04 dB at ss_cold and -0.51 dB at ff_hot, against
+the 2 dB of Ingle architecture, section 3.4. With the trrandom source the
+earlier designs matched within 0.37 dB (10.75 um unit at commit d4e8308,
+10.2 um unit and the 100 ns step at commit 6192e43), and with trnoise the
+match had scattered from -0.39 to +0.53 dB over three runs.
+tests/test_benches.py runs the noise bench at every corner and requires each
+match to lie within the 2 dB.
 
 4. Figures on the schematic
 ===========================
 
 The figures of ``signoff run signoff/qosc.toml`` at commit 3f07cb4 (run in
-``bash .ci/run`` on a clean clone) are listed below. They are those of the
-schematic with the first MiM unit of 10.75 um, before the oscillator was laid
-out and the unit shrunk (section 5). At that commit every row was held on
-the schematic (the item ROW/schematic). The noise
-repeats for each seed, so a run at the same commit gives the same figures.
+``bash .ci/run`` on a clean clone) are listed below. They are a record of the
+schematic of an earlier design, with the first MiM unit of 10.75 um, before
+the oscillator was laid out and the unit shrunk (section 5) and before the
+resizings of commits 494f379 and 78cfd7d, and they are not rerun. The
+transients of the schematic are listed in the Sizing report, section 7, from
+the make sizing run that the Sizing report names (commit 494f379, before
+the present sizes). At commit 3f07cb4 every row was held on the schematic
+(the item ROW/schematic). The noise repeats for each seed, so a run at the
+same commit gives the same figures.
 
 The binding rows are listed in the following table. The start-up share is
 the mean of started over 40 mismatch samples at each corner.
@@ -527,8 +540,9 @@ and 288.0 uA at the highest at tt and 1.8 V.
 
 Each kind of figure that signoff does not re-simulate is compared once with a
 second computation in tests/test_benches.py, on the tran bench at tt and
-1.8 V. The figures of those computations at commit 3f07cb4 are listed in the
-following table.
+1.8 V. The figures of those computations on the present schematic, made by
+the functions of tests/test_benches.py at commit 3fe0660 (the sizes of
+commit 78cfd7d), are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -539,35 +553,42 @@ following table.
      - Second computation
      - Bound
    * - frequency, fit against an FFT of 40 cycles
-     - 0.98046 MHz
-     - 0.98059 MHz
+     - 1.11080 MHz
+     - 1.11175 MHz
      - 0.2 %
    * - phase error, fit against FFT bins of the same 20 cycles
-     - +1.0919 deg
-     - +1.0919 deg
+     - +1.4800 deg
+     - +1.4796 deg
      - 0.05 deg
    * - THD of io1 and io2, fit against ngspice fourier
-     - 15.79 and 11.52 %
-     - 15.85 and 11.55 %
+     - 19.19 and 13.24 %
+     - 18.96 and 13.09 %
      - 15 %
    * - amplitude ratio against (j w C2t + G2) / gm2, with gm2 from the
-       io2 and V2 fundamentals and C2t = 2.872 pF and G2 = 0.167 uS from
+       io2 and V2 fundamentals and C2t = 3.241 pF and G2 = 0.116 uS from
        the operating point
-     - -0.199 dB
-     - -0.170 dB
+     - +0.038 dB
+     - +0.085 dB
      - 0.5 dB
    * - phase error against the loop model at tt, nominal bias
-     - +1.092 deg
-     - +0.693 deg
+     - +1.480 deg
+     - +0.585 deg
      - 0.5 deg
    * - eq. (20) hand frequency against all poles of the linearised schematic
-     - 1.381 MHz
-     - 1.169 MHz, 0.846 of the hand figure
+     - 1.591 MHz
+     - 1.371 MHz, 0.862 of the hand figure
      - 0.82 +/- 0.05
    * - injected noise level against .noise at every corner
      - see section 3
      -
      - 2 dB
+
+The phase error against the loop model is missed. The tran phase error lies
+0.90 degrees above the model's, against the bound of 0.5 degrees, and
+tests/test_benches.py holds that case as an expected failure (the listed miss
+phase_model). Every other computation lies within its bound. The poles of the
+linearised schematic lie at 0.862 of the hand figure, 0.008 inside the upper
+end of the bound.
 
 The noise bench prints the injected level noise_level_pa, the rms of the
 source times the square root of twice its step. tests/test_noise.py compares
@@ -592,33 +613,36 @@ the flat qosc cell holds the MiM devices and the wiring. A card on node1 or
 node2 that is not a transistor, a MiM device, a C element or a subcircuit
 without capacitors is an error, and so are a garbled card and a missing qosc
 cell. The bench prints the totals c1t_ff and c2t_ff and the wiring
-node1_wiring_ff and node2_wiring_ff beside freq_hand_err_pct. On the
-schematic, ``signoff sim signoff/qosc.toml tran --corner tt --samples 0`` at
-commit f806393 printed c1t_ff = 3109.05, c2t_ff = 2888.21, no wiring on either
-node and freq_hand_err_pct = -29.02, which the sizing code alone gave at
-commit f1f1d35. tests/test_node_capacitance.py checks the reading against hand
-figures of a flat cell written by hand in extraction form, with unequal nodes
-in both orders, and compares the hand figure of the schematic flattened into
-one cell with the sizing code's figure (bound 0.1 %).
+node1_wiring_ff and node2_wiring_ff beside freq_hand_err_pct. On the present
+schematic the tran bench of tests/test_benches.py at commit 3fe0660 printed
+c1t_ff = 3510.19, c2t_ff = 3276.60, no wiring on either node and
+freq_hand_err_pct = -30.17, which the eq. (20) figure of the sizing code alone
+(1.591 MHz) also gives. tests/test_node_capacitance.py checks the reading
+against hand figures of a flat cell written by hand in extraction form, with
+unequal nodes in both orders, and compares the hand figure of the schematic
+flattened into one cell with the sizing code's figure (bound 0.1 %).
 
 7. Start-up fault
 =================
 
 The fault gm2_half_width of signoff/qosc.toml applies
 tests/faults/gm2_half_width.patch, which halves the fingers of the loop pair
-of transconductor 2 (4 to 2, finger W kept at 0.42 um) in design/do_cdta.toml.
-Its build ``make`` re-renders the netlists and benches and rebuilds the
-layouts, so that the halved pair is drawn and extracted. signoff judges a
-fault only where its row passes without it. startup_yield passes after
-extraction (section 5), and signoff catches the fault by startup_yield, which
-is 0 in every one of the 120 samples at the three corners (``signoff run
-signoff/qosc.toml`` in ``bash .ci/run`` at commits c45bbb1 and 5b262c7, and
-``signoff run signoff/qosc.toml`` on commit cf5ed80 (outside CI)). The
-start-up bench prints tail_rms_ua beside started, so that equal counts of a
-run where mismatch did not act can be told apart. tests/test_fault.py also
-applies the patch to a copy, renders the netlists and the start-up bench, and
-runs one sample per corner at 1.62 V on the schematic. The design starts at
-every corner and the faulty copy starts at none.
+of transconductor 2 (four fingers of 0.84 um to two, finger W kept) in
+design/do_cdta.toml. Its build ``make`` re-renders the netlists and benches
+and rebuilds the layouts, so that the halved pair is drawn and extracted.
+signoff judges a fault only where its row passes without it. startup_yield
+passes after extraction (section 5), and signoff caught the fault by
+startup_yield, which was 0 in every one of the 120 samples at the three
+corners, on the earlier designs whose pair had four fingers of 0.42 um
+(``signoff run signoff/qosc.toml`` in ``bash .ci/run`` at commits c45bbb1
+and 5b262c7, and ``signoff run signoff/qosc.toml`` on commit cf5ed80
+(outside CI)). The start-up bench prints tail_rms_ua beside started, so that
+equal counts of a run where mismatch did not act can be told apart.
+tests/test_fault.py also applies the patch to a copy, renders the netlists
+and the start-up bench, and runs one sample per corner at 1.62 V on the
+schematic. The design must start at every corner and the faulty copy at
+none. On the present design it passed (``python -m pytest -q
+tests/test_fault.py`` at commit 3fe0660, 3 passed).
 
 8. CI budget
 ============
@@ -644,14 +668,15 @@ the first of two runs on an otherwise loaded machine.
      - 9bff652
      - 9.5 s
 
-The extracted netlist holds 49 shorted dummy transistors, 24 dummy MiM units
-and 431 wiring capacitors beside the 241 transistors of the schematic at those commits (244 since commit 494f379). The
-number of time points does not change (6590 in the 75 us run with the 50 ns
-step), because every noise sample is a breakpoint and each takes about four
-points. The start-up runs on the extracted netlist therefore took 1.5 times
-as long as on the schematic. Halving the number of noise samples (a step of
-1/(10 f0) in place of 1/(20 f0)) halves the time points, and the run takes
-0.7 times as long.
+At those commits the extracted netlist held 49 shorted dummy transistors, 24
+dummy MiM units and 431 wiring capacitors beside the 241 transistors of the
+schematic. The present schematic holds 249 transistors (commit 78cfd7d),
+against 244 at commit 494f379. The number of time points does not change (6590
+in the 75 us run with the 50 ns step), because every noise sample is a
+breakpoint and each takes about four points. The start-up runs on the
+extracted netlist therefore took 1.5 times as long as on the schematic.
+Halving the number of noise samples (a step of 1/(10 f0) in place of
+1/(20 f0)) halves the time points, and the run takes 0.7 times as long.
 
 The noise step was changed against the run before it. ``signoff run
 signoff/qosc.toml --only spec`` with the 100 ns step (commit 6192e43, two
@@ -737,13 +762,15 @@ python3 was 3.13. pytest took 4.2 minutes (1019 cases), the qosc spec
 9. Trial of a larger C1
 =======================
 
-Because the start-up share at ss_cold misses 0.95, C1 of 14 units was tried
-on a copy of the working tree, first with the unit kept (10.75 um) and then
-with the unit that the sizing code gives for 14 units (10.55 um). The
-figures of ``signoff sim`` on those copies are listed in the following table.
-The trial was not kept, because the tt frequency moves 6 to 9 % toward the
-lower limit of freq_typ before extraction, THD rises, and the sample at
-ss_cold that is damped stays damped.
+This trial is a record of the earlier design of section 4, whose MiM unit
+was 10.75 um. Because the start-up share at ss_cold missed 0.95 on that
+design, C1 of 14 units was tried on a copy of the working tree, first with
+the unit kept (10.75 um) and then with the unit that the sizing code gave
+for 14 units (10.55 um). The figures of ``signoff sim`` on those copies are
+listed in the following table. The trial was not kept, because the tt
+frequency moved 6 to 9 % toward the lower limit of freq_typ before
+extraction, THD rose, and the sample at ss_cold that was damped stayed
+damped.
 
 .. list-table::
    :header-rows: 1
