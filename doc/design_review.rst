@@ -69,8 +69,10 @@ table. Section numbers in the fix column refer to Ingle architecture.
        eps_eq window that the sizing code checks is missed and listed. The
        40-sample start-up bench at 1.62 V at every corner and the tune bench
        at both ends run through signoff on the schematic (Bench report,
-       section 4). The start-up share at ss_cold (0.925) misses the
-       specification's 0.95 and is listed. Corner closure comes with step 7.
+       section 4), where the start-up share at ss_cold was 0.925 against the
+       specification's 0.95 with the first unit of 10.75 um (commit
+       3f07cb4). After extraction every sample starts (finding R20). Corner
+       closure comes with step 7.
    * - R3
      - The io1 output carries G2 V2 beside the C2 current and departs from
        quadrature by atan(G2 / (w C2)), which is 3.3 to 3.9 degrees with
@@ -80,13 +82,13 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - The sizing code holds G2 at 0.02 w C2 or less at ff_hot and 1.62 V,
        with long or cascoded copies at nodes 1 and 2 and in the io1 path and
        the largest area on the z copies (section 3.2).
-     - G2 / (w C2) from the operating point is 0.0094 at ff_hot and 1.62 V,
-       against 0.02 (Sizing report, section 4). The tran bench measures
-       tran.phase_dev_deg at every corner at 1.62 V through signoff on the
-       schematic (Bench report, section 4), and tests/test_benches.py
-       compares its phase error with the loop model and its amplitude
-       ratio with (j w C2t + G2) / gm2 at tt. Its rows after extraction come
-       with the DO-CDTA and oscillator layout (step 6).
+     - G2 / (w C2) from the operating point is 0.00575 at ff_hot and
+       1.62 V, against 0.02 (Sizing report, section 4, ``make sizing`` at
+       commit b24f49f). The tran bench measures tran.phase_dev_deg at every
+       corner at 1.62 V through signoff on the schematic (Bench report,
+       section 4), and tests/test_benches.py compares its phase error with
+       the loop model and its amplitude ratio with (j w C2t + G2) / gm2 at
+       tt. Its rows also run after extraction (Bench report, section 5).
    * - R4
      - With eps near 12 % only pair compression limited the amplitude. Node 2
        reached 0.16 V peak against the 0.15 V saturation limit at ss_cold,
@@ -139,7 +141,7 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - The fault halves the finger count with the finger W kept at 0.42 um or
        more, and its build is make so that the layout is remade
        (section 5.3).
-     - The fault halves the fingers of the loop pair (4 to 2 at 0.42 um) in
+     - The fault halves the fingers of the loop pair (4 to 2 at 0.84 um) in
        design/do_cdta.toml, and make re-renders the netlists and benches and
        rebuilds the layout, so that the halved pair is extracted. signoff
        judges it after extraction and catches it by startup_yield, which is 0
@@ -305,11 +307,11 @@ the schematic and tests/test_model.py, as the following table lists.
      - The halved column of the loop model at every corner and tuning end,
        from its own ngspice operating point and pole pair (Sizing report,
        section 5), and the halved pole pair against all poles of the
-       schematic at tt and ss_cold. At ss_cold the halved eps_eq differs from
-       the schematic by 0.031 against 0.03, and the miss is listed. The
-       start-up fault is a [[fault]] of signoff/qosc.toml. After extraction
-       startup_yield passes without it, and signoff catches the fault, whose
-       120 samples give started = 0 (Bench report, section 7).
+       schematic at tt and ss_cold. At ss_cold the halved eps_eq lies 0.025
+       from the schematic, within 0.03 (``make sizing`` at commit b24f49f).
+       The start-up fault is a [[fault]] of signoff/qosc.toml. After
+       extraction startup_yield passes without it, and signoff catches the
+       fault, whose 120 samples give started = 0 (Bench report, section 7).
    * - R12
      - The p path lag enters the all-pass output with nothing to cancel it,
        and the phase at the pole falls short of 85 to 95 degrees.
@@ -318,10 +320,11 @@ the schematic and tests/test_model.py, as the following table lists.
        the model.
      - The all-pass column of the loop model and a schematic .ac of the
        all-pass connection at ss_cold and ff_hot, within 1 degree of the
-       model (Sizing report, section 5). The model gives 84.4 to 86.3
-       degrees wherever the loop oscillates, under the target of 88, because
-       the copy gains of x1a, x1c and the p path set the phase at gm1 / C1t
-       (finding R21). The miss is listed.
+       model (Sizing report, section 5). The model gives 82.7 to 84.5
+       degrees at every corner and tuning end (``make sizing`` at commit
+       b24f49f), under the target of 88, because the copy gains of x1a, x1c
+       and the p path set the phase at gm1 / C1t (finding R21). The miss is
+       listed.
        The ac bench after extraction comes with the all-pass filter (step 8).
    * - R13
      - The phase budget counted the mismatch of the repeated copies, which the
@@ -332,10 +335,12 @@ the schematic and tests/test_model.py, as the following table lists.
      - The model phase error at every corner and tuning end and the transient
        phase error at 1.62 V at every corner (Sizing report, sections 4 and
        7), and tran.phase_dev_deg at every corner at 1.62 V through signoff.
-       The stretch row startup.phase_dev_deg is not measured, because the
-       samples that do not start print no phase. Over the samples that start
-       its mean plus three sigma exceeds 3 degrees at every corner, and the
-       miss is listed (Bench report, section 4).
+       The transient phase error on the schematic reaches +1.53 degrees at
+       ff_hot and 1.62 V, over the 1.5 degrees, and the miss is listed
+       (``make sizing`` at commit b24f49f). After extraction every sample
+       starts, and the stretch row phase_error_mc (the mean plus three sigma
+       of startup.phase_dev_deg) misses 3 degrees at every corner and is
+       listed (finding R22).
    * - R14
      - A single-pole model left out the input diode of the p path, served all
        outputs with one transfer and missed the excess phase of long devices.
