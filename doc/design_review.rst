@@ -411,19 +411,27 @@ table.
      - The MiM unit is shrunk by the wiring fraction that extraction adds to
        each capacitor, which keeps C1/C2 and eps_eq (Ingle architecture,
        section 4.3). The review puts the shrunk unit near 10.4 um a side.
-     - Covered. The sizing code shrinks the unit by the wiring share of
-       the oscillator's extraction (10.7 %, the geometric mean of 10.2 % on
-       node 1 and 11.2 % on node 2, more than the 6.4 % of mimcc_m because
-       of the shields), which set it to 10.2 um a side (DO-CDTA and
-       oscillator layout, section 6.6) and sets it to 10.3 um with the sizes
-       of commit 494f379. After extraction tune_high is 2.122 MHz and
-       freq_typ 0.926 MHz (signoff run at commit cf5ed80; 2.141 and
-       0.939 MHz at commit 5b262c7), against 2.197 MHz and 0.980 MHz on the
-       schematic with the 10.75 um unit (Bench report, section 5).
+     - Covered. The sizing code shrinks the unit by a wiring share of
+       10.7 %, the geometric mean of 10.2 % on node 1 and 11.2 % on node 2
+       (``make qosc-caps`` at commit b78d7c7, with units of 10.75 um), which
+       sets it to 11.4 um a side with the present sizes. At commit e223703
+       the oscillator adds 9.1 % of C1 and 9.3 % of C2 as wiring, more than
+       the 6.4 % of mimcc_m, and ``make wiring-share`` gives 10.02 % on
+       node 1 and 10.85 % on node 2, whose geometric mean lies 2.6 % under
+       the 10.7 % (DO-CDTA and oscillator layout, sections 6.5 and 6.6). On
+       the schematic with the 11.4 um unit the transient at tt and 1.8 V
+       runs at 1.11 MHz at the nominal bias and 2.35 MHz at the high tuning
+       end (Sizing report, section 7, ``make sizing`` at commit b24f49f).
+       tune_high and freq_typ after extraction are not reported for the
+       present sizes. The Bench report, section 5, gives them for the sizes
+       of commit 494f379 (2.122 MHz and 0.926 MHz, signoff run at commit
+       cf5ed80).
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
        -3.2e-4 per fF on node 2, +2.7e-4 per fF on node 1 and -3.6e-4 per fF
-       of node 1 to node 2 coupling. 20 fF of coupling and 30 fF more on
+       of node 1 to node 2 coupling (-2.88e-4, +2.11e-4 and -3.75e-4 in the
+       loop model of the present design, DO-CDTA and oscillator layout,
+       section 5.2, at commit e223703). 20 fF of coupling and 30 fF more on
        node 2 take eps_eq from 0.110 to 0.093. The unequal 13/12 array cannot
        use the half turn that equalises the wiring of mimcc_m, and each
        column puts a C2 trunk beside the C1 trunk of the next column.
@@ -434,15 +442,17 @@ table.
      - Covered in part. A vss met4 shield lies between every C1 trunk and
        the C2 trunk beside it and between the two buses, with vss guards
        beside the plates of the other net, and node1 and node2 are both
-       457.925 um long (DO-CDTA and oscillator layout, section 6.2). After
-       extraction node 1 carries 296.3 fF of wiring and node 2 299.7 fF,
-       with 3.91 fF of coupling, of which the array and channel add 0.71 fF.
-       By the sensitivities of this finding these move eps_eq by about
-       -0.010 against the drawn 10.75 um units without wiring (section 6.6
-       of the same report). startup_yield after extraction is 1.000, 0.975
-       and 1.000 at tt, ss_cold and ff_hot (Bench report, section 5).
-       eps_eq itself is not computed after extraction, because the loop
-       model holds only the DO-CDTA's extraction.
+       477.650 um long (DO-CDTA and oscillator layout, section 6.2). After
+       extraction node 1 carries 347.5 fF of wiring and node 2 347.2 fF,
+       with 5.65 fF of coupling, of which the array and channel add 0.67 fF.
+       C1 then lies 23.6 fF under and C2 4.7 fF over the sizing's hand
+       figures. With the coupling added, the sensitivities of the loop model
+       at ss_cold and 1.62 V move eps_eq by about -0.007 and those of this
+       finding by -0.008, against the -0.017 of the failing case (section
+       6.6 of the same report, runs at commit e223703). Every sample starts
+       after extraction (finding R20). eps_eq itself is not computed after
+       extraction, because the loop model holds only the DO-CDTA's
+       extraction.
    * - R18
      - A 2 mV offset of the output half against the loop half of
        transconductor 2 moves eps_eq by -0.008, because the stronger half
@@ -461,11 +471,11 @@ table.
        layout draws the quad of transconductor 2 with it, in a P-substrate
        ring of its own, and passes LVS with it (DO-CDTA and oscillator
        layout, sections 3 and 4). pair_offset is met on diffpair_m (Layout
-       primitives, section 8), not on a quad. After extraction the start-up
-       share is 1.000, 0.975 and 1.000 at tt, ss_cold and ff_hot (Bench
-       report, section 5). The offset figure of the quad is not measured. The ring check takes a quad drawn on separate diffusions as
-       one matched group only where the caller declares it (--group), and
-       fails it otherwise.
+       primitives, section 8), not on a quad. Every sample starts after
+       extraction (finding R20). The offset figure of the quad is not
+       measured. The ring check takes a quad drawn on separate diffusions
+       as one matched group only where the caller declares it (--group),
+       and fails it otherwise.
    * - R19
      - The gm of the Vref diode over its 600 um2 decap puts a pole at 0.35 to
        0.43 MHz, below f0, and Vref keeps 4 to 5 mV of ripple. At ss_cold
@@ -503,12 +513,17 @@ table.
        ss_cold, 1.62 V and the nominal bias, beside eps_eq of at least 4 %
        plus 2.33 sigma(eps) (Ingle architecture, sections 3.2 and 3.5).
      - Open. ingle/design/check.py still holds eps_eq to the former window
-       (a floor of 0.04 plus 1.65 sigma(eps) and a ceiling of 0.2), which is
-       missed and listed. The 40-sample rows run through signoff on the
-       schematic with the 10.75 um unit, where startup_yield misses at
-       ss_cold with 0.925 (Bench report, section 4). After extraction it is
-       met with 1.000, 0.975 and 1.000 at tt, ss_cold and ff_hot (Bench
-       report, section 5). The 300-sample run of the review (signoff sim of
+       (a floor of 0.04 plus 1.65 sigma(eps) and a ceiling of 0.2). The
+       model misses the floor by 0.034 at the ss_cold low end and the
+       ceiling with up to 0.300 at the ff_hot high end (Sizing report,
+       section 4, ``make sizing`` at commit b24f49f), and both misses are
+       listed. The 40-sample rows run through signoff on the schematic,
+       where startup_yield missed at ss_cold with 0.925 with the first unit
+       of 10.75 um (Bench report, section 4, commit 3f07cb4). After
+       extraction every sample of 40 starts at tt, ss_cold and ff_hot at
+       1.62 V (``signoff run signoff/qosc.toml`` at commit e6a0ba4). The
+       1.5 degree cap at ff_hot and 1.98 V is missed (finding R23). The
+       300-sample run of the review (signoff sim of
        the start-up bench at ss_cold on the schematic, at commit 3d0bebe)
        gave 0.950 against 0.99 (Design review of the architecture, third
        round). signoff catches the start-up fault after extraction (Bench
@@ -524,10 +539,11 @@ table.
      - The copies that form the all-pass output are cascoded or drain-matched
        to within 3 % of their ratio at every corner (Ingle architecture,
        section 3.5). The model reports a beside the phase.
-     - Open. The all-pass column of the loop model gives 84.4 to 86.3
-       degrees wherever the loop oscillates, and a schematic .ac of the
+     - Open. The all-pass column of the loop model gives 82.7 to 84.5
+       degrees at every corner and tuning end, and a schematic .ac of the
        all-pass connection agrees within 1 degree at ss_cold and ff_hot
-       (Sizing report, section 5). The miss is listed.
+       (Sizing report, section 5, ``make sizing`` at commit b24f49f). The
+       miss is listed.
        ingle/design/model.py reports the all-pass phase and pole frequency
        but not the copy gain a. The gain of each copy at tt and the nominal
        bias is in the table of diode nodes (Sizing report, section 5), and
