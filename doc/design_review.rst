@@ -598,11 +598,15 @@ table.
        path is brought under 0.5 degrees.
      - Covered in part. The stretch row phase_error_mc holds the mean plus
        3 sigma of startup.phase_dev_deg within 3 degrees over 40 samples at
-       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. Since
-       commit 494f379 the copies of node 1's path are drawn at twice the
-       area and the io2 output copies at half (Sizing report, section 5,
-       population attempts). After extraction every sample starts, and the
-       mean plus 3 sigma is +3.38, +3.31 and +3.41 degrees over 40 samples
+       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. The
+       present sizes start from population attempt 13 (the copies of node
+       1's path at twice the area and the io2 output copies at half, commit
+       494f379) and add signal mirrors at gm/Id 14 (NMOS) and 13 (PMOS) and
+       the x2b copies at 9/8 (Sizing report, section 5). After extraction
+       every sample starts, and the mean plus 3 sigma is +4.69 (tt), +4.79
+       (ss_cold) and +4.55 degrees (ff_hot) over 40 samples (``signoff run
+       signoff/qosc.toml`` at commit e6a0ba4). That is worse than before the
+       resizing, with +3.38, +3.31 and +3.41 degrees over 40 samples
        (signoff run at commit cf5ed80, Bench report, section 5) and +3.62,
        +3.55 and +3.59 degrees over 500 samples, with 7, 5 and 7
        of 500 beyond 3 degrees (``make mc`` at commit cf5ed80, Bench report,
@@ -627,16 +631,20 @@ table.
        PMOS units of the fold source) since commit 494f379, after the
        population attempts of the Sizing report, section 5. The Sizing
        report, section 10, gives the DC sweep of each fold current against
-       the node 2 voltage at tt, ss_cold and ff_hot, beside the largest
-       extracted node 2 peak of 0.31 V (make sizing at commit 494f379).
-       At that peak folds 2 and 3 keep 0.21 to 0.28 of their rest current
-       (0.02 to 0.14 before), under the half that the report asks, and the
-       miss is listed. The tran bench runs at ff_hot and 1.98 V in CI, and
-       after extraction (signoff run at commit cf5ed80, Bench report,
-       section 5) it gives a phase error of +2.21 degrees, THD of 23.0 % on
-       io1 and 16.2 % on io2 and a node 2 peak of 0.307 V. THD is listed
-       against its stretch rows, and the phase at ff_hot and 1.98 V is
-       listed against the 1.5 degree cap. The amplitude control that would
+       the node 2 voltage at tt, ss_cold and ff_hot over a swing of 0.31 V,
+       the largest extracted node 2 peak of the sizes of commit 494f379
+       (``make sizing`` at commit b24f49f). Within that swing folds 2 and 3
+       keep 0.19 to 0.30 of their rest current (0.48 to 0.81 uA of 2.48 to
+       2.68 uA, and 0.02 to 0.14 before commit 494f379), under the half that
+       the report asks, and the miss is listed. The tran bench runs at
+       ff_hot and 1.98 V in CI. After extraction (``signoff run
+       signoff/qosc.toml`` at commit e6a0ba4) its phase error there is
+       +2.44 degrees, worse than the +2.21 degrees before the resizing
+       (signoff run at commit cf5ed80), and THD over the three corners is
+       16.7 to 22.6 % on io1 and 11.2 to 15.1 % on io2. The node 2 peak
+       after extraction is not reported for the present sizes. THD is
+       listed against its stretch rows, and the phase at ff_hot and 1.98 V
+       is listed against the 1.5 degree cap. The amplitude control that would
        end the starvation is not built.
    * - R24
      - With the extracted DO-CDTA at tt the phase at the pole is 82.1, 86.2,
