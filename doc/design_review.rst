@@ -659,8 +659,9 @@ table.
        R21 is kept.
      - Open. The all-pass filter is not built, and the [allpass] table of
        design/do_cdta.toml holds C1 of 32 units. The all-pass column of the
-       loop model gives the phase at the pole on the schematic (Sizing
-       report, section 5), but not the lag and the copy gain apart. The ac
+       loop model gives the phase at the pole on the schematic (82.7 to
+       84.5 degrees with C1 of 32 units, finding R21), under the 87.5 degrees
+       of the fix, but not the lag and the copy gain apart. The ac
        bench after extraction at every corner and a stretch row of the phase
        at the pole over 40 samples come with the all-pass filter, built
        from the same DO-CDTA through layout and extraction with C1 sized for
@@ -668,9 +669,11 @@ table.
    * - R25
      - signoff renumbers the devices of an extracted netlist, so @m...[gm]
        needs the schematic. The hand gm1 is 8.8 % high at tt and 15.6 % high
-       at ss_cold, which reads about 78 degrees there. The MiM unit is
-       243.3 fF at cap high and 187.2 fF at cap low against 214.2 fF
-       nominal, and the nominal figure reads 79.0 degrees at ss_cold and
+       at ss_cold, which reads about 78 degrees there. The MiM unit of
+       10.2 um is 243.3 fF at cap high and 187.2 fF at cap low against
+       214.2 fF nominal (266.8 fF nominal at the present 11.4 um, DO-CDTA
+       and oscillator layout, section 6.5, at commit e223703), and the
+       nominal figure reads 79.0 degrees at ss_cold and
        94.4 degrees at ff_hot. Over mismatch an operating-point gm1 scatters
        the reading with a sigma of 2.8 to 3.0 degrees, against 1.0 to
        1.2 degrees at the true pole.
@@ -694,16 +697,22 @@ table.
        Sizing report gives the headroom at the second current at every
        corner and crossing.
      - Open. The scale bench is not built. The Sizing report, section 9,
-       gives the smallest saturation margins of the oscillator at ss_cold
-       and at the tuning ends, not at twice the bias of the all-pass filter.
+       gives the smallest saturation margins of the oscillator at six
+       conditions at the nominal bias and the tuning ends, not at twice the
+       bias of the all-pass filter nor at ss and 125 C. At the high tuning
+       end mpc keeps 84.1 mV at ss_cold and 51.0 mV at tt, both at 1.62 V,
+       and lies 5.7 mV inside vdsat at ff_hot and 1.62 V, which is listed
+       (``make sizing`` at commit b24f49f).
        The scale bench after extraction and the headroom table at the second
        current come with the all-pass filter.
    * - R27
      - 10 % of the transistor's 92.08 degrees is 9.2 degrees, so an ideal
-       90 degree model passes at -2.3 %. A linear gm-C model runs 47 % fast,
-       21 % fast with the mirror lags and 5 to 14 % fast with tanh
-       compression. A model fitted to the tt transient and checked there
-       shows nothing.
+       90 degree model passes at -2.3 %. A linear gm-C model runs 47 % fast
+       (after extraction the tran frequency of the present design lies
+       30.7 % below the eq. (20) hand figure at tt and 1.8 V, ``signoff run
+       signoff/qosc.toml`` at commit e6a0ba4), 21 % fast with the mirror
+       lags and 5 to 14 % fast with tanh compression. A model fitted to the
+       tt transient and checked there shows nothing.
      - High
      - phase_err_pct is defined on the phase in degrees, and a goal of the
        sign-off configuration holds the plain difference within 0.5 degrees.
@@ -739,7 +748,9 @@ table.
      - Magic's sky130A plane order puts cap1 above metal5, so the met4 over
        each top plate is counted against the met3 bottom plate at
        84.03 aF/um2. That is 8.74 fF per 10.2 um unit, 113.6 fF on node1 and
-       104.9 fF on node2. Silicon is expected about 3.8 % faster
+       104.9 fF on node2 (10.9 fF per 11.4 um unit at commit e223703,
+       DO-CDTA and oscillator layout, section 6.5). Silicon is expected
+       about 3.8 % faster
        (0.974 MHz, tuning from 0.395 to 2.22 MHz), and about 40 % of the
        wiring share of R16 is this count.
      - Low
@@ -748,10 +759,11 @@ table.
        architecture and in the datasheet.
      - Covered in part. The hand figure of ``make qosc-caps`` counts the
        met4 over each top plate against the bottom plate at 84.03 aF/um2,
-       as the extraction does (9.7 fF a unit at 10.75 um), and
-       tests/test_qosc.py holds the wiring that the oscillator adds within a
-       factor of 1.3 of it either way (DO-CDTA and oscillator layout,
-       section 6.5). The hand figure does not give this part apart.
+       as the extraction does, and tests/test_qosc.py holds the wiring that
+       the oscillator adds within a factor of 1.3 of it either way. At
+       commit e223703 the extraction lies 7 % (node1) and 8 % (node2) above
+       the hand figure (DO-CDTA and oscillator layout, section 6.5). The
+       hand figure does not give this part apart.
        ``make wiring-share``, which CI runs after the sign-off, fails when
        the geometric mean of the node 1 and node 2 wiring shares of the
        extraction lies more than 10 % from the share by which the sizing
