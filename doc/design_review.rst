@@ -602,7 +602,11 @@ table.
        present sizes start from population attempt 13 (the copies of node
        1's path at twice the area and the io2 output copies at half, commit
        494f379) and add signal mirrors at gm/Id 14 (NMOS) and 13 (PMOS) and
-       the x2b copies at 9/8 (Sizing report, section 5). After extraction
+       the x2b copies at 9/8 (Sizing report, section 5). On the schematic
+       at 1.62 V the linear part of the phase error, which holds the mirror
+       lags, is +0.150 to +0.195 degrees, and its sigma over 40 mismatch
+       samples is 0.983 to 1.23 degrees (Sizing report, section 11,
+       ``make sizing`` at commit b24f49f). After extraction
        every sample starts, and the mean plus 3 sigma is +4.69 (tt), +4.79
        (ss_cold) and +4.55 degrees (ff_hot) over 40 samples (``signoff run
        signoff/qosc.toml`` at commit e6a0ba4). That is worse than before the
