@@ -69,8 +69,10 @@ table. Section numbers in the fix column refer to Ingle architecture.
        eps_eq window that the sizing code checks is missed and listed. The
        40-sample start-up bench at 1.62 V at every corner and the tune bench
        at both ends run through signoff on the schematic (Bench report,
-       section 4). The start-up share at ss_cold (0.925) misses the
-       specification's 0.95 and is listed. Corner closure comes with step 7.
+       section 4), where the start-up share at ss_cold was 0.925 against the
+       specification's 0.95 with the first unit of 10.75 um (commit
+       3f07cb4). After extraction every sample starts (finding R20). Corner
+       closure comes with step 7.
    * - R3
      - The io1 output carries G2 V2 beside the C2 current and departs from
        quadrature by atan(G2 / (w C2)), which is 3.3 to 3.9 degrees with
@@ -80,13 +82,13 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - The sizing code holds G2 at 0.02 w C2 or less at ff_hot and 1.62 V,
        with long or cascoded copies at nodes 1 and 2 and in the io1 path and
        the largest area on the z copies (section 3.2).
-     - G2 / (w C2) from the operating point is 0.0094 at ff_hot and 1.62 V,
-       against 0.02 (Sizing report, section 4). The tran bench measures
-       tran.phase_dev_deg at every corner at 1.62 V through signoff on the
-       schematic (Bench report, section 4), and tests/test_benches.py
-       compares its phase error with the loop model and its amplitude
-       ratio with (j w C2t + G2) / gm2 at tt. Its rows after extraction come
-       with the DO-CDTA and oscillator layout (step 6).
+     - G2 / (w C2) from the operating point is 0.00575 at ff_hot and
+       1.62 V, against 0.02 (Sizing report, section 4, ``make sizing`` at
+       commit b24f49f). The tran bench measures tran.phase_dev_deg at every
+       corner at 1.62 V through signoff on the schematic (Bench report,
+       section 4), and tests/test_benches.py compares its phase error with
+       the loop model and its amplitude ratio with (j w C2t + G2) / gm2 at
+       tt. Its rows also run after extraction (Bench report, section 5).
    * - R4
      - With eps near 12 % only pair compression limited the amplitude. Node 2
        reached 0.16 V peak against the 0.15 V saturation limit at ss_cold,
@@ -139,7 +141,7 @@ table. Section numbers in the fix column refer to Ingle architecture.
      - The fault halves the finger count with the finger W kept at 0.42 um or
        more, and its build is make so that the layout is remade
        (section 5.3).
-     - The fault halves the fingers of the loop pair (4 to 2 at 0.42 um) in
+     - The fault halves the fingers of the loop pair (4 to 2 at 0.84 um) in
        design/do_cdta.toml, and make re-renders the netlists and benches and
        rebuilds the layout, so that the halved pair is extracted. signoff
        judges it after extraction and catches it by startup_yield, which is 0
@@ -305,11 +307,11 @@ the schematic and tests/test_model.py, as the following table lists.
      - The halved column of the loop model at every corner and tuning end,
        from its own ngspice operating point and pole pair (Sizing report,
        section 5), and the halved pole pair against all poles of the
-       schematic at tt and ss_cold. At ss_cold the halved eps_eq differs from
-       the schematic by 0.031 against 0.03, and the miss is listed. The
-       start-up fault is a [[fault]] of signoff/qosc.toml. After extraction
-       startup_yield passes without it, and signoff catches the fault, whose
-       120 samples give started = 0 (Bench report, section 7).
+       schematic at tt and ss_cold. At ss_cold the halved eps_eq lies 0.025
+       from the schematic, within 0.03 (``make sizing`` at commit b24f49f).
+       The start-up fault is a [[fault]] of signoff/qosc.toml. After
+       extraction startup_yield passes without it, and signoff catches the
+       fault, whose 120 samples give started = 0 (Bench report, section 7).
    * - R12
      - The p path lag enters the all-pass output with nothing to cancel it,
        and the phase at the pole falls short of 85 to 95 degrees.
@@ -318,10 +320,11 @@ the schematic and tests/test_model.py, as the following table lists.
        the model.
      - The all-pass column of the loop model and a schematic .ac of the
        all-pass connection at ss_cold and ff_hot, within 1 degree of the
-       model (Sizing report, section 5). The model gives 84.4 to 86.3
-       degrees wherever the loop oscillates, under the target of 88, because
-       the copy gains of x1a, x1c and the p path set the phase at gm1 / C1t
-       (finding R21). The miss is listed.
+       model (Sizing report, section 5). The model gives 82.7 to 84.5
+       degrees at every corner and tuning end (``make sizing`` at commit
+       b24f49f), under the target of 88, because the copy gains of x1a, x1c
+       and the p path set the phase at gm1 / C1t (finding R21). The miss is
+       listed.
        The ac bench after extraction comes with the all-pass filter (step 8).
    * - R13
      - The phase budget counted the mismatch of the repeated copies, which the
@@ -332,10 +335,12 @@ the schematic and tests/test_model.py, as the following table lists.
      - The model phase error at every corner and tuning end and the transient
        phase error at 1.62 V at every corner (Sizing report, sections 4 and
        7), and tran.phase_dev_deg at every corner at 1.62 V through signoff.
-       The stretch row startup.phase_dev_deg is not measured, because the
-       samples that do not start print no phase. Over the samples that start
-       its mean plus three sigma exceeds 3 degrees at every corner, and the
-       miss is listed (Bench report, section 4).
+       The transient phase error on the schematic reaches +1.53 degrees at
+       ff_hot and 1.62 V, over the 1.5 degrees, and the miss is listed
+       (``make sizing`` at commit b24f49f). After extraction every sample
+       starts, and the stretch row phase_error_mc (the mean plus three sigma
+       of startup.phase_dev_deg) misses 3 degrees at every corner and is
+       listed (finding R22).
    * - R14
      - A single-pole model left out the input diode of the p path, served all
        outputs with one transfer and missed the excess phase of long devices.
@@ -406,19 +411,27 @@ table.
      - The MiM unit is shrunk by the wiring fraction that extraction adds to
        each capacitor, which keeps C1/C2 and eps_eq (Ingle architecture,
        section 4.3). The review puts the shrunk unit near 10.4 um a side.
-     - Covered. The sizing code shrinks the unit by the wiring share of
-       the oscillator's extraction (10.7 %, the geometric mean of 10.2 % on
-       node 1 and 11.2 % on node 2, more than the 6.4 % of mimcc_m because
-       of the shields), which set it to 10.2 um a side (DO-CDTA and
-       oscillator layout, section 6.6) and sets it to 10.3 um with the sizes
-       of commit 494f379. After extraction tune_high is 2.122 MHz and
-       freq_typ 0.926 MHz (signoff run at commit cf5ed80; 2.141 and
-       0.939 MHz at commit 5b262c7), against 2.197 MHz and 0.980 MHz on the
-       schematic with the 10.75 um unit (Bench report, section 5).
+     - Covered. The sizing code shrinks the unit by a wiring share of
+       10.7 %, the geometric mean of 10.2 % on node 1 and 11.2 % on node 2
+       (``make qosc-caps`` at commit b78d7c7, with units of 10.75 um), which
+       sets it to 11.4 um a side with the present sizes. At commit e223703
+       the oscillator adds 9.1 % of C1 and 9.3 % of C2 as wiring, more than
+       the 6.4 % of mimcc_m, and ``make wiring-share`` gives 10.02 % on
+       node 1 and 10.85 % on node 2, whose geometric mean lies 2.6 % under
+       the 10.7 % (DO-CDTA and oscillator layout, sections 6.5 and 6.6). On
+       the schematic with the 11.4 um unit the transient at tt and 1.8 V
+       runs at 1.11 MHz at the nominal bias and 2.35 MHz at the high tuning
+       end (Sizing report, section 7, ``make sizing`` at commit b24f49f).
+       tune_high and freq_typ after extraction are not reported for the
+       present sizes. The Bench report, section 5, gives them for the sizes
+       of commit 494f379 (2.122 MHz and 0.926 MHz, signoff run at commit
+       cf5ed80).
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
        -3.2e-4 per fF on node 2, +2.7e-4 per fF on node 1 and -3.6e-4 per fF
-       of node 1 to node 2 coupling. 20 fF of coupling and 30 fF more on
+       of node 1 to node 2 coupling (-2.88e-4, +2.11e-4 and -3.75e-4 in the
+       loop model of the present design, DO-CDTA and oscillator layout,
+       section 5.2, at commit e223703). 20 fF of coupling and 30 fF more on
        node 2 take eps_eq from 0.110 to 0.093. The unequal 13/12 array cannot
        use the half turn that equalises the wiring of mimcc_m, and each
        column puts a C2 trunk beside the C1 trunk of the next column.
@@ -429,15 +442,17 @@ table.
      - Covered in part. A vss met4 shield lies between every C1 trunk and
        the C2 trunk beside it and between the two buses, with vss guards
        beside the plates of the other net, and node1 and node2 are both
-       457.925 um long (DO-CDTA and oscillator layout, section 6.2). After
-       extraction node 1 carries 296.3 fF of wiring and node 2 299.7 fF,
-       with 3.91 fF of coupling, of which the array and channel add 0.71 fF.
-       By the sensitivities of this finding these move eps_eq by about
-       -0.010 against the drawn 10.75 um units without wiring (section 6.6
-       of the same report). startup_yield after extraction is 1.000, 0.975
-       and 1.000 at tt, ss_cold and ff_hot (Bench report, section 5).
-       eps_eq itself is not computed after extraction, because the loop
-       model holds only the DO-CDTA's extraction.
+       477.650 um long (DO-CDTA and oscillator layout, section 6.2). After
+       extraction node 1 carries 347.5 fF of wiring and node 2 347.2 fF,
+       with 5.65 fF of coupling, of which the array and channel add 0.67 fF.
+       C1 then lies 23.6 fF under and C2 4.7 fF over the sizing's hand
+       figures. With the coupling added, the sensitivities of the loop model
+       at ss_cold and 1.62 V move eps_eq by about -0.007 and those of this
+       finding by -0.008, against the -0.017 of the failing case (section
+       6.6 of the same report, runs at commit e223703). Every sample starts
+       after extraction (finding R20). eps_eq itself is not computed after
+       extraction, because the loop model holds only the DO-CDTA's
+       extraction.
    * - R18
      - A 2 mV offset of the output half against the loop half of
        transconductor 2 moves eps_eq by -0.008, because the stronger half
@@ -456,11 +471,11 @@ table.
        layout draws the quad of transconductor 2 with it, in a P-substrate
        ring of its own, and passes LVS with it (DO-CDTA and oscillator
        layout, sections 3 and 4). pair_offset is met on diffpair_m (Layout
-       primitives, section 8), not on a quad. After extraction the start-up
-       share is 1.000, 0.975 and 1.000 at tt, ss_cold and ff_hot (Bench
-       report, section 5). The offset figure of the quad is not measured. The ring check takes a quad drawn on separate diffusions as
-       one matched group only where the caller declares it (--group), and
-       fails it otherwise.
+       primitives, section 8), not on a quad. Every sample starts after
+       extraction (finding R20). The offset figure of the quad is not
+       measured. The ring check takes a quad drawn on separate diffusions
+       as one matched group only where the caller declares it (--group),
+       and fails it otherwise.
    * - R19
      - The gm of the Vref diode over its 600 um2 decap puts a pole at 0.35 to
        0.43 MHz, below f0, and Vref keeps 4 to 5 mV of ripple. At ss_cold
@@ -498,12 +513,17 @@ table.
        ss_cold, 1.62 V and the nominal bias, beside eps_eq of at least 4 %
        plus 2.33 sigma(eps) (Ingle architecture, sections 3.2 and 3.5).
      - Open. ingle/design/check.py still holds eps_eq to the former window
-       (a floor of 0.04 plus 1.65 sigma(eps) and a ceiling of 0.2), which is
-       missed and listed. The 40-sample rows run through signoff on the
-       schematic with the 10.75 um unit, where startup_yield misses at
-       ss_cold with 0.925 (Bench report, section 4). After extraction it is
-       met with 1.000, 0.975 and 1.000 at tt, ss_cold and ff_hot (Bench
-       report, section 5). The 300-sample run of the review (signoff sim of
+       (a floor of 0.04 plus 1.65 sigma(eps) and a ceiling of 0.2). The
+       model misses the floor by 0.034 at the ss_cold low end and the
+       ceiling with up to 0.300 at the ff_hot high end (Sizing report,
+       section 4, ``make sizing`` at commit b24f49f), and both misses are
+       listed. The 40-sample rows run through signoff on the schematic,
+       where startup_yield missed at ss_cold with 0.925 with the first unit
+       of 10.75 um (Bench report, section 4, commit 3f07cb4). After
+       extraction every sample of 40 starts at tt, ss_cold and ff_hot at
+       1.62 V (``signoff run signoff/qosc.toml`` at commit e6a0ba4). The
+       1.5 degree cap at ff_hot and 1.98 V is missed (finding R23). The
+       300-sample run of the review (signoff sim of
        the start-up bench at ss_cold on the schematic, at commit 3d0bebe)
        gave 0.950 against 0.99 (Design review of the architecture, third
        round). signoff catches the start-up fault after extraction (Bench
@@ -519,10 +539,11 @@ table.
      - The copies that form the all-pass output are cascoded or drain-matched
        to within 3 % of their ratio at every corner (Ingle architecture,
        section 3.5). The model reports a beside the phase.
-     - Open. The all-pass column of the loop model gives 84.4 to 86.3
-       degrees wherever the loop oscillates, and a schematic .ac of the
+     - Open. The all-pass column of the loop model gives 82.7 to 84.5
+       degrees at every corner and tuning end, and a schematic .ac of the
        all-pass connection agrees within 1 degree at ss_cold and ff_hot
-       (Sizing report, section 5). The miss is listed.
+       (Sizing report, section 5, ``make sizing`` at commit b24f49f). The
+       miss is listed.
        ingle/design/model.py reports the all-pass phase and pole frequency
        but not the copy gain a. The gain of each copy at tt and the nominal
        bias is in the table of diode nodes (Sizing report, section 5), and
@@ -577,11 +598,19 @@ table.
        path is brought under 0.5 degrees.
      - Covered in part. The stretch row phase_error_mc holds the mean plus
        3 sigma of startup.phase_dev_deg within 3 degrees over 40 samples at
-       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. Since
-       commit 494f379 the copies of node 1's path are drawn at twice the
-       area and the io2 output copies at half (Sizing report, section 5,
-       population attempts). After extraction every sample starts, and the
-       mean plus 3 sigma is +3.38, +3.31 and +3.41 degrees over 40 samples
+       tt, ss_cold and ff_hot and 1.62 V, and signoff judges it in CI. The
+       present sizes start from population attempt 13 (the copies of node
+       1's path at twice the area and the io2 output copies at half, commit
+       494f379) and add signal mirrors at gm/Id 14 (NMOS) and 13 (PMOS) and
+       the x2b copies at 9/8 (Sizing report, section 5). On the schematic
+       at 1.62 V the linear part of the phase error, which holds the mirror
+       lags, is +0.150 to +0.195 degrees, and its sigma over 40 mismatch
+       samples is 0.983 to 1.23 degrees (Sizing report, section 11,
+       ``make sizing`` at commit b24f49f). After extraction
+       every sample starts, and the mean plus 3 sigma is +4.69 (tt), +4.79
+       (ss_cold) and +4.55 degrees (ff_hot) over 40 samples (``signoff run
+       signoff/qosc.toml`` at commit e6a0ba4). That is worse than before the
+       resizing, with +3.38, +3.31 and +3.41 degrees over 40 samples
        (signoff run at commit cf5ed80, Bench report, section 5) and +3.62,
        +3.55 and +3.59 degrees over 500 samples, with 7, 5 and 7
        of 500 beyond 3 degrees (``make mc`` at commit cf5ed80, Bench report,
@@ -606,16 +635,20 @@ table.
        PMOS units of the fold source) since commit 494f379, after the
        population attempts of the Sizing report, section 5. The Sizing
        report, section 10, gives the DC sweep of each fold current against
-       the node 2 voltage at tt, ss_cold and ff_hot, beside the largest
-       extracted node 2 peak of 0.31 V (make sizing at commit 494f379).
-       At that peak folds 2 and 3 keep 0.21 to 0.28 of their rest current
-       (0.02 to 0.14 before), under the half that the report asks, and the
-       miss is listed. The tran bench runs at ff_hot and 1.98 V in CI, and
-       after extraction (signoff run at commit cf5ed80, Bench report,
-       section 5) it gives a phase error of +2.21 degrees, THD of 23.0 % on
-       io1 and 16.2 % on io2 and a node 2 peak of 0.307 V. THD is listed
-       against its stretch rows, and the phase at ff_hot and 1.98 V is
-       listed against the 1.5 degree cap. The amplitude control that would
+       the node 2 voltage at tt, ss_cold and ff_hot over a swing of 0.31 V,
+       the largest extracted node 2 peak of the sizes of commit 494f379
+       (``make sizing`` at commit b24f49f). Within that swing folds 2 and 3
+       keep 0.19 to 0.30 of their rest current (0.48 to 0.81 uA of 2.48 to
+       2.68 uA, and 0.02 to 0.14 before commit 494f379), under the half that
+       the report asks, and the miss is listed. The tran bench runs at
+       ff_hot and 1.98 V in CI. After extraction (``signoff run
+       signoff/qosc.toml`` at commit e6a0ba4) its phase error there is
+       +2.44 degrees, worse than the +2.21 degrees before the resizing
+       (signoff run at commit cf5ed80), and THD over the three corners is
+       16.7 to 22.6 % on io1 and 11.2 to 15.1 % on io2. The node 2 peak
+       after extraction is not reported for the present sizes. THD is
+       listed against its stretch rows, and the phase at ff_hot and 1.98 V
+       is listed against the 1.5 degree cap. The amplitude control that would
        end the starvation is not built.
    * - R24
      - With the extracted DO-CDTA at tt the phase at the pole is 82.1, 86.2,
@@ -630,8 +663,9 @@ table.
        R21 is kept.
      - Open. The all-pass filter is not built, and the [allpass] table of
        design/do_cdta.toml holds C1 of 32 units. The all-pass column of the
-       loop model gives the phase at the pole on the schematic (Sizing
-       report, section 5), but not the lag and the copy gain apart. The ac
+       loop model gives the phase at the pole on the schematic (82.7 to
+       84.5 degrees with C1 of 32 units, finding R21), under the 87.5 degrees
+       of the fix, but not the lag and the copy gain apart. The ac
        bench after extraction at every corner and a stretch row of the phase
        at the pole over 40 samples come with the all-pass filter, built
        from the same DO-CDTA through layout and extraction with C1 sized for
@@ -639,9 +673,11 @@ table.
    * - R25
      - signoff renumbers the devices of an extracted netlist, so @m...[gm]
        needs the schematic. The hand gm1 is 8.8 % high at tt and 15.6 % high
-       at ss_cold, which reads about 78 degrees there. The MiM unit is
-       243.3 fF at cap high and 187.2 fF at cap low against 214.2 fF
-       nominal, and the nominal figure reads 79.0 degrees at ss_cold and
+       at ss_cold, which reads about 78 degrees there. The MiM unit of
+       10.2 um is 243.3 fF at cap high and 187.2 fF at cap low against
+       214.2 fF nominal (266.8 fF nominal at the present 11.4 um, DO-CDTA
+       and oscillator layout, section 6.5, at commit e223703), and the
+       nominal figure reads 79.0 degrees at ss_cold and
        94.4 degrees at ff_hot. Over mismatch an operating-point gm1 scatters
        the reading with a sigma of 2.8 to 3.0 degrees, against 1.0 to
        1.2 degrees at the true pole.
@@ -665,16 +701,22 @@ table.
        Sizing report gives the headroom at the second current at every
        corner and crossing.
      - Open. The scale bench is not built. The Sizing report, section 9,
-       gives the smallest saturation margins of the oscillator at ss_cold
-       and at the tuning ends, not at twice the bias of the all-pass filter.
+       gives the smallest saturation margins of the oscillator at six
+       conditions at the nominal bias and the tuning ends, not at twice the
+       bias of the all-pass filter nor at ss and 125 C. At the high tuning
+       end mpc keeps 84.1 mV at ss_cold and 51.0 mV at tt, both at 1.62 V,
+       and lies 5.7 mV inside vdsat at ff_hot and 1.62 V, which is listed
+       (``make sizing`` at commit b24f49f).
        The scale bench after extraction and the headroom table at the second
        current come with the all-pass filter.
    * - R27
      - 10 % of the transistor's 92.08 degrees is 9.2 degrees, so an ideal
-       90 degree model passes at -2.3 %. A linear gm-C model runs 47 % fast,
-       21 % fast with the mirror lags and 5 to 14 % fast with tanh
-       compression. A model fitted to the tt transient and checked there
-       shows nothing.
+       90 degree model passes at -2.3 %. A linear gm-C model runs 47 % fast
+       (after extraction the tran frequency of the present design lies
+       30.7 % below the eq. (20) hand figure at tt and 1.8 V, ``signoff run
+       signoff/qosc.toml`` at commit e6a0ba4), 21 % fast with the mirror
+       lags and 5 to 14 % fast with tanh compression. A model fitted to the
+       tt transient and checked there shows nothing.
      - High
      - phase_err_pct is defined on the phase in degrees, and a goal of the
        sign-off configuration holds the plain difference within 0.5 degrees.
@@ -710,7 +752,9 @@ table.
      - Magic's sky130A plane order puts cap1 above metal5, so the met4 over
        each top plate is counted against the met3 bottom plate at
        84.03 aF/um2. That is 8.74 fF per 10.2 um unit, 113.6 fF on node1 and
-       104.9 fF on node2. Silicon is expected about 3.8 % faster
+       104.9 fF on node2 (10.9 fF per 11.4 um unit at commit e223703,
+       DO-CDTA and oscillator layout, section 6.5). Silicon is expected
+       about 3.8 % faster
        (0.974 MHz, tuning from 0.395 to 2.22 MHz), and about 40 % of the
        wiring share of R16 is this count.
      - Low
@@ -719,10 +763,11 @@ table.
        architecture and in the datasheet.
      - Covered in part. The hand figure of ``make qosc-caps`` counts the
        met4 over each top plate against the bottom plate at 84.03 aF/um2,
-       as the extraction does (9.7 fF a unit at 10.75 um), and
-       tests/test_qosc.py holds the wiring that the oscillator adds within a
-       factor of 1.3 of it either way (DO-CDTA and oscillator layout,
-       section 6.5). The hand figure does not give this part apart.
+       as the extraction does, and tests/test_qosc.py holds the wiring that
+       the oscillator adds within a factor of 1.3 of it either way. At
+       commit e223703 the extraction lies 7 % (node1) and 8 % (node2) above
+       the hand figure (DO-CDTA and oscillator layout, section 6.5). The
+       hand figure does not give this part apart.
        ``make wiring-share``, which CI runs after the sign-off, fails when
        the geometric mean of the node 1 and node 2 wiring shares of the
        extraction lies more than 10 % from the share by which the sizing
