@@ -261,9 +261,8 @@ The figures of ``signoff run signoff/qosc.toml`` at commit 3f07cb4 (run in
 schematic of an earlier design, with the first MiM unit of 10.75 um, before
 the oscillator was laid out and the unit shrunk (section 5) and before the
 resizings of commits 494f379 and 78cfd7d, and they are not rerun. The
-transients of the schematic are listed in the Sizing report, section 7, from
-the make sizing run that the Sizing report names (commit 494f379, before
-the present sizes). At commit 3f07cb4 every row was held on the schematic
+transients of the present schematic are listed in the Sizing report,
+section 7 (``make sizing`` at commit b24f49f). At commit 3f07cb4 every row was held on the schematic
 (the item ROW/schematic). The noise repeats for each seed, so a run at the
 same commit gives the same figures.
 

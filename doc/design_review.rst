@@ -422,10 +422,9 @@ table.
        the schematic with the 11.4 um unit the transient at tt and 1.8 V
        runs at 1.11 MHz at the nominal bias and 2.35 MHz at the high tuning
        end (Sizing report, section 7, ``make sizing`` at commit b24f49f).
-       tune_high and freq_typ after extraction are not reported for the
-       present sizes. The Bench report, section 5, gives them for the sizes
-       of commit 494f379 (2.122 MHz and 0.926 MHz, signoff run at commit
-       cf5ed80).
+       After extraction tune_high is 2.116 MHz and freq_typ 1.000 MHz
+       (``signoff run signoff/qosc.toml`` at commit e6a0ba4, Bench report,
+       section 5).
    * - R17
      - From the loop admittance at ss_cold and 1.62 V, eps_eq moves by
        -3.2e-4 per fF on node 2, +2.7e-4 per fF on node 1 and -3.6e-4 per fF
@@ -646,7 +645,7 @@ table.
        +2.44 degrees, worse than the +2.21 degrees before the resizing
        (signoff run at commit cf5ed80), and THD over the three corners is
        16.7 to 22.6 % on io1 and 11.2 to 15.1 % on io2. The node 2 peak
-       after extraction is not reported for the present sizes. THD is
+       after extraction is 0.246 V at ff_hot and 1.98 V. THD is
        listed against its stretch rows, and the phase at ff_hot and 1.98 V
        is listed against the 1.5 degree cap. The amplitude control that would
        end the starvation is not built.
@@ -687,7 +686,7 @@ table.
      - Open. No all-pass bench is built. The rule of section 2.2 still
        asks for the pole from gm1 and C1t, which is the reading that this
        finding replaces; the pending row that asked for it is removed, and
-       the all-pass rows stay under allpass:*. The ac and scale benches
+       the all-pass rows stay under ``allpass:*``. The ac and scale benches
        with the -45 degree reading, run after extraction, and a test of the
        reading on an RC node of known pole come with the all-pass filter.
    * - R26

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_injection.py: the start-up bench against a netlist without node 1 and
-# with its noise moved to node n, and the node that each bench injects into
+# with its noise moved to node n or to the cascode gate, and the node that
+# each bench injects into
 # ---------------------------------------------------------------------------
 import os
 import re
@@ -22,7 +23,7 @@ def runs(root, tmp_path_factory):
     """The rendered start-up bench at tt on the schematic, a short run of it
     on a copy of the schematic whose qosc names node 1 otherwise, and a short
     run of a copy of the deck whose noise source and first written vector are
-    moved from node 1 to node n."""
+    moved from node 1 to node n, and one with them moved to the cascode gate."""
     folder = tmp_path_factory.mktemp("injection")
     deck = render.render(cells.load(cells.SIZES), render.load_noise())["startup"]
     stop = re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1)
@@ -34,6 +35,9 @@ def runs(root, tmp_path_factory):
     moved = deck.replace("Inoise 0       xq.node1 ", "Inoise 0       xq.n ").replace(
         "wrdata startup.txt v(xq.node1) ", "wrdata startup.txt v(xq.n) ")
     assert "Inoise 0       xq.n " in moved and "v(xq.n) v(xq.node2)" in moved and "xq.node1" not in moved
+    gate = deck.replace("Inoise 0       xq.node1 ", "Inoise 0       xq.xcdta.nc ").replace(
+        "wrdata startup.txt v(xq.node1) ", "wrdata startup.txt v(xq.xcdta.nc) ")
+    assert "v(xq.xcdta.nc) v(xq.node2)" in gate and "xq.node1" not in gate
     cdta = root / "netlist" / "do_cdta.spice"
     corner = spice.corners()["tt"]
     spice.run_all([
@@ -43,6 +47,8 @@ def runs(root, tmp_path_factory):
          {"title": "start-up without node 1"}),
         (spice.bench_body(moved.replace(stop, f"{SHORT_STOP_S:g}"), [cdta, root / "netlist" / "qosc.spice"]),
          folder / "moved", corner, {"title": "start-up with its noise at node n"}),
+        (spice.bench_body(gate.replace(stop, f"{SHORT_STOP_S:g}"), [cdta, root / "netlist" / "qosc.spice"]),
+         folder / "gate", corner, {"title": "start-up with its noise at the cascode gate"}),
     ])
     return folder
 
@@ -70,6 +76,17 @@ def test_noise_moved_to_a_biased_mirror_node_fails_the_post_script(root, runs):
         done.stderr
 
 
+# The cascode gate nc sits 23 to 136 mV above node 2 over the benches' operating
+# points with the present sizes, inside the 140 mV window, so the guard lets
+# noise moved there through; only the fixed node of INJECTED catches it.
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, ingle:miss:injection_nc): the cascode gate "
+                   "nc lies within the guard's 140 mV of node 2 at t = 0 with the present sizes")
+def test_noise_moved_to_the_cascode_gate_fails_the_post_script(root, runs):
+    done = post_script(root, runs / "gate")
+    assert done.returncode != 0
+    assert "startup.txt: the injection node reads" in done.stderr, done.stderr
+
+
 def test_noise_at_node_1_passes_the_post_script(root, runs):
     done = post_script(root, runs / "named")
     assert done.returncode == 0, done.stderr
@@ -80,10 +97,10 @@ def test_noise_at_node_1_passes_the_post_script(root, runs):
 GUARDED = {"startup": ("startup.txt",), "tran": ("tran.txt",), "tune": ("tune_low.txt", "tune_high.txt"),
            "noise": ("noise_tran.txt",)}
 
-# The guard cannot tell Vref from node 1 (within 21 mV of each other at every
-# corner and tuning end), so the node that each bench injects into is held
-# here: node 1 of the qosc cell, or node1 of the noise bench, which wires the
-# DO-CDTA itself.
+# The guard cannot tell Vref (within 9.0 mV of node 2) or the cascode gate nc
+# (within 136 mV) from node 1 at every corner and tuning end, so the node that
+# each bench injects into is held here: node 1 of the qosc cell, or node1 of
+# the noise bench, which wires the DO-CDTA itself.
 INJECTED = {"startup": "xq.node1", "tran": "xq.node1", "tune": "xq.node1", "noise": "node1"}
 
 
