@@ -140,6 +140,7 @@ def test_render_holds_verdicts(tmp_path):
     assert cells(text, "Sigma of one loop copy") == ["1.5 to 3 %", "3.90 %", "4.60 %", "x1a_nmos", "miss"]
     assert "*Sigma of one loop copy* misses at 4.60 % (x1a_nmos)." in text
     assert "leaves the tail 1 device 31.0 mV" in text
+    assert "drawn at 9/8 of their diodes' width" in " ".join(text.split())
     assert "13. Sizes" in text
     assert cells(text, "tt_nominal")[:3] == ["1.18 MHz", "+0.150", "+0.160"]
 

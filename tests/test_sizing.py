@@ -424,3 +424,66 @@ def test_a_mirror_width_search_one_step_short_of_its_bound_fails(monkeypatch, st
 def test_a_mirror_without_a_positive_width_fails(a):
     with pytest.raises(sizing.SizingError, match="reached"):
         sizing.mirror_width(mirror_fits(a, 0.0), "fold", 4.0)
+
+
+# ---------------------------------------------------------------------------
+# io2 output copies and split mirror fingers
+# ---------------------------------------------------------------------------
+def test_the_committed_x2b_copies_are_nine_eighths_of_their_diodes(sizes):
+    device = sizes["device"]
+    num, den = sizing.OUTPUT_GAIN
+    assert (num, den) == (9, 8)
+    for diode, copy in (("fold3_diode", "fold3_out"), ("inv3_diode", "inv3_copy")):
+        assert device[copy]["w"] * den == pytest.approx(device[diode]["w"] * num, abs=1e-9)
+        assert device[copy]["l"] == device[diode]["l"]
+    assert device["fold3_copy"]["w"] == device["fold3_diode"]["w"]
+
+
+@pytest.mark.parametrize("width, diode, copy", [(1.5, 1.6, 1.8), (1.9, 2.0, 2.25), (0.3, 0.8, 0.9)])
+def test_output_copies_round_the_diode_to_eight_grid_steps(width, diode, copy):
+    device = {role: {"model": "n", "w": width, "l": 1.2, "fingers": 1}
+              for role in ("fold3_diode", "fold3_copy", "inv3_diode", "inv3_copy")}
+    sizing.output_copies(device)
+    assert device["fold3_diode"]["w"] == pytest.approx(diode) and device["fold3_copy"]["w"] == pytest.approx(diode)
+    assert device["fold3_out"]["w"] == pytest.approx(copy) and device["inv3_copy"]["w"] == pytest.approx(copy)
+    assert device["fold3_diode"]["w"] >= sizing.MIN_W
+
+
+def test_output_copies_need_their_diodes():
+    with pytest.raises(KeyError):
+        sizing.output_copies({"fold3_diode": {"model": "n", "w": 1.5, "l": 1.2, "fingers": 1}})
+
+
+def test_no_mirror_finger_is_wider_than_the_finger_limit(sizes):
+    for role, entry in sizes["device"].items():
+        if role.endswith(("_diode", "_copy", "_out")) and role not in ("vref_diode", "cascode_diode"):
+            assert entry["w"] <= sizing.FINGER_MAX, role
+    # the p inversion mirror is the one split: two fingers of half its width
+    assert sizes["device"]["pinv_diode"]["fingers"] == 2 and sizes["device"]["pinv_copy"]["fingers"] == 2
+
+
+def op_device(gm=1e-5, gds=1e-7, cdd=1e-15, cgg=2e-15):
+    return {"id": 1e-6, "gm": gm, "gds": gds, "gmbs": 0.0, "vds": 0.5, "vgs": 0.6, "vdsat": 0.1,
+            "cgg": cgg, "cdd": cdd}
+
+
+def op_run(names):
+    figures = {"c_unit": 2e-13}
+    for name in names:
+        for key, value in op_device().items():
+            figures[f"op_{name}_{key}"] = value
+    return figures
+
+
+def test_op_figures_count_every_finger_of_the_pmos_node_copies(sizes):
+    names = ("m1a_0", "m1b_0", "m2a_0", "m2b_0", "m3a_0", "mz1_p_0", "mz1_n_0", "mz1_c_0", "mz2_p_0", "mz2_n_0",
+             "mz2_c_0", "mx1b_p_0", "mx1b_n_0", "mx1b_c_0")
+    one = copy.deepcopy(sizes)
+    one["device"]["pinv_copy"]["fingers"] = 1
+    two = copy.deepcopy(sizes)
+    two["device"]["pinv_copy"]["fingers"] = 2
+    single = check.op_figures(op_run(names), one, 2e-13)
+    double = check.op_figures(op_run(names), two, 2e-13)
+    assert double["g1"] - single["g1"] == pytest.approx(1e-7, rel=1e-9)
+    assert double["cz1"] - single["cz1"] == pytest.approx(1e-15, rel=1e-9)
+    assert double["cz2"] - single["cz2"] == pytest.approx(1e-15, rel=1e-9)

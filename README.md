@@ -39,6 +39,13 @@ oscillator row on its extracted netlist. The figures after extraction are in
 doc/benches.rst. Everything that the specification names and that is not
 built or met yet is listed in signoff/pending.
 
+After extraction (`signoff run signoff/qosc.toml` on commit e6a0ba4) the
+oscillator meets every binding row that is built: it starts in 40 of 40
+mismatch samples at tt, ss_cold and ff_hot at 1.62 V, runs at 1.000 MHz at tt
+and 1.8 V, tunes from 0.421 to 2.116 MHz at tt and 1.8 V with ibias from
+0.669 to 6.482 uA, and starts at both ends of that bias range at 1.62 V at
+tt, ss_cold and ff_hot (tune_start_low and tune_start_high).
+
 ## 2. Set-up and use
 
 The two commands below do all set-up on a fresh machine. The first builds the
