@@ -805,16 +805,17 @@ ff at 125 C with low passives, and at 27 C ff with high passives and ss with
 low passives. It also runs the tune bench at ss, 125 C with high passives
 at 1.62 V and 1.8 V, and the summary judges started_low and started_high
 against the specification's tune_start_low and tune_start_high at both
-supplies, because the use case asks for a start at every supply. No tune run
-has been made yet. The run below is ``signoff sim signoff/crossings.toml
-startup tran --corner ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low
---samples 0 --at vdd=1.62 -j 2`` at commit 7c46d2c (sizes of commit 494f379,
-noise level of commit cf5ed80), judged by python -m ingle.measure.crossings
-against the limits of the specification. It misses no binding limit.
-signoff sim exits 1 because it also judges freq_typ at the crossings, where
-the frequency is not specified (freq_typ is specified at tt only): the
-nominal frequency is 0.683 MHz at ss, 125 C and 1.224 MHz at ff, -40 C. The
-figures are listed in the following table.
+supplies, because the use case asks for a start at every supply. The run
+below is ``make crossings SIM_CORES=3`` at commit cf09da1 (the sizes of
+commit 78cfd7d): ``signoff sim signoff/crossings.toml startup tran --corner
+ss_hot,ff_cold,ff_hot_1v62,ff_rc_high,ss_rc_low --samples 0 --at vdd=1.62
+-j 3`` and ``signoff sim signoff/crossings.toml tune --corner ss_hot
+--samples 0 --at vdd=1.62,1.8 -j 3``, judged by python -m
+ingle.measure.crossings against the limits of the specification. It misses
+no binding limit. Both signoff sim calls exit 1 because they also judge rows
+where those are not specified: freq_typ at the crossings (the nominal
+frequency is 0.777 MHz at ss, 125 C and 1.259 MHz at ff, -40 C) and the
+tuning rows at ss, 125 C. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -833,41 +834,46 @@ figures are listed in the following table.
      - 1
      - 1
    * - start-up phase error (deg)
-     - +0.75
-     - +1.43
-     - +1.49
-     - +1.21
-     - +1.20
+     - +1.28
+     - +1.54
+     - +1.83
+     - +1.34
+     - +1.71
    * - tran phase error (deg), limit -3 to +3
-     - +0.84
-     - +1.67
-     - +1.66
-     - +1.35
-     - +1.37
+     - +1.40
+     - +1.78
+     - +2.02
+     - +1.49
+     - +1.92
    * - amplitude ratio (dB), limit -1 to +1
-     - -0.48
-     - -0.67
-     - -0.66
-     - -0.61
-     - -0.55
+     - +0.20
+     - -0.05
+     - -0.05
+     - +0.03
+     - +0.11
    * - THD of io1 and io2 (%), limit 2 (stretch)
-     - 16.6, 11.8
-     - 21.5, 14.4
-     - 21.6, 14.8
-     - 18.5, 13.0
-     - 19.5, 13.5
+     - 17.3, 11.7
+     - 21.0, 13.6
+     - 21.6, 14.0
+     - 17.7, 12.1
+     - 20.9, 13.6
    * - frequency (MHz)
-     - 0.683
-     - 1.224
-     - 0.913
-     - 0.889
-     - 0.968
+     - 0.777
+     - 1.259
+     - 0.952
+     - 0.926
+     - 1.087
    * - supply current at 1.62 V (uA)
-     - 91.0
-     - 88.9
+     - 90.9
+     - 88.7
      - 91.8
-     - 90.3
-     - 89.5
+     - 90.2
+     - 89.2
+
+At ss, 125 C the tune bench starts at both ends at 1.62 V and at 1.8 V. The
+high end runs at 1.792 MHz with a phase error of -6.72 degrees at 1.62 V, and
+at 1.568 MHz with -1.43 degrees at 1.8 V; these figures are shown only,
+because tune_high and tune_phase_high are judged at tt and 1.8 V.
 
 The crossings are run at the nominal sample only. The phase error over
 40 mismatch samples at the crossings, which finding R22 of the design review

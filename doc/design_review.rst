@@ -615,9 +615,9 @@ table.
        of 500 beyond 3 degrees (``make mc`` at commit cf5ed80, Bench report,
        section 11). The miss is listed. The lag of the io2 path is not
        measured apart. ``make crossings`` runs the crossings at the nominal
-       sample (Bench report, section 10), where the phase error is +0.84 to
-       +1.67 degrees; the phase over 40 samples at the crossings is not
-       run.
+       sample (Bench report, section 10), where the phase error is +1.40 to
+       +2.02 degrees (``make crossings`` at commit cf09da1); the phase over
+       40 samples at the crossings is not run.
    * - R23
      - At the node 2 peaks after extraction (0.18 to 0.29 V) the fa2 and fa3
        fold diodes fall from 2.1 uA to 0.04 to 0.5 uA (DC sweep). THD is 10

@@ -44,7 +44,10 @@ oscillator meets every binding row that is built: it starts in 40 of 40
 mismatch samples at tt, ss_cold and ff_hot at 1.62 V, runs at 1.000 MHz at tt
 and 1.8 V, tunes from 0.421 to 2.116 MHz at tt and 1.8 V with ibias from
 0.669 to 6.482 uA, and starts at both ends of that bias range at 1.62 V at
-tt, ss_cold and ff_hot (tune_start_low and tune_start_high).
+tt, ss_cold and ff_hot (tune_start_low and tune_start_high). At ss, 125 C it
+starts at both ends at 1.62 V and at 1.8 V, and at every crossing of
+signoff/crossings.toml it meets the binding limits (`make crossings` at commit
+cf09da1).
 
 ## 2. Set-up and use
 
