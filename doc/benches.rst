@@ -458,6 +458,14 @@ The binding rows after extraction are listed in the following table.
      -
      -
 
+The phase_error and amp_ratio rows are judged at the nominal bias of 2 uA and
+on the nominal sample. At 1.62 V and 125 C the phase error leaves the
+-3 to +3 degree limit toward the top of the tuning range: it is -3.70 degrees
+at ff_hot at the high end of the tune bench (6.482 uA, this run) and
+-6.72 degrees at ss, 125 C (``make crossings`` at commit cf09da1, section 10).
+The biases between the nominal and the top of the range were not run on the
+present sizes, so where the limit is crossed is not known.
+
 Every sample starts at all three corners (40 of 40 each), and both tuning ends
 start at 1.62 V at every corner and at tt, 1.8 V. At 1.62 V the tune bench
 gives, at the low and the high end, 0.422 and 2.246 MHz at tt, 0.438 and
