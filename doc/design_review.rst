@@ -527,8 +527,9 @@ table.
        gave 0.950 against 0.99 (Design review of the architecture, third
        round). signoff catches the start-up fault after extraction (Bench
        report, section 7). The 300-sample
-       run after extraction and the 500-sample ``make mc``, which is not
-       written yet, come with the start-up closure (step 7).
+       run after extraction is recorded under finding R22, and ``make mc``
+       runs the start-up bench over mismatch samples at every corner (Bench
+       report, section 11).
    * - R21
      - The all-pass output at w = gm1 / C1t is (j + 1 - 2a) / (j + 1), where
        a is the gain of the doubled copy. a = 0.93 gives 85.7 degrees, at the

@@ -89,7 +89,7 @@ CASCODE     = ("n", 17.0, 0.5)
 # is node 2's charging current. Pair compression at node 2's swing leaves
 # io2 near 0.9 dB under io1 with 1:1 copies, so both x2b copies (the NMOS
 # copy of fold 3 and the PMOS copy of inversion 3) are drawn at 9/8 of their
-# diodes' width, which lifts io2 by 1.0 dB and keeps the two halves' rest
+# diodes' width, which lifts io2 by about 1 dB and keeps the two halves' rest
 # currents equal. The diode width is a multiple of 8 grid steps, so that the
 # copy's is exact.
 OUTPUT_GAIN = (9, 8)
