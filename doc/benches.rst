@@ -459,7 +459,9 @@ The binding rows after extraction are listed in the following table.
      -
 
 The phase_error and amp_ratio rows are judged at the nominal bias of 2 uA and
-on the nominal sample. At 1.62 V and 125 C the phase error leaves the
+on the nominal sample. amp_ratio holds for the nominal part, and some parts
+fail it over mismatch: one of 40 tran samples at tt leaves -1 dB at 1.62 V
+and at 1.8 V (section 11.1). At 1.62 V and 125 C the phase error leaves the
 -3 to +3 degree limit toward the top of the tuning range: it is -3.70 degrees
 at ff_hot at the high end of the tune bench (6.482 uA, this run) and
 -6.72 degrees at ss, 125 C (``make crossings`` at commit cf09da1, section 10).
@@ -891,14 +893,11 @@ asks for, is not run.
 11. Populations
 ===============
 
-``make mc`` runs the start-up bench over 500 mismatch samples at 1.62 V, and
-the tran bench and the tune bench over 40 samples each at 1.62 V and 1.8 V,
-at tt, ss_cold and ff_hot on the extracted oscillator, outside CI. The run
-below was made at commit cf5ed80 (sizes of commit 494f379), before
-``make mc`` held the tune runs at 1.62 V, and took about 90 minutes on six
-cores beside other runs. signoff seeds a sample by its number, so
-samples 1 to 300 at ss_cold are those of ``signoff sim signoff/qosc.toml
-startup --corner ss_cold --samples 300 --at vdd=1.62``.
+``make mc`` runs the start-up bench over MC_STARTUP mismatch samples (500 by
+default) at 1.62 V, and the tran bench and the tune bench over MC_SAMPLES
+samples (40) each at 1.62 V and 1.8 V, at tt, ss_cold and ff_hot on the
+extracted oscillator, outside CI. signoff seeds a sample by its number, so
+the first samples of a longer call are those of a shorter one.
 
 For the tune runs at 1.62 V the summary gives, at each corner, the share of
 samples in which the high end starts (started_high) and the share in which
@@ -909,6 +908,62 @@ the nominal sample only. The spread of f_high_mhz and phase_dev_high_deg over
 the samples that start at the high end is shown only, because tune_high and
 tune_phase_high are judged at tt and 1.8 V. A sample in which an end does not
 start is counted, and a sample without a start flag fails the summary.
+
+11.1 Present sizes
+------------------
+
+``make mc`` was not run whole on the sizes of commit 78cfd7d. The calls of
+it that were run, at commit e223703 (tracked files clean, the sizes of
+78cfd7d) on the extracted oscillator, are those of tt with MC_STARTUP=100
+(``make mc SIM_CORES=6 MC_STARTUP=100``, stopped after the tune call at
+1.8 V at tt), and the tune call at 1.62 V at tt, ss_cold and ff_hot over
+20 samples each (``signoff sim signoff/qosc.toml tune --corner CORNER
+--samples 20 --at vdd=1.62 -j 2``, each through python -m
+ingle.measure.runs with its log and checked by python -m
+ingle.measure.population check). The 1.62 V tune runs are the longest of
+``make mc`` and were cut from 40 to 20 samples for time. The summary of
+``make mc`` needs every call at every corner, so it was not written; the
+lines below come from the summary's own line functions (startup_lines,
+tran_lines, tune_lines and low_tune_lines of python -m
+ingle.measure.population) run on each call's folder. The start-up calls at
+ss_cold and ff_hot, their tran calls and their tune calls at 1.8 V were not
+run on the present sizes.
+
+At the top of the bias range at 1.62 V the high end starts in 20 of 20
+samples at tt, ss_cold and ff_hot (share 1.00 against the 0.95 bar of
+startup_yield), and the low end in 20 of 20 at tt and ff_hot and 19 of 20 at
+ss_cold (share 0.95, at the bar: sample 10 does not start at the low end,
+where the eps_eq floor of the Sizing report, section 4, is missed). Over the
+samples the high end runs at 2.240, 2.237 and 2.171 MHz on average with a
+sigma near 0.03 MHz, and its phase error has a mean of -2.08, -0.30 and
+-3.50 degrees with a sigma of 0.59, 0.64 and 0.50 degrees at tt, ss_cold and
+ff_hot; no row judges the phase at 1.62 V away from the nominal bias.
+
+At tt every one of the 100 start-up samples starts. The phase error of the
+start-up bench at 1.62 V has a mean of +1.65 degrees and a sigma of
+0.94 degrees over the 100 samples, a mean plus 3 sigma of +4.46 degrees
+(phase_error_mc missed), and 6 samples lie beyond 3 degrees (12, 13, 44, 58,
+72 and 87). The tran bench starts in 40 of 40 samples at 1.62 V and 1.8 V,
+with a phase error of +1.83 and +2.08 degrees on average and a sigma of
+1.02 degrees at both. Both tuning ends start in 40 of 40 samples at 1.8 V;
+f_low reaches 0.459 MHz (sample 8) and f_high falls to 2.044 MHz
+(sample 16). The supply current at 1.8 V has a mean of 91.69 uA and a sigma
+of 2.41 uA, a mean plus 3 sigma of 98.91 uA against the 100 uA that the
+design review's R28 holds over samples.
+
+amp_ratio judges the nominal part only. Over mismatch sample 31 of the 40
+tran samples at tt leaves -1 to +1 dB at both supplies (-1.38 dB at 1.62 V and
+-1.43 dB at 1.8 V), with a sigma of 0.40 dB about a mean of -0.06 and
+-0.14 dB; the ratio over mismatch at ss_cold and ff_hot was not run on the
+present sizes.
+
+11.2 The whole run on the earlier sizes
+---------------------------------------
+
+The whole ``make mc`` was made at commit cf5ed80 on the sizes of commit
+494f379, before the resizing of commit 78cfd7d and before ``make mc`` held
+the tune runs at 1.62 V, and took about 90 minutes on six cores beside other
+runs. Its figures are a record of that design.
 
 Every one of the 1500 start-up samples starts, 300 of 300 at ss_cold among
 them (292 of 300 at commit 2bd63e9, before the resizing). Over the first 300

@@ -738,16 +738,17 @@ table.
      - Every sample oscillates at both tuning ends, and the mean plus
        3 sigma of the supply current is held within 100 uA at every corner.
        ``make mc`` gives the tune and supply figures over 40 samples.
-     - Covered in part. ``make mc`` at commit cf5ed80 runs the tune bench
-       and the tran bench at 1.8 V over 40 samples at tt, ss_cold and ff_hot
-       on the extracted oscillator (Bench report, section 11). Both tuning
-       ends start in 40 of 40 samples at tt, 39 of 40 at ss_cold (sample 15
-       does not start at the low end) and 40 of 40 at ff_hot; f_low reaches
-       0.431 MHz and f_high falls to 2.082 MHz at tt. The mean plus 3 sigma
-       of the supply current is 100.4 uA at tt, 99.9 uA at ss_cold and
-       100.9 uA at ff_hot, and the miss is listed. The sign-off
-       configuration judges the tune bench and supply_current on the nominal
-       sample only.
+     - Covered in part. On the present sizes the make mc calls at tt (commit
+       e223703, Bench report, section 11.1) start both tuning ends in 40 of
+       40 samples at 1.8 V, with f_low up to 0.459 MHz and f_high down to
+       2.044 MHz, and the supply current at 1.8 V has a mean plus 3 sigma of
+       98.9 uA. At 1.62 V the high end starts in 20 of 20 samples at tt,
+       ss_cold and ff_hot, and the low end in 19 of 20 at ss_cold. The tune
+       and supply figures at 1.8 V at ss_cold and ff_hot are not run on the
+       present sizes (100.4, 99.9 and 100.9 uA at tt, ss_cold and ff_hot on
+       the sizes of commit 494f379, make mc at commit cf5ed80), and the miss
+       stays listed. The sign-off configuration judges the tune bench and
+       supply_current on the nominal sample only.
    * - R29
      - Magic's sky130A plane order puts cap1 above metal5, so the met4 over
        each top plate is counted against the met3 bottom plate at
