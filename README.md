@@ -48,7 +48,7 @@ tt, ss_cold and ff_hot (tune_start_low and tune_start_high). At ss, 125 C it
 starts at both ends at 1.62 V and at 1.8 V, and at every crossing of
 signoff/crossings.toml it meets the binding limits (`make crossings` at commit
 cf09da1). Over mismatch the high end at 1.62 V starts in 20 of 20 samples at
-tt, ss_cold and ff_hot (the make mc tune calls at commit e223703, doc/benches.rst,
+tt, ss_cold and ff_hot (the make mc tune calls at commit e223703, Bench report,
 section 11.1). The phase and amplitude-ratio rows are judged at the nominal
 bias on the nominal part: at 1.62 V and 125 C the phase error leaves
 -3 to +3 degrees toward the top of the tuning range, and over mismatch some
