@@ -773,9 +773,8 @@ sign-off runs at tt and 1.8 V and at every corner at 1.62 V, took
 44.8 minutes on two cores with an empty HOME and no other run on those
 cores, and ended with exit status 0. pytest took 5.0 minutes (1224 cases and
 9 listed misses), the qosc faults 18.7 minutes and the qosc spec most of the
-rest. That leaves about 15 minutes of the 60 for the Verilog-A bench and the
-all-pass sign-off, less than the 12 minutes and the all-pass runs of the
-budget above need together, so the budget is to be redrawn with them.
+rest. That leaves about 15 minutes of the 60, against the 12 minutes that
+the budget above holds for the Verilog-A bench and the all-pass sign-off.
 
 9. Trial of a larger C1
 =======================
